@@ -1,0 +1,47 @@
+alfbiasref_erramp open-loop gain, supply current and unity-gain frequency
+
+vsupply vdd 0 {vdd}
+vsense vdd vdd_amp 0
+xamp vdd_amp 0 inp inn out vg x alfbiasref_erramp
+
+* gate line from the main device
+xmain vg vg vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=16 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48
+imain vg 0 2u
+cline out vdd 16p
+
+* input common mode
+vcm cm 0 0.4
+vinn inn cm 0
+
+* Hold out at the gate line through a servo that opens above a few uHz, so the AC run sees the open loop.
+eservo servo 0 vol='v(cm) - (v(out) - v(vg))'
+lservo servo inp 1e6
+cservo inp stim 1
+vstim stim 0 dc 0 ac 1
+
+.control
+set num_threads=1
+foreach level 0.27 0.4 0.6
+  alter vcm dc = $level
+  op
+  let idd = i(vsense) * 1e6
+  let offset = (v(inp) - v(inn)) * 1e3
+  if $level = 0.4
+    echo "idd_ua = $&idd"
+  end
+  echo "offset_mv = $&offset"
+  ac dec 20 1m 100meg
+  let gain = db(v(out) / v(inp))
+  let phase = 180 / pi * cph(v(out) / v(inp))
+  let gain_dc = gain[0]
+  echo "gain_db = $&gain_dc"
+  meas ac ugf when gain = 0
+  meas ac phase_ugf find phase at = ugf
+  let ugf_khz = ugf / 1e3
+  let pm = 180 + phase_ugf
+  echo "ugf_khz = $&ugf_khz"
+  echo "pm_deg_open = $&pm"
+end
+.endc
+
+.end

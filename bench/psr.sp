@@ -1,0 +1,100 @@
+alfbiasref psr: supply sensitivity at dc and 1 MHz, and a 1 ns aggressor
+
+.include ../netlist/alfbiasref.spice
+.include fixture.spice
+
+vsupply quiet 0 dc {vdd} ac 1
+* aggressor: 50 mV square wave with 1 ns edges, quiet through op and ac
+vaggressor src quiet dc 0 pulse(0 50m 5u 1n 1n 2u 4u)
+xsupply src vdd supply_rc
+
+* trim pins, one source each so the codes can be altered
+vb0 lb0 0 dc {vdd}
+vb1 lb1 0 dc 0
+vm0 lm0 0 dc 0
+vm1 lm1 0 dc 0
+vm2 lm2 0 dc 0
+vm3 lm3 0 dc 0
+vm4 lm4 0 dc 0
+vm5 lm5 0 dc 0
+xpb0 lb0 bank0 pin_drive
+xpb1 lb1 bank1 pin_drive
+xpm0 lm0 mag0 pin_drive
+xpm1 lm1 mag1 pin_drive
+xpm2 lm2 mag2 pin_drive
+xpm3 lm3 mag3 pin_drive
+xpm4 lm4 mag4 pin_drive
+xpm5 lm5 mag5 pin_drive
+
+vmeas1 iout1 load1 dc 0
+xload1 load1 0 load_mirror
+vmeas2 iout2 load2 dc 0
+xload2 load2 0 load_mirror
+
+xdut vdd 0 iout1 iout2 bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5 alfbiasref
+
+.control
+set num_threads=1
+let vnom = @vsupply[dc]
+let vstep = 0.05
+let code = 0
+
+* codes 0, 40 and 63
+while code < 3
+  if code = 0
+    alter vm0 dc=0
+    alter vm1 dc=0
+    alter vm2 dc=0
+    alter vm3 dc=0
+    alter vm4 dc=0
+    alter vm5 dc=0
+  end
+  if code = 1
+    alter vm3 dc=$&vnom
+    alter vm5 dc=$&vnom
+  end
+  if code = 2
+    alter vm0 dc=$&vnom
+    alter vm1 dc=$&vnom
+    alter vm2 dc=$&vnom
+    alter vm4 dc=$&vnom
+  end
+
+  * dc: two-sided difference about the corner supply
+  alter vsupply dc=$&vnom
+  op
+  let inom = i(vmeas1)
+  let vhi = vnom + vstep
+  alter vsupply dc=$&vhi
+  op
+  let ihi = i(vmeas1)
+  let vlo = vnom - vstep
+  alter vsupply dc=$&vlo
+  op
+  let ilo = i(vmeas1)
+  let dcs = abs(ihi - ilo)/(inom*2*vstep)
+  set inom_held = $&inom
+  echo "iout_code_ua = $&inom"
+  if code <> 1
+    echo "dc_per_v = $&dcs"
+  end
+
+  * 1 MHz, ac magnitude against the dc current
+  alter vsupply dc=$&vnom
+  ac lin 1 1meg 1meg
+  let acs = mag(i(vmeas1))/$inom_held
+  echo "ac_per_v = $&acs"
+  let code = code + 1
+end
+
+* aggressor at code 63 and the corner supply
+alter vsupply dc=$&vnom
+tran 2n 21u
+meas tran iquiet avg i(vmeas1) from=3u to=5u
+meas tran ipeak max i(vmeas1) from=5u to=21u
+meas tran ivalley min i(vmeas1) from=5u to=21u
+let aggressor = 100*max(abs(ipeak - iquiet), abs(iquiet - ivalley))/iquiet
+echo "aggressor_pk_pct = $&aggressor"
+.endc
+
+.end

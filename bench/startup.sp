@@ -1,0 +1,39 @@
+alfbiasref startup: 1 us supply ramp
+
+.include ../netlist/alfbiasref.spice
+.include fixture.spice
+
+* the dc value serves the operating point, the pwl the power-up
+vsupply src 0 dc {vdd} pwl(0 0 1u {vdd})
+xsupply src vdd supply_rc
+
+vhigh high 0 dc {vdd} pwl(0 0 1u {vdd})
+vlow low 0 dc 0
+xpb0 high bank0 pin_drive
+xpb1 low bank1 pin_drive
+xpm0 low mag0 pin_drive
+xpm1 low mag1 pin_drive
+xpm2 low mag2 pin_drive
+xpm3 high mag3 pin_drive
+xpm4 low mag4 pin_drive
+xpm5 high mag5 pin_drive
+
+vmeas1 iout1 load1 dc 0
+xload1 load1 0 load_mirror
+vmeas2 iout2 load2 dc 0
+xload2 load2 0 load_mirror
+
+xdut vdd 0 iout1 iout2 bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5 alfbiasref
+
+.control
+set num_threads=1
+save vmeas1#branch
+op
+let ifinal = i(vmeas1)
+echo "i_final_op = $&ifinal"
+echo "t_start = 0"
+tran 20n 60u
+wrdata startup.dat i(vmeas1)
+.endc
+
+.end

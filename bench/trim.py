@@ -1,0 +1,281 @@
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from collections import namedtuple
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+
+SEARCH_SUPPLY = 1.8
+ROOM = 27.0
+HOT = 85.0
+BANKS = range(4)
+CANDIDATE_SPREAD = 2
+TC_TEMPERATURES = (-20.0, -5.0, 10.0, 27.0, 40.0, 55.0, 70.0, 85.0, 100.0, 110.0)
+PINS = ("bank0", "bank1", "mag0", "mag1", "mag2", "mag3", "mag4", "mag5")
+
+# below this the reference sits in its zero-current state
+FLOOR_CURRENT = 0.2e-6
+
+# power-up rerun
+RAMP = "1u"
+POWERUP_SPAN = "60u"
+POWERUP_STEP = "0.1u"
+
+SAVED = "save vmeas1#branch vmeas2#branch src nthermometer " + " ".join(f"l{pin}" for pin in PINS)
+
+TEMPERATURE_TOLERANCE = 0.01
+LEVEL_TOLERANCE = 1e-6
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE_LINE = re.compile(rf"^(\w+) = ({NUMBER})$")
+POINT_LINE = re.compile(r"^@point (\d+)$")
+# kit warnings (IKR too small) and recovered gmin or source stepping are not trouble,
+# and a failed op leaves no vectors, so its let lines report errors
+TROUBLE = re.compile(r"error|abort|timestep too small|not available|no such|cannot|can't", re.IGNORECASE)
+
+Point = namedtuple("Point", "bank mag temp supply")
+
+
+class SimulationError(Exception):
+    pass
+
+
+def pin_levels(point):
+    bits = [point.bank & 1, point.bank >> 1] + [(point.mag >> bit) & 1 for bit in range(6)]
+    return {pin: point.supply * bit for pin, bit in zip(PINS, bits)}
+
+
+def testbench(title, powerup):
+    root = os.getcwd()
+    lines = [
+        title,
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {root}/netlist/alfbiasref.spice",
+        f".include {root}/bench/fixture.spice",
+        "",
+    ]
+
+    # supply and trim pins
+    if powerup:
+        # ramp levels are parameters, set by alterparam before each reset
+        lines.append(".param level_supply={vdd}")
+        lines.append(f"vsupply src 0 pwl(0 0 {RAMP} {{level_supply}})")
+        for pin in PINS:
+            lines.append(f".param level_{pin}=0")
+            lines.append(f"v{pin} l{pin} 0 pwl(0 0 {RAMP} {{level_{pin}}})")
+    else:
+        lines.append("vsupply src 0 dc {vdd}")
+        lines.extend(f"v{pin} l{pin} 0 dc 0" for pin in PINS)
+    lines.append("xsupply src vdd supply_rc")
+    lines.extend(f"xp{pin} l{pin} {pin} pin_drive" for pin in PINS)
+
+    # loads
+    lines += [
+        "vmeas1 iout1 l1 dc 0",
+        "xload1 l1 0 load_mirror",
+        "vmeas2 iout2 l2 dc 0",
+        "xload2 l2 0 load_mirror",
+        "",
+    ]
+
+    # thermometer: 1 mA into 1 kohm at 1%/C reads 1 V at 27 C
+    lines += [
+        ".model thermometer_res r (tc1=0.01 tnom=27)",
+        "ithermometer 0 nthermometer dc 1m",
+        "rthermometer nthermometer 0 1k thermometer_res",
+        "",
+        "xdut vdd 0 iout1 iout2 " + " ".join(PINS) + " alfbiasref",
+        "",
+    ]
+    return lines
+
+
+def control(points, powerup):
+    lines = [".control", "set num_threads=1", "set numdgt=10"]
+    for index, point in enumerate(points):
+        levels = pin_levels(point)
+        lines.append("")
+
+        # option temp must follow reset, or the devices keep the old temperature
+        if powerup:
+            lines.append(f"alterparam level_supply={point.supply}")
+            lines.extend(f"alterparam level_{pin}={level}" for pin, level in levels.items())
+            lines += ["reset", f"option temp={point.temp}", SAVED, f"tran {POWERUP_STEP} {POWERUP_SPAN}"]
+            last = "[length(v(src))-1]"
+        else:
+            lines += ["reset", f"option temp={point.temp}", f"alter vsupply dc={point.supply}"]
+            lines.extend(f"alter v{pin} dc={level}" for pin, level in levels.items())
+            lines.append("op")
+            last = ""
+
+        lines.append(f"echo @point {index}")
+        lines += [
+            f"let current1 = i(vmeas1){last}",
+            f"let current2 = i(vmeas2){last}",
+            f"let supply = v(src){last}",
+            f"let thermometer = v(nthermometer){last}",
+        ]
+        lines.extend(f"let level_{pin} = v(l{pin}){last}" for pin in PINS)
+        lines.append("print current1 current2 supply thermometer " + " ".join(f"level_{pin}" for pin in PINS))
+        lines.append("destroy all")
+    lines += ["", "echo @done", ".endc", ".end"]
+    return lines
+
+
+def parse(output, points):
+    """Values of every point, checked against the temperature, supply and pin levels asked for."""
+    trouble = [line for line in output.splitlines() if TROUBLE.search(line)]
+    if trouble:
+        raise SimulationError("ngspice reported: " + " | ".join(trouble[:5]))
+
+    blocks = []
+    for line in output.splitlines():
+        line = line.strip()
+        match = POINT_LINE.match(line)
+        if match:
+            if int(match.group(1)) != len(blocks):
+                raise SimulationError(f"point {match.group(1)} out of order")
+            blocks.append({})
+        elif line == "@done":
+            break
+        elif blocks and (match := VALUE_LINE.match(line)):
+            name, value = match.group(1), float(match.group(2))
+            if name in blocks[-1] or not math.isfinite(value):
+                raise SimulationError(f"point {len(blocks) - 1}: bad or repeated {name}")
+            blocks[-1][name] = value
+    else:
+        raise SimulationError("session did not reach its end")
+    if len(blocks) != len(points):
+        raise SimulationError(f"{len(blocks)} of {len(points)} points printed")
+
+    results = []
+    for index, (block, point) in enumerate(zip(blocks, points)):
+        expected = {"supply": point.supply}
+        expected.update((f"level_{pin}", level) for pin, level in pin_levels(point).items())
+        names = {"current1", "current2", "thermometer", *expected}
+        if set(block) != names:
+            raise SimulationError(f"point {index}: missing {sorted(names - set(block))}")
+        for name, level in expected.items():
+            if abs(block[name] - level) > LEVEL_TOLERANCE:
+                raise SimulationError(f"point {index}: {name} {block[name]} instead of {level}")
+        temperature = ROOM + (block["thermometer"] - 1) * 100
+        if abs(temperature - point.temp) > TEMPERATURE_TOLERANCE:
+            raise SimulationError(f"point {index}: ran at {temperature:.3f} C instead of {point.temp} C")
+        results.append((block["current1"], block["current2"]))
+    return results
+
+
+def run_session(name, title, points, powerup):
+    directory = os.environ["SIGNOFF_DIR"]
+    deck = os.path.join(directory, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write("\n".join(testbench(title, powerup) + control(points, powerup)) + "\n")
+
+    completed = subprocess.run(["ngspice", "-b", deck], cwd=directory, capture_output=True, text=True)
+    output = completed.stdout + completed.stderr
+    with open(os.path.join(directory, f"{name}.log"), "w") as handle:
+        handle.write(output)
+    if completed.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {completed.returncode}")
+    try:
+        return parse(output, points)
+    except SimulationError as error:
+        raise SimulationError(f"{name}: {error}") from None
+
+
+class Bench:
+    """Output currents of every point, rerunning zero-current points from a supply ramp."""
+
+    def __init__(self):
+        self.reruns = 0
+
+    def __call__(self, name, title, points):
+        results = run_session(name, title, points, powerup=False)
+        low = [index for index, currents in enumerate(results) if min(currents) < FLOOR_CURRENT]
+        if low:
+            rerun = run_session(f"{name}_powerup", f"{title}, power-up reruns",
+                                [points[index] for index in low], powerup=True)
+            for index, currents in zip(low, rerun):
+                results[index] = currents
+            self.reruns += len(low)
+        return results
+
+
+def search(simulate, corner_supply, chord_target=0.0):
+    """Trim figures, with simulate(name, title, points) giving both output currents of every point."""
+    figures = []
+
+    # bank estimates at the nominal magnitude
+    points = [Point(bank, measure.NOMINAL_CODE, ROOM, SEARCH_SUPPLY) for bank in BANKS]
+    results = simulate("trim_nominal", "alfbiasref trim search, nominal magnitude", points)
+    estimates = {point.bank: measure.magnitude_estimate(current1)
+                 for point, (current1, _) in zip(points, results)}
+
+    # chord of each bank at its estimate
+    points = [Point(bank, estimates[bank], temp, SEARCH_SUPPLY) for bank in BANKS for temp in (ROOM, HOT)]
+    results = simulate("trim_chord", "alfbiasref trim search, bank chords", points)
+    currents = {(point.bank, point.temp): current1 for point, (current1, _) in zip(points, results)}
+    chords = {bank: measure.chord_ppm(currents[bank, ROOM], currents[bank, HOT]) for bank in BANKS}
+    bank = measure.pick_bank(chords, chord_target)
+    figures += [(f"chord_ppm_bank{code}", chords[code]) for code in BANKS]
+
+    # magnitude around the estimate
+    codes = sorted({min(max(estimates[bank] + step, 0), measure.CODE_COUNT - 1)
+                    for step in range(-CANDIDATE_SPREAD, CANDIDATE_SPREAD + 1)})
+    points = [Point(bank, code, ROOM, SEARCH_SUPPLY) for code in codes]
+    results = simulate("trim_magnitude", "alfbiasref trim search, magnitude candidates", points)
+    mag = measure.pick_nearest({point.mag: current1 for point, (current1, _) in zip(points, results)})
+
+    # codes held at the corner supply
+    held = [Point(bank, mag, ROOM, corner_supply)]
+    held += [Point(bank, mag, temp, corner_supply) for temp in TC_TEMPERATURES]
+    held += [Point(bank, code, ROOM, corner_supply) for code in range(measure.CODE_COUNT)]
+    results = simulate("trim_held", "alfbiasref trim search, codes held at the corner supply", held)
+    output1, output2 = results[0]
+    temperature_span = results[1:1 + len(TC_TEMPERATURES)]
+    table = dict(enumerate(current1 for current1, _ in results[1 + len(TC_TEMPERATURES):]))
+
+    trim = measure.trim_figures(table)
+    figures += [
+        ("iout_ua", output1 * 1e6),
+        ("iout_ua", output2 * 1e6),
+        ("tc_ppm", measure.box_tc_ppm(TC_TEMPERATURES, [current1 for current1, _ in temperature_span])),
+        ("range_up_pct", trim["range_up_pct"]),
+        ("range_down_pct", trim["range_down_pct"]),
+        ("step_max_pct", trim["step_max_pct"]),
+        ("trim_monotonic", int(trim["monotonic"])),
+        ("bank_code", bank),
+        ("mag_code", mag),
+    ]
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description="alfbiasref trim search")
+    parser.add_argument("--chord-target", type=float, default=0.0,
+                        help="chord slope in ppm/C that the bank choice aims at (default 0)")
+    arguments = parser.parse_args()
+
+    try:
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+                   if not os.environ.get(name)]
+        if missing:
+            raise SimulationError("not set: " + " ".join(missing))
+        bench = Bench()
+        figures = search(bench, float(os.environ["SIGNOFF_VDD"]), arguments.chord_target)
+        figures.append(("powerup_reruns", bench.reruns))
+    except (SimulationError, ValueError, OSError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        sys.exit(1)
+
+    for name, value in figures:
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main()

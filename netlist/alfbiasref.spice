@@ -1,0 +1,40 @@
+* alfbiasref top level
+
+.subckt alfbiasref_open vdd vss iout1 iout2 bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5 vga vg
+
+* trim decode and pin pulls
+xdec vdd vss bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5 key0 key1 key2
++ magb0 magb1 magb2 magb3 magb4 magb5 alfbiasref_trim_dec
+
+* blocks
+xcore vdd vss vg vcas vp vn vd key0 key1 key2 alfbiasref_core
+xamp vdd vss vn vp vga vg x alfbiasref_erramp
+xstart vdd vss vg x vp alfbiasref_startup
+xout vdd vss vg vcas iout1 iout2 alfbiasref_outmirror
+
+* trim chains, one shared code
+xr1a vp vss vss magb0 magb1 magb2 magb3 magb4 magb5 alfbiasref_trimres w=0.69 l=6.465 wsw=64
+xr1b vn vss vss magb0 magb1 magb2 magb3 magb4 magb5 alfbiasref_trimres w=0.69 l=6.465 wsw=64
+xr2 vn vd vss magb0 magb1 magb2 magb3 magb4 magb5 alfbiasref_trimres w=2.85 l=5.905 wsw=384
+
+* deep n-well junctions of the DTMOS units, which extraction does not give.
+* each deep n-well is tied to its own unit's p-well, so only ps2dn is instanced:
+* the shorted pw2dn carries nothing and stalls ngspice's transient
+xps0 vss vp sky130_fd_pr__model__parasitic__diode_ps2dn area=196 perim=56
+xpsr vss vp sky130_fd_pr__model__parasitic__diode_ps2dn area=196 perim=56
+xps1 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=196 perim=56
+xps2 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=196 perim=56
+xps3 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=196 perim=56
+xps4 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=196 perim=56
+xps5 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=196 perim=56
+xps6 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=196 perim=56
+xps7 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=196 perim=56
+xps8 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=196 perim=56
+xps9 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=196 perim=56
+xps10 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=196 perim=56
+
+.ends alfbiasref_open
+
+.subckt alfbiasref vdd vss iout1 iout2 bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5
+xopen vdd vss iout1 iout2 bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5 vg vg alfbiasref_open
+.ends alfbiasref

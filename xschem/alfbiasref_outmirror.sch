@@ -1,0 +1,60 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {ports} -40 -460 0 0 0.4 0.4 {}
+C {iopin.sym} 0 -400 0 0 {name=p1 lab=vdd}
+C {iopin.sym} 0 -380 0 0 {name=p2 lab=vss}
+C {iopin.sym} 0 -360 0 0 {name=p3 lab=vg}
+C {iopin.sym} 0 -340 0 0 {name=p4 lab=vcas}
+C {iopin.sym} 0 -320 0 0 {name=p5 lab=iout1}
+C {iopin.sym} 0 -300 0 0 {name=p6 lab=iout2}
+
+T {copies of the core's P1/P2 unit, one to one} 200 -500 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=MO[1:0] L=8 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -430 0 1 {name=l11 lab=vdd}
+C {lab_pin.sym} 280 -400 0 0 {name=l12 lab=vg}
+C {lab_pin.sym} 320 -370 0 1 {name=l13 lab=o[1:0]}
+C {lab_pin.sym} 320 -400 0 1 {name=l14 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -260 0 0 {name=MOC[1:0] L=1 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -290 0 1 {name=l21 lab=o[1:0]}
+C {lab_pin.sym} 280 -260 0 0 {name=l22 lab=vcas}
+C {lab_pin.sym} 320 -230 0 1 {name=l23 lab=iout2,iout1}
+C {lab_pin.sym} 320 -260 0 1 {name=l24 lab=vdd}
+
+T {cascode bias: 0.5 uA copy into an nmos mirror} 600 -500 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -400 0 0 {name=MB L=8 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 -430 0 1 {name=l31 lab=vdd}
+C {lab_pin.sym} 680 -400 0 0 {name=l32 lab=vg}
+C {lab_pin.sym} 720 -370 0 1 {name=l33 lab=nb}
+C {lab_pin.sym} 720 -400 0 1 {name=l34 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -260 0 0 {name=MND L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 -290 0 1 {name=l41 lab=nb}
+C {lab_pin.sym} 680 -260 0 0 {name=l42 lab=nb}
+C {lab_pin.sym} 720 -230 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 720 -260 0 1 {name=l44 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -260 0 0 {name=MNS L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -290 0 1 {name=l51 lab=vcas}
+C {lab_pin.sym} 880 -260 0 0 {name=l52 lab=nb}
+C {lab_pin.sym} 920 -230 0 1 {name=l53 lab=vss}
+C {lab_pin.sym} 920 -260 0 1 {name=l54 lab=vss}
+T {W/L 0.07 diode: Vsg about 0.2 V above the main device's, which is
+the main devices' drain-source headroom} 1000 -500 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -400 0 0 {name=MW L=6 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -430 0 1 {name=l61 lab=vdd}
+C {lab_pin.sym} 880 -400 0 0 {name=l62 lab=vcas}
+C {lab_pin.sym} 920 -370 0 1 {name=l63 lab=vcas}
+C {lab_pin.sym} 920 -400 0 1 {name=l64 lab=vdd}
+
+T {wire loads} 200 -100 0 0 0.3 0.3 {}
+C {capa.sym} 300 0 0 0 {name=CW1 value=30f m=1 device="wire load"}
+C {lab_pin.sym} 300 -30 0 1 {name=l71 lab=iout1}
+C {lab_pin.sym} 300 30 0 1 {name=l72 lab=vss}
+C {capa.sym} 400 0 0 0 {name=CW2 value=30f m=1 device="wire load"}
+C {lab_pin.sym} 400 -30 0 1 {name=l73 lab=iout2}
+C {lab_pin.sym} 400 30 0 1 {name=l74 lab=vss}
+C {capa.sym} 500 0 0 0 {name=CW3 value=20f m=1 device="wire load"}
+C {lab_pin.sym} 500 -30 0 1 {name=l75 lab=vcas}
+C {lab_pin.sym} 500 30 0 1 {name=l76 lab=vss}

@@ -1,0 +1,16 @@
+# Trim chain and decoder notes
+
+## Design problems met
+
+| Problem | Cause | Fix |
+|---|---|---|
+| The netlist of `alfbiasref_trimres` has no parameters on its `.subckt` line | xschem 3.4.7 writes only the pins on the top-level `.subckt` line when `top_is_subckt` is set. The K block template is used only when the cell is netlisted below a parent symbol. | The defaults are given as `.param` lines in the schematic's spice attribute, which xschem places inside the subcircuit. ngspice lets `w=`, `l=` and `wsw=` on the instance line override them. |
+| Wrong switch junction areas | The kit symbol's default `ad`, `pd` and `nrd` expressions use `W` and `nf`. Inside a cell with its own `w` parameter, ngspice resolves `W` case-insensitively to the resistor width. | Every switch carries explicit expressions in `wsw` and its finger count. |
+| Switch on-resistance 0.53% at 48 um | The kit default `nrd = nrs = 0.29/W` adds about 3 Ohm to the channel at the LSB. | `wsw` was raised to 64 um (R1) and 384 um (R2). |
+| Switch widths | Segment i has 2^i units, so a constant Ron/R needs W = wsw/2^i, with the widest switch on the LSB. | Applied as such. |
+| Pull-up model fails at ss, -20 C | BSIM4 parameter check (Pclm negative) for L = 20 um. | Pulls use stacked L = 10 um devices. |
+| Loop vectors lost in ngspice control scripts | Every `op` makes a new current plot. | Loop vectors are kept in the const plot. Note that `>` in a `let` is an output redirect, so `gt` is used. |
+
+## Chain figures
+
+The reach is measured against code 40. On resistance alone, code 0 gives 28.9% less current than code 40. With the current going as R^-(1+e), this is about 29.7%. The 30% down reach therefore needs a nominal code of 41 or higher, or a longer chain.
