@@ -33,6 +33,9 @@ xload2 load2 0 load_mirror
 
 xdut vdd 0 iout1 iout2 bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5 alfbiasref
 
+* gear: trapezoidal integration rings in the source currents of this quiet circuit
+.options method=gear
+
 .control
 set num_threads=1
 let vnom = @vsupply[dc]
@@ -61,39 +64,35 @@ while code < 3
   end
 
   * dc: two-sided difference about the corner supply
-  alter vsupply dc=$&vnom
-  op
-  let inom = i(vmeas1)
-  let vhi = vnom + vstep
-  alter vsupply dc=$&vhi
-  op
-  let ihi = i(vmeas1)
   let vlo = vnom - vstep
-  alter vsupply dc=$&vlo
-  op
-  let ilo = i(vmeas1)
-  let dcs = abs(ihi - ilo)/(inom*2*vstep)
-  set inom_held = $&inom
-  echo "iout_code_ua = $&inom"
+  let vhi = vnom + vstep
+  dc vsupply $&vlo $&vhi $&vstep
+  let inom = i(vmeas1)[1]
+  let dcs = abs(i(vmeas1)[2] - i(vmeas1)[0])/(inom*2*vstep)
+  set dc_run = $curplot
+  let inom_ua = inom*1e6
+  echo "iout_code_ua = $&inom_ua"
   if code <> 1
     echo "dc_per_v = $&dcs"
   end
 
   * 1 MHz, ac magnitude against the dc current
-  alter vsupply dc=$&vnom
   ac lin 1 1meg 1meg
-  let acs = mag(i(vmeas1))/$inom_held
+  let acs = mag(i(vmeas1))/{$dc_run}.inom
   echo "ac_per_v = $&acs"
   let code = code + 1
 end
 
 * aggressor at code 63 and the corner supply
-alter vsupply dc=$&vnom
 tran 2n 21u
 meas tran iquiet avg i(vmeas1) from=3u to=5u
 meas tran ipeak max i(vmeas1) from=5u to=21u
 meas tran ivalley min i(vmeas1) from=5u to=21u
-let aggressor = 100*max(abs(ipeak - iquiet), abs(iquiet - ivalley))/iquiet
+let aggressor = 100*abs(ipeak - iquiet)/iquiet
+let aggressor_down = 100*abs(iquiet - ivalley)/iquiet
+if aggressor_down > aggressor
+  let aggressor = aggressor_down
+end
 echo "aggressor_pk_pct = $&aggressor"
 .endc
 

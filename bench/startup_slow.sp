@@ -25,6 +25,9 @@ xload2 load2 0 load_mirror
 
 xdut vdd 0 iout1 iout2 bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5 alfbiasref
 
+* gear: trapezoidal integration rings in the source currents of this quiet circuit
+.options method=gear
+
 .control
 set num_threads=1
 save vmeas1#branch

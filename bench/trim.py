@@ -96,7 +96,8 @@ def testbench(title, powerup):
 
 
 def control(points, powerup):
-    lines = [".control", "set num_threads=1", "set numdgt=10"]
+    # gear: trapezoidal integration rings in the source currents of this quiet circuit
+    lines = [".options method=gear", ".control", "set num_threads=1", "set numdgt=10"]
     for index, point in enumerate(points):
         levels = pin_levels(point)
         lines.append("")

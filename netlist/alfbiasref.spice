@@ -13,15 +13,15 @@ xstart vdd vss vg x vp alfbiasref_startup
 xout vdd vss vg vcas iout1 iout2 alfbiasref_outmirror
 
 * trim chains, one shared code
-xr1a vp vss vss magb0 magb1 magb2 magb3 magb4 magb5 alfbiasref_trimres w=0.69 l=6.465 wsw=64
-xr1b vn vss vss magb0 magb1 magb2 magb3 magb4 magb5 alfbiasref_trimres w=0.69 l=6.465 wsw=64
-xr2 vn vd vss magb0 magb1 magb2 magb3 magb4 magb5 alfbiasref_trimres w=2.85 l=5.905 wsw=384
+xr1a vp vss vss magb0 magb1 magb2 magb3 magb4 magb5 alfbiasref_trimres w=0.69 l=9.18 wsw=64
+xr1b vn vss vss magb0 magb1 magb2 magb3 magb4 magb5 alfbiasref_trimres w=0.69 l=9.18 wsw=64
+xr2 vn vd vss magb0 magb1 magb2 magb3 magb4 magb5 alfbiasref_trimres w=2.85 l=4.49 wsw=480
 
 * deep n-well junctions of the DTMOS units, which extraction does not give.
 * each deep n-well is tied to its own unit's p-well, so only ps2dn is instanced:
 * the shorted pw2dn carries nothing and stalls ngspice's transient
 xps0 vss vp sky130_fd_pr__model__parasitic__diode_ps2dn area=196 perim=56
-xpsr vss vp sky130_fd_pr__model__parasitic__diode_ps2dn area=196 perim=56
+xpsr vss vp sky130_fd_pr__model__parasitic__diode_ps2dn area=392 perim=84
 xps1 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=196 perim=56
 xps2 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=196 perim=56
 xps3 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=196 perim=56

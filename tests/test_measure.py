@@ -16,8 +16,9 @@ import trim  # noqa: E402
 CASES = os.path.join(ROOT, "tests", "cases")
 
 
-def chain_law(code, scale=1.0, exponent=1.03):
-    return scale * 2.0e-6 * (98 / (138 - code)) ** exponent
+def chain_law(code, scale=1.0, exponent=measure.CHAIN_EXPONENT):
+    offset = measure.CHAIN_OFFSET
+    return scale * 2.0e-6 * ((offset - measure.NOMINAL_CODE) / (offset - code)) ** exponent
 
 
 # box temperature coefficient
@@ -104,7 +105,7 @@ def test_settle_rejects(times, values, final, start):
 # trim figures
 
 def test_trim_figures_chain_law():
-    figures = measure.trim_figures({code: chain_law(code) for code in range(64)})
+    figures = measure.trim_figures({code: 2e-6 * (98 / (138 - code)) ** 1.03 for code in range(64)})
     assert figures["range_up_pct"] == pytest.approx(((98 / 75) ** 1.03 - 1) * 100, rel=1e-9)
     assert figures["range_down_pct"] == pytest.approx((1 - (98 / 138) ** 1.03) * 100, rel=1e-9)
     assert figures["step_max_pct"] == pytest.approx(((76 / 75) ** 1.03 - 1) * 100, rel=1e-9)
@@ -189,14 +190,16 @@ def test_pick_rejects(function, argument):
 
 # trim search on a synthetic reference
 
-# the law's exponent differs from the search's 1.03 so the final pick must move off the estimate
+# the law's exponent differs from the search's own so the final pick must move off the estimate
 LAW_EXPONENT = 1.25
+NOMINAL_UNITS = measure.CHAIN_OFFSET - measure.NOMINAL_CODE
+TOP_UNITS = measure.CHAIN_OFFSET - 63
 SLOPES = {0: 150.0, 1: 75.0, 2: -15.0, 3: -95.0}
 GAINS = {0: 1.00, 1: 0.97, 2: 0.94, 3: 0.91}
 
 
 def synthetic_current(bank, code, temp, supply):
-    slope = SLOPES[bank] + 88 * math.log(98 / (138 - code))
+    slope = SLOPES[bank] + 88 * math.log(NOMINAL_UNITS / (measure.CHAIN_OFFSET - code))
     shift = temp - 27
     return (0.95 * GAINS[bank] * chain_law(code, exponent=LAW_EXPONENT) * (1 + slope * 1e-6 * shift - 0.3e-6 * shift ** 2)
             * (1 + 0.004 * (supply - 1.8)))
@@ -227,10 +230,10 @@ def test_search_on_synthetic_law():
     assert values["mag_code"] == [nearest_code(best)]
     held = synthetic_current(best, nearest_code(best), 27, 1.62) * 1e6
     assert values["iout_ua"] == [pytest.approx(held), pytest.approx(1.001 * held)]
-    assert values["step_max_pct"][0] == pytest.approx(((76 / 75) ** LAW_EXPONENT - 1) * 100, rel=1e-3)
+    assert values["step_max_pct"][0] == pytest.approx((((TOP_UNITS + 1) / TOP_UNITS) ** LAW_EXPONENT - 1) * 100, rel=1e-3)
     span = [synthetic_current(best, nearest_code(best), temp, 1.62) for temp in trim.TC_TEMPERATURES]
     assert values["tc_ppm"] == [pytest.approx(measure.box_tc_ppm(trim.TC_TEMPERATURES, span))]
-    assert values["range_up_pct"] == [pytest.approx(((98 / 75) ** LAW_EXPONENT - 1) * 100)]
+    assert values["range_up_pct"] == [pytest.approx(((NOMINAL_UNITS / TOP_UNITS) ** LAW_EXPONENT - 1) * 100)]
     assert [name for name, _ in figures[:4]] == [f"chord_ppm_bank{bank}" for bank in range(4)]
     assert values["chord_ppm_bank0"][0] > 0 > values["chord_ppm_bank3"][0]
 

@@ -267,7 +267,7 @@ C {lab_pin.sym} 1600 2250 0 0 {name=l185 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1600 2310 0 0 {name=l186 sig_type=std_logic lab=miller}
 C {lab_pin.sym} 1580 2280 0 0 {name=l187 sig_type=std_logic lab=vss}
 T {52 kohm puts the zero near 1 MHz} 1660 2270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 2400 0 0 {name=CC model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 2400 0 0 {name=CC model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 2370 0 0 {name=l188 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1600 2430 0 0 {name=l189 sig_type=std_logic lab=miller}
-T {5 pF, bottom plate on the resistor side} 1660 2390 0 0 0.2 0.2 {}
+T {10 pF, bottom plate on the resistor side; sets the loop crossover near 150 kHz} 1660 2390 0 0 0.2 0.2 {}

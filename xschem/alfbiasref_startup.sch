@@ -11,16 +11,16 @@ C {iopin.sym} 0 -360 0 0 {name=p3 lab=vg}
 C {iopin.sym} 0 -340 0 0 {name=p4 lab=x}
 C {iopin.sym} 0 -320 0 0 {name=p5 lab=vp}
 
-T {sense pull-up, about 65 nA at tt: eight long devices in series
-because one device of 160 um is past the model's length range} 200 -520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=MU[7:0] L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 -430 0 1 {name=l11 lab=vdd,u[6:0]}
+T {sense pull-up, about 0.27 uA at tt: two long devices in series, short enough
+that the stack's own capacitance charges within the supply ramp} 200 -520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=MU[1:0] L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -430 0 1 {name=l11 lab=vdd,u0}
 C {lab_pin.sym} 280 -400 0 0 {name=l12 lab=vss}
-C {lab_pin.sym} 320 -370 0 1 {name=l13 lab=u[6:0],sense}
+C {lab_pin.sym} 320 -370 0 1 {name=l13 lab=u0,sense}
 C {lab_pin.sym} 320 -400 0 1 {name=l14 lab=vdd}
-T {DTMOS replica on vp in its own deep n-well: about 1 nA at the false point,
-about 1 uA in operation, so the 65 nA threshold holds for any offset} 200 -320 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -220 0 0 {name=MR L=1 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {DTMOS replica on vp in its own deep n-well, twice DT0: a few nA at the false point,
+about 1.8 uA in operation, so the 0.27 uA threshold holds for any offset} 200 -320 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -220 0 0 {name=MR L=1 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -250 0 1 {name=l21 lab=sense}
 C {lab_pin.sym} 280 -220 0 0 {name=l22 lab=vp}
 C {lab_pin.sym} 320 -190 0 1 {name=l23 lab=vss}
@@ -50,16 +50,17 @@ C {lab_pin.sym} 1120 -290 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 1080 -260 0 0 {name=l62 lab=senseb}
 C {lab_pin.sym} 1120 -230 0 1 {name=l63 lab=x}
 C {lab_pin.sym} 1120 -260 0 1 {name=l64 lab=vdd}
-T {about 65 nA into vp, so the amplifier drives towards more current at any offset} 1000 -180 0 0 0.3 0.3 {}
+T {about 0.27 uA into vp, so the amplifier drives towards more current at any offset;
+the switch sits at the vp end so the stack's charge never reaches vp after release} 1000 -180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -100 0 0 {name=MJ L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 -130 0 1 {name=l71 lab=vdd}
+C {lab_pin.sym} 1120 -130 0 1 {name=l71 lab=j0}
 C {lab_pin.sym} 1080 -100 0 0 {name=l72 lab=senseb}
-C {lab_pin.sym} 1120 -70 0 1 {name=l73 lab=j[8]}
+C {lab_pin.sym} 1120 -70 0 1 {name=l73 lab=vp}
 C {lab_pin.sym} 1120 -100 0 1 {name=l74 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -100 0 0 {name=MJL[7:0] L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 -130 0 1 {name=l81 lab=j[8:1]}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -100 0 0 {name=MJL[1:0] L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 -130 0 1 {name=l81 lab=vdd,j1}
 C {lab_pin.sym} 1280 -100 0 0 {name=l82 lab=vss}
-C {lab_pin.sym} 1320 -70 0 1 {name=l83 lab=j[7:1],vp}
+C {lab_pin.sym} 1320 -70 0 1 {name=l83 lab=j1,j0}
 C {lab_pin.sym} 1320 -100 0 1 {name=l84 lab=vdd}
 
 T {wire loads} 200 -100 0 0 0.3 0.3 {}

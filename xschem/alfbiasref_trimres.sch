@@ -2,10 +2,10 @@ v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname w=@w l=@l wsw=@wsw"
-template="w=0.69 l=6.465 wsw=64"
+template="w=0.69 l=9.18 wsw=64"
 }
 V {}
-S {.param w=0.69 l=6.465 wsw=64
+S {.param w=0.69 l=9.18 wsw=64
 .param n0=\{max(1,floor(wsw/4+0.5))\}
 .param n1=\{max(1,floor(wsw/8+0.5))\}
 .param n2=\{max(1,floor(wsw/16+0.5))\}
@@ -23,16 +23,16 @@ C {devices/iopin.sym} -200 -420 0 0 {name=p106 lab=mag3}
 C {devices/iopin.sym} -200 -390 0 0 {name=p107 lab=mag4}
 C {devices/iopin.sym} -200 -360 0 0 {name=p108 lab=mag5}
 T {written by xschem/alfbiasref_trimres.py, do not edit} -200 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -300 0 0 {name=RF[74:0]
+C {sky130_fd_pr/res_high_po.sym} 0 -300 0 0 {name=RF[75:0]
 W=w
 L=l
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 0 -330 0 0 {name=p1 sig_type=std_logic lab=a,f[73:0]}
-C {devices/lab_pin.sym} 0 -270 0 0 {name=p2 sig_type=std_logic lab=f[73:0],s5}
+C {devices/lab_pin.sym} 0 -330 0 0 {name=p1 sig_type=std_logic lab=a,f[74:0]}
+C {devices/lab_pin.sym} 0 -270 0 0 {name=p2 sig_type=std_logic lab=f[74:0],s5}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=p3 sig_type=std_logic lab=vss}
-T {fixed part, 75 units in series} 30 -330 0 0 0.2 0.2 {}
+T {fixed part, 76 units in series: R(code) = (139 - code) units} 30 -330 0 0 0.2 0.2 {}
 T {one unit throughout so segment ratios hold} 30 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 -300 0 0 {name=R5[31:0]
 W=w
