@@ -262,11 +262,11 @@ C {lab_pin.sym} 1620 2130 0 0 {name=l181 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1580 2160 0 0 {name=l182 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1620 2190 0 0 {name=l183 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 2160 0 0 {name=l184 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1600 2280 0 0 {name=RZ W=1 L=160 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 2280 0 0 {name=RZ W=1 L=370 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 2250 0 0 {name=l185 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1600 2310 0 0 {name=l186 sig_type=std_logic lab=miller}
 C {lab_pin.sym} 1580 2280 0 0 {name=l187 sig_type=std_logic lab=vss}
-T {52 kohm puts the zero near 1 MHz} 1660 2270 0 0 0.2 0.2 {}
+T {120 kohm puts the zero near 150 kHz, on the branch-node pole} 1660 2270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 2400 0 0 {name=CC model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 2370 0 0 {name=l188 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1600 2430 0 0 {name=l189 sig_type=std_logic lab=miller}
