@@ -5,7 +5,7 @@ trim decoder truth table, open-pin code and idle current
 
 * driven decoder, pins through 1k
 vdrive sup 0 {vdd}
-xdriven sup 0 b0 b1 m0 m1 m2 m3 m4 m5 k0 k1 k2 q0 q1 q2 q3 q4 q5 alfbiasref_trim_dec
+xdriven sup 0 b0 b1 m0 m1 m2 m3 m4 m5 k0 k1 k2 q0 q1 q2 q3 q4 q5 r0 r1 r2 r3 r4 r5 alfbiasref_trim_dec
 vb0 gb0 0 0
 vb1 gb1 0 0
 vm0 gm0 0 0
@@ -25,7 +25,7 @@ rm5 gm5 m5 1k
 
 * decoder with every input left open
 vopen supopen 0 {vdd}
-xopen supopen 0 ob0 ob1 om0 om1 om2 om3 om4 om5 ok0 ok1 ok2 oq0 oq1 oq2 oq3 oq4 oq5 alfbiasref_trim_dec
+xopen supopen 0 ob0 ob1 om0 om1 om2 om3 om4 om5 ok0 ok1 ok2 oq0 oq1 oq2 oq3 oq4 oq5 or0 or1 or2 or3 or4 or5 alfbiasref_trim_dec
 
 .control
 set num_threads=1
@@ -66,7 +66,7 @@ while bank < 4
   alter vb0 dc = $&level
   let level = high * bank1
   alter vb1 dc = $&level
-  let expect = vector(9)
+  let expect = vector(15)
   let expect[0] = (bank0 + bank1) gt 0
   let expect[1] = bank1
   let expect[2] = bank0 * bank1
@@ -76,13 +76,14 @@ while bank < 4
     let bit = 0
     while bit < 6
       let expect[bit + 3] = rest - 2 * floor(rest / 2)
+      let expect[bit + 9] = expect[bit + 3]
       let level = high * expect[bit + 3]
       alter vm$&bit dc = $&level
       let rest = floor(rest / 2)
       let bit = bit + 1
     end
     op
-    let out = vector(9)
+    let out = vector(15)
     let out[0] = v(k0)
     let out[1] = v(k1)
     let out[2] = v(k2)
@@ -92,8 +93,14 @@ while bank < 4
     let out[6] = v(q3)
     let out[7] = v(q4)
     let out[8] = v(q5)
+    let out[9] = v(r0)
+    let out[10] = v(r1)
+    let out[11] = v(r2)
+    let out[12] = v(r3)
+    let out[13] = v(r4)
+    let out[14] = v(r5)
     let miss = abs(out / const.high - expect)
-    let failed = mean(miss gt 0.1) * 9
+    let failed = mean(miss gt 0.1) * 15
     set failed = $&failed
     setplot const
     let errors = errors + $failed

@@ -4,7 +4,7 @@
 
 * trim decode and pin pulls
 xdec vdd vss bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5 key0 key1 key2
-+ magb0 magb1 magb2 magb3 magb4 magb5 alfbiasref_trim_dec
++ magb0 magb1 magb2 magb3 magb4 magb5 magq0 magq1 magq2 magq3 magq4 magq5 alfbiasref_trim_dec
 
 * blocks
 xcore vdd vss vg vcas vp vn vd key0 key1 key2 alfbiasref_core
@@ -15,7 +15,7 @@ xout vdd vss vg vcas iout1 iout2 alfbiasref_outmirror
 * trim chains, one shared code
 xr1a vp vss vss magb0 magb1 magb2 magb3 magb4 magb5 alfbiasref_trimres w=0.69 l=9.18 wsw=64
 xr1b vn vss vss magb0 magb1 magb2 magb3 magb4 magb5 alfbiasref_trimres w=0.69 l=9.18 wsw=64
-xr2 vn vd vss magb0 magb1 magb2 magb3 magb4 magb5 alfbiasref_trimres w=2.85 l=4.49 wsw=480
+xr2 vn vd vss magq0 magq1 magq2 magq3 magq4 magq5 alfbiasref_trimres w=2.85 l=4.49 wsw=480
 
 * deep n-well junctions of the DTMOS units, which extraction does not give.
 * each deep n-well is tied to its own unit's p-well, so only ps2dn is instanced:
