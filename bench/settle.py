@@ -58,8 +58,8 @@ def read_waveform(text):
     return times, currents
 
 
-def evaluate(log_text, data_text):
-    final = read_log_value(log_text, "i_final_op")
+def evaluate(log_text, data_text, tag=""):
+    final = read_log_value(log_text, "i_final_op" + (f"_{tag}" if tag else ""))
     start = read_log_value(log_text, "t_start")
     times, currents = read_waveform(data_text)
     if not times[0] <= start < times[-1]:
@@ -78,16 +78,20 @@ def main():
     directory = os.environ.get("SIGNOFF_DIR")
     if not directory:
         fail("SIGNOFF_DIR is not set")
+    # each tag names one more run of the deck: i_final_op_TAG in run.log, startup_TAG.dat
+    results = []
     try:
         with open(os.path.join(directory, "run.log")) as handle:
             log_text = handle.read()
-        with open(os.path.join(directory, "startup.dat")) as handle:
-            data_text = handle.read()
-        settle_us, stalled = evaluate(log_text, data_text)
+        for tag in [""] + sys.argv[1:]:
+            name = f"startup_{tag}.dat" if tag else "startup.dat"
+            with open(os.path.join(directory, name)) as handle:
+                results.append(evaluate(log_text, handle.read(), tag))
     except (OSError, ValueError) as error:
         fail(error)
-    print(f"settle_us = {settle_us:.6g}")
-    print(f"stalled = {stalled}")
+    for settle_us, stalled in results:
+        print(f"settle_us = {settle_us:.6g}")
+        print(f"stalled = {stalled}")
 
 
 if __name__ == "__main__":

@@ -37,6 +37,20 @@ echo "i_final_op = $&ifinal"
 echo "t_start = 0"
 tran 20n 60u
 wrdata startup.dat i(vmeas1)
+
+* input pair skewed by 3 mV each way, so a wrong-sign offset cannot park the loop
+alter @m.xdut.xopen.xamp.xmi1.msky130_fd_pr__pfet_01v8_lvt[delvto] = 0.003
+op
+let ifinal = i(vmeas1)
+echo "i_final_op_pos = $&ifinal"
+tran 20n 60u
+wrdata startup_pos.dat i(vmeas1)
+alter @m.xdut.xopen.xamp.xmi1.msky130_fd_pr__pfet_01v8_lvt[delvto] = -0.003
+op
+let ifinal = i(vmeas1)
+echo "i_final_op_neg = $&ifinal"
+tran 20n 60u
+wrdata startup_neg.dat i(vmeas1)
 .endc
 
 .end
