@@ -31,3 +31,8 @@ test: netlists unit signoff
 
 clean:
 	rm -rf build
+
+# longer than CI: start-up and trim chain on 30 mismatch samples, results in doc/long_runs.md
+.PHONY: mismatch
+mismatch: netlists
+	signoff sim long/mismatch.toml startup startup_slow trimres --out build/signoff/mismatch
