@@ -38,14 +38,19 @@ echo "t_start = 1e-3"
 tran 200n 1.06m
 wrdata startup.dat i(vmeas1)
 
-* input pair skewed by 3 mV each way, so a wrong-sign offset cannot park the loop
-alter @m.xdut.xopen.xamp.xmi1.msky130_fd_pr__pfet_01v8_lvt[delvto] = 0.003
+* input pair skewed by 3 mV each way, so a wrong-sign offset cannot park the loop.
+* the corner's own threshold shift lives in the same delvto, so the skew is added to it
+let shift = @m.xdut.xopen.xamp.xmi1.msky130_fd_pr__pfet_01v8_lvt[delvto]
+set shift_held = $&shift
+let skewed = $shift_held + 0.003
+alter @m.xdut.xopen.xamp.xmi1.msky130_fd_pr__pfet_01v8_lvt[delvto] = $&skewed
 op
 let ifinal = i(vmeas1)
 echo "i_final_op_pos = $&ifinal"
 tran 200n 1.06m
 wrdata startup_pos.dat i(vmeas1)
-alter @m.xdut.xopen.xamp.xmi1.msky130_fd_pr__pfet_01v8_lvt[delvto] = -0.003
+let skewed = $shift_held - 0.003
+alter @m.xdut.xopen.xamp.xmi1.msky130_fd_pr__pfet_01v8_lvt[delvto] = $&skewed
 op
 let ifinal = i(vmeas1)
 echo "i_final_op_neg = $&ifinal"

@@ -38,13 +38,16 @@ Where a run has not been made yet, or misses its limit, the last column says so.
      - The start-up senses DTMOS current through a replica on vp against a 65 nA threshold,
        pulls vg low, holds the second-stage gate x at vdd and injects current into vp.
      - ``function`` on 30 mismatch samples, each from a power-up transient
-       (spread_untrimmed); ``startup`` and ``startup_slow``.
+       (spread_untrimmed); ``startup`` and ``startup_slow``, each run three times with the input
+       pair skewed by 0, +3 and -3 mV (delvto on one input device); ``make mismatch`` runs both
+       ramps on 30 mismatch samples at ss_cold.
    * - R4
      - A 4 um x 4 um DTMOS unit at 1 uA is in moderate inversion, with dV near 80 mV and a slope
        the bank cannot reach.
      - Major
      - Unit W/L of 20 (W 20 um, L 1 um, four fingers).
-     - ``dtmos`` block bench: inversion coefficient and dV against VT ln K at each corner.
+     - ``dtmos`` block bench, row dtmos_inversion. Unmet: the channel sits at an inversion
+       coefficient of 0.20 to 0.30 at 1.5 uA with W/L 20, so the row is on the pending list.
    * - R5
      - Scaling all three resistors moves the DTMOS current density and so the slope after the
        bank code was chosen.
@@ -63,12 +66,14 @@ Where a run has not been made yet, or misses its limit, the last column says so.
      - Breaks trim_step
      - R(code) = (138 - code) Ru, so R(63) is 75 units and one unit is 1.33 % of it. Each switch
        is sized with its segment.
-     - ``trim`` bench (trim_step, trim_range_up, trim_range_down) and the ``trimres`` bench at
-       all 64 codes.
+     - ``trim`` bench (trim_step, trim_range_up, trim_range_down), the ``trimres`` bench at all
+       64 codes, and ``make mismatch`` on 30 samples. The measured exponent e is near 0.062, so
+       the fixed part is 76 units, not 75.
    * - R8
      - The trim switches' on-resistance follows vdd and was missing from the dc supply budget.
      - Major
-     - Switch width sized with the segment so that Ron/R is one small constant.
+     - Switch width sized with the segment so that Ron/R is at most 0.5 %, the widest switch on
+       the LSB.
      - ``psr`` bench, dc_per_v at codes 0 and 63.
    * - R9
      - The amplifier input range missed the hot branch voltage near 0.31 V.
@@ -91,5 +96,6 @@ Where a run has not been made yet, or misses its limit, the last column says so.
      - Switches sized for the dc budget put pF of vdd-driven gate capacitance on R2, and the
        nominal code hides the 1 MHz coupling that high codes show.
      - Major
-     - ac_per_v and pm_deg are reported as the worst of codes 0, 40 and 63.
+     - R2's switch gates are driven from a quiet rail inside the decoder (300 kohm and 10 pF).
+       ac_per_v and pm_deg are reported as the worst of codes 0, 40 and 63.
      - ``psr`` and ``stb`` at codes 0, 40 and 63.
