@@ -36,3 +36,8 @@ clean:
 .PHONY: mismatch
 mismatch: netlists
 	signoff sim long/mismatch.toml startup startup_slow trimres --out build/signoff/mismatch
+
+# datasheet curves from the last signoff run
+.PHONY: plots
+plots:
+	$(PYTHON) doc/plots.py build/signoff/alfbiasref

@@ -5,12 +5,12 @@ trim chain resistance over all 64 magnitude codes
 
 * r1 type, from a branch node to ground
 va1 a1 0 0.4
-xr1 a1 0 0 m0 m1 m2 m3 m4 m5 alfbiasref_trimres w=0.69 l=9.18 wsw=64
+xr1 a1 0 0 m0 m1 m2 m3 m4 m5 alfbiasref_trimres w=0.69 l=6.04 wsw=64
 
 * r2 type, between vn and vd
 va2 a2 0 0.4
 vb2 b2 0 0.33
-xr2 a2 b2 0 m0 m1 m2 m3 m4 m5 alfbiasref_trimres w=2.85 l=4.49 wsw=480
+xr2 a2 b2 0 m0 m1 m2 m3 m4 m5 alfbiasref_trimres w=2.85 l=5.46 wsw=410
 
 * code pins through 1k
 vsup sup 0 {vdd}

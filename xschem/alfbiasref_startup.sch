@@ -20,11 +20,11 @@ C {lab_pin.sym} 320 -370 0 1 {name=l13 lab=u0,sense}
 C {lab_pin.sym} 320 -400 0 1 {name=l14 lab=vdd}
 T {DTMOS replica on vp in its own deep n-well, twice DT0: a few nA at the false point,
 about 1.8 uA in operation, so the 0.27 uA threshold holds for any offset} 200 -320 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -220 0 0 {name=MR L=1 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -220 0 0 {name=MR L=1 W=40 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -250 0 1 {name=l21 lab=sense}
 C {lab_pin.sym} 280 -220 0 0 {name=l22 lab=vp}
 C {lab_pin.sym} 320 -190 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} 320 -220 0 1 {name=l24 lab=vp}
+C {lab_pin.sym} 320 -220 0 1 {name=l24 lab=vss}
 
 T {inverter, long channels limit crowbar while sense crosses} 600 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -400 0 0 {name=MIP L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
