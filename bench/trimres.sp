@@ -5,12 +5,12 @@ trim chain resistance over all 64 magnitude codes
 
 * r1 type, from a branch node to ground
 va1 a1 0 0.4
-xr1 a1 0 0 m0 m1 m2 m3 m4 m5 alfbiasref_trimres w=0.69 l=6.04 wsw=64
+xr1 a1 0 0 m0 m1 m2 m3 m4 m5 alfbiasref_trimres w=0.69 l=6.04 wsw=72
 
 * r2 type, between vn and vd
 va2 a2 0 0.4
 vb2 b2 0 0.33
-xr2 a2 b2 0 m0 m1 m2 m3 m4 m5 alfbiasref_trimres w=2.85 l=5.46 wsw=410
+xr2 a2 b2 0 m0 m1 m2 m3 m4 m5 alfbiasref_trimres w=2.85 l=5.46 wsw=460
 
 * code pins through 1k
 vsup sup 0 {vdd}
@@ -96,7 +96,7 @@ while chain < 3
 
 * switch on-resistance against its own segment, with the unit taken from the fixed part
   let current = drop * g
-  let unit = fixed / (76 * current)
+  let unit = fixed / (76.25 * current)
   let ronlsb = 100 * lsb[1] / (current[1] - lsb[1] / unit[1]) / unit[1]
   let ronmsb = 100 * msb[32] / (current[32] - msb[32] / (32 * unit[32])) / (32 * unit[32])
   let ron = ronlsb

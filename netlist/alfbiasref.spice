@@ -13,15 +13,14 @@ xstart vdd vss vg x vp alfbiasref_startup
 xout vdd vss vg vcas iout1 iout2 alfbiasref_outmirror
 
 * trim chains, one shared code
-xr1a vp vss vss magb0 magb1 magb2 magb3 magb4 magb5 alfbiasref_trimres w=0.69 l=6.04 wsw=64
-xr1b vn vss vss magb0 magb1 magb2 magb3 magb4 magb5 alfbiasref_trimres w=0.69 l=6.04 wsw=64
-xr2 vn vd vss magq0 magq1 magq2 magq3 magq4 magq5 alfbiasref_trimres w=2.85 l=5.46 wsw=410
+xr1a vp vss vss magb0 magb1 magb2 magb3 magb4 magb5 alfbiasref_trimres w=0.69 l=6.04 wsw=72
+xr1b vn vss vss magb0 magb1 magb2 magb3 magb4 magb5 alfbiasref_trimres w=0.69 l=6.04 wsw=72
+xr2 vn vd vss magq0 magq1 magq2 magq3 magq4 magq5 alfbiasref_trimres w=2.85 l=5.46 wsw=460
 
 * deep n-well junctions of the DTMOS units, which extraction does not give.
 * each deep n-well is tied to its own unit's p-well, so only ps2dn is instanced:
 * the shorted pw2dn carries nothing and stalls ngspice's transient
 xps0 vss vp sky130_fd_pr__model__parasitic__diode_ps2dn area=196 perim=56
-xpsr vss vp sky130_fd_pr__model__parasitic__diode_ps2dn area=392 perim=84
 xps1 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=196 perim=56
 xps2 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=196 perim=56
 xps3 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=196 perim=56

@@ -18,8 +18,9 @@ C {lab_pin.sym} 320 -430 0 1 {name=l11 lab=vdd,u0}
 C {lab_pin.sym} 280 -400 0 0 {name=l12 lab=vss}
 C {lab_pin.sym} 320 -370 0 1 {name=l13 lab=u0,sense}
 C {lab_pin.sym} 320 -400 0 1 {name=l14 lab=vdd}
-T {DTMOS replica on vp in its own deep n-well, twice DT0: a few nA at the false point,
-about 1.8 uA in operation, so the 0.27 uA threshold holds for any offset} 200 -320 0 0 0.3 0.3 {}
+T {lvt replica with only its gate on vp: nA at the false point, about 2 uA in operation,
+so the 0.27 uA threshold holds for any offset. a DTMOS replica with its body on vp and its
+drain near ground took a vdd-dependent junction current from DT0 at 110 C} 200 -320 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -220 0 0 {name=MR L=1 W=40 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -250 0 1 {name=l21 lab=sense}
 C {lab_pin.sym} 280 -220 0 0 {name=l22 lab=vp}

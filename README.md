@@ -19,7 +19,7 @@ start-up keeps the loop away from its false operating point.
            │               │                │                 │
      ┌─────┴─────┐   ┌─────┴──────┐   ┌─────┴──────┐   ┌──────┴──────┐
      │ startup   │vg │ erramp     │vga│ core       │vg │ outmirror   │── iout1
-     │ DTMOS     ├──>│ folded     ├──>│ P1 P2      ├──>│ 2 cascoded  │── iout2
+     │ lvt       ├──>│ folded     ├──>│ P1 P2      ├──>│ 2 cascoded  │── iout2
      │ replica   │ x │ PMOS in,   │ vg│ DT0, bank  │   │ copies,     │
      │ on vp     ├──>│ PMOS CS    │   │ of 10,     │<──┤ vcas bias   │
      └─────▲─────┘   │ Miller     │   │ key switch │vcas└────────────┘
@@ -34,7 +34,7 @@ start-up keeps the loop away from its false operating point.
 |---|---|---|
 | `alfbiasref_core` | xschem | P1/P2 cascoded pair with dummies, DT0 with seven parallel switches, ten bank units with their keying switches, four dummies |
 | `alfbiasref_erramp` | xschem | lvt PMOS input pair folded into NMOS cascodes, lvt PMOS common-source second stage, 10 pF Miller capacitor with a 120 kohm nulling resistor |
-| `alfbiasref_startup` | xschem | DTMOS replica on vp against a 0.27 uA pull-up; pulls vg low, holds x at vdd and injects current into vp while the units carry no current |
+| `alfbiasref_startup` | xschem | lvt replica with its gate on vp against a 0.27 uA pull-up; pulls vg low, holds x at vdd and injects current into vp while the units carry no current |
 | `alfbiasref_trimres` | xschem (typed out by `xschem/alfbiasref_trimres.py`) | 76 fixed res_high_po units and binary segments of 32 to 1 units, each bypassed by a switch sized with its segment |
 | `alfbiasref_outmirror` | xschem | two cascoded copies of the P1/P2 unit and the vcas bias |
 | `alfbiasref_trim_dec` | SPICE, sky130_fd_sc_hd | thermometer bank decode, magnitude buffers, the quiet rail for R2's gates, weak pulls to the nominal code |

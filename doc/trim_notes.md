@@ -13,4 +13,8 @@
 
 ## Chain figures
 
-The reach is measured against code 40. On resistance alone, code 0 gives 28.9% less current than code 40. With the current going as R^-(1+e), this is about 29.7%. The 30% down reach therefore needs a nominal code of 41 or higher, or a longer chain.
+The chain was first built with a fixed part of 75 units, so R(code) = (138 - code) units. In the whole
+circuit the current goes as R to the power -(1 + e) with e near 0.062, not the 0.03 the chain was sized
+for, and the top step read 1.42 % against the 1.4 % limit. The fixed part is now 76 units, which
+trades a little of the down reach (30.2 % at tt) for a top step of 1.40 %. Both margins are thin, and
+the trim bench reports them at every corner.
