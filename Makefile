@@ -1,3 +1,6 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
@@ -19,7 +22,7 @@ build/netlist/%.spice: xschem/%.sch
 	@test -s $@ || { echo "no netlist for $<"; exit 1; }
 
 sim: netlists
-	signoff sim $(CONFIG) function --corner tt | grep -E 'iout_ua|idd_ua|SIGNOFF|error' 
+	signoff sim $(CONFIG) function --corner tt --samples 0 --out build/signoff/sim | grep -E '^function|^row|rror'
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -35,8 +35,10 @@ Where a run has not been made yet, or misses its limit, the last column says so.
      - A start-up window of 20 to 50 % of nominal overlaps the false operating point, so a die
        with a wrong-sign offset parks at 23 to 38 % of nominal.
      - Breaks startup_slow
-     - The start-up senses DTMOS current through a replica on vp against a 65 nA threshold,
-       pulls vg low, holds the second-stage gate x at vdd and injects current into vp.
+     - The start-up senses vp through an lvt replica (gate on vp, body on vss) against a
+       0.27 uA threshold, pulls vg low, holds the second-stage gate x at vdd and injects current
+       into vp. A DTMOS replica was tried first and bent the temperature curve at 110 C through
+       its body junctions.
      - ``function`` on 30 mismatch samples, each from a power-up transient
        (spread_untrimmed); ``startup`` and ``startup_slow``, each run three times with the input
        pair skewed by 0, +3 and -3 mV (delvto on one input device); ``make mismatch`` runs both
