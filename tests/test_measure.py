@@ -328,9 +328,9 @@ def test_settle_parse_rejects(log, data):
         settle.evaluate(log, data)
 
 
-def run_settle(directory):
+def run_settle(directory, *tags):
     environment = dict(os.environ, SIGNOFF_DIR=str(directory))
-    return subprocess.run([sys.executable, os.path.join(ROOT, "bench", "settle.py")],
+    return subprocess.run([sys.executable, os.path.join(ROOT, "bench", "settle.py"), *tags],
                           env=environment, capture_output=True, text=True)
 
 
@@ -345,3 +345,21 @@ def test_settle_script_exit(tmp_path):
 
     (tmp_path / "startup.dat").write_text("0 1e-6\n1e-6 garbage\n")
     assert run_settle(tmp_path).returncode != 0
+
+
+def test_settle_script_tags(tmp_path):
+    # the skewed runs: a stalled one must be reported even when the plain run settles
+    log = read_case("run.log") + "i_final_op_pos = 2e-06\n"
+    (tmp_path / "run.log").write_text(log)
+    (tmp_path / "startup.dat").write_text(read_case("startup.dat"))
+    assert run_settle(tmp_path, "pos").returncode != 0
+
+    stalled = "\n".join(f"{time * 1e-6:.6e} {1.5e-6:.6e}" for time in range(0, 31))
+    (tmp_path / "startup_pos.dat").write_text(stalled)
+    completed = run_settle(tmp_path, "pos")
+    assert completed.returncode == 0
+    lines = completed.stdout.splitlines()
+    assert lines.count("stalled = 0") == 1 and lines.count("stalled = 1") == 1
+    assert len([line for line in lines if line.startswith("settle_us = ")]) == 2
+
+    assert run_settle(tmp_path, "neg").returncode != 0

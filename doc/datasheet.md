@@ -37,6 +37,8 @@ the codes that the trim search picks at each corner at 1.8 V, held at the corner
 | Largest magnitude step | adjacent codes | 1.397 worst (ff_hot) | | | % |
 | Bank slope step | chord 27 to 85 C, per bank code | 55 to 78 | | | ppm/C |
 
+The two curves below are drawn by `doc/plots.py` (`make plots`) from that run.
+
 The output current after trim over temperature, at each corner:
 
 ![trimmed output current against temperature](iout_vs_temperature.png)
