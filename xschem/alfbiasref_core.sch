@@ -46,27 +46,27 @@ C {lab_pin.sym} 680 -400 0 0 {name=l52 lab=vdd}
 C {lab_pin.sym} 720 -370 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 720 -400 0 1 {name=l54 lab=vdd}
 
-T {DTMOS units: gate, drain and own p-well tied; W/L 20 keeps the
-inversion coefficient under 0.1 at DT0's highest current} 200 -160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -60 0 0 {name=MDT0 L=1 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {DTMOS units: gate, drain and own p-well tied; W/L 30 keeps the
+inversion coefficient under 0.1 at DT0's highest current (W/L 20 gave 0.14)} 200 -160 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -60 0 0 {name=MDT0 L=1 W=30 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -90 0 1 {name=l61 lab=vp}
 C {lab_pin.sym} 280 -60 0 0 {name=l62 lab=vp}
 C {lab_pin.sym} 320 -30 0 1 {name=l63 lab=s0}
 C {lab_pin.sym} 320 -60 0 1 {name=l64 lab=vp}
 T {bank, K = 7 + keyed count} 500 -160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -60 0 0 {name=MDT[9:0] L=1 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -60 0 0 {name=MDT[9:0] L=1 W=30 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -90 0 1 {name=l71 lab=vd}
 C {lab_pin.sym} 480 -60 0 0 {name=l72 lab=vd}
 C {lab_pin.sym} 520 -30 0 1 {name=l73 lab=sb[9:0]}
 C {lab_pin.sym} 520 -60 0 1 {name=l74 lab=vd}
 T {array dummies} 700 -160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -60 0 0 {name=MDD[3:0] L=1 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -60 0 0 {name=MDD[3:0] L=1 W=30 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -90 0 1 {name=l81 lab=vss}
 C {lab_pin.sym} 680 -60 0 0 {name=l82 lab=vss}
 C {lab_pin.sym} 720 -30 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 720 -60 0 1 {name=l84 lab=vss}
 
-T {keying switches: 0.1 mV drop at a bank unit's 0.12 uA; L 0.5 keeps
+T {keying switches: 0.1 mV drop at a bank unit's 0.15 uA; L 0.5 keeps
 an open unit's leakage low at ff_hot} 200 40 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 140 0 0 {name=MS[9:0] L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 110 0 1 {name=l91 lab=sb[9:0]}
