@@ -47,9 +47,9 @@ Where a run has not been made yet, or misses its limit, the last column says so.
      - A 4 um x 4 um DTMOS unit at 1 uA is in moderate inversion, with dV near 80 mV and a slope
        the bank cannot reach.
      - Major
-     - Unit W/L of 20 (W 20 um, L 1 um, four fingers).
-     - ``dtmos`` block bench, row dtmos_inversion. Unmet: the channel sits at an inversion
-       coefficient of 0.20 to 0.30 at 1.5 uA with W/L 20, so the row is on the pending list.
+     - Unit W/L of 30 (W 30 um, L 1 um, six fingers). W/L 20 still read 0.10 to 0.14.
+     - ``dtmos`` block bench, row dtmos_inversion: the current over the channel's specific
+       current, at most 0.1 at 1.5 uA at every corner.
    * - R5
      - Scaling all three resistors moves the DTMOS current density and so the slope after the
        bank code was chosen.

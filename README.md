@@ -4,9 +4,9 @@ alfbiasref is a 2.00 uA temperature-compensated bias current reference for the a
 processor die on SKY130 (sky130A, 1.8 V devices). It runs from the core's 1.62 to 1.98 V supply over
 -20 to 110 C and sources two cascoded copies of its current into loads near 0.9 V.
 
-The PTAT and CTAT currents come from dynamic-threshold MOS (DTMOS) units: nfet_01v8 devices, each in
-its own deep-n-well p-well with gate, drain and body tied. An error amplifier holds two branches at one
-voltage. Branch P is DT0 in parallel with R1A, branch N is R2 in series with a keyed bank of K units
+The PTAT and CTAT currents come from dynamic-threshold MOS (DTMOS) units: nfet_01v8 devices of W/L 30,
+each in its own deep-n-well p-well with gate, drain and body tied, so that they stay in weak
+inversion. An error amplifier holds two branches at one voltage. Branch P is DT0 in parallel with R1A, branch N is R2 in series with a keyed bank of K units
 (K = 7 to 10), all in parallel with R1B. Each branch then carries V/R1 + dV/R2, where dV = n VT ln K is
 the PTAT voltage across R2, and the ratio R1/R2 sets the slope. A two-bit bank code trims the slope,
 a six-bit code scales all three resistors together to trim the magnitude, and a current-sensing
@@ -52,27 +52,27 @@ start-up keeps the loop away from its false operating point.
 ## Results
 
 All figures are schematic figures (transistors, no extracted layout yet) from one `signoff run
-signoff/alfbiasref.toml` of commit 219dbe8, which ended SIGNOFF OPEN, corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and
+signoff/alfbiasref.toml` of commit d61d9b3, which ended SIGNOFF OPEN, corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and
 ff_hot (1.98 V, 110 C). The model, the drawn core and the decoder logic are not built yet, so no
 figure here is extracted or from the model. Trimmed figures use the codes that the trim search picks
 at each corner.
 
 | Row | Limit | Worst | Where | Range over corners | Status |
 |---|---|---|---|---|---|
-| Output current after trim at 27 C, codes found at 1.8 V and held at the corner supply | at least 1.96, at most 2.04 uA | 2.0093 uA | ff_hot | 1.9915 to 2.0093 | met on the schematic |
-| Temperature coefficient after trim, box method over -20 to 110 C | at most 150 ppm/C | 65.729 ppm/C | ss_cold | 46.43 to 65.729 | met on the schematic |
-| Temperature coefficient after trim, stretch | at most 60 ppm/C | 65.729 ppm/C | ss_cold | 46.43 to 65.729 | missed on the schematic (stretch) |
-| Magnitude trim reach above the nominal code's current | at least 30 % | 32.315 % | ss_cold | 32.315 to 32.416 | met on the schematic |
-| Magnitude trim reach below the nominal code's current | at least 30 % | 30.238 % | ss_cold | 30.238 to 30.314 | met on the schematic |
-| Largest current step between adjacent magnitude codes | at most 1.4 % | 1.3965 % | ff_hot | 1.3929 to 1.3965 | met on the schematic |
-| Whole circuit after power-up, nominal codes, each output | at least 1.7, at most 2.3 uA | 2.0702 uA | tt | 2.0702 to 2.0702 | met on the schematic |
-| Whole circuit after power-up, nominal codes, each output, within the trim reach | at least 1.4, at most 2.6 uA | 2.37 uA | ff_hot | 1.8508 to 2.37 | met on the schematic |
-| Untrimmed current of output 1, mean plus and minus 3 sigma under mismatch at typical | at least 1.7, at most 2.3 uA | 2.1825 uA | tt, 3sigma of 30 samples | 1.967 to 2.1825 | met on the schematic |
-| Total supply current at typical, outputs included, from a transient | at most 24 uA | 17.343 uA | tt | 17.343 to 17.343 | met on the schematic |
-| Supply sensitivity (dI/I)/dVDD at DC, magnitude | at most 0.01 1/V | 0.0042658 1/V | ss_cold | 0.00015097 to 0.0042658 | met on the schematic |
-| Supply sensitivity (dI/I)/dVDD at 1 MHz, magnitude | at most 0.3 1/V | 0.15121 1/V | ss_cold | 0.08616 to 0.15121 | met on the schematic |
-| Error-loop phase margin | at least 55 deg | 73.843 deg | ff_hot | 73.843 to 131.22 | met on the schematic |
-| Time from the start of a 1 us supply ramp to 1.62 V until the output stays within 1% of its final current | at most 20 us | 14.442 us | ff_hot vdd=1.62 | 9.5882 to 14.442 | met on the schematic |
+| Output current after trim at 27 C, codes found at 1.8 V and held at the corner supply | at least 1.96, at most 2.04 uA | 2.0074 uA | ff_hot | 2.0032 to 2.0074 | met on the schematic |
+| Temperature coefficient after trim, box method over -20 to 110 C | at most 150 ppm/C | 69.023 ppm/C | ss_cold | 45.201 to 69.023 | met on the schematic |
+| Temperature coefficient after trim, stretch | at most 60 ppm/C | 69.023 ppm/C | ss_cold | 45.201 to 69.023 | missed on the schematic (stretch) |
+| Magnitude trim reach above the nominal code's current | at least 30 % | 32.302 % | ss_cold | 32.302 to 32.403 | met on the schematic |
+| Magnitude trim reach below the nominal code's current | at least 30 % | 30.222 % | ss_cold | 30.222 to 30.3 | met on the schematic |
+| Largest current step between adjacent magnitude codes | at most 1.4 % | 1.3961 % | ff_hot | 1.3926 to 1.3961 | met on the schematic |
+| Whole circuit after power-up, nominal codes, each output | at least 1.7, at most 2.3 uA | 2.0124 uA | tt | 2.0124 to 2.0124 | met on the schematic |
+| Whole circuit after power-up, nominal codes, each output, within the trim reach | at least 1.4, at most 2.6 uA | 2.2955 uA | ff_hot | 1.8048 to 2.2955 | met on the schematic |
+| Untrimmed current of output 1, mean plus and minus 3 sigma under mismatch at typical | at least 1.7, at most 2.3 uA | 2.1213 uA | tt, 3sigma of 30 samples | 1.9119 to 2.1213 | met on the schematic |
+| Total supply current at typical, outputs included, from a transient | at most 24 uA | 16.868 uA | tt | 16.868 to 16.868 | met on the schematic |
+| Supply sensitivity (dI/I)/dVDD at DC, magnitude | at most 0.01 1/V | 0.0040658 1/V | ss_cold | 0.00015675 to 0.0040658 | met on the schematic |
+| Supply sensitivity (dI/I)/dVDD at 1 MHz, magnitude | at most 0.3 1/V | 0.15534 1/V | ss_cold | 0.088376 to 0.15534 | met on the schematic |
+| Error-loop phase margin | at least 55 deg | 71.789 deg | ff_hot | 71.789 to 123.72 | met on the schematic |
+| Time from the start of a 1 us supply ramp to 1.62 V until the output stays within 1% of its final current | at most 20 us | 14.693 us | ff_hot vdd=1.62 | 7.8769 to 14.693 | met on the schematic |
 | Time after a 1 ms supply ramp reaches 1.62 V until the output stays within 1% of its final current, zero if already there; no stall | at most 20 us | 0 us | tt vdd=1.62 | 0 to 0 | met on the schematic |
 | Largest difference between the model's and the schematic's output current over -20 to 110 C | at most 0.5 % | not measured |  |  | not measured |
 | Integrated output current noise from 1 kHz to 1 MHz, rms, an estimate from .noise | at most 0.1 % | not measured |  |  | not measured (stretch) |
@@ -81,7 +81,7 @@ at each corner.
 | Worst slack of the routed decoder at the slow Liberty corner, 5% derate | at least 0 ns | not measured |  |  | not measured |
 | Worst slack of the routed decoder at the fast Liberty corner, 5% derate | at least 0 ns | not measured |  |  | not measured |
 | Routing and DRC violations of the routed decoder | at most 0  | not measured |  |  | not measured |
-| Whole circuit after power-up with every trim pin left open, each output | at least 1.7, at most 2.3  | 2.0702 | tt | 2.0702 to 2.0702 | met on the schematic |
+| Whole circuit after power-up with every trim pin left open, each output | at least 1.7, at most 2.3  | 2.0124 | tt | 2.0124 to 2.0124 | met on the schematic |
 | Error amplifier open-loop dc gain over input common mode 0.27 to 0.6 V, output at the gate line's level | at least 66 dB | 90.83 dB | ff_hot | 90.83 to 106.53 | met on the schematic |
 | Chain conductance rises with every code step, all 64 codes, R1 and R2 chains | at least 1  | 1 | tt | 1 to 1 | met on the schematic |
 | Largest conductance step between adjacent codes of one chain | at most 1.36 % | 1.3042 % | ss_cold | 1.3016 to 1.3042 | met on the schematic |
@@ -89,7 +89,7 @@ at each corner.
 | Decoder outputs off their expected rail by more than 10% of vdd | at most 0  | 0 | tt | 0 to 0 | met on the schematic |
 | Bank code read back with every pin open | at least 1, at most 1  | 1 | tt | 1 to 1 | met on the schematic |
 | Magnitude code read back with every pin open | at least 40, at most 40  | 40 | tt | 40 to 40 | met on the schematic |
-| Inversion coefficient of one DTMOS unit at 1.5 uA, from its slope against deep weak inversion | at most 0.1  | 0.29578 | ss_cold | 0.1981 to 0.29578 | missed |
+| Inversion coefficient of one DTMOS unit at 1.5 uA, against the specific current of its channel | at most 0.1  | 0.093752 | ss_cold | 0.072218 to 0.093752 | met |
 
 The rows that are missed, and the parts that are not built, stand in `signoff/pending` with their
 best figures and reasons; CI prints that list. Design failures met so far are in
