@@ -18,3 +18,10 @@ circuit the current goes as R to the power -(1 + e) with e near 0.062, not the 0
 for, and the top step read 1.42 % against the 1.4 % limit. The fixed part is now 76 units, which
 trades a little of the down reach (30.2 % at tt) for a top step of 1.40 %. Both margins are thin, and
 the trim bench reports them at every corner.
+
+With all three resistors scaled by one series chain, the current steps grow towards the top code, so
+the largest step sits where the 30 % down reach forces it: at a fixed part of 76.25 units the top step
+is 1.393 to 1.396 % over the corners, and the 30-sample run of `make mismatch` adds a sigma of about
+0.016 % to the largest step. No fixed part meets both the step and the reach once mismatch is counted.
+A chain whose switched segments add conductance in parallel would give nearly equal current steps of
+about 1 % over the same reach, at the cost of a change to the plan's series chain.
