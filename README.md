@@ -6,8 +6,8 @@ processor die on SKY130 (sky130A, 1.8 V devices). It runs from the core's 1.62 t
 
 The PTAT and CTAT currents come from dynamic-threshold MOS (DTMOS) units: nfet_01v8 devices of W/L 30,
 each in its own deep-n-well p-well with gate, drain and body tied, so that they stay in weak
-inversion. An error amplifier holds two branches at one voltage. Branch P is DT0 in parallel with R1A, branch N is R2 in series with a keyed bank of K units
-(K = 7 to 10), all in parallel with R1B. Each branch then carries V/R1 + dV/R2, where dV = n VT ln K is
+inversion. An error amplifier holds two branches at one voltage. Branch P is DT0 in parallel with
+R1A, branch N is R2 in series with a keyed bank of K units (K = 7 to 10), all in parallel with R1B. Each branch then carries V/R1 + dV/R2, where dV = n VT ln K is
 the PTAT voltage across R2, and the ratio R1/R2 sets the slope. A two-bit bank code trims the slope,
 a six-bit code scales all three resistors together to trim the magnitude, and a current-sensing
 start-up keeps the loop away from its false operating point.
@@ -35,7 +35,7 @@ start-up keeps the loop away from its false operating point.
 | `alfbiasref_core` | xschem | P1/P2 cascoded pair with dummies, DT0 with seven parallel switches, ten bank units with their keying switches, four dummies |
 | `alfbiasref_erramp` | xschem | lvt PMOS input pair folded into NMOS cascodes, lvt PMOS common-source second stage, 10 pF Miller capacitor with a 120 kohm nulling resistor |
 | `alfbiasref_startup` | xschem | lvt replica with its gate on vp against a 0.27 uA pull-up; pulls vg low, holds x at vdd and injects current into vp while the units carry no current |
-| `alfbiasref_trimres` | xschem (typed out by `xschem/alfbiasref_trimres.py`) | 76 fixed res_high_po units and binary segments of 32 to 1 units, each bypassed by a switch sized with its segment |
+| `alfbiasref_trimres` | xschem (typed out by `xschem/alfbiasref_trimres.py`) | a fixed part of 76.25 res_high_po units and binary segments of 32 to 1 units, each bypassed by a switch sized with its segment |
 | `alfbiasref_outmirror` | xschem | two cascoded copies of the P1/P2 unit and the vcas bias |
 | `alfbiasref_trim_dec` | SPICE, sky130_fd_sc_hd | thermometer bank decode, magnitude buffers, the quiet rail for R2's gates, weak pulls to the nominal code |
 | `alfbiasref_open`, `alfbiasref` | SPICE | the top with the amplifier output (vga) and gate line (vg) as two ports, and the top that joins them; deep-n-well junctions |

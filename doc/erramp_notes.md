@@ -15,7 +15,7 @@ The error amplifier `alfbiasref_erramp` is a folded-cascode first stage with an 
 | Systematic input offset (mV) | -0.05 | -0.04 | -0.23 |
 | Offset sigma, 30 mismatch samples (mV) | 0.85 | 0.86 | 0.85 |
 
-Gain and offset come from `bench/erramp.sp` with out servoed to the level of vg. The resistances and transconductances come from the operating point of the same deck.
+Gain and offset come from `bench/erramp.sp` with out servoed to the level of vg, in `signoff sim` runs of the first cut at each corner, 30 mismatch samples for the offset sigma. The resistances and transconductances come from the operating point of the same deck. That cut had a 5 pF Miller capacitor and a 52 kohm nulling resistor. The loop now uses 10 pF and 120 kohm, which leaves the dc figures unchanged: the run of commit d61d9b3 gave 90.8 to 106.5 dB over the corners.
 
 ## Problems met
 
