@@ -13,9 +13,9 @@ xstart vdd vss vg x vp alfbiasref_startup
 xout vdd vss vg vcas iout1 iout2 alfbiasref_outmirror
 
 * trim chains, one shared code
-xr1a vp vss vss magb0 magb1 magb2 magb3 magb4 magb5 alfbiasref_trimres w=0.69 l=6.04 wsw=72
-xr1b vn vss vss magb0 magb1 magb2 magb3 magb4 magb5 alfbiasref_trimres w=0.69 l=6.04 wsw=72
-xr2 vn vd vss magq0 magq1 magq2 magq3 magq4 magq5 alfbiasref_trimres w=2.85 l=5.46 wsw=460
+xr1a vp vss vss magb0 magb1 magb2 magb3 magb4 magb5 alfbiasref_trimres w=0.69 l=6.19 wsw=72
+xr1b vn vss vss magb0 magb1 magb2 magb3 magb4 magb5 alfbiasref_trimres w=0.69 l=6.19 wsw=72
+xr2 vn vd vss magq0 magq1 magq2 magq3 magq4 magq5 alfbiasref_trimres w=2.85 l=5.28 wsw=460
 
 * deep n-well junctions of the DTMOS units, which extraction does not give.
 * each deep n-well is tied to its own unit's p-well, so only ps2dn is instanced:

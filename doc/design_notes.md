@@ -14,5 +14,5 @@ says otherwise.
 | ac_per_v of 0.58 /V at code 63 (0.87 /V with the final chain sizes), against 0.15 /V at code 40. | With every R2 switch on, about 1 pF of gate driven from vdd couples 1 MHz ripple into the R2 chain. Feeding only R2's gates from a quiet source gave 0.08 /V, R1's gave no change. | R2's switch gates are driven by six buffers on a quiet rail (300 kohm of res_high_po and 10 pF of MIM) inside the decoder. A scratch run of the same deck then gave 0.098 /V at code 63. |
 | The box temperature coefficient at tt stayed near 510 ppm/C with the chords centred, the current falling 6.3 % from 70 to 110 C, and psr_dc read 0.0129 /V at ff_hot, code 0. | The PTAT voltage across R2 stopped rising above 70 C (79.6 mV at 70 C and at 110 C). The start-up replica was a DTMOS unit with its body on vp and its drain pulled near ground in operation, so its body junctions conducted at 110 C and took a vdd-dependent current from DT0. | A mirror on the replica's drain kept the junctions off and gave 0.002 /V, but the start-up then oscillated between 0 and 8 uA, so it was dropped. The replica is now an nfet_01v8_lvt with its body on vss and only its gate on vp, which loads vp with no junction at all. psr_dc then read 0.0018 /V at ff_hot and the function bench 2.27 uA at ff_hot, against 2.09 uA before. |
 | The start-up runs with the input pair skewed by 3 mV stalled at ss_cold and ff_hot, with final currents of 3.0 and 0.63 uA. | `alter @m...[delvto]` replaced the kit's own threshold shift of the ss and ff corners on that device, so the skew was tens of mV, not 3 mV. | The deck reads the device's delvto and adds the skew to it. The skewed runs then shifted the final current by about 3 % each way and settled in 8 to 17 us at every corner. |
-| During a 1 us power-up the output carries 5 to 7 bursts of up to 9.5 uA in its first 5 us before the loop locks (tt, ss_cold and ff_hot, run of commit 219dbe8). The start-up rows are met. | The start-up pulls vg low hard and releases as soon as the replica conducts, while the amplifier's second stage is still held off, so the two hand vg back and forth until the first stage has slewed x. A weaker vg pull-down (L = 4 um) left the bursts in place (3 to 9 of them). Holding x one lvt threshold below vdd through a copy of the output device, so that x need not slew from vdd, made it worse: the start-up and the loop then oscillated for the whole 60 us run at tt and ss_cold. | Open. A load that must not see more than its nominal current during power-up needs a softer hand-over, for example releasing x before vg. |
+| During a 1 us power-up the output carries 5 or 6 bursts of up to 9.8 uA in its first 5 us before the loop locks (tt, ss_cold and ff_hot, run of commit d61d9b3). The start-up rows are met. | The amplifier's output sink is biased straight from nbias, while its first stage waits for two more slow nodes (pbias through MP and MD, then ncas). Until then x floats, the output device is off and the sink pulls vg down unopposed, so the current runs away. At each release the Miller capacitor, charged to about 1.2 V while x was held at vdd, also drives x down through the nulling resistor and vg jumps up, so the current collapses and the start-up re-arms about every 0.5 us. About 25 variants of the vg pull-down, an early feed of nbias, the vcas threshold and a faster pbias were tried at tt; the best left 3 bursts of 8.1 uA. Holding x one lvt threshold below vdd made the loop oscillate for the whole run. | Open. The first stage's bias must come up no later than the output sink, and the vg pull-down should stop near the working point instead of at ground; both change the amplifier's bias chain. |
 | The dtmos bench first read an inversion coefficient of 0.20 to 0.30 at 1.5 uA, and the figure hardly moved when the unit was made three times wider. | The first estimator took the ratio of the diode slope at 1.5 uA and at 1.5 nA and read it through the EKV interpolation. In this model the subthreshold slope itself changes with gate voltage, and at 110 C junction leakage bends the low point, so the ratio does not measure inversion. | The bench now divides the current by the channel's specific current, 4 n^2 VT^2 (dsqrt(Id)/dVg)^2, with n from the weak-inversion slope. W/L 20 then read 0.10 to 0.14, matching the hand estimate of the plan's review, and the units went to W/L 30 (W 30 um, L 1 um, six fingers), which reads 0.072 to 0.094. |
