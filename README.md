@@ -52,27 +52,27 @@ start-up keeps the loop away from its false operating point.
 ## Results
 
 All figures are schematic figures (transistors, no extracted layout yet) from one `signoff run
-signoff/alfbiasref.toml` of commit d61d9b3, which ended SIGNOFF OPEN, corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and
+signoff/alfbiasref.toml` of commit 2e98ac4, which ended SIGNOFF OPEN, corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and
 ff_hot (1.98 V, 110 C). The model, the drawn core and the decoder logic are not built yet, so no
 figure here is extracted or from the model. Trimmed figures use the codes that the trim search picks
 at each corner.
 
 | Row | Limit | Worst | Where | Range over corners | Status |
 |---|---|---|---|---|---|
-| Output current after trim at 27 C, codes found at 1.8 V and held at the corner supply | at least 1.96, at most 2.04 uA | 2.0074 uA | ff_hot | 2.0032 to 2.0074 | met on the schematic |
-| Temperature coefficient after trim, box method over -20 to 110 C | at most 150 ppm/C | 69.023 ppm/C | ss_cold | 45.201 to 69.023 | met on the schematic |
-| Temperature coefficient after trim, stretch | at most 60 ppm/C | 69.023 ppm/C | ss_cold | 45.201 to 69.023 | missed on the schematic (stretch) |
-| Magnitude trim reach above the nominal code's current | at least 30 % | 32.302 % | ss_cold | 32.302 to 32.403 | met on the schematic |
-| Magnitude trim reach below the nominal code's current | at least 30 % | 30.222 % | ss_cold | 30.222 to 30.3 | met on the schematic |
-| Largest current step between adjacent magnitude codes | at most 1.4 % | 1.3961 % | ff_hot | 1.3926 to 1.3961 | met on the schematic |
-| Whole circuit after power-up, nominal codes, each output | at least 1.7, at most 2.3 uA | 2.0124 uA | tt | 2.0124 to 2.0124 | met on the schematic |
-| Whole circuit after power-up, nominal codes, each output, within the trim reach | at least 1.4, at most 2.6 uA | 2.2955 uA | ff_hot | 1.8048 to 2.2955 | met on the schematic |
-| Untrimmed current of output 1, mean plus and minus 3 sigma under mismatch at typical | at least 1.7, at most 2.3 uA | 2.1213 uA | tt, 3sigma of 30 samples | 1.9119 to 2.1213 | met on the schematic |
-| Total supply current at typical, outputs included, from a transient | at most 24 uA | 16.868 uA | tt | 16.868 to 16.868 | met on the schematic |
-| Supply sensitivity (dI/I)/dVDD at DC, magnitude | at most 0.01 1/V | 0.0040658 1/V | ss_cold | 0.00015675 to 0.0040658 | met on the schematic |
-| Supply sensitivity (dI/I)/dVDD at 1 MHz, magnitude | at most 0.3 1/V | 0.15534 1/V | ss_cold | 0.088376 to 0.15534 | met on the schematic |
-| Error-loop phase margin | at least 55 deg | 71.789 deg | ff_hot | 71.789 to 123.72 | met on the schematic |
-| Time from the start of a 1 us supply ramp to 1.62 V until the output stays within 1% of its final current | at most 20 us | 14.693 us | ff_hot vdd=1.62 | 7.8769 to 14.693 | met on the schematic |
+| Output current after trim at 27 C, codes found at 1.8 V and held at the corner supply | at least 1.96, at most 2.04 uA | 2.0089 uA | ss_cold | 1.9945 to 2.0089 | met on the schematic |
+| Temperature coefficient after trim, box method over -20 to 110 C | at most 150 ppm/C | 70.822 ppm/C | ss_cold | 41.438 to 70.822 | met on the schematic |
+| Temperature coefficient after trim, stretch | at most 60 ppm/C | 70.822 ppm/C | ss_cold | 41.438 to 70.822 | missed on the schematic (stretch) |
+| Magnitude trim reach above the nominal code's current | at least 30 % | 32.301 % | ss_cold | 32.301 to 32.405 | met on the schematic |
+| Magnitude trim reach below the nominal code's current | at least 30 % | 30.223 % | ss_cold | 30.223 to 30.303 | met on the schematic |
+| Largest current step between adjacent magnitude codes | at most 1.4 % | 1.3961 % | ff_hot | 1.3925 to 1.3961 | met on the schematic |
+| Whole circuit after power-up, nominal codes, each output | at least 1.7, at most 2.3 uA | 2.017 uA | tt | 2.017 to 2.017 | met on the schematic |
+| Whole circuit after power-up, nominal codes, each output, within the trim reach | at least 1.4, at most 2.6 uA | 2.313 uA | ff_hot | 1.803 to 2.313 | met on the schematic |
+| Untrimmed current of output 1, mean plus and minus 3 sigma under mismatch at typical | at least 1.7, at most 2.3 uA | 2.1264 uA | tt, 3sigma of 30 samples | 1.916 to 2.1264 | met on the schematic |
+| Total supply current at typical, outputs included, from a transient | at most 24 uA | 16.905 uA | tt | 16.905 to 16.905 | met on the schematic |
+| Supply sensitivity (dI/I)/dVDD at DC, magnitude | at most 0.01 1/V | 0.0041648 1/V | ss_cold | 0.00015552 to 0.0041648 | met on the schematic |
+| Supply sensitivity (dI/I)/dVDD at 1 MHz, magnitude | at most 0.3 1/V | 0.1541 1/V | ss_cold | 0.087721 to 0.1541 | met on the schematic |
+| Error-loop phase margin | at least 55 deg | 72.051 deg | ff_hot | 72.051 to 123 | met on the schematic |
+| Time from the start of a 1 us supply ramp to 1.62 V until the output stays within 1% of its final current | at most 20 us | 14.959 us | ff_hot vdd=1.62 | 7.8403 to 14.959 | met on the schematic |
 | Time after a 1 ms supply ramp reaches 1.62 V until the output stays within 1% of its final current, zero if already there; no stall | at most 20 us | 0 us | tt vdd=1.62 | 0 to 0 | met on the schematic |
 | Largest difference between the model's and the schematic's output current over -20 to 110 C | at most 0.5 % | not measured |  |  | not measured |
 | Integrated output current noise from 1 kHz to 1 MHz, rms, an estimate from .noise | at most 0.1 % | not measured |  |  | not measured (stretch) |
@@ -81,7 +81,7 @@ at each corner.
 | Worst slack of the routed decoder at the slow Liberty corner, 5% derate | at least 0 ns | not measured |  |  | not measured |
 | Worst slack of the routed decoder at the fast Liberty corner, 5% derate | at least 0 ns | not measured |  |  | not measured |
 | Routing and DRC violations of the routed decoder | at most 0  | not measured |  |  | not measured |
-| Whole circuit after power-up with every trim pin left open, each output | at least 1.7, at most 2.3  | 2.0124 | tt | 2.0124 to 2.0124 | met on the schematic |
+| Whole circuit after power-up with every trim pin left open, each output | at least 1.7, at most 2.3  | 2.017 | tt | 2.017 to 2.017 | met on the schematic |
 | Error amplifier open-loop dc gain over input common mode 0.27 to 0.6 V, output at the gate line's level | at least 66 dB | 90.83 dB | ff_hot | 90.83 to 106.53 | met on the schematic |
 | Chain conductance rises with every code step, all 64 codes, R1 and R2 chains | at least 1  | 1 | tt | 1 to 1 | met on the schematic |
 | Largest conductance step between adjacent codes of one chain | at most 1.36 % | 1.3042 % | ss_cold | 1.3016 to 1.3042 | met on the schematic |
