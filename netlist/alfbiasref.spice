@@ -12,7 +12,8 @@ xamp vdd vss vn vp vga vg x alfbiasref_erramp
 xstart vdd vss vg x vp alfbiasref_startup
 xout vdd vss vg vcas iout1 iout2 alfbiasref_outmirror
 
-* trim chains, one shared code
+* trim chains, one shared code. units of 3.44 kohm (R1) and 745 ohm (R2): R1/R2 = 4.6
+* centres the four bank codes on zero slope, and wsw holds every switch under 0.5 % of its segment
 xr1a vp vss vss magb0 magb1 magb2 magb3 magb4 magb5 alfbiasref_trimres w=0.69 l=6.19 wsw=72
 xr1b vn vss vss magb0 magb1 magb2 magb3 magb4 magb5 alfbiasref_trimres w=0.69 l=6.19 wsw=72
 xr2 vn vd vss magq0 magq1 magq2 magq3 magq4 magq5 alfbiasref_trimres w=2.85 l=5.28 wsw=460
