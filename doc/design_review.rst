@@ -101,3 +101,10 @@ Where a run has not been made yet, or misses its limit, the last column says so.
      - R2's switch gates are driven from a quiet rail inside the decoder (300 kohm and 10 pF).
        ac_per_v and pm_deg are reported as the worst of codes 0, 40 and 63.
      - ``psr`` and ``stb`` at codes 0, 40 and 63.
+   * - X1
+     - Outside the review: at ss_cold with a 1.98 V supply the power-up relaxes between the
+       start-up and the amplifier for the whole run (0 to 18 uA).
+     - Breaks function at a crossing
+     - Open. The amplifier's first stage must be biased before its output sink, and the vg
+       pull-down must stop near the working point.
+     - Row function_cold_high_supply, on the pending list.
