@@ -91,6 +91,11 @@ at each corner.
 | Magnitude code read back with every pin open | at least 40, at most 40  | 40 | tt | 40 to 40 | met on the schematic |
 | Inversion coefficient of one DTMOS unit at 1.5 uA, against the specific current of its channel | at most 0.1  | 0.093752 | ss_cold | 0.072218 to 0.093752 | met |
 
+One crossing of the specified ranges fails: with slow devices at -20 C and a 1.98 V supply the
+power-up does not lock and the output swings between 0 and 18 uA (row function_cold_high_supply,
+5.09 uA average, `signoff sim signoff/alfbiasref.toml function --corner ss_cold --at vdd=1.98`). The
+same design locks at tt and ff_hot at 1.98 V and at all three corners at 1.62 V.
+
 The rows that are missed, and the parts that are not built, stand in `signoff/pending` with their
 best figures and reasons; CI prints that list. Design failures met so far are in
 `doc/design_notes.md`, the design review table in `doc/design_review.rst`, and the datasheet in

@@ -19,6 +19,11 @@ the codes that the trim search picks at each corner at 1.8 V, held at the corner
 | Output load (NMOS mirror input) | | 0.9 | 1.0 | V |
 | Supply source | 10 ohm series with 100 pF on die | | | |
 
+The power-up does not lock at one crossing of these ranges: slow devices at -20 C with a 1.98 V
+supply, where the output swings between 0 and 18 uA (5.09 uA average, `signoff sim function
+--corner ss_cold --at vdd=1.98` at commit 2e98ac4). Every other combination of the three corners
+with 1.62 V and 1.98 V locks.
+
 ## Characteristics
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Unit |
