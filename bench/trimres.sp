@@ -1,16 +1,19 @@
 trim chain resistance over all 64 magnitude codes
 
+* chain unit sizes of the product
+.include ../netlist/alfbiasref.spice
+
 * tight tolerances, because the on switch drops only tens of microvolts
 .option reltol=1e-7 vntol=1e-12 abstol=1e-18
 
 * r1 type, from a branch node to ground
 va1 a1 0 0.4
-xr1 a1 0 0 m0 m1 m2 m3 m4 m5 alfbiasref_trimres w=0.69 l=6.04 wsw=72
+xr1 a1 0 0 m0 m1 m2 m3 m4 m5 alfbiasref_trimres w={r1_w} l={r1_l} wsw={r1_wsw}
 
 * r2 type, between vn and vd
 va2 a2 0 0.4
 vb2 b2 0 0.33
-xr2 a2 b2 0 m0 m1 m2 m3 m4 m5 alfbiasref_trimres w=2.85 l=5.46 wsw=460
+xr2 a2 b2 0 m0 m1 m2 m3 m4 m5 alfbiasref_trimres w={r2_w} l={r2_l} wsw={r2_wsw}
 
 * code pins through 1k
 vsup sup 0 {vdd}

@@ -1,5 +1,11 @@
 * alfbiasref top level
 
+* trim chain units, shared with the trimres testbench. units of 3.44 kohm (R1) and 745 ohm (R2):
+* R1/R2 = 4.6 centres the four bank codes on zero slope, and wsw holds every switch under 0.5 %
+* of its segment
+.param r1_w=0.69 r1_l=6.19 r1_wsw=72
+.param r2_w=2.85 r2_l=5.28 r2_wsw=460
+
 .subckt alfbiasref_open vdd vss iout1 iout2 bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5 vga vg
 
 * trim decode and pin pulls
@@ -12,11 +18,10 @@ xamp vdd vss vn vp vga vg x alfbiasref_erramp
 xstart vdd vss vg x vp alfbiasref_startup
 xout vdd vss vg vcas iout1 iout2 alfbiasref_outmirror
 
-* trim chains, one shared code. units of 3.44 kohm (R1) and 745 ohm (R2): R1/R2 = 4.6
-* centres the four bank codes on zero slope, and wsw holds every switch under 0.5 % of its segment
-xr1a vp vss vss magb0 magb1 magb2 magb3 magb4 magb5 alfbiasref_trimres w=0.69 l=6.19 wsw=72
-xr1b vn vss vss magb0 magb1 magb2 magb3 magb4 magb5 alfbiasref_trimres w=0.69 l=6.19 wsw=72
-xr2 vn vd vss magq0 magq1 magq2 magq3 magq4 magq5 alfbiasref_trimres w=2.85 l=5.28 wsw=460
+* trim chains, one shared code
+xr1a vp vss vss magb0 magb1 magb2 magb3 magb4 magb5 alfbiasref_trimres w={r1_w} l={r1_l} wsw={r1_wsw}
+xr1b vn vss vss magb0 magb1 magb2 magb3 magb4 magb5 alfbiasref_trimres w={r1_w} l={r1_l} wsw={r1_wsw}
+xr2 vn vd vss magq0 magq1 magq2 magq3 magq4 magq5 alfbiasref_trimres w={r2_w} l={r2_l} wsw={r2_wsw}
 
 * deep n-well junctions of the DTMOS units, which extraction does not give.
 * each deep n-well is tied to its own unit's p-well, so only ps2dn is instanced:
