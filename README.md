@@ -52,7 +52,7 @@ start-up keeps the loop away from its false operating point.
 ## Results
 
 All figures are schematic figures (transistors, no extracted layout yet) from one `signoff run
-signoff/alfbiasref.toml` of commit 2e98ac4, which ended SIGNOFF OPEN, corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and
+signoff/alfbiasref.toml` of commit 7332bbf, which ended SIGNOFF OPEN, corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and
 ff_hot (1.98 V, 110 C). The model, the drawn core and the decoder logic are not built yet, so no
 figure here is extracted or from the model. Trimmed figures use the codes that the trim search picks
 at each corner.
@@ -84,12 +84,13 @@ at each corner.
 | Whole circuit after power-up with every trim pin left open, each output | at least 1.7, at most 2.3  | 2.017 | tt | 2.017 to 2.017 | met on the schematic |
 | Error amplifier open-loop dc gain over input common mode 0.27 to 0.6 V, output at the gate line's level | at least 66 dB | 90.83 dB | ff_hot | 90.83 to 106.53 | met on the schematic |
 | Chain conductance rises with every code step, all 64 codes, R1 and R2 chains | at least 1  | 1 | tt | 1 to 1 | met on the schematic |
-| Largest conductance step between adjacent codes of one chain | at most 1.36 % | 1.3042 % | ss_cold | 1.3016 to 1.3042 | met on the schematic |
-| Worst switch on-resistance against its own segment, LSB and MSB | at most 0.5 % | 0.45595 % | ff_hot | 0.33557 to 0.45595 | met on the schematic |
+| Largest conductance step between adjacent codes of one chain | at most 1.36 % | 1.3043 % | ss_cold | 1.3015 to 1.3043 | met on the schematic |
+| Worst switch on-resistance against its own segment, LSB and MSB | at most 0.5 % | 0.44656 % | ff_hot | 0.34481 to 0.44656 | met on the schematic |
 | Decoder outputs off their expected rail by more than 10% of vdd | at most 0  | 0 | tt | 0 to 0 | met on the schematic |
 | Bank code read back with every pin open | at least 1, at most 1  | 1 | tt | 1 to 1 | met on the schematic |
 | Magnitude code read back with every pin open | at least 40, at most 40  | 40 | tt | 40 to 40 | met on the schematic |
 | Inversion coefficient of one DTMOS unit at 1.5 uA, against the specific current of its channel | at most 0.1  | 0.093752 | ss_cold | 0.072218 to 0.093752 | met |
+| Whole circuit after power-up at ss_cold and 1.98 V, nominal codes, each output | at least 1.4, at most 2.6  | 5.0926 | ss_cold vdd=1.98 | 5.0926 to 5.0926 | missed on the schematic |
 
 One crossing of the specified ranges fails: with slow devices at -20 C and a 1.98 V supply the
 power-up does not lock and the output swings between 0 and 18 uA (row function_cold_high_supply,

@@ -6,7 +6,7 @@ PTAT part, the difference of two DTMOS voltages across R2. A two-bit bank code s
 six-bit magnitude code sets the current after manufacture. Both codes are static pins.
 
 Every figure below is a schematic figure from one `signoff run signoff/alfbiasref.toml` of commit
-2e98ac4, unless its line names another run. None is from an extracted layout or from the model, which are
+7332bbf, unless its line names another run. None is from an extracted layout or from the model, which are
 not built yet. Untrimmed figures use the nominal codes (bank 1, magnitude 40). Trimmed figures use
 the codes that the trim search picks at each corner at 1.8 V, held at the corner's supply.
 
@@ -21,7 +21,7 @@ the codes that the trim search picks at each corner at 1.8 V, held at the corner
 
 The power-up does not lock at one crossing of these ranges: slow devices at -20 C with a 1.98 V
 supply, where the output swings between 0 and 18 uA (5.09 uA average, `signoff sim function
---corner ss_cold --at vdd=1.98` at commit 2e98ac4). Every other combination of the three corners
+--corner ss_cold --at vdd=1.98` at commit 7332bbf). Every other combination of the three corners
 with 1.62 V and 1.98 V locks.
 
 ## Characteristics
