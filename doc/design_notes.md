@@ -17,3 +17,4 @@ says otherwise.
 | During a 1 us power-up the output carries 5 or 6 bursts of up to 9.8 uA in its first 5 us before the loop locks (tt, ss_cold and ff_hot, runs of commits d61d9b3 and 2e98ac4). The start-up rows are met. | The amplifier's output sink is biased straight from nbias, while its first stage waits for two more slow nodes (pbias through MP and MD, then ncas). Until then x floats, the output device is off and the sink pulls vg down unopposed, so the current runs away. At each release the Miller capacitor, charged to about 1.2 V while x was held at vdd, also drives x down through the nulling resistor and vg jumps up, so the current collapses and the start-up re-arms about every 0.5 us. About 25 variants of the vg pull-down, an early feed of nbias, the vcas threshold and a faster pbias were tried at tt; the best left 3 bursts of 8.1 uA. Holding x one lvt threshold below vdd made the loop oscillate for the whole run. | Open. The first stage's bias must come up no later than the output sink, and the vg pull-down should stop near the working point instead of at ground; both change the amplifier's bias chain. |
 | The dtmos bench first read an inversion coefficient of 0.20 to 0.30 at 1.5 uA, and the figure hardly moved when the unit was made three times wider. | The first estimator took the ratio of the diode slope at 1.5 uA and at 1.5 nA and read it through the EKV interpolation. In this model the subthreshold slope itself changes with gate voltage, and at 110 C junction leakage bends the low point, so the ratio does not measure inversion. | The bench now divides the current by the channel's specific current, 4 n^2 VT^2 (dsqrt(Id)/dVg)^2, with n from the weak-inversion slope. W/L 20 then read 0.10 to 0.14, matching the hand estimate of the plan's review, and the units went to W/L 30 (W 30 um, L 1 um, six fingers), which reads 0.072 to 0.094. |
 | At the crossing of slow devices, -20 C and the highest supply (ss_cold at 1.98 V), the power-up never locks: the output swings between 0 and 18 uA for the whole 80 us run and averages 5.09 uA, with 60 uA of supply current. The three locked corners and ff_hot at 1.62 V are clean. | The same hand-over as the bursts above: at 1.98 V the vg pull-down drives the gate line further and the relaxation between the start-up and the unbiased amplifier does not die out. | Open, kept as the row function_cold_high_supply. Attempts, each with the amplifier's output sink biased from pbias: (1) vg pull-down W 0.42, L 20, which has no valid ss model bin at -20 C, so the ss runs failed; (2) vg pull-down W 0.5, L 8, which locked the crossing at 1.804 uA with one burst of 4 uA, but ff_hot then sat near the false point (about 0.5 uA, vp 0.2 V) for 10 us while the amplifier's pbias came up, and settled in 25 us against the 20 us limit; (3) vg pull-down W 0.5, L 4, ff_hot 23 us and three bursts of 6.5 uA; a replica of W 10 with (2) broke ss_cold at 1.62 V. The first stage's bias must come up with the output sink, not after it. |
+| The trimres testbench of the run of commit 2e98ac4 measured chains of 6.04 and 5.46 um units while the product used 6.19 and 5.28 um. | The unit sizes were typed in both the top netlist and the testbench, and only the top was changed when the bank range was centred. | The sizes are `.param` lines in the top netlist, which the testbench includes. The run of commit 7332bbf measured the built chains: step 1.304 %, switch share 0.447 % at worst. |
