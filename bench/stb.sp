@@ -30,7 +30,7 @@ xload2 iout2 0 load_mirror
 vprobe vga vg dc 0 ac 1
 iprobe 0 vga dc 0 ac 0
 
-xdut vdd 0 iout1 iout2 bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5 vga vg alfbiasref_open
+xdut vdd 0 iout1 iout2 bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5 vga vg vg alfbiasref_open
 
 .control
 set num_threads=1

@@ -6,7 +6,7 @@
 .param r1_w=0.69 r1_l=6.19 r1_wsw=72
 .param r2_w=2.85 r2_l=5.28 r2_wsw=460
 
-.subckt alfbiasref_open vdd vss iout1 iout2 bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5 vga vg
+.subckt alfbiasref_open vdd vss iout1 iout2 bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5 vga vg vgc
 
 * trim decode and pin pulls
 xdec vdd vss bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5 key0 key1 key2
@@ -14,7 +14,7 @@ xdec vdd vss bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5 key0 key1 key2
 
 * blocks
 xcore vdd vss vg vcas vp vn vd key0 key1 key2 alfbiasref_core
-xamp vdd vss vn vp vga vg x alfbiasref_erramp
+xamp vdd vss vn vp vga vgc x alfbiasref_erramp
 xstart vdd vss vg x vp alfbiasref_startup
 xout vdd vss vg vcas iout1 iout2 alfbiasref_outmirror
 
@@ -41,5 +41,5 @@ xps10 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=240 perim=62
 .ends alfbiasref_open
 
 .subckt alfbiasref vdd vss iout1 iout2 bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5
-xopen vdd vss iout1 iout2 bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5 vg vg alfbiasref_open
+xopen vdd vss iout1 iout2 bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5 vg vg vg alfbiasref_open
 .ends alfbiasref
