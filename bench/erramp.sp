@@ -2,7 +2,7 @@ alfbiasref_erramp open-loop gain, supply current and unity-gain frequency
 
 vsupply vdd 0 {vdd}
 vsense vdd vdd_amp 0
-xamp vdd_amp 0 inp inn out vg x alfbiasref_erramp
+xamp vdd_amp 0 inp inn out vg x nbias xd alfbiasref_erramp
 
 * gate line from the main device
 xmain vg vg vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=16 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48

@@ -14,8 +14,8 @@ xdec vdd vss bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5 key0 key1 key2
 
 * blocks
 xcore vdd vss vg vcas vp vn vd key0 key1 key2 alfbiasref_core
-xamp vdd vss vn vp vga vgc x alfbiasref_erramp
-xstart vdd vss vg x vp alfbiasref_startup
+xamp vdd vss vn vp vga vgc x nbias xd alfbiasref_erramp
+xstart vdd vss vg x vp nbias xd alfbiasref_startup
 xout vdd vss vg vcas iout1 iout2 alfbiasref_outmirror
 
 * trim chains, one shared code

@@ -11,6 +11,8 @@ C {iopin.sym} -400 120 0 0 {name=p4 lab=inn}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=out}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=vg}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=x}
+C {iopin.sym} -400 280 0 0 {name=p8 lab=nbias}
+C {iopin.sym} -400 320 0 0 {name=p9 lab=xd}
 T {bias from vg} -40 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MC L=8 W=4 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=nbias}
@@ -147,20 +149,20 @@ C {lab_pin.sym} 1220 30 0 0 {name=l95 sig_type=std_logic lab=folda}
 C {lab_pin.sym} 1220 0 0 0 {name=l96 sig_type=std_logic lab=vss}
 T {cascodes, 0.26 uA} 1260 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 120 0 0 {name=MCB L=2 W=4 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-C {lab_pin.sym} 1220 90 0 0 {name=l97 sig_type=std_logic lab=diode}
+C {lab_pin.sym} 1220 90 0 0 {name=l97 sig_type=std_logic lab=xd}
 C {lab_pin.sym} 1180 120 0 0 {name=l98 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 1220 150 0 0 {name=l99 sig_type=std_logic lab=foldb}
 C {lab_pin.sym} 1220 120 0 0 {name=l100 sig_type=std_logic lab=vss}
 T {matched to mca} 1260 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 240 0 0 {name=MLA L=16 W=4 nf=1 model=pfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 0 {name=l101 sig_type=std_logic lab=x}
-C {lab_pin.sym} 1180 240 0 0 {name=l102 sig_type=std_logic lab=diode}
+C {lab_pin.sym} 1180 240 0 0 {name=l102 sig_type=std_logic lab=xd}
 C {lab_pin.sym} 1220 210 0 0 {name=l103 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 240 0 0 {name=l104 sig_type=std_logic lab=vdd}
 T {lvt keeps the cascodes saturated at ss_cold, long for a small gm} 1260 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 360 0 0 {name=MLB L=16 W=4 nf=1 model=pfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-C {lab_pin.sym} 1220 390 0 0 {name=l105 sig_type=std_logic lab=diode}
-C {lab_pin.sym} 1180 360 0 0 {name=l106 sig_type=std_logic lab=diode}
+C {lab_pin.sym} 1220 390 0 0 {name=l105 sig_type=std_logic lab=xd}
+C {lab_pin.sym} 1180 360 0 0 {name=l106 sig_type=std_logic lab=xd}
 C {lab_pin.sym} 1220 330 0 0 {name=l107 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 360 0 0 {name=l108 sig_type=std_logic lab=vdd}
 T {load diode, matched to mla} 1260 350 0 0 0.2 0.2 {}

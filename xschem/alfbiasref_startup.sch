@@ -10,6 +10,8 @@ C {iopin.sym} 0 -380 0 0 {name=p2 lab=vss}
 C {iopin.sym} 0 -360 0 0 {name=p3 lab=vg}
 C {iopin.sym} 0 -340 0 0 {name=p4 lab=x}
 C {iopin.sym} 0 -320 0 0 {name=p5 lab=vp}
+C {iopin.sym} 0 -300 0 0 {name=p6 lab=nbias}
+C {iopin.sym} 0 -280 0 0 {name=p7 lab=xd}
 
 T {active-node pull-up, about 0.27 uA at tt: two long devices in series, short enough
 that the stack's own capacitance charges within the supply ramp} 200 -520 0 0 0.3 0.3 {}
