@@ -79,17 +79,3 @@ C {lab_pin.sym} 320 110 0 1 {name=l101 lab=s0}
 C {lab_pin.sym} 280 140 0 0 {name=l102 lab=vdd}
 C {lab_pin.sym} 320 170 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 320 140 0 1 {name=l104 lab=vss}
-
-T {wire loads} 900 -160 0 0 0.3 0.3 {}
-C {capa.sym} 900 -60 0 0 {name=CW1 value=20f m=1 device="wire load"}
-C {lab_pin.sym} 900 -90 0 1 {name=l111 lab=vp}
-C {lab_pin.sym} 900 -30 0 1 {name=l112 lab=vss}
-C {capa.sym} 1000 -60 0 0 {name=CW2 value=20f m=1 device="wire load"}
-C {lab_pin.sym} 1000 -90 0 1 {name=l121 lab=vn}
-C {lab_pin.sym} 1000 -30 0 1 {name=l122 lab=vss}
-C {capa.sym} 1100 -60 0 0 {name=CW3 value=30f m=1 device="wire load"}
-C {lab_pin.sym} 1100 -90 0 1 {name=l131 lab=vd}
-C {lab_pin.sym} 1100 -30 0 1 {name=l132 lab=vss}
-C {capa.sym} 1200 -60 0 0 {name=CW4 value=40f m=1 device="wire load"}
-C {lab_pin.sym} 1200 -90 0 1 {name=l141 lab=vg}
-C {lab_pin.sym} 1200 -30 0 1 {name=l142 lab=vss}
