@@ -4,14 +4,17 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/alfbiasref.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists sim test unit signoff clean
+.PHONY: all netlists layout layout_png sim test unit signoff clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -21,16 +24,32 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(dir $@) --tcl 'set top_is_subckt 1' $<
 	@test -s $@ || { echo "no netlist for $<"; exit 1; }
 
+layout: build/layout/alfbiasref_core.gds
+
+build/layout/alfbiasref_core.gds: layout/alfbiasref_core.tcl
+	rm -rf $(dir $@)
+	@mkdir -p $(dir $@)
+	cd $(dir $@) && $(MAGIC) $(CURDIR)/$< </dev/null > magic.log 2>&1
+	@! grep -B2 -A2 '^Error' $(dir $@)magic.log || { echo "magic failed on $<"; exit 1; }
+	@test -s $@ || { echo "no layout from $<"; exit 1; }
+
+# picture of the drawn core for the docs; committed, so run it after a layout change
+layout_png: doc/alfbiasref_core_layout.png
+
+doc/alfbiasref_core_layout.png: build/layout/alfbiasref_core.gds layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py $< $@ 1600 $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
 sim: netlists
 	signoff sim $(CONFIG) function --corner tt --samples 0 --out build/signoff/sim | grep -E '^function|^row|rror'
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
-	signoff run $(CONFIG)
+# every configuration runs, and any failure fails the target
+signoff: netlists layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: netlists unit signoff
+test: netlists layout unit signoff
 
 clean:
 	rm -rf build
