@@ -41,7 +41,6 @@ proc stack {x y} {
 
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
-    box values [internal $x1] [internal $y1] [internal $x2] [internal $y2]
     label $name c $layer
     port make
 }
@@ -59,14 +58,12 @@ proc device {kind args} {
     select clear
     return $made
 }
-proc place {def x y {orient ""}} {
-    if {$orient eq ""} {
-        getcell $def child 0 0 parent [grid $x]um [grid $y]um
-    } else {
-        getcell $def $orient child 0 0 parent [grid $x]um [grid $y]um
-    }
+proc place {def x y} {
+    getcell $def child 0 0 parent [grid $x]um [grid $y]um
 }
 
+# strip and contact offsets used below are those of these generated cells; a cell
+# without its bottom gate contacts (botc 0) is shifted down by 0.16 um
 set dtmos [device sky130_fd_pr__nfet_01v8 w 5 l 1 nf 6 guard 1 viagt 100]
 set switch [device sky130_fd_pr__nfet_01v8 w 2 l 0.5 nf 1 guard 1 botc 0 viagb 100]
 set pair [device sky130_fd_pr__pfet_01v8 w 4 l 8 nf 10 guard 1 botc 0 viagb 100]
