@@ -21,14 +21,21 @@ xdut vdd 0 iout1 iout2 bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5 alfbiasref
 set num_threads=1
 save vmeas1#branch vmeas2#branch vsupply#branch
 tran 50n 80u
-meas tran iout1 avg i(vmeas1) from=70u to=80u
-meas tran iout2 avg i(vmeas2) from=70u to=80u
+* extremes over the last 10 us, so a ripple or a limit cycle fails
+meas tran low1 min i(vmeas1) from=70u to=80u
+meas tran high1 max i(vmeas1) from=70u to=80u
+meas tran low2 min i(vmeas2) from=70u to=80u
+meas tran high2 max i(vmeas2) from=70u to=80u
 meas tran isupply avg i(vsupply) from=70u to=80u
-let iout_ua1 = iout1*1e6
-let iout_ua2 = iout2*1e6
+let low_ua1 = low1*1e6
+let high_ua1 = high1*1e6
+let low_ua2 = low2*1e6
+let high_ua2 = high2*1e6
 let idd = -isupply*1e6
-echo "iout_ua = $&iout_ua1"
-echo "iout_ua = $&iout_ua2"
+echo "iout_ua = $&low_ua1"
+echo "iout_ua = $&high_ua1"
+echo "iout_ua = $&low_ua2"
+echo "iout_ua = $&high_ua2"
 echo "idd_ua = $&idd"
 .endc
 
