@@ -5,17 +5,21 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import settle_time  # noqa: E402
+from powerup import peak_ratio, read_table, release_count  # noqa: E402
 
 # Expected in $SIGNOFF_DIR:
-# run.log holds exactly one line "i_final_op = <A>" and one line "t_start = <s>" (echo or print output).
+# run.log holds exactly one line each of "i_final_op = <A>", "t_start = <s>" and "t_watch = <s>"
+# (echo or print output), and "i_final_op_TAG = <A>" for every further run.
 # startup.dat is wrdata output with one vector: rows of two numbers (time in s, output-1 current in A,
 # positive when sourced), optionally preceded by one header line of names (wr_vecnames).
+# active.dat is wrdata output with wr_singlescale: time, v(vdd) and the start-up's active node.
 
 BAND = 0.01
 STALL_PENALTY_US = 1000.0
 
-# a final current below this is the zero-current state, so the bench is failed as a stall
-FLOOR_CURRENT = 0.2e-6
+# a final current outside the function_corners window is the zero state or the false point,
+# so the bench is failed as a stall
+WINDOW = (1.40e-6, 2.60e-6)
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -67,31 +71,53 @@ def evaluate(log_text, data_text, tag=""):
     span_us = (times[-1] - start) * 1e6
 
     settled = None
-    if final >= FLOOR_CURRENT:
+    if WINDOW[0] <= final <= WINDOW[1]:
         settled = settle_time(times, currents, final, start, BAND)
     if settled is None:
         return span_us + STALL_PENALTY_US, 1
     return settled * 1e6, 0
 
 
+def figures(log_text, data_text, active_text, tag=""):
+    settle_us, stalled = evaluate(log_text, data_text, tag)
+    final = read_log_value(log_text, "i_final_op" + (f"_{tag}" if tag else ""))
+    watch = read_log_value(log_text, "t_watch")
+    times, currents = read_waveform(data_text)
+    if final <= 0:
+        raise ValueError(f"final current is not positive: {final}")
+    watched = [current for time, current in zip(times, currents) if time >= watch]
+
+    times, supply, active = read_table(active_text, 3, "active.dat")
+    return {
+        "settle_us": settle_us,
+        "stalled": stalled,
+        "final_ua": currents[-1] * 1e6,
+        "peak_ratio": peak_ratio(watched, final),
+        "releases": release_count(times, supply, active, watch),
+    }
+
+
 def main():
     directory = os.environ.get("SIGNOFF_DIR")
     if not directory:
         fail("SIGNOFF_DIR is not set")
-    # each tag names one more run of the deck: i_final_op_TAG in run.log, startup_TAG.dat
+    # each tag names one more run of the deck: i_final_op_TAG in run.log, startup_TAG.dat, active_TAG.dat
     results = []
     try:
         with open(os.path.join(directory, "run.log")) as handle:
             log_text = handle.read()
         for tag in [""] + sys.argv[1:]:
-            name = f"startup_{tag}.dat" if tag else "startup.dat"
-            with open(os.path.join(directory, name)) as handle:
-                results.append(evaluate(log_text, handle.read(), tag))
+            suffix = f"_{tag}" if tag else ""
+            with open(os.path.join(directory, f"startup{suffix}.dat")) as handle:
+                data_text = handle.read()
+            with open(os.path.join(directory, f"active{suffix}.dat")) as handle:
+                active_text = handle.read()
+            results.append(figures(log_text, data_text, active_text, tag))
     except (OSError, ValueError) as error:
         fail(error)
-    for settle_us, stalled in results:
-        print(f"settle_us = {settle_us:.6g}")
-        print(f"stalled = {stalled}")
+    for result in results:
+        for name, value in result.items():
+            print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

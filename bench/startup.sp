@@ -30,13 +30,16 @@ xdut vdd 0 iout1 iout2 bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5 alfbiasref
 
 .control
 set num_threads=1
-save vmeas1#branch
+save vmeas1#branch vdd xdut.xopen.xstart.active
+set wr_singlescale
 op
 let ifinal = i(vmeas1)
 echo "i_final_op = $&ifinal"
 echo "t_start = 0"
+echo "t_watch = 0"
 tran 20n 60u
 wrdata startup.dat i(vmeas1)
+wrdata active.dat v(vdd) v(xdut.xopen.xstart.active)
 
 * input pair skewed by 3 mV each way, so a wrong-sign offset cannot park the loop.
 * the corner's own threshold shift lives in the same delvto, so the skew is added to it
@@ -49,6 +52,7 @@ let ifinal = i(vmeas1)
 echo "i_final_op_pos = $&ifinal"
 tran 20n 60u
 wrdata startup_pos.dat i(vmeas1)
+wrdata active_pos.dat v(vdd) v(xdut.xopen.xstart.active)
 let skewed = $shift_held - 0.003
 alter @m.xdut.xopen.xamp.xmi1.msky130_fd_pr__pfet_01v8_lvt[delvto] = $&skewed
 op
@@ -56,6 +60,7 @@ let ifinal = i(vmeas1)
 echo "i_final_op_neg = $&ifinal"
 tran 20n 60u
 wrdata startup_neg.dat i(vmeas1)
+wrdata active_neg.dat v(vdd) v(xdut.xopen.xstart.active)
 .endc
 
 .end

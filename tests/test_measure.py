@@ -334,8 +334,13 @@ def run_settle(directory, *tags):
                           env=environment, capture_output=True, text=True)
 
 
+# the start-up acts from 0.5 us and releases once at 5 us
+ACTIVE = "\n".join(f"{time * 1e-7:.6e} 1.8 {1.8 if 5 <= time < 50 else 0.0}" for time in range(0, 201))
+
+
 def test_settle_script_exit(tmp_path):
-    (tmp_path / "run.log").write_text(read_case("run.log"))
+    (tmp_path / "run.log").write_text(read_case("run.log") + "t_watch = 0\n")
+    (tmp_path / "active.dat").write_text(ACTIVE)
     assert run_settle(tmp_path).returncode != 0
 
     (tmp_path / "startup.dat").write_text(read_case("startup.dat"))
@@ -349,9 +354,11 @@ def test_settle_script_exit(tmp_path):
 
 def test_settle_script_tags(tmp_path):
     # the skewed runs: a stalled one must be reported even when the plain run settles
-    log = read_case("run.log") + "i_final_op_pos = 2e-06\n"
+    log = read_case("run.log") + "i_final_op_pos = 2e-06\nt_watch = 0\n"
     (tmp_path / "run.log").write_text(log)
     (tmp_path / "startup.dat").write_text(read_case("startup.dat"))
+    (tmp_path / "active.dat").write_text(ACTIVE)
+    (tmp_path / "active_pos.dat").write_text(ACTIVE)
     assert run_settle(tmp_path, "pos").returncode != 0
 
     stalled = "\n".join(f"{time * 1e-6:.6e} {1.5e-6:.6e}" for time in range(0, 31))

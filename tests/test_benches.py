@@ -1,0 +1,203 @@
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "bench"))
+
+import powerup  # noqa: E402
+import settle  # noqa: E402
+
+
+def table(*columns):
+    return "\n".join(" ".join(f"{value:.9e}" for value in row) for row in zip(*columns))
+
+
+def bursts(times, starts, width=0.3e-6, supply=1.8):
+    """Active node high while each burst lasts, low otherwise."""
+    return np.where(np.any([(times >= start) & (times < start + width) for start in starts], axis=0), supply, 0.0)
+
+
+TIMES = np.arange(0, 60e-6, 20e-9)
+RAMP = np.minimum(TIMES / 1e-6, 1.0) * 1.62
+
+
+# final current window
+
+@pytest.mark.parametrize("level", [0.6e-6, 2.7e-6])
+def test_settle_plateau_outside_window_stalls(level):
+    log = f"i_final_op = {level:e}\nt_start = 0\n"
+    data = table(TIMES, np.full_like(TIMES, level))
+    settle_us, stalled = settle.evaluate(log, data)
+    assert stalled == 1
+    assert settle_us > 1000
+
+
+@pytest.mark.parametrize("level", [1.45e-6, 2.55e-6])
+def test_settle_inside_window(level):
+    log = f"i_final_op = {level:e}\nt_start = 0\n"
+    data = table(TIMES, level * (1 - np.exp(-TIMES / 2e-6)))
+    settle_us, stalled = settle.evaluate(log, data)
+    assert stalled == 0
+    assert settle_us == pytest.approx(2 * math.log(100), rel=0.01)
+
+
+# peak ratio
+
+def test_peak_ratio_known():
+    assert powerup.peak_ratio([0.0, 3e-6, 2e-6], 2e-6) == pytest.approx(1.5)
+    assert powerup.peak_ratio([0.0, 2e-6, 6e-6, 2e-6], 2e-6) == pytest.approx(3.0)
+
+
+def test_peak_ratio_any_order():
+    assert powerup.peak_ratio([4e-6, 1e-6, 2e-6], 2e-6) == pytest.approx(2.0)
+    assert powerup.peak_ratio([1e-6, 2e-6, 4e-6], 2e-6) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("currents, final", [([], 2e-6), ([1e-6], 0.0), ([1e-6], -2e-6)])
+def test_peak_ratio_rejects(currents, final):
+    with pytest.raises(ValueError):
+        powerup.peak_ratio(currents, final)
+
+
+# start-up releases
+
+@pytest.mark.parametrize("starts, count", [([2e-6], 1), ([2e-6, 5e-6], 2), ([2e-6, 4e-6, 6e-6, 8e-6, 10e-6], 5)])
+def test_releases_count_bursts(starts, count):
+    supply = np.full_like(TIMES, 1.62)
+    assert powerup.release_count(TIMES, supply, bursts(TIMES, starts, supply=1.62)) == count
+
+
+def test_releases_never_released():
+    supply = np.full_like(TIMES, 1.62)
+    assert powerup.release_count(TIMES, supply, np.full_like(TIMES, 1.62)) == 0
+    assert powerup.release_count(TIMES, supply, np.zeros_like(TIMES)) == 0
+
+
+def test_releases_ignore_low_supply():
+    # a fall while the supply is still under 1 V is the ramp, not a release
+    active = bursts(TIMES, [0.2e-6, 3e-6], width=0.2e-6)
+    assert powerup.release_count(TIMES, RAMP, np.minimum(active, RAMP)) == 1
+
+
+def test_releases_threshold_follows_supply():
+    # 0.9 V sits above half of 1.62 V and below half of 1.98 V
+    active = np.where((TIMES > 2e-6) & (TIMES < 4e-6), 0.9, 0.0)
+    assert powerup.release_count(TIMES, np.full_like(TIMES, 1.62), active) == 1
+    assert powerup.release_count(TIMES, np.full_like(TIMES, 1.98), active) == 0
+
+
+def test_releases_after_brownout():
+    supply = np.where((TIMES > 20e-6) & (TIMES < 30e-6), 0.5, 1.8)
+    active = bursts(TIMES, [1e-6, 30e-6, 33e-6])
+    assert powerup.release_count(TIMES, supply, active) == 3
+    assert powerup.release_count(TIMES, supply, active, after=19e-6) == 2
+
+    # still high when the supply collapses, high again on return: the return's fall counts once
+    active = np.where((TIMES > 15e-6) & (TIMES < 32e-6), 1.8, 0.0)
+    assert powerup.release_count(TIMES, supply, active, after=19e-6) == 1
+
+
+@pytest.mark.parametrize("times, supply, active, after", [
+    ([0, 1e-6], [1.8, 1.8], [0.0], 0.0),
+    ([], [], [], 0.0),
+    ([0, 1e-6], [1.8, 1.8], [1.8, 0.0], 2e-6),
+])
+def test_releases_reject(times, supply, active, after):
+    with pytest.raises(ValueError):
+        powerup.release_count(times, supply, active, after)
+
+
+# tables from wrdata
+
+def test_read_table_with_header():
+    columns = powerup.read_table(" time  v(vdd)  v(active)\n0 1.8 0\n1e-6 1.8 1.8\n", 3, "case")
+    assert columns == [[0.0, 1e-6], [1.8, 1.8], [0.0, 1.8]]
+
+
+@pytest.mark.parametrize("text", [
+    "0 1.8 0\n1e-6 1.8\n",
+    "0 1.8 0\n1e-6 1.8 garbage\n",
+    "0 1.8 0\n1e-6 1.8 nan\n",
+    "1e-6 1.8 0\n0 1.8 0\n",
+    "time vdd active\n",
+    "",
+])
+def test_read_table_rejects(text):
+    with pytest.raises(ValueError):
+        powerup.read_table(text, 3, "case")
+
+
+# start-up figures together
+
+LOG = "i_final_op = 2e-06\nt_start = 0\nt_watch = 0\n"
+
+
+def two_bursts():
+    current = np.where(TIMES < 10e-6, 0.0, 2e-6) + 5e-6 * bursts(TIMES, [2e-6, 5e-6], supply=1.0)
+    active = np.minimum(bursts(TIMES, [1.5e-6, 4.5e-6], width=0.5e-6, supply=1.62), RAMP)
+    return table(TIMES, current), table(TIMES, RAMP, active)
+
+
+def test_figures_two_bursts():
+    data, active = two_bursts()
+    result = settle.figures(LOG, data, active)
+    assert result["releases"] == 2
+    assert result["peak_ratio"] == pytest.approx(2.5)
+    assert result["final_ua"] == pytest.approx(2.0)
+    assert result["stalled"] == 0
+    assert result["settle_us"] == pytest.approx(10, abs=0.05)
+
+
+def test_figures_peak_counted_from_watch():
+    data, active = two_bursts()
+    result = settle.figures(LOG.replace("t_watch = 0", "t_watch = 8e-6"), data, active)
+    assert result["peak_ratio"] == pytest.approx(1.0)
+    assert result["releases"] == 0
+
+
+def test_figures_false_point_plateau():
+    log = "i_final_op = 6e-07\nt_start = 0\nt_watch = 0\n"
+    data = table(TIMES, np.where(TIMES < 1e-6, 0.0, 0.6e-6))
+    _, active = two_bursts()
+    result = settle.figures(log, data, active)
+    assert result["stalled"] == 1
+    assert result["settle_us"] > 1000
+
+
+@pytest.mark.parametrize("log", [
+    "i_final_op = 2e-06\nt_start = 0\n",
+    "i_final_op = -2e-06\nt_start = 0\nt_watch = 0\n",
+    "i_final_op = 2e-06\nt_start = 0\nt_watch = 0\nt_watch = 1e-6\n",
+])
+def test_figures_reject_log(log):
+    data, active = two_bursts()
+    with pytest.raises(ValueError):
+        settle.figures(log, data, active)
+
+
+def run_settle(directory, *tags):
+    environment = dict(os.environ, SIGNOFF_DIR=str(directory))
+    return subprocess.run([sys.executable, os.path.join(ROOT, "bench", "settle.py"), *tags],
+                          env=environment, capture_output=True, text=True)
+
+
+def test_settle_script_prints_figures(tmp_path):
+    data, active = two_bursts()
+    (tmp_path / "run.log").write_text(LOG)
+    (tmp_path / "startup.dat").write_text(data)
+    assert run_settle(tmp_path).returncode != 0
+
+    (tmp_path / "active.dat").write_text(active.replace("1.620000000e+00", "1.62O", 1))
+    assert run_settle(tmp_path).returncode != 0
+
+    (tmp_path / "active.dat").write_text(active)
+    completed = run_settle(tmp_path)
+    assert completed.returncode == 0
+    lines = completed.stdout.splitlines()
+    assert "releases = 2" in lines
+    assert "peak_ratio = 2.5" in lines
