@@ -9,6 +9,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 
+import loop  # noqa: E402
 import powerup  # noqa: E402
 import settle  # noqa: E402
 
@@ -201,3 +202,111 @@ def test_settle_script_prints_figures(tmp_path):
     lines = completed.stdout.splitlines()
     assert "releases = 2" in lines
     assert "peak_ratio = 2.5" in lines
+
+
+# loop margins
+FREQUENCIES = np.logspace(1, 9, 321)
+
+
+def response(poles, gain, zeros=(), frequencies=FREQUENCIES):
+    s = 2j * np.pi * frequencies
+    value = gain * np.ones_like(s)
+    for pole in poles:
+        value = value / (1 + s / (2 * np.pi * pole))
+    for zero in zeros:
+        value = value * (1 + s / (2 * np.pi * zero))
+    return value
+
+
+def bode(value):
+    return list(20 * np.log10(np.abs(value))), list(np.degrees(np.unwrap(np.angle(value))))
+
+
+def exact_margins(poles, gain):
+    fine = np.logspace(1, 10, 2_000_001)
+    gain_db, phase = (np.array(part) for part in bode(response(poles, gain, frequencies=fine)))
+    crossover = np.argmax(gain_db <= 0)
+    below = crossover + np.argmax(phase[crossover:] <= -180)
+    return fine[crossover], 180 + phase[crossover], -gain_db[below]
+
+
+def test_margins_three_poles():
+    poles, gain = (100.0, 2e6, 5e6), 1e4
+    crossover, phase_margin, gain_margin = loop.margins(FREQUENCIES, *bode(response(poles, gain)))
+    expected = exact_margins(poles, gain)
+    assert crossover == pytest.approx(expected[0], rel=0.01)
+    assert phase_margin == pytest.approx(expected[1], abs=0.2)
+    assert gain_margin == pytest.approx(expected[2], abs=0.1)
+    assert 10 < gain_margin < 20
+
+
+def test_margins_sign_of_gain_margin():
+    # more gain brings the -180 degree point above 0 dB: the margin turns negative
+    gain_margin = loop.margins(FREQUENCIES, *bode(response((100.0, 2e6, 5e6), 1e6)))[2]
+    assert gain_margin < 0
+
+
+def test_margins_phase_never_reaches_180():
+    # two poles: the margin is read at the top of the sweep
+    gain_db, phase = bode(response((100.0, 5e6), 1e4))
+    crossover, _, gain_margin = loop.margins(FREQUENCIES, gain_db, phase)
+    assert gain_margin == pytest.approx(-gain_db[-1])
+
+    short = FREQUENCIES < 50 * crossover
+    with pytest.raises(ValueError):
+        loop.margins(list(FREQUENCIES[short]), list(np.array(gain_db)[short]), list(np.array(phase)[short]))
+
+
+def test_margins_reject():
+    gain_db, phase = bode(response((100.0, 2e6, 5e6), 1e-2))
+    with pytest.raises(ValueError):
+        loop.margins(FREQUENCIES, gain_db, phase)
+    with pytest.raises(ValueError):
+        loop.margins(FREQUENCIES[:-1], gain_db, phase)
+    with pytest.raises(ValueError):
+        loop.margins(FREQUENCIES[::-1], gain_db, phase)
+
+
+def test_crossings_shelf():
+    # a shelf that dips just under 0 dB and back over crosses three times
+    corners = np.log10([10, 1e5, 3e5, 1e6, 1e9])
+    gain_db = np.interp(np.log10(FREQUENCIES), corners, [80, -1, 1, 0.5, -60])
+    assert loop.crossings(list(gain_db)) == 3
+    assert loop.crossings(bode(response((100.0, 2e6, 5e6), 1e4))[0]) == 1
+    assert loop.crossings([-1.0, 1.0, 2.0]) == 1
+    assert loop.crossings([1.0, -1.0, 2.0, -2.0]) == 3
+    assert loop.crossings([-1.0, -2.0]) == 0
+
+
+def loop_file(copy):
+    gain_db, phase = bode(response((100.0, 2e6, 5e6), 1e4))
+    return table(FREQUENCIES, gain_db, phase, copy)
+
+
+def test_loop_figures_copy_gain_both_orders():
+    rising = np.linspace(0.1, 0.4, len(FREQUENCIES))
+    assert loop.figures(loop_file(rising), "case")["copy_gain"] == pytest.approx(0.4)
+    assert loop.figures(loop_file(rising[::-1]), "case")["copy_gain"] == pytest.approx(0.4)
+
+
+def run_loop(directory, *codes):
+    environment = dict(os.environ, SIGNOFF_DIR=str(directory))
+    return subprocess.run([sys.executable, os.path.join(ROOT, "bench", "loop.py"), *codes],
+                          env=environment, capture_output=True, text=True)
+
+
+def test_loop_script(tmp_path):
+    good = loop_file(np.full_like(FREQUENCIES, 0.2))
+    (tmp_path / "loop_0.dat").write_text(good)
+    assert run_loop(tmp_path).returncode != 0
+    assert run_loop(tmp_path, "0", "63").returncode != 0
+
+    (tmp_path / "loop_63.dat").write_text("\n".join(good.splitlines()[:-1] + ["1e9 -40 -500"]))
+    assert run_loop(tmp_path, "0", "63").returncode != 0
+
+    (tmp_path / "loop_63.dat").write_text(good)
+    completed = run_loop(tmp_path, "0", "63")
+    assert completed.returncode == 0
+    lines = completed.stdout.splitlines()
+    assert lines.count("crossings = 1") == 2
+    assert len([line for line in lines if line.startswith("gm_db = ")]) == 2
