@@ -1,13 +1,30 @@
-alfbiasref_erramp open-loop gain, supply current and unity-gain frequency
+alfbiasref_erramp open-loop gain, supply current and unity-gain frequency, loaded as in the whole circuit
+
+.include fixture.spice
 
 vsupply vdd 0 {vdd}
 vsense vdd vdd_amp 0
 xamp vdd_amp 0 inp inn out vg x nbias xd alfbiasref_erramp
 
-* gate line from the main device
-xmain vg vg vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=16 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48
+* the bias copies' gate line, from a main device
+xmain vg vg vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 imain vg 0 2u
-cline out vdd 16p
+
+* loads on out as in the top: the core pair with its cascodes and wire, the output mirror
+* into the next stage's inputs, and the start-up, which sits released with its replica at 0.4 V
+xp1 c1 out vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xp2 c2 out vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xc1 branch c1_cas c1 vdd sky130_fd_pr__pfet_01v8 L=1 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xc2 branch c2_cas c2 vdd sky130_fd_pr__pfet_01v8 L=1 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+vc1 c1_cas vcas 0
+vc2 c2_cas vcas 0
+vbranch branch 0 0.4
+cwire out 0 40f
+xout vdd 0 out vcas iout1 iout2 alfbiasref_outmirror
+xload1 iout1 0 load_mirror
+xload2 iout2 0 load_mirror
+xstart vdd 0 out x replica nbias xd alfbiasref_startup
+vreplica replica 0 0.4
 
 * input common mode
 vcm cm 0 0.4
