@@ -49,13 +49,22 @@ echo dec_idd_ua = $&idd
 * loop state lives in the const plot, since every op makes a new current plot
 setplot const
 let high = $supply
-let codes = vector(6)
+* walking ones and walking zeros, so every magnitude bit has its own pattern over the set
+let codes = vector(14)
 let codes[0] = 0
 let codes[1] = 1
-let codes[2] = 21
-let codes[3] = 40
-let codes[4] = 42
-let codes[5] = 63
+let codes[2] = 2
+let codes[3] = 4
+let codes[4] = 8
+let codes[5] = 16
+let codes[6] = 32
+let codes[7] = 62
+let codes[8] = 61
+let codes[9] = 59
+let codes[10] = 55
+let codes[11] = 47
+let codes[12] = 31
+let codes[13] = 63
 let errors = 0
 let worst = 0
 let bank = 0
@@ -71,7 +80,7 @@ while bank < 4
   let expect[1] = bank1
   let expect[2] = bank0 * bank1
   let index = 0
-  while index < 6
+  while index < 14
     let rest = codes[index]
     let bit = 0
     while bit < 6
