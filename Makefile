@@ -30,7 +30,7 @@ unit:
 signoff: netlists
 	signoff run $(CONFIG)
 
-test: netlists unit signoff
+test: netlists unit signoff modelcheck
 
 clean:
 	rm -rf build
@@ -44,3 +44,17 @@ mismatch: netlists
 .PHONY: plots
 plots:
 	$(PYTHON) doc/plots.py build/signoff/alfbiasref
+
+# ngspice's model parameter check, which signoff's own runs switch off, at every corner and crossing
+.PHONY: modelcheck
+modelcheck: netlists
+	signoff sim long/modelcheck.toml modelcheck --samples 0 -j 2 --out build/signoff/modelcheck
+
+# each block's shortest bench once at the four crossing corners, outside CI
+CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ss_cold_low_passives,ff_hot_high_passives
+
+.PHONY: crossings
+crossings: netlists
+	@mkdir -p build/signoff
+	{ git log -1 --format='commit %H'; signoff sim long/crossings.toml function startup startup_slow stb psr erramp trimres dtmos \
+	  --corner $(CROSSINGS) --samples 0 -j 2 --out build/signoff/crossings 2>&1; } | tee build/signoff/crossings.log

@@ -10,6 +10,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 
 import loop  # noqa: E402
+import modelcheck  # noqa: E402
 import powerup  # noqa: E402
 import settle  # noqa: E402
 
@@ -310,3 +311,42 @@ def test_loop_script(tmp_path):
     lines = completed.stdout.splitlines()
     assert lines.count("crossings = 1") == 2
     assert len([line for line in lines if line.startswith("gm_db = ")]) == 2
+
+
+# model check log
+
+CHECKED = """@check on
+Checking parameters for BSIM 4.5 model xdut.xopen.xr2.xm0:nshort_model.24
+Warning: Eta0 = -0.0111601 is negative.
+Checking parameters for BSIM 4.5 model xdut.xopen.xstart.xmjl[0]:pshort_model.41
+Fatal: Pclm = -0.00102272 is not positive.
+Warning: A2 = 1.1022 is larger than 1. A2 is set to 1 and A1 is set to 0.
+Fatal error: detected during BSIM4v5.5.0 parameter checking for
+    model xdut.xopen.xstart.xmjl[0]:pshort_model.41 of device instance m.xdut.xopen.xstart.xmjl[0]
+Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Warning: xdut.xopen.xps0:sky130_fd_pr__model__parasitic__diode_ps2dn_diode: IKR too small - model effect disabled!
+"""
+
+
+def test_modelcheck_messages():
+    found, ran = modelcheck.messages(CHECKED)
+    assert found == [
+        "xdut.xopen.xr2.xm0:nshort_model.24: Warning: Eta0 = -0.0111601 is negative.",
+        "xdut.xopen.xstart.xmjl[0]:pshort_model.41: Fatal: Pclm = -0.00102272 is not positive.",
+        "xdut.xopen.xstart.xmjl[0]:pshort_model.41: Warning: A2 = 1.1022 is larger than 1. A2 is set to 1 and A1 is set to 0.",
+    ]
+    assert ran is False
+
+
+def test_modelcheck_clean():
+    found, ran = modelcheck.messages("@check on\nNote: Starting dynamic gmin stepping\n@supply 1.8\n")
+    assert found == [] and ran is True
+    found, _ = modelcheck.messages("@check on\nFatal: Vth0 out of range\n@supply 1.8\n")
+    assert len(found) == 1
+
+
+@pytest.mark.parametrize("output", ["@check off\n@supply 1.8\n", "", "@supply 1.8\n"])
+def test_modelcheck_rejects_check_off(output):
+    with pytest.raises(ValueError):
+        modelcheck.messages(output)
