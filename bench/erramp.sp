@@ -11,7 +11,8 @@ xmain vg vg vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=16 nf=4 ad=2.32 as=3.48 pd=17.
 imain vg 0 2u
 
 * loads on out as in the top: the core pair with its cascodes and wire, the output mirror
-* into the next stage's inputs, and the start-up, which sits released with its replica at 0.4 V
+* into the next stage's inputs, and the start-up. its replica is held at 0.45 V, near the cold branch
+* level: at 0.4 V the start-up engages at ss, -20 C and 1.98 V and pulls out to ground
 xp1 c1 out vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xp2 c2 out vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xc1 branch c1_cas c1 vdd sky130_fd_pr__pfet_01v8 L=1 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
@@ -24,7 +25,7 @@ xout vdd 0 out vcas iout1 iout2 alfbiasref_outmirror
 xload1 iout1 0 load_mirror
 xload2 iout2 0 load_mirror
 xstart vdd 0 out x replica nbias xd alfbiasref_startup
-vreplica replica 0 0.4
+vreplica replica 0 0.45
 
 * input common mode
 vcm cm 0 0.4
@@ -43,6 +44,8 @@ foreach level 0.27 0.4 0.6
   op
   let idd = i(vsense) * 1e6
   let offset = (v(inp) - v(inn)) * 1e3
+  let active = v(xstart.active)
+  echo "startup_active_v = $&active"
   if $level = 0.4
     echo "idd_ua = $&idd"
   end
