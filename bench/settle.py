@@ -87,7 +87,7 @@ def figures(log_text, data_text, active_text, tag=""):
         raise ValueError(f"final current is not positive: {final}")
     watched = [current for time, current in zip(times, currents) if time >= watch]
 
-    times, supply, active = read_table(active_text, 3, "active.dat")
+    times, supply, active = read_table(active_text, 3, f"active_{tag}.dat" if tag else "active.dat")
     return {
         "settle_us": settle_us,
         "stalled": stalled,

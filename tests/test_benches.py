@@ -350,3 +350,46 @@ def test_modelcheck_clean():
 def test_modelcheck_rejects_check_off(output):
     with pytest.raises(ValueError):
         modelcheck.messages(output)
+
+
+# function decks on a behavioural stand-in
+
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def run_function_deck(directory, deck, low, high, steady):
+    with open(os.path.join(ROOT, "bench", deck)) as handle:
+        title, body = handle.read().split("\n", 1)
+    stub = os.path.join(CASES, "function_ripple", "stub.spice")
+    body = body.replace(".include ../netlist/alfbiasref.spice\n", "").replace(".include fixture.spice\n", f".include {stub}\n")
+    levels = f".param vdd=1.8 low_ua={low} high_ua={high} steady_ua={steady}\n"
+    path = directory / deck
+    path.write_text(title + "\n" + levels + body)
+    completed = subprocess.run(["ngspice", "-b", str(path)], cwd=directory, capture_output=True, text=True)
+    assert completed.returncode == 0, completed.stdout + completed.stderr
+    figures = {}
+    for line in completed.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        if name in ("iout_ua", "iout1_ua", "idd_ua"):
+            figures.setdefault(name, []).append(float(value))
+    return figures
+
+
+def test_function_ripple_fails_window(tmp_path):
+    # a 0 to 4 uA square wave averages 2.0 uA and must still fall outside 1.7 to 2.3 uA
+    figures = run_function_deck(tmp_path, "function.sp", 0, 4, 2)
+    assert sorted(figures["iout_ua"]) == pytest.approx([0, 2, 2, 4], abs=1e-3)
+    assert not all(1.7 <= value <= 2.3 for value in figures["iout_ua"])
+    assert len(figures["iout1_ua"]) == 1 and not 1.7 <= figures["iout1_ua"][0] <= 2.3
+
+
+@pytest.mark.parametrize("low, high, farther", [(1.9, 2.6, 2.6), (1.2, 2.1, 1.2)])
+def test_function_spread_takes_farther_extreme(tmp_path, low, high, farther):
+    figures = run_function_deck(tmp_path, "function.sp", low, high, 2)
+    assert figures["iout1_ua"] == [pytest.approx(farther, abs=1e-3)]
+
+
+def test_function_open_ripple(tmp_path):
+    figures = run_function_deck(tmp_path, "function_open.sp", 2.05, 2.05, 1.5)
+    assert sorted(figures["iout_ua"]) == pytest.approx([1.5, 1.5, 2.05, 2.05], abs=1e-3)
+    assert "iout1_ua" not in figures
