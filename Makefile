@@ -56,7 +56,7 @@ clean:
 
 # longer than CI: start-up and trim chain on 30 mismatch samples, results in doc/long_runs.md
 .PHONY: mismatch
-mismatch: netlists
+mismatch: netlists layout
 	signoff sim long/mismatch.toml startup startup_slow trimres --out build/signoff/mismatch
 
 # datasheet curves from the last signoff run
@@ -66,14 +66,14 @@ plots:
 
 # ngspice's model parameter check, which signoff's own runs switch off, at every corner and crossing
 .PHONY: modelcheck
-modelcheck: netlists
+modelcheck: netlists layout
 	signoff sim long/modelcheck.toml modelcheck --samples 0 -j 2 --out build/signoff/modelcheck
 
 # each block's shortest bench once at the four crossing corners, outside CI
 CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ss_cold_low_passives,ff_hot_high_passives
 
 .PHONY: crossings
-crossings: netlists
+crossings: netlists layout
 	@mkdir -p build/signoff
 	{ git log -1 --format='commit %H'; signoff sim long/crossings.toml function startup startup_slow stb psr erramp trimres dtmos \
 	  --corner $(CROSSINGS) --samples 0 -j 2 --out build/signoff/crossings 2>&1; } | tee build/signoff/crossings.log

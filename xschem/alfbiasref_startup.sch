@@ -4,72 +4,145 @@ K {}
 V {}
 S {}
 E {}
-T {ports} -40 -460 0 0 0.4 0.4 {}
-C {iopin.sym} 0 -400 0 0 {name=p1 lab=vdd}
-C {iopin.sym} 0 -380 0 0 {name=p2 lab=vss}
-C {iopin.sym} 0 -360 0 0 {name=p3 lab=vg}
-C {iopin.sym} 0 -340 0 0 {name=p4 lab=x}
-C {iopin.sym} 0 -320 0 0 {name=p5 lab=vp}
-C {iopin.sym} 0 -300 0 0 {name=p6 lab=nbias}
-C {iopin.sym} 0 -280 0 0 {name=p7 lab=xd}
-
-T {active-node pull-up, about 0.27 uA at tt: two long devices in series, short enough
-that the stack's own capacitance charges within the supply ramp} 200 -520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=MU[1:0] L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 -430 0 1 {name=l11 lab=vdd,u0}
-C {lab_pin.sym} 280 -400 0 0 {name=l12 lab=vss}
-C {lab_pin.sym} 320 -370 0 1 {name=l13 lab=u0,active}
-C {lab_pin.sym} 320 -400 0 1 {name=l14 lab=vdd}
-T {lvt replica with only its gate on vp: nA at the false point, about 2 uA in operation,
-so the 0.27 uA threshold holds for any offset. a DTMOS replica with its body on vp and its
-drain near ground took a vdd-dependent junction current from DT0 at 110 C} 200 -320 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -220 0 0 {name=MR L=1 W=40 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 -250 0 1 {name=l21 lab=active}
-C {lab_pin.sym} 280 -220 0 0 {name=l22 lab=vp}
-C {lab_pin.sym} 320 -190 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} 320 -220 0 1 {name=l24 lab=vss}
-
-T {inverter, long channels limit crowbar while active crosses} 600 -520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -400 0 0 {name=MIP L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 -430 0 1 {name=l31 lab=vdd}
-C {lab_pin.sym} 680 -400 0 0 {name=l32 lab=active}
-C {lab_pin.sym} 720 -370 0 1 {name=l33 lab=activeb}
-C {lab_pin.sym} 720 -400 0 1 {name=l34 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -300 0 0 {name=MIN L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 -330 0 1 {name=l41 lab=activeb}
-C {lab_pin.sym} 680 -300 0 0 {name=l42 lab=active}
-C {lab_pin.sym} 720 -270 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 720 -300 0 1 {name=l44 lab=vss}
-
-T {pulls vg low while the units carry no current} 1000 -520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -400 0 0 {name=MPG L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 -430 0 1 {name=l51 lab=vg}
-C {lab_pin.sym} 1080 -400 0 0 {name=l52 lab=active}
-C {lab_pin.sym} 1120 -370 0 1 {name=l53 lab=vss}
-C {lab_pin.sym} 1120 -400 0 1 {name=l54 lab=vss}
-T {holds the second-stage gate at vdd so that stage cannot fight the pull} 1000 -320 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -260 0 0 {name=MHX L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 -290 0 1 {name=l61 lab=vdd}
-C {lab_pin.sym} 1080 -260 0 0 {name=l62 lab=activeb}
-C {lab_pin.sym} 1120 -230 0 1 {name=l63 lab=x}
-C {lab_pin.sym} 1120 -260 0 1 {name=l64 lab=vdd}
-T {about 0.27 uA into vp, so the amplifier drives towards more current at any offset;
-the switch sits at the vp end so the stack's charge never reaches vp after release} 1000 -180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -100 0 0 {name=MJ L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 -130 0 1 {name=l71 lab=j0}
-C {lab_pin.sym} 1080 -100 0 0 {name=l72 lab=activeb}
-C {lab_pin.sym} 1120 -70 0 1 {name=l73 lab=vp}
-C {lab_pin.sym} 1120 -100 0 1 {name=l74 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -100 0 0 {name=MJL[1:0] L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 -130 0 1 {name=l81 lab=vdd,j1}
-C {lab_pin.sym} 1280 -100 0 0 {name=l82 lab=vss}
-C {lab_pin.sym} 1320 -70 0 1 {name=l83 lab=j1,j0}
-C {lab_pin.sym} 1320 -100 0 1 {name=l84 lab=vdd}
-
-T {wire loads} 200 -100 0 0 0.3 0.3 {}
-C {capa.sym} 300 0 0 0 {name=CW1 value=5f m=1 device="wire load"}
-C {lab_pin.sym} 300 -30 0 1 {name=l91 lab=active}
-C {lab_pin.sym} 300 30 0 1 {name=l92 lab=vss}
-C {capa.sym} 400 0 0 0 {name=CW2 value=5f m=1 device="wire load"}
-C {lab_pin.sym} 400 -30 0 1 {name=l93 lab=activeb}
-C {lab_pin.sym} 400 30 0 1 {name=l94 lab=vss}
+C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
+C {iopin.sym} -400 80 0 0 {name=p3 lab=vg}
+C {iopin.sym} -400 120 0 0 {name=p4 lab=x}
+C {iopin.sym} -400 160 0 0 {name=p5 lab=vp}
+C {iopin.sym} -400 200 0 0 {name=p6 lab=nbias}
+C {iopin.sym} -400 240 0 0 {name=p7 lab=xd}
+T {release sense} -40 -200 0 0 0.3 0.3 {}
+T {a 0.16 uA pull-up, with 0.31 uA more while active (tt), against an lvt replica on vp.} -40 -170 0 0 0.2 0.2 {}
+T {The replica path also waits for nbias, so the amplifier is biased before it takes over.} -40 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=ULO[3:0] L=20 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=lo[2:0],active}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=vdd,lo[2:0]}
+C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
+T {stacked so each device stays in its bins} 60 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=UHI[1:0] L=20 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 320 30 0 1 {name=l5 sig_type=std_logic lab=hi1,hi}
+C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 -30 0 1 {name=l7 sig_type=std_logic lab=vdd,hi1}
+C {lab_pin.sym} 320 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 300 150 0 0 {name=MHS L=0.5 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 320 180 0 1 {name=l9 sig_type=std_logic lab=active}
+C {lab_pin.sym} 280 150 0 0 {name=l10 sig_type=std_logic lab=activeb}
+C {lab_pin.sym} 320 120 0 1 {name=l11 sig_type=std_logic lab=hi}
+C {lab_pin.sym} 320 150 0 1 {name=l12 sig_type=std_logic lab=vdd}
+T {hysteresis: release 3x above re-arm} 360 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CA model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 -30 0 1 {name=l13 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 600 30 0 1 {name=l14 sig_type=std_logic lab=active}
+T {sets active during a fast supply ramp} 660 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MR L=0.5 W=80 nf=16 model=nfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 20 270 0 1 {name=l15 sig_type=std_logic lab=active}
+C {lab_pin.sym} -20 300 0 0 {name=l16 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 20 330 0 1 {name=l17 sig_type=std_logic lab=rg}
+C {lab_pin.sym} 20 300 0 1 {name=l18 sig_type=std_logic lab=vss}
+T {replica, gate on vp only} 60 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 450 0 0 {name=MRG L=0.5 W=8 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 20 420 0 1 {name=l19 sig_type=std_logic lab=rg}
+C {lab_pin.sym} -20 450 0 0 {name=l20 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 20 480 0 1 {name=l21 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 450 0 1 {name=l22 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 300 300 0 0 {name=MIP L=2 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 320 330 0 1 {name=l23 sig_type=std_logic lab=activeb}
+C {lab_pin.sym} 280 300 0 0 {name=l24 sig_type=std_logic lab=active}
+C {lab_pin.sym} 320 270 0 1 {name=l25 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 300 0 1 {name=l26 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 300 450 0 0 {name=MIN L=2 W=0.5 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 320 420 0 1 {name=l27 sig_type=std_logic lab=activeb}
+C {lab_pin.sym} 280 450 0 0 {name=l28 sig_type=std_logic lab=active}
+C {lab_pin.sym} 320 480 0 1 {name=l29 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 450 0 1 {name=l30 sig_type=std_logic lab=vss}
+T {vg pull-down} 900 -200 0 0 0.3 0.3 {}
+T {6:1 mirror of a 0.64 uA pull-up (tt). A copy of the main device subtracts from it, so the} 900 -170 0 0 0.2 0.2 {}
+T {pull-down fades as the branch current comes up. A small floor stays on until release.} 900 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=UT L=20 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 920 30 0 1 {name=l31 sig_type=std_logic lab=tsw}
+C {lab_pin.sym} 880 0 0 0 {name=l32 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 -30 0 1 {name=l33 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 0 0 1 {name=l34 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 900 150 0 0 {name=MTS L=0.5 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 920 180 0 1 {name=l35 sig_type=std_logic lab=tap}
+C {lab_pin.sym} 880 150 0 0 {name=l36 sig_type=std_logic lab=activeb}
+C {lab_pin.sym} 920 120 0 1 {name=l37 sig_type=std_logic lab=tsw}
+C {lab_pin.sym} 920 150 0 1 {name=l38 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=MD L=4 W=1 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 920 270 0 1 {name=l39 sig_type=std_logic lab=tap}
+C {lab_pin.sym} 880 300 0 0 {name=l40 sig_type=std_logic lab=tap}
+C {lab_pin.sym} 920 330 0 1 {name=l41 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 300 0 1 {name=l42 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MPD[5:0] L=4 W=1 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 1220 270 0 1 {name=l43 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 1180 300 0 0 {name=l44 sig_type=std_logic lab=tap}
+C {lab_pin.sym} 1220 330 0 1 {name=l45 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 300 0 1 {name=l46 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MBK L=8 W=4 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 1520 30 0 1 {name=l47 sig_type=std_logic lab=bk}
+C {lab_pin.sym} 1480 0 0 0 {name=l48 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 1520 -30 0 1 {name=l49 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 0 0 1 {name=l50 sig_type=std_logic lab=vdd}
+T {one finger of P1} 1560 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 150 0 0 {name=MBD L=4 W=1 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 1520 120 0 1 {name=l51 sig_type=std_logic lab=bk}
+C {lab_pin.sym} 1480 150 0 0 {name=l52 sig_type=std_logic lab=bk}
+C {lab_pin.sym} 1520 180 0 1 {name=l53 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 150 0 1 {name=l54 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 300 0 0 {name=MBS[1:0] L=4 W=1 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 1520 270 0 1 {name=l55 sig_type=std_logic lab=tap}
+C {lab_pin.sym} 1480 300 0 0 {name=l56 sig_type=std_logic lab=bk}
+C {lab_pin.sym} 1520 330 0 1 {name=l57 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 300 0 1 {name=l58 sig_type=std_logic lab=vss}
+T {brake} 1560 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 450 0 0 {name=MBH[2:0] L=4 W=1 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 1820 420 0 1 {name=l59 sig_type=std_logic lab=bh[2:0]}
+C {lab_pin.sym} 1780 450 0 0 {name=l60 sig_type=std_logic lab=bk}
+C {lab_pin.sym} 1820 480 0 1 {name=l61 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 450 0 1 {name=l62 sig_type=std_logic lab=vss}
+T {more brake once faded, so it stays off} 1860 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=MBW[2:0] L=0.5 W=0.5 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 1820 270 0 1 {name=l63 sig_type=std_logic lab=tap}
+C {lab_pin.sym} 1780 300 0 0 {name=l64 sig_type=std_logic lab=faded}
+C {lab_pin.sym} 1820 330 0 1 {name=l65 sig_type=std_logic lab=bh[2:0]}
+C {lab_pin.sym} 1820 300 0 1 {name=l66 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MFP L=2 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 1820 30 0 1 {name=l67 sig_type=std_logic lab=faded}
+C {lab_pin.sym} 1780 0 0 0 {name=l68 sig_type=std_logic lab=tap}
+C {lab_pin.sym} 1820 -30 0 1 {name=l69 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1820 0 0 1 {name=l70 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 150 0 0 {name=MFN L=1 W=2 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 1820 120 0 1 {name=l71 sig_type=std_logic lab=faded}
+C {lab_pin.sym} 1780 150 0 0 {name=l72 sig_type=std_logic lab=tap}
+C {lab_pin.sym} 1820 180 0 1 {name=l73 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 150 0 1 {name=l74 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=UF[3:0] L=20 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 2120 30 0 1 {name=l75 sig_type=std_logic lab=f[2:0],fsw}
+C {lab_pin.sym} 2080 0 0 0 {name=l76 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2120 -30 0 1 {name=l77 sig_type=std_logic lab=vdd,f[2:0]}
+C {lab_pin.sym} 2120 0 0 1 {name=l78 sig_type=std_logic lab=vdd}
+T {floor} 2160 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 150 0 0 {name=MFS L=0.5 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 2120 180 0 1 {name=l79 sig_type=std_logic lab=tapf}
+C {lab_pin.sym} 2080 150 0 0 {name=l80 sig_type=std_logic lab=activeb}
+C {lab_pin.sym} 2120 120 0 1 {name=l81 sig_type=std_logic lab=fsw}
+C {lab_pin.sym} 2120 150 0 1 {name=l82 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 300 0 0 {name=MFD L=4 W=1 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 2120 270 0 1 {name=l83 sig_type=std_logic lab=tapf}
+C {lab_pin.sym} 2080 300 0 0 {name=l84 sig_type=std_logic lab=tapf}
+C {lab_pin.sym} 2120 330 0 1 {name=l85 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2120 300 0 1 {name=l86 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 450 0 0 {name=MFM[1:0] L=4 W=1 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 2120 420 0 1 {name=l87 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 2080 450 0 0 {name=l88 sig_type=std_logic lab=tapf}
+C {lab_pin.sym} 2120 480 0 1 {name=l89 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2120 450 0 1 {name=l90 sig_type=std_logic lab=vss}
+T {x hold} 2500 -200 0 0 0.3 0.3 {}
+T {x sits at the load-diode level while active, so the output balances its sink} 2500 -170 0 0 0.2 0.2 {}
+T {at release and vg does not run past the working point.} 2500 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 0 0 0 {name=MHX L=0.5 W=0.5 nf=1 model=pfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 2520 30 0 1 {name=l91 sig_type=std_logic lab=x}
+C {lab_pin.sym} 2480 0 0 0 {name=l92 sig_type=std_logic lab=activeb}
+C {lab_pin.sym} 2520 -30 0 1 {name=l93 sig_type=std_logic lab=xd}
+C {lab_pin.sym} 2520 0 0 1 {name=l94 sig_type=std_logic lab=vdd}
