@@ -63,6 +63,25 @@ def messages(output):
     return found, any(line.startswith("@supply ") for line in lines)
 
 
+def kit_cells(netlist_text):
+    """Instance names of the kit's standard cells in the decoder netlist."""
+    names = set()
+    for line in netlist_text.splitlines():
+        fields = line.split()
+        if len(fields) > 1 and fields[0].lower().startswith("x") and fields[-1].startswith("sky130_fd_sc_hd__"):
+            names.add(fields[0].lower())
+    return names
+
+
+def split_kit(found, cells):
+    """Messages of the project's own devices, and those of devices inside the kit's standard cells."""
+    own, kit = [], []
+    for text in found:
+        path = text.split(":")[0].lower().split(".")
+        (kit if any(part in cells for part in path) else own).append(text)
+    return own, kit
+
+
 def main():
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
                if not os.environ.get(name)]
@@ -90,9 +109,16 @@ def main():
         print(f"modelcheck: {error}", file=sys.stderr)
         sys.exit(1)
 
-    for text in found:
+    # the decoder's sky130_fd_sc_hd cells keep the kit's own transistor sizes, so their messages are
+    # printed and counted apart, not judged
+    with open(os.path.join(os.getcwd(), "netlist", "alfbiasref_trim_dec.spice")) as handle:
+        own, kit = split_kit(found, kit_cells(handle.read()))
+    for text in own:
         print(f"modelcheck: {text}", file=sys.stderr)
-    print(f"model_messages = {len(found)}")
+    for text in kit:
+        print(f"modelcheck: kit cell: {text}", file=sys.stderr)
+    print(f"model_messages = {len(own)}")
+    print(f"kit_cell_messages = {len(kit)}")
 
     # a fatal check message stops the operating point, so the other devices go unchecked
     if not done:

@@ -3,8 +3,9 @@ import re
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
-# the start-up is watched only once the supply can run the sense node
-ARMED_SUPPLY = 1.0
+# the start-up is watched once the supply is within reach of a PMOS threshold (0.91 V at ff and
+# 110 C), below which no release can happen
+ARMED_SUPPLY = 0.8
 
 
 def read_table(text, columns, name):

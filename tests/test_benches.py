@@ -346,6 +346,18 @@ def test_modelcheck_clean():
     assert len(found) == 1
 
 
+def test_modelcheck_kit_cells_apart():
+    cells = modelcheck.kit_cells("xkey0 bank0 bank1 vss vss vdd vdd key0 sky130_fd_sc_hd__or2_2\n"
+                                 "xr1 a b c alfbiasref_trimres\n* comment\n")
+    assert cells == {"xkey0"}
+    found = ["xdut.xopen.xdec.xkey0.x3:nshort_model.40: Warning: Eta0 = -0.03 is negative.",
+             "xdut.xopen.xr1a.xm0:nshort_model.24: Warning: Eta0 = -0.01 is negative."]
+    own, kit = modelcheck.split_kit(found, cells)
+    assert own == [found[1]] and kit == [found[0]]
+    own, kit = modelcheck.split_kit(list(reversed(found)), cells)
+    assert own == [found[1]] and kit == [found[0]]
+
+
 @pytest.mark.parametrize("output", ["@check off\n@supply 1.8\n", "", "@supply 1.8\n"])
 def test_modelcheck_rejects_check_off(output):
     with pytest.raises(ValueError):
