@@ -26,17 +26,17 @@ xr2 vn vd vss magq0 magq1 magq2 magq3 magq4 magq5 alfbiasref_trimres w={r2_w} l=
 * deep n-well junctions of the DTMOS units, which extraction does not give.
 * each deep n-well is tied to its own unit's p-well, so only ps2dn is instanced:
 * the shorted pw2dn carries nothing and stalls ngspice's transient
-xps0 vss vp sky130_fd_pr__model__parasitic__diode_ps2dn area=240 perim=62
-xps1 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=240 perim=62
-xps2 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=240 perim=62
-xps3 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=240 perim=62
-xps4 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=240 perim=62
-xps5 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=240 perim=62
-xps6 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=240 perim=62
-xps7 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=240 perim=62
-xps8 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=240 perim=62
-xps9 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=240 perim=62
-xps10 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=240 perim=62
+xps0 vss vp sky130_fd_pr__model__parasitic__diode_ps2dn area=114.3 perim=43
+xps1 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=114.3 perim=43
+xps2 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=114.3 perim=43
+xps3 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=114.3 perim=43
+xps4 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=114.3 perim=43
+xps5 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=114.3 perim=43
+xps6 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=114.3 perim=43
+xps7 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=114.3 perim=43
+xps8 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=114.3 perim=43
+xps9 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=114.3 perim=43
+xps10 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=114.3 perim=43
 
 .ends alfbiasref_open
 

@@ -34,4 +34,4 @@ The P1/P2 pair is one row of ten fingers (W 4 um, L 8 um each) above the array. 
 
 ## Notes
 
-Magic extracts no deep n-well junction, so the ps2dn diodes stay in the top netlist and in the core testbench. Magic does extract the deep n-well's area capacitance to the substrate (0.120 fF/um2), which the ps2dn model's junction capacitance (0.118 fF/um2) also carries, so that capacitance is counted twice in whole-circuit runs. The top netlist also still gives each junction 240 um2 and 62 um, against 114.3 um2 and 43.0 um as drawn.
+Magic extracts no deep n-well junction, so the ps2dn diodes stay in the top netlist and in the core testbench. Magic does extract the deep n-well's area capacitance to the substrate (0.120 fF/um2), which the ps2dn model's junction capacitance (0.118 fF/um2) also carries, so that capacitance is counted twice in whole-circuit runs. The junctions in the top netlist take the drawn deep n-well size, 114.3 um2 and 43.0 um each.

@@ -14,7 +14,25 @@ says otherwise.
 | ac_per_v of 0.58 /V at code 63 (0.87 /V with the final chain sizes), against 0.15 /V at code 40. | With every R2 switch on, about 1 pF of gate driven from vdd couples 1 MHz ripple into the R2 chain. Feeding only R2's gates from a quiet source gave 0.08 /V, R1's gave no change. | R2's switch gates are driven by six buffers on a quiet rail (300 kohm of res_high_po and 10 pF of MIM) inside the decoder. A scratch run of the same deck then gave 0.098 /V at code 63. |
 | The box temperature coefficient at tt stayed near 510 ppm/C with the chords centred, the current falling 6.3 % from 70 to 110 C, and psr_dc read 0.0129 /V at ff_hot, code 0. | The PTAT voltage across R2 stopped rising above 70 C (79.6 mV at 70 C and at 110 C). The start-up replica was a DTMOS unit with its body on vp and its drain pulled near ground in operation, so its body junctions conducted at 110 C and took a vdd-dependent current from DT0. | A mirror on the replica's drain kept the junctions off and gave 0.002 /V, but the start-up then oscillated between 0 and 8 uA, so it was dropped. The replica is now an nfet_01v8_lvt with its body on vss and only its gate on vp, which loads vp with no junction at all. psr_dc then read 0.0018 /V at ff_hot and the function bench 2.27 uA at ff_hot, against 2.09 uA before. |
 | The start-up runs with the input pair skewed by 3 mV stalled at ss_cold and ff_hot, with final currents of 3.0 and 0.63 uA. | `alter @m...[delvto]` replaced the kit's own threshold shift of the ss and ff corners on that device, so the skew was tens of mV, not 3 mV. | The deck reads the device's delvto and adds the skew to it. The skewed runs then shifted the final current by about 3 % each way and settled in 8 to 17 us at every corner. |
-| During a 1 us power-up the output carries 5 or 6 bursts of up to 9.8 uA in its first 5 us before the loop locks (tt, ss_cold and ff_hot, runs of commits d61d9b3 and 2e98ac4). The start-up rows are met. | The amplifier's output sink is biased straight from nbias, while its first stage waits for two more slow nodes (pbias through MP and MD, then ncas). Until then x floats, the output device is off and the sink pulls vg down unopposed, so the current runs away. At each release the Miller capacitor, charged to about 1.2 V while x was held at vdd, also drives x down through the nulling resistor and vg jumps up, so the current collapses and the start-up re-arms about every 0.5 us. About 25 variants of the vg pull-down, an early feed of nbias, the vcas threshold and a faster pbias were tried at tt; the best left 3 bursts of 8.1 uA. Holding x one lvt threshold below vdd made the loop oscillate for the whole run. | Open. The first stage's bias must come up no later than the output sink, and the vg pull-down should stop near the working point instead of at ground; both change the amplifier's bias chain. |
+| During a 1 us power-up the output carries 5 or 6 bursts of up to 9.8 uA in its first 5 us before the loop locks (tt, ss_cold and ff_hot, runs of commits d61d9b3 and 2e98ac4). The start-up rows are met. | The amplifier's output sink is biased straight from nbias, while its first stage waits for two more slow nodes (pbias through MP and MD, then ncas). Until then x floats, the output device is off and the sink pulls vg down unopposed, so the current runs away. At each release the Miller capacitor, charged to about 1.2 V while x was held at vdd, also drives x down through the nulling resistor and vg jumps up, so the current collapses and the start-up re-arms about every 0.5 us. About 25 variants of the vg pull-down, an early feed of nbias, the vcas threshold and a faster pbias were tried at tt; the best left 3 bursts of 8.1 uA. Holding x one lvt threshold below vdd made the loop oscillate for the whole run. | Fixed by the revised amplifier and start-up (rows below). Every bias current of the amplifier now comes from its own degenerated lvt copy of vg, which conducts before the main pair does, and the start-up holds x at the load-diode level until it releases. |
 | The dtmos bench first read an inversion coefficient of 0.20 to 0.30 at 1.5 uA, and the figure hardly moved when the unit was made three times wider. | The first estimator took the ratio of the diode slope at 1.5 uA and at 1.5 nA and read it through the EKV interpolation. In this model the subthreshold slope itself changes with gate voltage, and at 110 C junction leakage bends the low point, so the ratio does not measure inversion. | The bench now divides the current by the channel's specific current, 4 n^2 VT^2 (dsqrt(Id)/dVg)^2, with n from the weak-inversion slope. W/L 20 then read 0.10 to 0.14, matching the hand estimate of the plan's review, and the units went to W/L 30 (W 30 um, L 1 um, six fingers), which reads 0.072 to 0.094. |
-| At the crossing of slow devices, -20 C and the highest supply (ss_cold at 1.98 V), the power-up never locks: the output swings between 0 and 18 uA for the whole 80 us run and averages 5.09 uA, with 60 uA of supply current. The three locked corners and ff_hot at 1.62 V are clean. | The same hand-over as the bursts above: at 1.98 V the vg pull-down drives the gate line further and the relaxation between the start-up and the unbiased amplifier does not die out. | Open, kept as the row function_cold_high_supply. Attempts, each with the amplifier's output sink biased from pbias: (1) vg pull-down W 0.42, L 20, which has no valid ss model bin at -20 C, so the ss runs failed; (2) vg pull-down W 0.5, L 8, which locked the crossing at 1.804 uA with one burst of 4 uA, but ff_hot then sat near the false point (about 0.5 uA, vp 0.2 V) for 10 us while the amplifier's pbias came up, and settled in 25 us against the 20 us limit; (3) vg pull-down W 0.5, L 4, ff_hot 23 us and three bursts of 6.5 uA; a replica of W 10 with (2) broke ss_cold at 1.62 V. The first stage's bias must come up with the output sink, not after it. |
+| At the crossing of slow devices, -20 C and the highest supply (ss_cold at 1.98 V), the power-up never locks: the output swings between 0 and 18 uA for the whole 80 us run and averages 5.09 uA, with 60 uA of supply current. The three locked corners and ff_hot at 1.62 V are clean. | The same hand-over as the bursts above: at 1.98 V the vg pull-down drives the gate line further and the relaxation between the start-up and the unbiased amplifier does not die out. | Kept as the row function_cold_high_supply. Attempts, each with the amplifier's output sink biased from pbias: (1) vg pull-down W 0.42, L 20, which has no valid ss model bin at -20 C, so the ss runs failed; (2) vg pull-down W 0.5, L 8, which locked the crossing at 1.804 uA with one burst of 4 uA, but ff_hot then sat near the false point (about 0.5 uA, vp 0.2 V) for 10 us while the amplifier's pbias came up, and settled in 25 us against the 20 us limit; (3) vg pull-down W 0.5, L 4, ff_hot 23 us and three bursts of 6.5 uA; a replica of W 10 with (2) broke ss_cold at 1.62 V. The first stage's bias must come up with the output sink, not after it. Fixed by the revised amplifier and start-up: the row function_cold_high_supply is met. |
 | The trimres testbench of the run of commit 2e98ac4 measured chains of 6.04 and 5.46 um units while the product used 6.19 and 5.28 um. | The unit sizes were typed in both the top netlist and the testbench, and only the top was changed when the bank range was centred. | The sizes are `.param` lines in the top netlist, which the testbench includes. The run of commit 7332bbf measured the built chains: step 1.304 %, switch share 0.447 % at worst. |
+
+## Revised amplifier and start-up
+
+The rows below were met while the amplifier's bias chain and the start-up were rebuilt. Their figures
+come from ngspice runs of the draft cells on the schematic (core as schematic), at the corner named,
+before the cells were entered in xschem; the sign-off figures of the final cells are in the README.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| With x held at the load-diode level, the 1 us power-up took 16 us at tt and 28 us at ss_cold. | The Miller capacitor's current into the held node passes through the load diode, and the output device mirrors it, so the vg pull-down saw about 45 pF instead of 15 pF. | The output device is two load units against four sink units (the mirror ratio falls from 3 to 1), the Miller capacitor is 5 pF and the nulling resistor 600 squares. The power-up then took 7.4 to 13.4 us over the three corners. |
+| A pull-down that stopped only at release drove the output to 2.9 uA in a 0.1 us spike, and the start-up armed again. | Close to the working point the main current changes e-fold for every 40 mV of vg, while vp follows it through R1 and the amplifier's input capacitance (about 1.4 us at low current), so the replica tripped late. | A copy of one main-device finger subtracts from the pull-down's mirror, so the pull-down fades as the branch current comes up (brake). Once faded, three more brake units hold it off. A floor of about 0.2 uA stays on until release so the loop cannot park between fade and release. |
+| The active node sat at 0.3 V for 3 us (tt) and 7 us (ss_cold) after the supply ramp. | An 8- or 16-device pull-up stack charges its own gate capacitance as an RC line, about N^2/2 x 0.23 us. | Stacks of at most four devices, and a 10 x 10 um MIM capacitor from vdd to active that sets the node during a fast ramp. |
+| Releasing x when the pull-down had faded left the output creeping at 3 mV/us at ff_hot, and at ff, 110 C, 1.98 V with high passives the hold and the brake relaxed against each other (nine releases). | At that point vp and vn are near 0.1 V, below the input range, where the lvt pair (0.28 V of Vsg at 110 C) has no headroom. | x is held for as long as the start-up is active, and the pull-down's fade only controls the pull-down. |
+| At ff, 110 C, 1.98 V with high passives the start-up released at 2.7 us, the current collapsed, and it released a second time. | At 110 C the lvt replica trips near vp = 0.2 V, before the amplifier's copies have brought nbias up. | The replica path is in series with an NMOS whose gate is nbias, so the start-up releases only once the amplifier is biased. |
+| The 1 MHz supply sensitivity rose to 0.41 /V at ss_cold, code 0, and 0.29 /V at tt. | With the Miller capacitor cut to 5 pF and a smaller output stage, less of the supply ripple reached vg through the second stage. | A 5 pF MIM capacitor from the gate line to vdd at the amplifier's output (0.147 /V at ss_cold, code 0), with the nulling resistor raised to 600 squares to restore the phase margin (64 degrees at ff_hot, code 0). |
+| The current injected into vp while the start-up acted left a vp to vn step of up to 80 mV at release. | With x held, the amplifier cannot act on the injection, which only shifts vp until release. | The injection was removed. The release now happens at 51 to 84 % of the final current, far above the false point's DTMOS current, and the skewed runs (+3 and -3 mV) settle like the unskewed one. |
+| A second replica on vn in series with the one on vp, meant to hold the release until vn catches up after a brown-out, released at up to 1.34 times the final current at ss_cold and 1.98 V. | The series pair halves the replica current, and the brown-out peak (1.5 at ss_cold) did not change. | Dropped. The brown-out peak is 1.1 to 1.3 with the final start-up and is recorded, not judged. |
+| The start-up's 0.42 x 20 um pull-ups fail ngspice's model check at ss and -20 C (Pclm negative), and the trim switches of L 0.15 um warn that Eta0 is negative at ff and 110 C. | Those sizes fall in kit bins whose parameters are invalid at those corners. signoff runs ngspice with the check off. | Pull-up units of W 0.5, L 20 um. `make modelcheck` runs the whole circuit's operating point at every corner and crossing with the check on; it is a step of `make test`. |
