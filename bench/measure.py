@@ -2,9 +2,9 @@ import math
 from collections.abc import Mapping
 
 TARGET_CURRENT = 2.00e-6
-NOMINAL_CODE = 40
+NOMINAL_CODE = 41
 CODE_COUNT = 64
-CHAIN_OFFSET = 139.25
+CHAIN_OFFSET = 141.0
 CHAIN_EXPONENT = 1.06
 CHORD_SPAN = 58.0
 

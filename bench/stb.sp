@@ -37,7 +37,7 @@ set num_threads=1
 let vnom = @vsupply[dc]
 let code = 0
 
-* codes 0, 40 and 63
+* codes 0, 41 and 63
 while code < 3
   if code = 0
     alter vm0 dc=0
@@ -48,6 +48,7 @@ while code < 3
     alter vm5 dc=0
   end
   if code = 1
+    alter vm0 dc=$&vnom
     alter vm3 dc=$&vnom
     alter vm5 dc=$&vnom
   end

@@ -90,8 +90,8 @@ while chain < 3
   end
   let rise = g[1,63] - g[0,62]
   let step = 100 * vecmax(abs(rise / g[0,62]))
-  let up = 100 * (g[63] / g[40] - 1)
-  let down = 100 * (1 - g[0] / g[40])
+  let up = 100 * (g[63] / g[41] - 1)
+  let down = 100 * (1 - g[0] / g[41])
   let monotonic = 0
   if vecmin(rise) gt 0
     let monotonic = 1
@@ -99,14 +99,14 @@ while chain < 3
 
 * switch on-resistance against its own segment, with the unit taken from the fixed part
   let current = drop * g
-  let unit = fixed / (76.25 * current)
+  let unit = fixed / (78 * current)
   let ronlsb = 100 * lsb[1] / (current[1] - lsb[1] / unit[1]) / unit[1]
   let ronmsb = 100 * msb[32] / (current[32] - msb[32] / (32 * unit[32])) / (32 * unit[32])
   let ron = ronlsb
   if ronmsb gt ronlsb
     let ron = ronmsb
   end
-  let unit = unit[40]
+  let unit = unit[41]
   echo chain r$&chain unit $&unit ron lsb $&ronlsb msb $&ronmsb 
   echo step_max_pct = $&step
   echo range_up_pct = $&up

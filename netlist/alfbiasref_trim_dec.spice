@@ -25,7 +25,7 @@ xmagq3 mag3 vss vss vddq vddq magq3 sky130_fd_sc_hd__buf_4
 xmagq4 mag4 vss vss vddq vddq magq4 sky130_fd_sc_hd__buf_4
 xmagq5 mag5 vss vss vddq vddq magq5 sky130_fd_sc_hd__buf_4
 
-* pin pulls for the open-pin code bank 1, mag 40
+* pin pulls for the open-pin code bank 1, mag 41
 * l is kept at 10 um per device and stacked, because the ss model fails its parameter check at -20 C with l = 20 um
 xpull_bank0_0 bank0_up1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpull_bank0_1 bank0 vss bank0_up1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -35,12 +35,8 @@ xpull_bank1_2 bank1_down2 vdd bank1_down3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
 xpull_bank1_3 bank1_down3 vdd bank1_down4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpull_bank1_4 bank1_down4 vdd bank1_down5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpull_bank1_5 bank1_down5 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpull_mag0_0 mag0 vdd mag0_down1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpull_mag0_1 mag0_down1 vdd mag0_down2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpull_mag0_2 mag0_down2 vdd mag0_down3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpull_mag0_3 mag0_down3 vdd mag0_down4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpull_mag0_4 mag0_down4 vdd mag0_down5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpull_mag0_5 mag0_down5 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull_mag0_0 mag0_up1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull_mag0_1 mag0 vss mag0_up1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpull_mag1_0 mag1 vdd mag1_down1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpull_mag1_1 mag1_down1 vdd mag1_down2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpull_mag1_2 mag1_down2 vdd mag1_down3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

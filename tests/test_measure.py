@@ -105,7 +105,7 @@ def test_settle_rejects(times, values, final, start):
 # trim figures
 
 def test_trim_figures_chain_law():
-    figures = measure.trim_figures({code: 2e-6 * (98 / (138 - code)) ** 1.03 for code in range(64)})
+    figures = measure.trim_figures({code: 2e-6 * (98 / (138 - code)) ** 1.03 for code in range(64)}, nominal=40)
     assert figures["range_up_pct"] == pytest.approx(((98 / 75) ** 1.03 - 1) * 100, rel=1e-9)
     assert figures["range_down_pct"] == pytest.approx((1 - (98 / 138) ** 1.03) * 100, rel=1e-9)
     assert figures["step_max_pct"] == pytest.approx(((76 / 75) ** 1.03 - 1) * 100, rel=1e-9)
@@ -146,7 +146,7 @@ def test_trim_rejects(table):
 @pytest.mark.parametrize("answer", [12, 45, 58])
 def test_magnitude_estimate_exact_on_law(answer):
     scale = 2e-6 / chain_law(answer)
-    assert measure.magnitude_estimate(chain_law(40, scale)) == answer
+    assert measure.magnitude_estimate(chain_law(measure.NOMINAL_CODE, scale)) == answer
 
 
 def test_magnitude_estimate_clamps():
@@ -224,7 +224,7 @@ def test_search_on_synthetic_law():
 
     best = min(range(4), key=chord)
     assert best == 2
-    estimate = measure.magnitude_estimate(synthetic_current(best, 40, 27, 1.8))
+    estimate = measure.magnitude_estimate(synthetic_current(best, measure.NOMINAL_CODE, 27, 1.8))
     assert estimate != nearest_code(best)
     assert values["bank_code"] == [best]
     assert values["mag_code"] == [nearest_code(best)]

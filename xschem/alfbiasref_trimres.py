@@ -4,9 +4,9 @@ import sys
 out = []
 out.append('v {xschem version=3.4.5 file_version=1.2}')
 out.append('G {}')
-out.append('K {type=subcircuit\nformat="@name @pinlist @symname w=@w l=@l wsw=@wsw"\ntemplate="w=0.69 l=6.19 wsw=72"\n}')
+out.append('K {type=subcircuit\nformat="@name @pinlist @symname w=@w l=@l wsw=@wsw"\ntemplate="w=1.41 l=13.73 wsw=72"\n}')
 out.append('V {}')
-out.append('S {.param w=0.69 l=6.19 wsw=72\n.param n0=\\{max(1,floor(wsw/4+0.5))\\}\n.param n1=\\{max(1,floor(wsw/8+0.5))\\}\n.param n2=\\{max(1,floor(wsw/16+0.5))\\}\n.param n3=\\{max(1,floor(wsw/32+0.5))\\}\n.param n4=\\{max(1,floor(wsw/64+0.5))\\}\n.param n5=\\{max(1,floor(wsw/128+0.5))\\}}')
+out.append('S {.param w=1.41 l=13.73 wsw=72\n.param n0=\\{max(1,floor(wsw/4+0.5))\\}\n.param n1=\\{max(1,floor(wsw/8+0.5))\\}\n.param n2=\\{max(1,floor(wsw/16+0.5))\\}\n.param n3=\\{max(1,floor(wsw/32+0.5))\\}\n.param n4=\\{max(1,floor(wsw/64+0.5))\\}\n.param n5=\\{max(1,floor(wsw/128+0.5))\\}}')
 out.append('E {}')
 n = 0
 def lab(x, y, name, flip=0):
@@ -38,13 +38,8 @@ def rarray(x, y, name, count, top, bottom, inner):
 texts(-200, -700, 'written by xschem/alfbiasref_trimres.py, do not edit')
 
 x0 = 0
-rarray(x0, -300, 'RF', 76, 'a', 'fq', 'f')
-texts(x0 + 30, -330, 'fixed part, 76 units in series and four in parallel: R(code) = (139.25 - code) units')
-out.append('C {sky130_fd_pr/res_high_po.sym} %d %d 0 0 {name=RQ[3:0]\nW=w\nL=l\nmodel=res_high_po\nspiceprefix=X\nmult=1}' % (x0 + 150, -300))
-lab(x0 + 150, -330, 'fq')
-lab(x0 + 150, -270, 's5')
-lab(x0 + 130, -300, 'vss')
-texts(x0 + 180, -260, 'quarter unit balances the top step against the down reach')
+rarray(x0, -300, 'RF', 78, 'a', 's5', 'f')
+texts(x0 + 30, -330, 'fixed part, 78 units in series: R(code) = (141 - code) units')
 texts(x0 + 30, -250, 'one unit throughout so segment ratios hold')
 
 # binary segments and bypass switches
