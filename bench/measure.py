@@ -8,6 +8,12 @@ CHAIN_OFFSET = 141.0
 CHAIN_EXPONENT = 1.06
 CHORD_SPAN = 58.0
 
+# a power-up rerun counts as settled when both outputs are flat over the last window and
+# inside the function_corners window scaled by the code's share of the nominal current
+SETTLE_FLATNESS = 1e-3
+SETTLED_LOW = 1.40e-6
+SETTLED_HIGH = 2.60e-6
+
 
 def _finite(values, name):
     try:
@@ -146,3 +152,47 @@ def pick_nearest(candidates, target=TARGET_CURRENT):
     candidates = _code_table(candidates, "candidates")
     target = _positive(target, "target")
     return min(sorted(candidates), key=lambda code: abs(candidates[code] - target))
+
+
+def chain_ratio(code, nominal=NOMINAL_CODE, offset=CHAIN_OFFSET, exponent=CHAIN_EXPONENT, count=CODE_COUNT):
+    """Expected current of a magnitude code against the nominal code's, by I ~ (offset - code)^-exponent."""
+    for value in (code, nominal):
+        if not isinstance(value, int) or isinstance(value, bool) or not 0 <= value < count:
+            raise ValueError(f"code {value} out of range")
+    return ((offset - nominal) / (offset - code)) ** _positive(exponent, "exponent")
+
+
+def powerup_settled(final, low, high, ratio, flatness=SETTLE_FLATNESS,
+                    window=(SETTLED_LOW, SETTLED_HIGH)):
+    """True when a rerun's last window spans at most flatness of its final current, inside window times ratio."""
+    final = _scalar(final, "final current")
+    low = _scalar(low, "lowest current")
+    high = _scalar(high, "highest current")
+    ratio = _positive(ratio, "ratio")
+    if not low <= final <= high:
+        raise ValueError(f"final current {final} outside its own window {low} to {high}")
+    if not window[0] * ratio <= final <= window[1] * ratio:
+        return False
+    return high - low <= flatness * final
+
+
+def magnitude_window(currents, target=TARGET_CURRENT, count=CODE_COUNT):
+    """Next window of codes (lowest, highest) to simulate, or None once the currents bracket target.
+
+    The window is widened by its own width on the side that misses target, and stops at the ends
+    of the code range."""
+    currents = _code_table(currents, "magnitude currents")
+    target = _positive(target, "target")
+    codes = sorted(currents)
+    lowest, highest = codes[0], codes[-1]
+    if codes != list(range(lowest, highest + 1)):
+        raise ValueError("magnitude currents must cover a window of adjacent codes")
+    if lowest < 0 or highest >= count:
+        raise ValueError(f"codes {lowest} to {highest} outside 0 to {count - 1}")
+
+    width = highest - lowest + 1
+    if currents[lowest] > target and lowest > 0:
+        return max(lowest - width, 0), highest
+    if currents[highest] < target and highest < count - 1:
+        return lowest, min(highest + width, count - 1)
+    return None

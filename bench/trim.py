@@ -20,9 +20,10 @@ PINS = ("bank0", "bank1", "mag0", "mag1", "mag2", "mag3", "mag4", "mag5")
 # below this the reference sits in its zero-current state
 FLOOR_CURRENT = 0.2e-6
 
-# power-up rerun
+# power-up rerun, judged over its last 10 us
 RAMP = "1u"
 POWERUP_SPAN = "60u"
+POWERUP_WINDOW = "50u"
 POWERUP_STEP = "0.1u"
 
 SAVED = "save vmeas1#branch vmeas2#branch src nthermometer " + " ".join(f"l{pin}" for pin in PINS)
@@ -34,8 +35,21 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE_LINE = re.compile(rf"^(\w+) = ({NUMBER})$")
 POINT_LINE = re.compile(r"^@point (\d+)$")
 # kit warnings (IKR too small) and recovered gmin or source stepping are not trouble,
-# and a failed op leaves no vectors, so its let lines report errors
-TROUBLE = re.compile(r"error|abort|timestep too small|not available|no such|cannot|can't", re.IGNORECASE)
+# and a failed op leaves no vectors, so its let lines report errors. a transient operating
+# point is trouble too, because it lands near but not on the dc solution
+TROUBLE = re.compile(r"error|abort|timestep too small|not available|no such|cannot|can't|transient op",
+                     re.IGNORECASE)
+
+# a zero step deselects the transient fallback, and the setting outlives reset. note that
+# optran 0 0 0 100n 10u 0 does the opposite: run after reset it skips newton, gmin and source
+# stepping and takes every point from the transient
+NO_TRANSIENT_OP = "optran 1 1 1 0 10u 0"
+
+OP_NAMES = ("current1", "current2")
+WINDOW_NAMES = ("current1", "current2", "low1", "high1", "low2", "high2")
+
+# a point measured in two sessions must agree, which also shows that they drew one mismatch
+REPEAT_TOLERANCE = 1e-4
 
 Point = namedtuple("Point", "bank mag temp supply")
 
@@ -97,7 +111,7 @@ def testbench(title, powerup):
 
 def control(points, powerup):
     # gear: trapezoidal integration rings in the source currents of this quiet circuit
-    lines = [".options method=gear", ".control", "set num_threads=1", "set numdgt=10"]
+    lines = [".options method=gear", ".control", "set num_threads=1", "set numdgt=10", NO_TRANSIENT_OP]
     for index, point in enumerate(points):
         levels = pin_levels(point)
         lines.append("")
@@ -106,7 +120,8 @@ def control(points, powerup):
         if powerup:
             lines.append(f"alterparam level_supply={point.supply}")
             lines.extend(f"alterparam level_{pin}={level}" for pin, level in levels.items())
-            lines += ["reset", f"option temp={point.temp}", SAVED, f"tran {POWERUP_STEP} {POWERUP_SPAN}"]
+            lines += ["reset", f"option temp={point.temp}", SAVED,
+                      f"tran {POWERUP_STEP} {POWERUP_SPAN} {POWERUP_WINDOW} {POWERUP_STEP}"]
             last = "[length(v(src))-1]"
         else:
             lines += ["reset", f"option temp={point.temp}", f"alter vsupply dc={point.supply}"]
@@ -122,14 +137,23 @@ def control(points, powerup):
             f"let thermometer = v(nthermometer){last}",
         ]
         lines.extend(f"let level_{pin} = v(l{pin}){last}" for pin in PINS)
-        lines.append("print current1 current2 supply thermometer " + " ".join(f"level_{pin}" for pin in PINS))
+        names = OP_NAMES
+        if powerup:
+            lines += [
+                "let low1 = vecmin(i(vmeas1))",
+                "let high1 = vecmax(i(vmeas1))",
+                "let low2 = vecmin(i(vmeas2))",
+                "let high2 = vecmax(i(vmeas2))",
+            ]
+            names = WINDOW_NAMES
+        lines.append(f"print {' '.join(names)} supply thermometer " + " ".join(f"level_{pin}" for pin in PINS))
         lines.append("destroy all")
     lines += ["", "echo @done", ".endc", ".end"]
     return lines
 
 
-def parse(output, points):
-    """Values of every point, checked against the temperature, supply and pin levels asked for."""
+def parse(output, points, names=OP_NAMES):
+    """Measured values of every point as dicts, checked against the temperature, supply and pin levels asked for."""
     trouble = [line for line in output.splitlines() if TROUBLE.search(line)]
     if trouble:
         raise SimulationError("ngspice reported: " + " | ".join(trouble[:5]))
@@ -158,16 +182,17 @@ def parse(output, points):
     for index, (block, point) in enumerate(zip(blocks, points)):
         expected = {"supply": point.supply}
         expected.update((f"level_{pin}", level) for pin, level in pin_levels(point).items())
-        names = {"current1", "current2", "thermometer", *expected}
-        if set(block) != names:
-            raise SimulationError(f"point {index}: missing {sorted(names - set(block))}")
+        wanted = {*names, "thermometer", *expected}
+        if set(block) != wanted:
+            raise SimulationError(f"point {index}: missing {sorted(wanted - set(block))}, "
+                                  f"unexpected {sorted(set(block) - wanted)}")
         for name, level in expected.items():
             if abs(block[name] - level) > LEVEL_TOLERANCE:
                 raise SimulationError(f"point {index}: {name} {block[name]} instead of {level}")
         temperature = ROOM + (block["thermometer"] - 1) * 100
         if abs(temperature - point.temp) > TEMPERATURE_TOLERANCE:
             raise SimulationError(f"point {index}: ran at {temperature:.3f} C instead of {point.temp} C")
-        results.append((block["current1"], block["current2"]))
+        results.append({name: block[name] for name in names})
     return results
 
 
@@ -184,7 +209,7 @@ def run_session(name, title, points, powerup):
     if completed.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {completed.returncode}")
     try:
-        return parse(output, points)
+        return parse(output, points, WINDOW_NAMES if powerup else OP_NAMES)
     except SimulationError as error:
         raise SimulationError(f"{name}: {error}") from None
 
@@ -192,17 +217,27 @@ def run_session(name, title, points, powerup):
 class Bench:
     """Output currents of every point, rerunning zero-current points from a supply ramp."""
 
-    def __init__(self):
+    def __init__(self, session=run_session):
+        self.session = session
         self.reruns = 0
+        self.unsettled = 0
 
     def __call__(self, name, title, points):
-        results = run_session(name, title, points, powerup=False)
+        values = self.session(name, title, points, powerup=False)
+        results = [(value["current1"], value["current2"]) for value in values]
         low = [index for index, currents in enumerate(results) if min(currents) < FLOOR_CURRENT]
         if low:
-            rerun = run_session(f"{name}_powerup", f"{title}, power-up reruns",
-                                [points[index] for index in low], powerup=True)
-            for index, currents in zip(low, rerun):
-                results[index] = currents
+            reruns = self.session(f"{name}_powerup", f"{title}, power-up reruns",
+                                  [points[index] for index in low], powerup=True)
+            for index, value in zip(low, reruns):
+                ratio = measure.chain_ratio(points[index].mag)
+                settled = all(measure.powerup_settled(value[f"current{output}"], value[f"low{output}"],
+                                                      value[f"high{output}"], ratio)
+                              for output in (1, 2))
+                if not settled:
+                    self.unsettled += 1
+                    print(f"trim: {name} point {index} {points[index]} has not settled: {value}", file=sys.stderr)
+                results[index] = (value["current1"], value["current2"])
             self.reruns += len(low)
         return results
 
@@ -225,12 +260,26 @@ def search(simulate, corner_supply, chord_target=0.0):
     bank = measure.pick_bank(chords, chord_target)
     figures += [(f"chord_ppm_bank{code}", chords[code]) for code in BANKS]
 
-    # magnitude around the estimate
-    codes = sorted({min(max(estimates[bank] + step, 0), measure.CODE_COUNT - 1)
-                    for step in range(-CANDIDATE_SPREAD, CANDIDATE_SPREAD + 1)})
-    points = [Point(bank, code, ROOM, SEARCH_SUPPLY) for code in codes]
-    results = simulate("trim_magnitude", "alfbiasref trim search, magnitude candidates", points)
-    mag = measure.pick_nearest({point.mag: current1 for point, (current1, _) in zip(points, results)})
+    # magnitude around the estimate, widened until the currents bracket the target
+    candidates = {}
+    window = (max(estimates[bank] - CANDIDATE_SPREAD, 0),
+              min(estimates[bank] + CANDIDATE_SPREAD, measure.CODE_COUNT - 1))
+    for session in range(measure.CODE_COUNT):
+        if window is None:
+            break
+        points = [Point(bank, code, ROOM, SEARCH_SUPPLY) for code in range(window[0], window[1] + 1)
+                  if code not in candidates]
+        name = "trim_magnitude" if session == 0 else f"trim_magnitude{session}"
+        results = simulate(name, "alfbiasref trim search, magnitude candidates", points)
+        candidates.update((point.mag, current1) for point, (current1, _) in zip(points, results))
+        window = measure.magnitude_window(candidates)
+    else:
+        raise SimulationError("magnitude window did not close")
+    repeated = candidates[estimates[bank]]
+    if abs(repeated / currents[bank, ROOM] - 1) > REPEAT_TOLERANCE:
+        raise SimulationError(f"bank {bank} code {estimates[bank]}: {currents[bank, ROOM]} in the chord session, "
+                              f"{repeated} in the magnitude session")
+    mag = measure.pick_nearest(candidates)
 
     # codes held at the corner supply
     held = [Point(bank, mag, ROOM, corner_supply)]
@@ -252,6 +301,7 @@ def search(simulate, corner_supply, chord_target=0.0):
         ("trim_monotonic", int(trim["monotonic"])),
         ("bank_code", bank),
         ("mag_code", mag),
+        ("mag_candidates", len(candidates)),
     ]
     return figures
 
@@ -269,7 +319,7 @@ def main():
             raise SimulationError("not set: " + " ".join(missing))
         bench = Bench()
         figures = search(bench, float(os.environ["SIGNOFF_VDD"]), arguments.chord_target)
-        figures.append(("powerup_reruns", bench.reruns))
+        figures += [("powerup_reruns", bench.reruns), ("powerup_unsettled", bench.unsettled)]
     except (SimulationError, ValueError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         sys.exit(1)

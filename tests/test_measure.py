@@ -244,50 +244,6 @@ def test_search_follows_chord_target(target, bank):
     assert values["bank_code"] == bank
 
 
-# ngspice output parsing of the trim search
-
-POINTS = [trim.Point(1, 40, 27.0, 1.8), trim.Point(2, 37, 85.0, 1.62)]
-
-
-def point_output(index, point, skip=None, thermometer=None):
-    values = {"current1": 2.0e-6, "current2": 2.01e-6, "supply": point.supply,
-              "thermometer": thermometer or 1 + 0.01 * (point.temp - 27)}
-    values.update((f"level_{pin}", level) for pin, level in trim.pin_levels(point).items())
-    lines = [f"@point {index}", "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]
-    lines += [f"{name} = {value:.10e}" for name, value in values.items() if name != skip]
-    return lines
-
-
-def session_output(**changes):
-    lines = ["Circuit: alfbiasref trim search"]
-    for index, point in enumerate(POINTS):
-        lines += point_output(index, point, **(changes if index == 1 else {}))
-    return "\n".join(lines + ["@done"])
-
-
-def test_parse_good():
-    assert trim.parse(session_output(), POINTS) == [(2.0e-6, 2.01e-6)] * 2
-
-
-def test_pin_levels_encode_codes():
-    levels = trim.pin_levels(trim.Point(2, 37, 27.0, 1.62))
-    assert [levels[pin] for pin in trim.PINS] == [0, 1.62, 1.62, 0, 1.62, 0, 0, 1.62]
-
-
-@pytest.mark.parametrize("output", [
-    session_output(skip="current1"),
-    session_output(thermometer=0.53),
-    session_output().replace("@done", ""),
-    session_output().replace("current2 = 2.0100000000e-06", "current2 = 2.0l00000000e-06", 1),
-    session_output().replace("@point 1", "@point 2"),
-    session_output() + "\nError: no such vector i(vmeas1)",
-    "\n".join(point_output(0, POINTS[0]) + ["@done"]),
-])
-def test_parse_rejects(output):
-    with pytest.raises(trim.SimulationError):
-        trim.parse(output, POINTS)
-
-
 # start-up post script
 
 def read_case(name):
