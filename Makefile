@@ -35,10 +35,10 @@ test: netlists unit signoff
 clean:
 	rm -rf build
 
-# longer than CI: start-up and trim chain on 30 mismatch samples, results in doc/long_runs.md
+# longer than CI: start-up, trim chain and trim search on 30 mismatch samples, results in doc/long_runs.md
 .PHONY: mismatch
 mismatch: netlists
-	signoff sim long/mismatch.toml startup startup_slow trimres --out build/signoff/mismatch
+	signoff sim long/mismatch.toml startup startup_slow trimres trim --out build/signoff/mismatch
 
 # datasheet curves from the last signoff run
 .PHONY: plots
