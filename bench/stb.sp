@@ -52,7 +52,7 @@ set wr_singlescale
 let vnom = @vsupply[dc]
 let code = 0
 
-* codes 0, 40 and 63
+* codes 0, 41 and 63
 while code < 3
   if code = 0
     alter vm0 dc=0
@@ -64,6 +64,7 @@ while code < 3
     set label = 0
   end
   if code = 1
+    alter vm0 dc=$&vnom
     alter vm3 dc=$&vnom
     alter vm5 dc=$&vnom
     set label = 40

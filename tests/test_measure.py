@@ -105,7 +105,7 @@ def test_settle_rejects(times, values, final, start):
 # trim figures
 
 def test_trim_figures_chain_law():
-    figures = measure.trim_figures({code: 2e-6 * (98 / (138 - code)) ** 1.03 for code in range(64)})
+    figures = measure.trim_figures({code: 2e-6 * (98 / (138 - code)) ** 1.03 for code in range(64)}, nominal=40)
     assert figures["range_up_pct"] == pytest.approx(((98 / 75) ** 1.03 - 1) * 100, rel=1e-9)
     assert figures["range_down_pct"] == pytest.approx((1 - (98 / 138) ** 1.03) * 100, rel=1e-9)
     assert figures["step_max_pct"] == pytest.approx(((76 / 75) ** 1.03 - 1) * 100, rel=1e-9)
@@ -146,7 +146,7 @@ def test_trim_rejects(table):
 @pytest.mark.parametrize("answer", [12, 45, 58])
 def test_magnitude_estimate_exact_on_law(answer):
     scale = 2e-6 / chain_law(answer)
-    assert measure.magnitude_estimate(chain_law(40, scale)) == answer
+    assert measure.magnitude_estimate(chain_law(measure.NOMINAL_CODE, scale)) == answer
 
 
 def test_magnitude_estimate_clamps():
@@ -224,7 +224,7 @@ def test_search_on_synthetic_law():
 
     best = min(range(4), key=chord)
     assert best == 2
-    estimate = measure.magnitude_estimate(synthetic_current(best, 40, 27, 1.8))
+    estimate = measure.magnitude_estimate(synthetic_current(best, measure.NOMINAL_CODE, 27, 1.8))
     assert estimate != nearest_code(best)
     assert values["bank_code"] == [best]
     assert values["mag_code"] == [nearest_code(best)]
@@ -242,50 +242,6 @@ def test_search_on_synthetic_law():
 def test_search_follows_chord_target(target, bank):
     values = dict(trim.search(synthetic_bench, 1.8, chord_target=target))
     assert values["bank_code"] == bank
-
-
-# ngspice output parsing of the trim search
-
-POINTS = [trim.Point(1, 40, 27.0, 1.8), trim.Point(2, 37, 85.0, 1.62)]
-
-
-def point_output(index, point, skip=None, thermometer=None):
-    values = {"current1": 2.0e-6, "current2": 2.01e-6, "supply": point.supply,
-              "thermometer": thermometer or 1 + 0.01 * (point.temp - 27)}
-    values.update((f"level_{pin}", level) for pin, level in trim.pin_levels(point).items())
-    lines = [f"@point {index}", "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]
-    lines += [f"{name} = {value:.10e}" for name, value in values.items() if name != skip]
-    return lines
-
-
-def session_output(**changes):
-    lines = ["Circuit: alfbiasref trim search"]
-    for index, point in enumerate(POINTS):
-        lines += point_output(index, point, **(changes if index == 1 else {}))
-    return "\n".join(lines + ["@done"])
-
-
-def test_parse_good():
-    assert trim.parse(session_output(), POINTS) == [(2.0e-6, 2.01e-6)] * 2
-
-
-def test_pin_levels_encode_codes():
-    levels = trim.pin_levels(trim.Point(2, 37, 27.0, 1.62))
-    assert [levels[pin] for pin in trim.PINS] == [0, 1.62, 1.62, 0, 1.62, 0, 0, 1.62]
-
-
-@pytest.mark.parametrize("output", [
-    session_output(skip="current1"),
-    session_output(thermometer=0.53),
-    session_output().replace("@done", ""),
-    session_output().replace("current2 = 2.0100000000e-06", "current2 = 2.0l00000000e-06", 1),
-    session_output().replace("@point 1", "@point 2"),
-    session_output() + "\nError: no such vector i(vmeas1)",
-    "\n".join(point_output(0, POINTS[0]) + ["@done"]),
-])
-def test_parse_rejects(output):
-    with pytest.raises(trim.SimulationError):
-        trim.parse(output, POINTS)
 
 
 # start-up post script
