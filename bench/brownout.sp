@@ -13,7 +13,7 @@ vhigh high 0 dc {vdd} pwl(0 0 1u {vdd} 40u {vdd} 41u {dip} 51u {dip} 52u {vdd})
 vlow low 0 dc 0
 xpb0 high bank0 pin_drive
 xpb1 low bank1 pin_drive
-xpm0 low mag0 pin_drive
+xpm0 high mag0 pin_drive
 xpm1 low mag1 pin_drive
 xpm2 low mag2 pin_drive
 xpm3 high mag3 pin_drive

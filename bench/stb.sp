@@ -67,7 +67,7 @@ while code < 3
     alter vm0 dc=$&vnom
     alter vm3 dc=$&vnom
     alter vm5 dc=$&vnom
-    set label = 40
+    set label = 41
   end
   if code = 2
     alter vm0 dc=$&vnom

@@ -35,7 +35,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CA model=cap_mim_m3_1 W=10 L=1
 C {lab_pin.sym} 600 -30 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 30 0 1 {name=l14 sig_type=std_logic lab=active}
 T {sets active during a fast supply ramp} 660 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MR L=0.5 W=80 nf=16 model=nfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MR L=0.6 W=80 nf=16 model=nfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l15 sig_type=std_logic lab=active}
 C {lab_pin.sym} -20 300 0 0 {name=l16 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 20 330 0 1 {name=l17 sig_type=std_logic lab=rg}
@@ -46,7 +46,7 @@ C {lab_pin.sym} 20 420 0 1 {name=l19 sig_type=std_logic lab=rg}
 C {lab_pin.sym} -20 450 0 0 {name=l20 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 20 480 0 1 {name=l21 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 450 0 1 {name=l22 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 300 0 0 {name=MIP L=2 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 300 0 0 {name=MIP L=1 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 320 330 0 1 {name=l23 sig_type=std_logic lab=activeb}
 C {lab_pin.sym} 280 300 0 0 {name=l24 sig_type=std_logic lab=active}
 C {lab_pin.sym} 320 270 0 1 {name=l25 sig_type=std_logic lab=vdd}
@@ -102,12 +102,12 @@ C {lab_pin.sym} 1780 450 0 0 {name=l60 sig_type=std_logic lab=bk}
 C {lab_pin.sym} 1820 480 0 1 {name=l61 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 450 0 1 {name=l62 sig_type=std_logic lab=vss}
 T {more brake once faded, so it stays off} 1860 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=MBW[2:0] L=0.5 W=0.5 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=MBW[2:0] L=1 W=0.5 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1820 270 0 1 {name=l63 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 1780 300 0 0 {name=l64 sig_type=std_logic lab=faded}
 C {lab_pin.sym} 1820 330 0 1 {name=l65 sig_type=std_logic lab=bh[2:0]}
 C {lab_pin.sym} 1820 300 0 1 {name=l66 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MFP L=2 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MFP L=1 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1820 30 0 1 {name=l67 sig_type=std_logic lab=faded}
 C {lab_pin.sym} 1780 0 0 0 {name=l68 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 1820 -30 0 1 {name=l69 sig_type=std_logic lab=vdd}

@@ -4,9 +4,9 @@ import sys
 out = []
 out.append('v {xschem version=3.4.5 file_version=1.2}')
 out.append('G {}')
-out.append('K {type=subcircuit\nformat="@name @pinlist @symname w=@w l=@l wsw=@wsw"\ntemplate="w=1.41 l=13.73 wsw=72"\n}')
+out.append('K {type=subcircuit\nformat="@name @pinlist @symname w=@w l=@l wsw=@wsw"\ntemplate="w=1.41 l=13.73 wsw=96"\n}')
 out.append('V {}')
-out.append('S {.param w=1.41 l=13.73 wsw=72\n.param n0=\\{max(1,floor(wsw/4+0.5))\\}\n.param n1=\\{max(1,floor(wsw/8+0.5))\\}\n.param n2=\\{max(1,floor(wsw/16+0.5))\\}\n.param n3=\\{max(1,floor(wsw/32+0.5))\\}\n.param n4=\\{max(1,floor(wsw/64+0.5))\\}\n.param n5=\\{max(1,floor(wsw/128+0.5))\\}}')
+out.append('S {.param w=1.41 l=13.73 wsw=96\n.param n0=\\{max(1,floor(wsw/4+0.5))\\}\n.param n1=\\{max(1,floor(wsw/8+0.5))\\}\n.param n2=\\{max(1,floor(wsw/16+0.5))\\}\n.param n3=\\{max(1,floor(wsw/32+0.5))\\}\n.param n4=\\{max(1,floor(wsw/64+0.5))\\}\n.param n5=\\{max(1,floor(wsw/128+0.5))\\}}')
 out.append('E {}')
 n = 0
 def lab(x, y, name, flip=0):
@@ -54,7 +54,7 @@ for k, bit in enumerate(range(5, -1, -1)):
     drain = 'int((%s+1)/2)' % fingers
     source = 'int((%s+2)/2)' % fingers
     out.append(
-        'C {sky130_fd_pr/nfet_01v8.sym} %d %d 0 0 {name=M%d\nL=0.15\nW="\'%s\'"\nnf="\'%s\'"\nmult=1\n'
+        'C {sky130_fd_pr/nfet_01v8.sym} %d %d 0 0 {name=M%d\nL=0.2\nW="\'%s\'"\nnf="\'%s\'"\nmult=1\n'
         'ad="\'%s*%s/%s*0.29\'"\npd="\'2*%s*(%s/%s+0.29)\'"\n'
         'as="\'%s*%s/%s*0.29\'"\nps="\'2*%s*(%s/%s+0.29)\'"\n'
         'nrd="\'0.29/%s\'" nrs="\'0.29/%s\'"\nsa=0 sb=0 sd=0\nmodel=nfet_01v8\nspiceprefix=X}'

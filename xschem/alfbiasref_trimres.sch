@@ -2,10 +2,10 @@ v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname w=@w l=@l wsw=@wsw"
-template="w=1.41 l=13.73 wsw=72"
+template="w=1.41 l=13.73 wsw=96"
 }
 V {}
-S {.param w=1.41 l=13.73 wsw=72
+S {.param w=1.41 l=13.73 wsw=96
 .param n0=\{max(1,floor(wsw/4+0.5))\}
 .param n1=\{max(1,floor(wsw/8+0.5))\}
 .param n2=\{max(1,floor(wsw/16+0.5))\}
@@ -44,7 +44,7 @@ C {devices/lab_pin.sym} 300 -330 0 0 {name=p4 sig_type=std_logic lab=s5,t5[30:0]
 C {devices/lab_pin.sym} 300 -270 0 0 {name=p5 sig_type=std_logic lab=t5[30:0],s4}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=p6 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=M5
-L=0.15
+L=0.2
 W="'wsw/32'"
 nf="'n5'"
 mult=1
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 600 -330 0 0 {name=p11 sig_type=std_logic lab=s4,t4[14:0
 C {devices/lab_pin.sym} 600 -270 0 0 {name=p12 sig_type=std_logic lab=t4[14:0],s3}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=p13 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -100 0 0 {name=M4
-L=0.15
+L=0.2
 W="'wsw/16'"
 nf="'n4'"
 mult=1
@@ -98,7 +98,7 @@ C {devices/lab_pin.sym} 900 -330 0 0 {name=p18 sig_type=std_logic lab=s3,t3[6:0]
 C {devices/lab_pin.sym} 900 -270 0 0 {name=p19 sig_type=std_logic lab=t3[6:0],s2}
 C {devices/lab_pin.sym} 880 -300 0 0 {name=p20 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -100 0 0 {name=M3
-L=0.15
+L=0.2
 W="'wsw/8'"
 nf="'n3'"
 mult=1
@@ -125,7 +125,7 @@ C {devices/lab_pin.sym} 1200 -330 0 0 {name=p25 sig_type=std_logic lab=s2,t2[2:0
 C {devices/lab_pin.sym} 1200 -270 0 0 {name=p26 sig_type=std_logic lab=t2[2:0],s1}
 C {devices/lab_pin.sym} 1180 -300 0 0 {name=p27 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -100 0 0 {name=M2
-L=0.15
+L=0.2
 W="'wsw/4'"
 nf="'n2'"
 mult=1
@@ -152,7 +152,7 @@ C {devices/lab_pin.sym} 1500 -330 0 0 {name=p32 sig_type=std_logic lab=s1,t1[0:0
 C {devices/lab_pin.sym} 1500 -270 0 0 {name=p33 sig_type=std_logic lab=t1[0:0],s0}
 C {devices/lab_pin.sym} 1480 -300 0 0 {name=p34 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=M1
-L=0.15
+L=0.2
 W="'wsw/2'"
 nf="'n1'"
 mult=1
@@ -179,7 +179,7 @@ C {devices/lab_pin.sym} 1800 -330 0 0 {name=p39 sig_type=std_logic lab=s0}
 C {devices/lab_pin.sym} 1800 -270 0 0 {name=p40 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 1780 -300 0 0 {name=p41 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 -100 0 0 {name=M0
-L=0.15
+L=0.2
 W="'wsw'"
 nf="'n0'"
 mult=1
