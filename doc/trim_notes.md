@@ -10,18 +10,77 @@
 | Switch widths | Segment i has 2^i units, so a constant Ron/R needs W = wsw/2^i, with the widest switch on the LSB. | Applied as such. |
 | Pull-up model fails at ss, -20 C | BSIM4 parameter check (Pclm negative) for L = 20 um. | Pulls use stacked L = 10 um devices. |
 | Loop vectors lost in ngspice control scripts | Every `op` makes a new current plot. | Loop vectors are kept in the const plot. Note that `>` in a `let` is an output redirect, so `gt` is used. |
+| Trim points taken from a transient operating point | When gmin and source stepping fail, ngspice 45 falls back to a transient (optran, armed by default as `optran 1 1 1 100n 10u 0`) and reports only that it finished. `optran 0 0 0 100n 10u 0` does not switch it off: the first three fields are restored by `reset`, and given after `reset` they skip Newton, gmin and source stepping, so every point comes from the transient (0.18 to 0.30 % higher at tt). | Every trim deck gives `optran 1 1 1 0 10u 0` before its first `reset`, because a zero step deselects the fallback for the whole session. The parser also rejects any log line with "Transient op". |
 
-## Chain figures
+## Trim search checks
 
-The chain was first built with a fixed part of 75 units, so R(code) = (138 - code) units. In the whole
-circuit the current goes as R to the power -(1 + e) with e near 0.062, not the 0.03 the chain was sized
-for, and the top step read 1.42 % against the 1.4 % limit. The fixed part is now 76 units, which
-trades a little of the down reach (30.2 % at tt) for a top step of 1.40 %. Both margins are thin, and
-the trim bench reports them at every corner.
+Every point of the search must be a true DC solution. The decks deselect ngspice's transient fallback, and a log that mentions a transient operating point fails the bench. A point whose operating point lands in the zero-current state (under 0.2 uA) is rerun from a 1 us supply ramp and read at 60 us. The rerun counts as settled when both outputs stay within 0.1 % of their final value over the last 10 us and the final value lies within 1.40 to 2.60 uA times the code's expected share of the nominal current, ((141 - 41) / (141 - code))^1.06. The loop settles in a few microseconds, so 10 us that are flat to 0.1 % leave no slow tail worth counting, and the window rejects the false operating point near 0.6 uA. The bench prints powerup_reruns and powerup_unsettled, and the row trim_powerup_unsettled holds the second at zero.
 
-With all three resistors scaled by one series chain, the current steps grow towards the top code, so
-the largest step sits where the 30 % down reach forces it: at a fixed part of 76.25 units the top step
-is 1.393 to 1.396 % over the corners, and the 30-sample run of `make mismatch` adds a sigma of about
-0.016 % to the largest step. No fixed part meets both the step and the reach once mismatch is counted.
-A chain whose switched segments add conductance in parallel would give nearly equal current steps of
-about 1 % over the same reach, at the cost of a change to the plan's series chain.
+The magnitude candidates start at the estimate and two codes each way. While the lowest candidate's current is above 2.00 uA the window grows downwards by its own width, and while the highest is below it grows upwards, until the currents bracket the target or the code range ends. The point at the estimate is simulated in both the chord and the magnitude session, and the two values must agree within 0.01 %, which also shows that both sessions drew the same mismatch.
+
+## Magnitude chain
+
+All three chains share one code, and each is R(code) = (141 - code) units: 78 units in series as the fixed part, then six binary segments of 32 to 1 units, each bypassed by a switch sized with its segment. Open pins read code 41. The output current goes as the chain conductance to the power x = 1.070 at tt. This exponent is the ratio of the logarithms of the current reach (trim bench) and the conductance reach (trimres bench), and it agrees for both reaches and for the top step.
+
+### Step against reach
+
+With a the resistance at code 63 in units (the fixed part plus the on-switches, 0.46 units more than the fixed part) and N the nominal code, the figures that the rows judge are
+
+| Figure | Expression |
+|---|---|
+| top step | ((a + 1) / a)^x - 1 |
+| reach up | ((a + 63 - N) / a)^x - 1 |
+| reach down | 1 - ((a + 63 - N) / (a + 63))^x |
+
+A larger a lowers the top step but costs down reach, and a larger N costs up reach. Both reaches reach 30 % together at a = 80.4 and N = 40.65, where the top step is 1.331 %, so no series chain with 64 codes does better than that. With N held at 40 the down reach caps a at 78.1, which leaves a top step of at least 1.377 %. That is why the first chain (a = 76.71, N = 40) sat at 1.395 % with its down reach 0.3 % above the limit. With N = 41 the up reach caps a at 79.2 instead. The chain now has a = 78.46 and N = 41: top step 1.364 %, reach +30.26 % and -30.66 % by the expressions, and 1.3637 %, +30.25 % and -30.64 % in the trim run below.
+
+### Step under mismatch
+
+A step between codes c and c + 1 that carries into bit k swaps 2^(k+1) - 1 units, so its spread grows with the square root of that count. res_high_po mismatch is 2.06 % um over the square root of W x L for the body and 6.3 % um^0.5 over the square root of W for the contact head (about 346 ohm um over the width), which is as large as the body term for a 0.69 um unit. The output current does not average the three chains. An operating point at bank 1, code 40 with each chain's unit body 1 % longer in turn (trim deck of commit b833452, tt, edited by hand and not kept) gave current sensitivities to the chain conductances of -0.379 (R1A), +0.938 (R1B) and +0.519 (R2).
+
+| Unit | W x L (um) | R (ohm) | Head share | Sigma of one unit |
+|---|---|---|---|---|
+| R1, first chain | 0.69 x 6.19 | 3446 | 11.9 % | 1.26 % |
+| R1, now | 1.41 x 13.73 | 3445 | 6.4 % | 0.56 % |
+| R2, first chain | 2.85 x 5.28 | 746 | 15.4 % | 0.73 % |
+| R2, now | 2.85 x 5.21 | 738 | 15.6 % | 0.74 % |
+
+The current step then spreads by sqrt(0.379^2 + 0.938^2) sigma(R1) and 0.519 sigma(R2) in quadrature, over the exponent 1.070, which is 1.24 % of a one-unit step with the first units and 0.64 % now. The steps nearest the limit, with their spread and the distance to 1.4 % in sigmas, are
+
+| Step | Units swapped | First chain | z | Now | z |
+|---|---|---|---|---|---|
+| 62 to 63 | 1 | 1.395 +- 0.017 % | 0.3 | 1.364 +- 0.009 % | 4.2 |
+| 61 to 62 | 3 | 1.377 +- 0.030 % | 0.8 | 1.347 +- 0.015 % | 3.6 |
+| 59 to 60 | 7 | 1.343 +- 0.044 % | 1.3 | 1.314 +- 0.022 % | 3.9 |
+| 55 to 56 | 15 | 1.278 +- 0.061 % | 2.0 | 1.252 +- 0.031 % | 4.8 |
+| 47 to 48 | 31 | 1.167 +- 0.081 % | 2.9 | 1.145 +- 0.040 % | 6.3 |
+
+Summed over these steps, a sample misses with a chance of about 2e-4, so below 1 % for a run of 30 samples. The nominal code and the fixed part alone (a = 78.46 with the first units) leave z at 1.8 to 2.1, and R1's unit area alone with N = 40 leaves the top step at 0.6 sigma. The first chain's 30-sample trimres run (`signoff sim long/mismatch.toml trimres --corner tt --samples 30 -j 2` on b833452) read a largest conductance step of 1.290 to 1.402 %. Its one miss was the step from 59 to 60 of R1 in sample 25, a carry into bit 2, 0.16 % above its neighbours.
+
+### Sizes and side effects
+
+R1's unit is four times its first area. The unit resistance is kept within 0.1 %, so the switches (wsw 72 um for R1, 460 um for R2) keep their on-resistance ratio. The head carries no temperature coefficient in the kit model, so its smaller share raises R1's coefficient from 453 to 481 ppm/K. With R2 unchanged that moved every bank chord by about -15 ppm/C at tt (chords -116, -35, +32 and +89 ppm/C, bank 2 picked, box coefficient 72 ppm/C, against 41 before), in a trim run at tt of the working tree with only R1 widened, which was not committed. R2's unit is therefore 1 % shorter (R1/R2 from 4.62 to 4.67), which puts the chords back within 3 ppm/C of the first chain.
+
+Each R1 chain now holds about 2700 um^2 of resistor body against 600, and about 330 fF of poly-to-substrate capacitance spread along the chain against 85 fF, on vp and vn.
+
+### Results
+
+| Run (commit 68ebc57) | Figure | First chain | Now |
+|---|---|---|---|
+| `signoff sim signoff/alfbiasref.toml trim --corner tt --samples 0` | iout_ua | 1.9955 | 1.9910 |
+| | tc_ppm | 41.44 | 41.58 |
+| | chords, banks 0 to 3 (ppm/C) | -100.7, -19.8, +48.0, +103.9 | -103.0, -21.5, +46.6, +102.8 |
+| | range_up_pct, range_down_pct | 32.37, 30.28 | 30.25, 30.64 |
+| | step_max_pct | 1.3951 | 1.3637 |
+| | bank, magnitude code | 1, 39 | 1, 40 |
+| `signoff sim signoff/alfbiasref.toml trimres --corner tt,ss_cold,ff_hot --samples 0` | step_max_pct (conductance) | 1.3015 to 1.3043 | 1.2723 to 1.2752 |
+| | range_up_pct, range_down_pct (conductance) | 29.97 to 29.98, 28.61 to 28.63 at tt | 27.99 to 28.04, 28.95 to 28.98 |
+| | ron_ratio_pct | 0.345 to 0.447 | 0.348 to 0.449 |
+| `signoff sim long/mismatch.toml trimres --corner tt --samples 30 -j 2` | step_max_pct (conductance), 30 samples | 1.290 to 1.402 (b833452) | 1.262 to 1.298 |
+| `signoff sim long/mismatch.toml trim --corner tt --samples 30 -j 2` | step_max_pct (current), 30 samples | | 1.347 to 1.394 |
+| | tc_ppm, 30 samples | | 41.1 to 71.5 |
+| | iout_ua, 30 samples, both outputs | | 1.958 to 2.023 (output 2 of sample 28 misses 1.96) |
+
+Over those 30 trim samples the steps spread by 0.0112 % (62 to 63), 0.0182 % (61 to 62), 0.0225 % (59 to 60) and 0.0308 % (55 to 56), which is 0.63 to 0.82 % of a one-unit step against the 0.64 % above. The 30 trimres samples give 0.60 % for one R1 unit and 0.73 % for one R2 unit, as the kit's coefficients predict. The worst sample (21) reached 1.394 % on the carry from 61 to 62, 2.5 measured sigmas above the mean of that step.
+
+The first chain's figures come from the trim command on b833452, from the signoff run of 7332bbf (trimres step and on-resistance over the corners) and from the nominal tt run inside the 30-sample trimres run on b833452 (conductance reach).
