@@ -242,20 +242,28 @@ class Bench:
         return results
 
 
+def mean_output(currents):
+    """Mean of the two output currents of a point, which the search trims."""
+    current1, current2 = currents
+    return (current1 + current2) / 2
+
+
 def search(simulate, corner_supply, chord_target=0.0):
     """Trim figures, with simulate(name, title, points) giving both output currents of every point."""
     figures = []
 
+    # the mean of both outputs is trimmed, so the copy mismatch between them splits evenly
+
     # bank estimates at the nominal magnitude
     points = [Point(bank, measure.NOMINAL_CODE, ROOM, SEARCH_SUPPLY) for bank in BANKS]
     results = simulate("trim_nominal", "alfbiasref trim search, nominal magnitude", points)
-    estimates = {point.bank: measure.magnitude_estimate(current1)
-                 for point, (current1, _) in zip(points, results)}
+    estimates = {point.bank: measure.magnitude_estimate(mean_output(currents))
+                 for point, currents in zip(points, results)}
 
     # chord of each bank at its estimate
     points = [Point(bank, estimates[bank], temp, SEARCH_SUPPLY) for bank in BANKS for temp in (ROOM, HOT)]
     results = simulate("trim_chord", "alfbiasref trim search, bank chords", points)
-    currents = {(point.bank, point.temp): current1 for point, (current1, _) in zip(points, results)}
+    currents = {(point.bank, point.temp): mean_output(pair) for point, pair in zip(points, results)}
     chords = {bank: measure.chord_ppm(currents[bank, ROOM], currents[bank, HOT]) for bank in BANKS}
     bank = measure.pick_bank(chords, chord_target)
     figures += [(f"chord_ppm_bank{code}", chords[code]) for code in BANKS]
@@ -271,7 +279,7 @@ def search(simulate, corner_supply, chord_target=0.0):
                   if code not in candidates]
         name = "trim_magnitude" if session == 0 else f"trim_magnitude{session}"
         results = simulate(name, "alfbiasref trim search, magnitude candidates", points)
-        candidates.update((point.mag, current1) for point, (current1, _) in zip(points, results))
+        candidates.update((point.mag, mean_output(pair)) for point, pair in zip(points, results))
         window = measure.magnitude_window(candidates)
     else:
         raise SimulationError("magnitude window did not close")

@@ -255,3 +255,18 @@ def test_search_repeated_point_must_agree():
 
     with pytest.raises(trim.SimulationError):
         trim.search(drifting, 1.8)
+
+
+@pytest.mark.parametrize("ratio", [1.03, 0.97])
+def test_search_trims_mean_of_outputs(ratio):
+    # output 2 sits 3 % off output 1; the pick centres their mean, which output 1 alone would not
+    bench, current = chain_bench(1.0, measure.CHAIN_EXPONENT)
+
+    def split(name, title, points):
+        return [(first, first * ratio) for first, _ in bench(name, title, points)]
+
+    values = dict(trim.search(split, 1.8))
+    mean = lambda code: current(trim.Point(1, code, 27.0, 1.8)) * (1 + ratio) / 2
+    nearest = min(range(64), key=lambda code: abs(mean(code) - TARGET))
+    assert values["mag_code"] == nearest
+    assert nearest != nearest_code(current, 1)
