@@ -1,10 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working by hand
-calculation from the requirements and the plan. A second pass over the revised plan added cases
-S1 and S2. The table keeps each fault with its failing case, its fix and the run that covers it.
-Where a run has not been made yet, or misses its limit, the last column says so.
+The design was reviewed before design work by reviewers who had no part in it, working by hand
+calculation from the requirements and the design documents (cases R1 to R10). A second pass added
+S1 and S2. The first cut was then read and run (cases C1 to C11), and the revised amplifier and
+start-up were reviewed by hand before they were built (cases A1 to A5). The table keeps each
+fault with its failing case, its fix and the run that covers it. The last column says whether that
+run met, missed or did not judge the case. Unless it names another run, "sign-off run" means
+``signoff run`` of both configurations at commit e505551, with the core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -36,9 +39,10 @@ Where a run has not been made yet, or misses its limit, the last column says so.
        with a wrong-sign offset parks at 23 to 38 % of nominal.
      - Breaks startup_slow
      - The start-up senses vp through an lvt replica (gate on vp, body on vss) against a
-       0.27 uA threshold, pulls vg low, holds the second-stage gate x at vdd and injects current
-       into vp. A DTMOS replica was tried first and bent the temperature curve at 110 C through
-       its body junctions.
+       pull-up of 0.16 uA, with 0.31 uA more while it acts (tt). While it acts it pulls vg low
+       and holds the second-stage gate x at the load-diode level. A DTMOS replica was tried
+       first and bent the temperature curve at 110 C through its body junctions. The first
+       cut also injected current into vp, which the held amplifier cannot use (A1 below).
      - ``function`` on 30 mismatch samples, each from a power-up transient
        (spread_untrimmed); ``startup`` and ``startup_slow``, each run three times with the input
        pair skewed by 0, +3 and -3 mV (delvto on one input device); ``make mismatch`` runs both
@@ -105,6 +109,118 @@ Where a run has not been made yet, or misses its limit, the last column says so.
      - Outside the review: at ss_cold with a 1.98 V supply the power-up relaxes between the
        start-up and the amplifier for the whole run (0 to 18 uA).
      - Breaks function at a crossing
-     - Open. The amplifier's first stage must be biased before its output sink, and the vg
-       pull-down must stop near the working point.
-     - Row function_cold_high_supply, on the pending list.
+     - Fixed with C1 (the amplifier's bias chain and the start-up hand-over).
+     - Row function_cold_high_supply: met in the sign-off run.
+   * - C1
+     - The power-up relaxes between the start-up and a half-biased amplifier: 0 to 18 uA for the
+       whole run at ss_cold and 1.98 V, 5 or 6 bursts of up to 10 uA at every corner.
+     - Breaks function at a crossing
+     - Every amplifier bias (tail, sink diode, cascode diode) comes from its own lvt copy of vg
+       with 100 squares of degeneration, which conducts before the main pair. The start-up holds
+       x at the load-diode level, fades its vg pull-down as the branch current comes up, and
+       releases only once the replica on vp conducts and nbias is up.
+     - Rows function_cold_high_supply, startup_peak, startup_slow_peak, startup_releases,
+       startup_slow_releases, brownout_settle, brownout_final and brownout_releases: met in the
+       sign-off run. ``make mismatch`` and ``make crossings``: see the long runs.
+   * - C2
+     - The function figures are averages, so a limit cycle of 0 to 4 uA reads 2.0 uA.
+     - Major
+     - The function benches print the least and greatest current of each output over the last
+       10 us. iout1_ua is the extreme farther from 2.00 uA.
+     - Rows function_typical, function_corners, function_open_pins, spread_untrimmed: met in the
+       sign-off run. Test: the function decks run on a rippled stand-in and fail it.
+   * - C3
+     - The nulling zero sits below the crossover, so the loop gain has a shelf at 0 dB and the
+       crossover moves by a decade with the code.
+     - Major
+     - Miller capacitor 5 pF with a 600-square nulling resistor, and a 5 pF capacitor from the
+       gate line to vdd. The loop gain crosses 0 dB once, near -20 dB/decade, at 220 to 380 kHz
+       over codes and corners.
+     - Rows phase_margin, gain_margin, loop_crossings: met in the sign-off run.
+   * - C4
+     - The start-up check passes a loop parked at the false point (a flat 0.6 uA reads settled).
+     - Major
+     - settle.py fails a final current outside 1.40 to 2.60 uA. The mismatch start-up run covers
+       ff_hot as well as ss_cold.
+     - Test: a 0.6 uA plateau fails. ``make mismatch``: see the long runs.
+   * - C5
+     - The trim search accepts transient operating points and unchecked reruns, and its
+       magnitude window need not bracket 2.00 uA.
+     - Major
+     - No transient fallback (``optran 1 1 1 0 10u 0``, and a log with 'Transient op' fails),
+       reruns checked for settling and counted, the window widened until it brackets the target.
+       The search trims the mean of both outputs.
+     - Row trim_powerup_unsettled: met in the sign-off run. Tests: a 'Transient op' log, an
+       unsettled rerun, the exponent-2 chain in both directions.
+   * - C6
+     - Device sizes without a valid model at a corner (the 0.42 x 20 um pull-ups at ss and
+       -20 C).
+     - Major
+     - Sizes chosen so that ngspice's parameter check passes at every corner and crossing, the
+       trim switches at L 0.2 um among them.
+     - ``make modelcheck``, a step of ``make test``: met at all seven corners. The decoder's
+       sky130_fd_sc_hd transistors print 5 (ss) and 71 (ff) warnings, counted apart and not
+       judged, because they are the kit's sizes.
+   * - C7
+     - The chain's mismatch record is of a superseded chain and counted in conductance.
+     - Major
+     - R1 unit of four times the area (1.41 x 13.73 um), a 78-unit fixed part and the nominal
+       code 41, which give 1.36 % steps with about 3 sigma of margin under mismatch.
+     - Row trim_step: met in the sign-off run. ``make mismatch`` (trim search on 30 samples,
+       step in output current): see the long runs.
+   * - C8
+     - Crossings were run for one bench only.
+     - Major
+     - ``long/crossings.toml`` with the four crossing corners and ``make crossings`` over the
+       function, startup, startup_slow, stb, psr, erramp, trimres and dtmos benches.
+     - ``make crossings``: see the long runs.
+   * - C9
+     - The decoder bench cannot see two swapped magnitude bits.
+     - Minor
+     - Codes walk ones and zeros through the magnitude bits, for every bank code.
+     - Row trim_dec_errors: met in the sign-off run. A swap of bits 2 and 4 reads 32 errors.
+   * - C10
+     - The amplifier bench loads its output with 16 pF to vdd and leaves x open.
+     - Minor
+     - The bench loads out with the core pair, the output mirror and the start-up, and x
+       through the start-up's hold switch.
+     - Row erramp_gain: met in the sign-off run.
+   * - C11
+     - The documents run ahead of the runs.
+     - Minor
+     - Every figure names its run and netlist. This table says met, missed or not judged.
+     - Not judged by a check.
+   * - A1
+     - Holding x at vdd makes the 1.5 peak rule unreachable: x must fall 0.4 to 0.7 V through
+       the Miller capacitor after release.
+     - Breaks the peak rule
+     - x is held at the load-diode level. The output device is two load units against four sink
+       units, so it balances the sink there.
+     - Rows startup_peak and startup_slow_peak: met in the sign-off run.
+   * - A2
+     - A switched pull-down of tens of uA overshoots during the comparator's delay.
+     - Major
+     - A 6:1 mirror of a 0.64 uA pull-up (tt), from which a copy of one main-device finger
+       subtracts, so it fades as the branch current comes up. A floor of about 0.2 uA stays on
+       until release.
+     - Rows startup_fast and startup_peak: met in the sign-off run.
+   * - A3
+     - Putting the output sink behind pbias makes it slew on an eighth of the output current.
+     - Major
+     - The tail, the sink diode and the cascode diode each have their own copy of vg. The copy to
+       sink loop is held under 0.3 by the degeneration of the copies.
+     - Rows copy_loop_gain (second Tian break at the copies' gate line) and startup_fast: met in
+       the sign-off run.
+   * - A4
+     - One threshold cannot release for good: the first cut re-engaged five times.
+     - Major
+     - Hysteresis on the sense node (0.31 uA of the pull-up switched off at release, tt), and a
+       release that waits for nbias.
+     - Rows startup_releases, startup_slow_releases and brownout_releases: met in the sign-off
+       run.
+   * - A5
+     - No bench measured the new rules.
+     - Major
+     - peak_ratio and releases are printed by the start-up and brown-out benches and held by
+       rows. ``make modelcheck`` loads every device size at every corner with the check on.
+     - Those rows and that target: met.
