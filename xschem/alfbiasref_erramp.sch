@@ -91,13 +91,13 @@ C {lab_pin.sym} 1220 120 0 1 {name=l50 sig_type=std_logic lab=xd}
 C {lab_pin.sym} 1180 150 0 0 {name=l51 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 1220 180 0 1 {name=l52 sig_type=std_logic lab=foldb}
 C {lab_pin.sym} 1220 150 0 1 {name=l53 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -200 0 0 {name=MLA L=4 W=8 nf=1 model=pfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -200 0 0 {name=MLA L=6 W=12 nf=1 model=pfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 920 -170 0 1 {name=l54 sig_type=std_logic lab=x}
 C {lab_pin.sym} 880 -200 0 0 {name=l55 sig_type=std_logic lab=xd}
 C {lab_pin.sym} 920 -230 0 1 {name=l56 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 -200 0 1 {name=l57 sig_type=std_logic lab=vdd}
-T {load, same density as the output device} 960 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -200 0 0 {name=MLB L=4 W=8 nf=1 model=pfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+T {load, same W/L as the output device, 2.25 times its area for offset} 960 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -200 0 0 {name=MLB L=6 W=12 nf=1 model=pfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1220 -170 0 1 {name=l58 sig_type=std_logic lab=xd}
 C {lab_pin.sym} 1180 -200 0 0 {name=l59 sig_type=std_logic lab=xd}
 C {lab_pin.sym} 1220 -230 0 1 {name=l60 sig_type=std_logic lab=vdd}

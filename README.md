@@ -20,8 +20,8 @@ start-up keeps the loop away from its false operating point.
      ┌─────┴─────┐   ┌─────┴──────┐   ┌─────┴──────┐   ┌──────┴──────┐
      │ startup   │vg │ erramp     │vga│ core       │vg │ outmirror   │── iout1
      │ lvt       ├──>│ folded     ├──>│ P1 P2      ├──>│ 2 cascoded  │── iout2
-     │ replica   │ x │ PMOS in,   │ vg│ DT0, bank  │   │ copies,     │
-     │ on vp     ├──>│ PMOS CS    │   │ of 10,     │<──┤ vcas bias   │
+     │ replica   │x  │ PMOS in,   │ vg│ DT0, bank  │   │ copies,     │
+     │ on vp     │<─>│ PMOS CS    │   │ of 10,     │<──┤ vcas bias   │
      └─────▲─────┘   │ Miller     │   │ key switch │vcas└────────────┘
            │vp       └──▲─────▲───┘   └─┬───┬───┬──┘
            └────────────┘vp   │vn       │vp │vn │vd
@@ -32,13 +32,13 @@ start-up keeps the loop away from its false operating point.
 
 | Cell | Kind | Contents |
 |---|---|---|
-| `alfbiasref_core` | xschem | P1/P2 cascoded pair with dummies, DT0 with seven parallel switches, ten bank units with their keying switches, four dummies |
-| `alfbiasref_erramp` | xschem | lvt PMOS input pair folded into NMOS cascodes, lvt PMOS common-source second stage, 10 pF Miller capacitor with a 120 kohm nulling resistor |
-| `alfbiasref_startup` | xschem | lvt replica with its gate on vp against a 0.27 uA pull-up; pulls vg low, holds x at vdd and injects current into vp while the units carry no current |
-| `alfbiasref_trimres` | xschem (typed out by `xschem/alfbiasref_trimres.py`) | a fixed part of 76.25 res_high_po units and binary segments of 32 to 1 units, each bypassed by a switch sized with its segment |
+| `alfbiasref_core` | xschem, drawn | P1/P2 cascoded pair with dummies, DT0 with seven parallel switches, ten bank units with their keying switches, four dummies; drawn by `layout/alfbiasref_core.tcl` (see `doc/core_layout.md`) |
+| `alfbiasref_erramp` | xschem | lvt PMOS input pair folded into NMOS cascodes, lvt PMOS common-source second stage, 5 pF Miller capacitor with a 600-square nulling resistor, 5 pF from the gate line to vdd; every bias from its own degenerated lvt copy of vg |
+| `alfbiasref_startup` | xschem | lvt replica on vp against a hysteretic pull-up; while it acts it holds x at the load-diode level and pulls vg down through a mirror that fades as the branch current comes up |
+| `alfbiasref_trimres` | xschem (typed out by `xschem/alfbiasref_trimres.py`) | a fixed part of 78 res_high_po units and binary segments of 32 to 1 units, each bypassed by a switch sized with its segment |
 | `alfbiasref_outmirror` | xschem | two cascoded copies of the P1/P2 unit and the vcas bias |
 | `alfbiasref_trim_dec` | SPICE, sky130_fd_sc_hd | thermometer bank decode, magnitude buffers, the quiet rail for R2's gates, weak pulls to the nominal code |
-| `alfbiasref_open`, `alfbiasref` | SPICE | the top with the amplifier output (vga) and gate line (vg) as two ports, and the top that joins them; deep-n-well junctions |
+| `alfbiasref_open`, `alfbiasref` | SPICE | the top with the amplifier output (vga), the gate line (vg) and the amplifier's copy line (vgc) as ports, and the top that joins them; deep-n-well junctions |
 
 ## Ports
 
@@ -47,66 +47,84 @@ start-up keeps the loop away from its false operating point.
 | vdd, vss | supply | 1.62 to 1.98 V core supply |
 | iout1, iout2 | output | 2.00 uA each, sourced into a load near 0.9 V |
 | bank0, bank1 | input | slope code, static CMOS; open reads 1 |
-| mag0 to mag5 | input | magnitude code, static CMOS; open reads 40; a higher code gives more current |
+| mag0 to mag5 | input | magnitude code, static CMOS; open reads 41; a higher code gives more current |
 
 ## Results
 
-All figures are schematic figures (transistors, no extracted layout yet) from one `signoff run
-signoff/alfbiasref.toml` of commit 7332bbf, which ended SIGNOFF OPEN, corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and
-ff_hot (1.98 V, 110 C). The model, the drawn core and the decoder logic are not built yet, so no
-figure here is extracted or from the model. Trimmed figures use the codes that the trim search picks
-at each corner.
+The figures below come from `make test` at commit e505551, whose `signoff run signoff/alfbiasref.toml`
+ended SIGNOFF OPEN (every failure is on the pending list) and whose `signoff run
+signoff/alfbiasref_core.toml` ended SIGNOFF PASS. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C,
+resistors and capacitors high) and ff_hot (1.98 V, 110 C, low). The core is simulated as extracted
+from its layout, and every other block as its schematic, so every whole-circuit figure below mixes
+the two. Nothing here is from the model, which is not built yet. Trimmed figures use the codes that
+the trim search picks at each corner at 1.8 V. The margin is the distance of the worst figure from
+its limit.
 
-| Row | Limit | Worst | Where | Range over corners | Status |
-|---|---|---|---|---|---|
-| Output current after trim at 27 C, codes found at 1.8 V and held at the corner supply | at least 1.96, at most 2.04 uA | 2.0089 uA | ss_cold | 1.9945 to 2.0089 | met on the schematic |
-| Temperature coefficient after trim, box method over -20 to 110 C | at most 150 ppm/C | 70.822 ppm/C | ss_cold | 41.438 to 70.822 | met on the schematic |
-| Temperature coefficient after trim, stretch | at most 60 ppm/C | 70.822 ppm/C | ss_cold | 41.438 to 70.822 | missed on the schematic (stretch) |
-| Magnitude trim reach above the nominal code's current | at least 30 % | 32.301 % | ss_cold | 32.301 to 32.405 | met on the schematic |
-| Magnitude trim reach below the nominal code's current | at least 30 % | 30.223 % | ss_cold | 30.223 to 30.303 | met on the schematic |
-| Largest current step between adjacent magnitude codes | at most 1.4 % | 1.3961 % | ff_hot | 1.3925 to 1.3961 | met on the schematic |
-| Whole circuit after power-up, nominal codes, each output | at least 1.7, at most 2.3 uA | 2.017 uA | tt | 2.017 to 2.017 | met on the schematic |
-| Whole circuit after power-up, nominal codes, each output, within the trim reach | at least 1.4, at most 2.6 uA | 2.313 uA | ff_hot | 1.803 to 2.313 | met on the schematic |
-| Untrimmed current of output 1, mean plus and minus 3 sigma under mismatch at typical | at least 1.7, at most 2.3 uA | 2.1264 uA | tt, 3sigma of 30 samples | 1.916 to 2.1264 | met on the schematic |
-| Total supply current at typical, outputs included, from a transient | at most 24 uA | 16.905 uA | tt | 16.905 to 16.905 | met on the schematic |
-| Supply sensitivity (dI/I)/dVDD at DC, magnitude | at most 0.01 1/V | 0.0041648 1/V | ss_cold | 0.00015552 to 0.0041648 | met on the schematic |
-| Supply sensitivity (dI/I)/dVDD at 1 MHz, magnitude | at most 0.3 1/V | 0.1541 1/V | ss_cold | 0.087721 to 0.1541 | met on the schematic |
-| Error-loop phase margin | at least 55 deg | 72.051 deg | ff_hot | 72.051 to 123 | met on the schematic |
-| Time from the start of a 1 us supply ramp to 1.62 V until the output stays within 1% of its final current | at most 20 us | 14.959 us | ff_hot vdd=1.62 | 7.8403 to 14.959 | met on the schematic |
-| Time after a 1 ms supply ramp reaches 1.62 V until the output stays within 1% of its final current, zero if already there; no stall | at most 20 us | 0 us | tt vdd=1.62 | 0 to 0 | met on the schematic |
-| Largest difference between the model's and the schematic's output current over -20 to 110 C | at most 0.5 % | not measured |  |  | not measured |
-| Integrated output current noise from 1 kHz to 1 MHz, rms, an estimate from .noise | at most 0.1 % | not measured |  |  | not measured (stretch) |
-| Self-checking bench of the trim decoder against its reference model, failed checks | at most 0  | not measured |  |  | not measured |
-| Outputs that are unknown after inputs settle, Icarus | at most 0  | not measured |  |  | not measured |
-| Worst slack of the routed decoder at the slow Liberty corner, 5% derate | at least 0 ns | not measured |  |  | not measured |
-| Worst slack of the routed decoder at the fast Liberty corner, 5% derate | at least 0 ns | not measured |  |  | not measured |
-| Routing and DRC violations of the routed decoder | at most 0  | not measured |  |  | not measured |
-| Whole circuit after power-up with every trim pin left open, each output | at least 1.7, at most 2.3  | 2.017 | tt | 2.017 to 2.017 | met on the schematic |
-| Error amplifier open-loop dc gain over input common mode 0.27 to 0.6 V, output at the gate line's level | at least 66 dB | 90.83 dB | ff_hot | 90.83 to 106.53 | met on the schematic |
-| Chain conductance rises with every code step, all 64 codes, R1 and R2 chains | at least 1  | 1 | tt | 1 to 1 | met on the schematic |
-| Largest conductance step between adjacent codes of one chain | at most 1.36 % | 1.3043 % | ss_cold | 1.3015 to 1.3043 | met on the schematic |
-| Worst switch on-resistance against its own segment, LSB and MSB | at most 0.5 % | 0.44656 % | ff_hot | 0.34481 to 0.44656 | met on the schematic |
-| Decoder outputs off their expected rail by more than 10% of vdd | at most 0  | 0 | tt | 0 to 0 | met on the schematic |
-| Bank code read back with every pin open | at least 1, at most 1  | 1 | tt | 1 to 1 | met on the schematic |
-| Magnitude code read back with every pin open | at least 40, at most 40  | 40 | tt | 40 to 40 | met on the schematic |
-| Inversion coefficient of one DTMOS unit at 1.5 uA, against the specific current of its channel | at most 0.1  | 0.093752 | ss_cold | 0.072218 to 0.093752 | met |
-| Whole circuit after power-up at ss_cold and 1.98 V, nominal codes, each output | at least 1.4, at most 2.6  | 5.0926 | ss_cold vdd=1.98 | 5.0926 to 5.0926 | missed on the schematic |
+| Row | Limit | Worst | Where | Range over corners | Margin | Status |
+|---|---|---|---|---|---|---|
+| Output current after trim at 27 C, codes found at 1.8 V and held at the corner supply | at least 1.96, at most 2.04 uA | 1.9916 uA | tt | 1.9916 to 2.0037 | 0.0316 uA | met |
+| Temperature coefficient after trim, box method over -20 to 110 C | at most 150 ppm/C | 72.4 ppm/C | ss_cold | 41.646 to 72.4 | 77.6 ppm/C | met |
+| Temperature coefficient after trim, stretch | at most 60 ppm/C | 72.4 ppm/C | ss_cold | 41.646 to 72.4 | -12.4 ppm/C | missed (stretch) |
+| Magnitude trim reach above the nominal code's current | at least 30 % | 30.137 % | ss_cold | 30.137 to 30.339 | 0.137 % | met |
+| Magnitude trim reach below the nominal code's current | at least 30 % | 30.552 % | ss_cold | 30.552 to 30.708 | 0.552 % | met |
+| Largest current step between adjacent magnitude codes | at most 1.4 % | 1.3671 % | ff_hot | 1.3594 to 1.3671 | 0.0329 % | met |
+| Whole circuit after power-up, nominal codes, each output | at least 1.7, at most 2.3 uA | 2.0128 uA | tt | 2.0128 to 2.0128 | 0.2872 uA | met |
+| Whole circuit after power-up, nominal codes, each output, within the trim reach | at least 1.4, at most 2.6 uA | 2.3116 uA | ff_hot | 1.7994 to 2.3116 | 0.2884 uA | met |
+| Untrimmed current of output 1, mean plus and minus 3 sigma under mismatch at typical | at least 1.7, at most 2.3 uA | 1.8322 uA | tt, 3sigma of 30 samples | 1.8322 to 2.1629 | 0.1322 uA | met |
+| Total supply current at typical, outputs included, from a transient | at most 24 uA | 15.119 uA | tt | 15.119 to 15.119 | 8.881 uA | met |
+| Supply sensitivity (dI/I)/dVDD at DC, magnitude | at most 0.01 1/V | 0.0046748 1/V | ss_cold | 8.7846e-06 to 0.0046748 | 0.005325 1/V | met |
+| Supply sensitivity (dI/I)/dVDD at 1 MHz, magnitude | at most 0.3 1/V | 0.14536 1/V | ss_cold | 0.044506 to 0.14536 | 0.1546 1/V | met |
+| Error-loop phase margin | at least 55 deg | 63.218 deg | ff_hot | 63.218 to 81.206 | 8.218 deg | met |
+| Time from the start of a 1 us supply ramp to 1.62 V until the output stays within 1% of its final current | at most 20 us | 14.53 us | ss_cold vdd=1.62 | 9.459 to 14.53 | 5.47 us | met |
+| Time after a 1 ms supply ramp reaches 1.62 V until the output stays within 1% of its final current, zero if already there; no stall | at most 20 us | 0 us | tt vdd=1.62 | 0 to 0 | 20 us | met |
+| Largest difference between the model's and the schematic's output current over -20 to 110 C | at most 0.5 % | not measured | | | | not measured |
+| Integrated output current noise from 1 kHz to 1 MHz, rms, an estimate from .noise | at most 0.1 % | not measured | | | | not measured (stretch) |
+| Self-checking bench of the trim decoder against its reference model, failed checks | at most 0 | not measured | | | | not measured |
+| Outputs that are unknown after inputs settle, Icarus | at most 0 | not measured | | | | not measured |
+| Worst slack of the routed decoder at the slow Liberty corner, 5% derate | at least 0 ns | not measured | | | | not measured |
+| Worst slack of the routed decoder at the fast Liberty corner, 5% derate | at least 0 ns | not measured | | | | not measured |
+| Routing and DRC violations of the routed decoder | at most 0 | not measured | | | | not measured |
+| Whole circuit after power-up with every trim pin left open, each output | at least 1.7, at most 2.3 uA | 2.0128 uA | tt | 2.0128 to 2.0128 | 0.2872 uA | met |
+| Error amplifier open-loop dc gain over input common mode 0.27 to 0.6 V, output at the gate line's level | at least 66 dB | 86.756 dB | ff_hot | 86.756 to 93.801 | 20.76 dB | met |
+| Chain conductance rises with every code step, all 64 codes, R1 and R2 chains | at least 1 flag | 1 flag | tt | 1 to 1 | 0 flag | met |
+| Largest conductance step between adjacent codes of one chain | at most 1.36 % | 1.276 % | ss_cold | 1.2719 to 1.276 | 0.084 % | met |
+| Worst switch on-resistance against its own segment, LSB and MSB | at most 0.5 % | 0.43057 % | ff_hot | 0.33193 to 0.43057 | 0.06943 % | met |
+| Trim search points rerun from a supply ramp that are not flat within 0.1 % over their last 10 us, or sit outside 1.40 to 2.60 uA scaled to their code | at most 0 count | 0 count | tt | 0 to 0 | 0 count | met |
+| Decoder outputs off their expected rail by more than 10% of vdd | at most 0 count | 0 count | tt | 0 to 0 | 0 count | met |
+| Bank code read back with every pin open | at least 1, at most 1 code | 1 code | tt | 1 to 1 | exact | met |
+| Magnitude code read back with every pin open | at least 41, at most 41 code | 41 code | tt | 41 to 41 | exact | met |
+| Inversion coefficient of one DTMOS unit at 1.5 uA, against the specific current of its channel | at most 0.1 I/Ispec | 0.093752 I/Ispec | ss_cold | 0.072218 to 0.093752 | 0.006248 I/Ispec | met |
+| Greatest output current during a 1 us ramp to 1.62 V over the final current, pair as drawn and skewed 3 mV each way | at most 1.5 x final | 1.0735 x final | ff_hot vdd=1.62 | 1 to 1.0735 | 0.4265 x final | met |
+| Greatest output current during a 1 ms ramp to 1.62 V over the final current, pair as drawn and skewed 3 mV each way | at most 1.5 x final | 1.1825 x final | ss_cold vdd=1.62 | 1 to 1.1825 | 0.3175 x final | met |
+| Falls of the start-up's active node through half the supply during a 1 us ramp to 1.62 V, counted above 0.8 V | at least 1, at most 1 count | 1 count | tt vdd=1.62 | 1 to 1 | exact | met |
+| Falls of the start-up's active node through half the supply during a 1 ms ramp to 1.62 V, counted above 0.8 V | at least 1, at most 1 count | 1 count | tt vdd=1.62 | 1 to 1 | exact | met |
+| Time from the end of a 10 us dip of the supply to 0.5 V until the output stays within 1% of its final current | at most 20 us | 10.841 us | ss_cold | 9.2606 to 10.841 | 9.159 us | met |
+| Output current 48 us after the supply returns from a dip to 0.5 V | at least 1.4, at most 2.6 uA | 2.3116 uA | ff_hot | 1.7994 to 2.3116 | 0.2884 uA | met |
+| Start-up releases after a 10 us dip of the supply to 0.5 V | at least 1, at most 1 count | 1 count | tt | 1 to 1 | exact | met |
+| Error-loop gain margin at the vga/vg break, codes 0, 41 and 63 | at least 10 dB | 14.084 dB | ss_cold | 14.084 to 19.355 | 4.084 dB | met |
+| Passes of the error-loop gain through 0 dB from 10 Hz to 1 GHz, codes 0, 41 and 63 | at least 1, at most 1 count | 1 count | tt | 1 to 1 | exact | met |
+| Greatest loop-gain magnitude at the break between the gate line and the amplifier's bias copies, from 10 Hz to 1 GHz, codes 0, 41 and 63 | at most 0.3 V/V | 0.14126 V/V | ff_hot | 0.078088 to 0.14126 | 0.1587 V/V | met |
+| Whole circuit after power-up at ss_cold and 1.98 V, nominal codes, each output | at least 1.4, at most 2.6 uA | 1.8002 uA | ss_cold vdd=1.98 | 1.8002 to 1.8002 | 0.4002 uA | met |
 
-One crossing of the specified ranges fails: with slow devices at -20 C and a 1.98 V supply the
-power-up does not lock and the output swings between 0 and 18 uA (row function_cold_high_supply,
-5.09 uA average, `signoff sim signoff/alfbiasref.toml function --corner ss_cold --at vdd=1.98`). The
-same design locks at tt and ff_hot at 1.98 V and at all three corners at 1.62 V.
+| Drawn core | Limit | Figure | Status |
+|---|---|---|---|
+| PTAT voltage over VT ln K, each bank code, core alone (extracted) | 1.0 to 1.4 | 1.2166 to 1.2757 (worst 1.2757 at ss_cold) | met |
+| DRC in Magic and KLayout, LVS, extraction with capacitance only | clean, match | clean, match, 544.5 fF of wiring | met |
+| Area (`alfbiasref_core.area_um2`) | | 8258 um2 (104.4 um x 79.1 um) | |
+
+The planted faults are caught: the swapped amplifier inputs by function_typical, and the layout slip
+(every keying switch's drain via on its source strip) by LVS.
 
 The rows that are missed, and the parts that are not built, stand in `signoff/pending` with their
-best figures and reasons; CI prints that list. Design failures met so far are in
-`doc/design_notes.md`, the design review table in `doc/design_review.rst`, and the datasheet in
-`doc/datasheet.md`.
+best figures and reasons; CI prints that list. Runs longer than CI (mismatch and the crossings of the
+specified ranges) are recorded in `doc/long_runs.md`. Design failures are in `doc/design_notes.md`,
+the design review table in `doc/design_review.rst`, and the datasheet in `doc/datasheet.md`.
 
 ## Use
 
-The sign-off tool `signoff` is required. Only a run whose last line is SIGNOFF PASS is signed off;
-SIGNOFF OPEN means every failure is on the pending list. The machine image provides ngspice, xschem,
-the sky130A kit under `PDK_ROOT` and `signoff`.
+The sign-off tool `signoff` is required. Only a run whose last line is SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failure is on the pending list. The machine image provides ngspice,
+xschem, Magic, KLayout, the sky130A kit under `PDK_ROOT` and `signoff`.
 
 Set up, then run the main job (the whole circuit's power-up at typical, printing the output currents):
 
@@ -115,8 +133,19 @@ python3 -m pip install -r requirements.txt
 make sim
 ```
 
-`make test` is what CI runs (`.ci/run`): it builds every netlist from source, runs the tests of the
-project's own measurement code, then `signoff run` on every configuration in `signoff/`.
-`make mismatch` runs the start-up benches and the trim chain on 30 mismatch samples, which is longer
-than CI; its results are recorded in `doc/long_runs.md`. `make plots` redraws the datasheet curves
-from the last `signoff run`.
+The test command, which CI runs through `.ci/run`:
+
+```
+make test
+```
+
+It builds every netlist and the core's layout from source, runs the tests of the project's own
+measurement code, runs ngspice's model parameter check at every corner and crossing
+(`make modelcheck`), and then `signoff run` on every configuration in `signoff/`.
+
+| Target | Runs | Record |
+|---|---|---|
+| `make mismatch` | start-up benches at ss_cold and ff_hot, the trim chain and the trim search at tt, 30 mismatch samples each | `doc/long_runs.md` |
+| `make crossings` | each block's shortest bench at the four crossing corners of `long/crossings.toml` | `doc/long_runs.md` |
+| `make layout_png` | the core layout picture, `doc/alfbiasref_core_layout.png` | |
+| `make plots` | the datasheet curves from the last `signoff run` | `doc/datasheet.md` |

@@ -9,13 +9,13 @@ says otherwise.
 | The first power-up transient of the whole circuit covered 4 us in 5 CPU minutes, and a bare `op` of the top landed on states that broke Kirchhoff's current law at vp. | The pw2dn junction of each DTMOS unit had both terminals on the unit's own p-well, because the deep n-well is tied to that p-well. The shorted level-3 diode stalls ngspice's time step. Without it the same 1 us took 0.05 s. | Only ps2dn is instanced for each deep n-well. The shorted pw2dn carries no current, so nothing is lost. |
 | The output current of a settled circuit drifted between 1.66 and 2.15 uA from one time point to the next while every node voltage held to 10 uV, so the start-up bench read 31 us and then a stall. | Trapezoidal integration rings in the branch currents of the voltage sources that measure the outputs. | Every transient bench and the trim search's power-up reruns use `.options method=gear`. The start-up run then read 12.5 us at tt, and the last point equals the operating point to 1e-7. |
 | The first trim search at tt found every bank chord between -718 and -474 ppm/C. A ratio R1/R2 of 7.4 then centred the chords, but the box coefficient stayed near 510 ppm/C. | The curve was bent by the start-up replica (next row), not by the R1/R2 ratio, so the ratio had been raised to make up for a leak. | Once the replica was mended the chords ran from +495 to +685 ppm/C at R1/R2 = 7.4. The ratio went back to 4.4 (R1 unit 0.69 x 6.04 um, R2 unit 2.85 x 5.46 um), which gave chords from -111 to +88 ppm/C and a box coefficient of 61 ppm/C at tt after trim. With the units at W/L 30 the chords sat about 40 ppm/C low, and R1/R2 = 4.6 (R1 unit 0.69 x 6.19 um, R2 unit 2.85 x 5.28 um) centres them: 41 to 71 ppm/C over the corners in the run of commit 2e98ac4. |
-| trim_step read 1.42 % at tt. | The current goes as R to the power -(1 + e) with e near 0.062 in this circuit, against 0.03 in the plan, so one unit is too large a share of R(63) at the top code. | The fixed part of each chain is 76 units, so R(code) = (139 - code) units. trim_step then read 1.39 %, trim_range_down 30.2 % and trim_range_up 32.3 %. The margins are thin on both sides. |
+| trim_step read 1.42 % at tt. | The current goes as R to the power -(1 + e) with e near 0.062 in this circuit, against the 0.03 that the chain was first sized for, so one unit is too large a share of R(63) at the top code. | The fixed part of each chain went to 76 units, so R(code) = (139 - code) units, and trim_step read 1.39 %. It is now 78 units with the nominal code at 41, R(code) = (141 - code) units (see the trim notes). |
 | Phase margin 46 degrees at code 0. | The branch-node pole, which moves down as the chains lengthen at low codes, sat near the crossover, and the nulling zero was near 1 MHz. | Miller capacitor 10 pF and nulling resistor 120 kohm, which puts the zero near 150 kHz. The stb bench then read 81 to 113 degrees over codes 0, 40 and 63 at tt. |
 | ac_per_v of 0.58 /V at code 63 (0.87 /V with the final chain sizes), against 0.15 /V at code 40. | With every R2 switch on, about 1 pF of gate driven from vdd couples 1 MHz ripple into the R2 chain. Feeding only R2's gates from a quiet source gave 0.08 /V, R1's gave no change. | R2's switch gates are driven by six buffers on a quiet rail (300 kohm of res_high_po and 10 pF of MIM) inside the decoder. A scratch run of the same deck then gave 0.098 /V at code 63. |
 | The box temperature coefficient at tt stayed near 510 ppm/C with the chords centred, the current falling 6.3 % from 70 to 110 C, and psr_dc read 0.0129 /V at ff_hot, code 0. | The PTAT voltage across R2 stopped rising above 70 C (79.6 mV at 70 C and at 110 C). The start-up replica was a DTMOS unit with its body on vp and its drain pulled near ground in operation, so its body junctions conducted at 110 C and took a vdd-dependent current from DT0. | A mirror on the replica's drain kept the junctions off and gave 0.002 /V, but the start-up then oscillated between 0 and 8 uA, so it was dropped. The replica is now an nfet_01v8_lvt with its body on vss and only its gate on vp, which loads vp with no junction at all. psr_dc then read 0.0018 /V at ff_hot and the function bench 2.27 uA at ff_hot, against 2.09 uA before. |
 | The start-up runs with the input pair skewed by 3 mV stalled at ss_cold and ff_hot, with final currents of 3.0 and 0.63 uA. | `alter @m...[delvto]` replaced the kit's own threshold shift of the ss and ff corners on that device, so the skew was tens of mV, not 3 mV. | The deck reads the device's delvto and adds the skew to it. The skewed runs then shifted the final current by about 3 % each way and settled in 8 to 17 us at every corner. |
 | During a 1 us power-up the output carries 5 or 6 bursts of up to 9.8 uA in its first 5 us before the loop locks (tt, ss_cold and ff_hot, runs of commits d61d9b3 and 2e98ac4). The start-up rows are met. | The amplifier's output sink is biased straight from nbias, while its first stage waits for two more slow nodes (pbias through MP and MD, then ncas). Until then x floats, the output device is off and the sink pulls vg down unopposed, so the current runs away. At each release the Miller capacitor, charged to about 1.2 V while x was held at vdd, also drives x down through the nulling resistor and vg jumps up, so the current collapses and the start-up re-arms about every 0.5 us. About 25 variants of the vg pull-down, an early feed of nbias, the vcas threshold and a faster pbias were tried at tt; the best left 3 bursts of 8.1 uA. Holding x one lvt threshold below vdd made the loop oscillate for the whole run. | Fixed by the revised amplifier and start-up (rows below). Every bias current of the amplifier now comes from its own degenerated lvt copy of vg, which conducts before the main pair does, and the start-up holds x at the load-diode level until it releases. |
-| The dtmos bench first read an inversion coefficient of 0.20 to 0.30 at 1.5 uA, and the figure hardly moved when the unit was made three times wider. | The first estimator took the ratio of the diode slope at 1.5 uA and at 1.5 nA and read it through the EKV interpolation. In this model the subthreshold slope itself changes with gate voltage, and at 110 C junction leakage bends the low point, so the ratio does not measure inversion. | The bench now divides the current by the channel's specific current, 4 n^2 VT^2 (dsqrt(Id)/dVg)^2, with n from the weak-inversion slope. W/L 20 then read 0.10 to 0.14, matching the hand estimate of the plan's review, and the units went to W/L 30 (W 30 um, L 1 um, six fingers), which reads 0.072 to 0.094. |
+| The dtmos bench first read an inversion coefficient of 0.20 to 0.30 at 1.5 uA, and the figure hardly moved when the unit was made three times wider. | The first estimator took the ratio of the diode slope at 1.5 uA and at 1.5 nA and read it through the EKV interpolation. In this model the subthreshold slope itself changes with gate voltage, and at 110 C junction leakage bends the low point, so the ratio does not measure inversion. | The bench now divides the current by the channel's specific current, 4 n^2 VT^2 (dsqrt(Id)/dVg)^2, with n from the weak-inversion slope. W/L 20 then read 0.10 to 0.14, matching the hand estimate of the design review (case R4), and the units went to W/L 30 (W 30 um, L 1 um, six fingers), which reads 0.072 to 0.094. |
 | At the crossing of slow devices, -20 C and the highest supply (ss_cold at 1.98 V), the power-up never locks: the output swings between 0 and 18 uA for the whole 80 us run and averages 5.09 uA, with 60 uA of supply current. The three locked corners and ff_hot at 1.62 V are clean. | The same hand-over as the bursts above: at 1.98 V the vg pull-down drives the gate line further and the relaxation between the start-up and the unbiased amplifier does not die out. | Kept as the row function_cold_high_supply. Attempts, each with the amplifier's output sink biased from pbias: (1) vg pull-down W 0.42, L 20, which has no valid ss model bin at -20 C, so the ss runs failed; (2) vg pull-down W 0.5, L 8, which locked the crossing at 1.804 uA with one burst of 4 uA, but ff_hot then sat near the false point (about 0.5 uA, vp 0.2 V) for 10 us while the amplifier's pbias came up, and settled in 25 us against the 20 us limit; (3) vg pull-down W 0.5, L 4, ff_hot 23 us and three bursts of 6.5 uA; a replica of W 10 with (2) broke ss_cold at 1.62 V. The first stage's bias must come up with the output sink, not after it. Fixed by the revised amplifier and start-up: the row function_cold_high_supply is met. |
 | The trimres testbench of the run of commit 2e98ac4 measured chains of 6.04 and 5.46 um units while the product used 6.19 and 5.28 um. | The unit sizes were typed in both the top netlist and the testbench, and only the top was changed when the bank range was centred. | The sizes are `.param` lines in the top netlist, which the testbench includes. The run of commit 7332bbf measured the built chains: step 1.304 %, switch share 0.447 % at worst. |
 
