@@ -7,8 +7,8 @@
 * R1's mismatch sets the spread of the top current steps. its contact head, which has no
 * temperature coefficient, is then a smaller share of the unit, so R2 is 1 % shorter to keep
 * the bank chords where they were
-.param r1_w=1.41 r1_l=13.73 r1_wsw=96
-.param r2_w=2.85 r2_l=5.21 r2_wsw=614
+.param r1_w=1.41 r1_l=13.73 r1_wsw=108
+.param r2_w=2.85 r2_l=5.21 r2_wsw=690
 
 .subckt alfbiasref_open vdd vss iout1 iout2 bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5 vga vg vgc
 
