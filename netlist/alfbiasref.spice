@@ -2,13 +2,13 @@
 
 * trim chain units, shared with the trimres testbench. units of 3.44 kohm (R1) and 738 ohm (R2):
 * R1/R2 = 4.67 centres the four bank codes on zero slope, and wsw holds every switch under 0.5 %
-* of its segment at L 0.2 um, the shortest switch length whose models pass the parameter check at
+* of its segment at L 0.2 um (0.48 % at ff, 110 C and 1.62 V), the shortest switch length whose models pass the parameter check at
 * ff and 110 C. the R1 unit is 1.41 um wide, four times the area of a 0.69 um unit, because
 * R1's mismatch sets the spread of the top current steps. its contact head, which has no
 * temperature coefficient, is then a smaller share of the unit, so R2 is 1 % shorter to keep
 * the bank chords where they were
-.param r1_w=1.41 r1_l=13.73 r1_wsw=108
-.param r2_w=2.85 r2_l=5.21 r2_wsw=690
+.param r1_w=1.41 r1_l=13.73 r1_wsw=104
+.param r2_w=2.85 r2_l=5.21 r2_wsw=672
 
 .subckt alfbiasref_open vdd vss iout1 iout2 bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5 vga vg vgc
 

@@ -4,9 +4,9 @@ import sys
 out = []
 out.append('v {xschem version=3.4.5 file_version=1.2}')
 out.append('G {}')
-out.append('K {type=subcircuit\nformat="@name @pinlist @symname w=@w l=@l wsw=@wsw"\ntemplate="w=1.41 l=13.73 wsw=108"\n}')
+out.append('K {type=subcircuit\nformat="@name @pinlist @symname w=@w l=@l wsw=@wsw"\ntemplate="w=1.41 l=13.73 wsw=104"\n}')
 out.append('V {}')
-out.append('S {.param w=1.41 l=13.73 wsw=108\n.param n0=\\{max(1,floor(wsw/4+0.5))\\}\n.param n1=\\{max(1,floor(wsw/8+0.5))\\}\n.param n2=\\{max(1,floor(wsw/16+0.5))\\}\n.param n3=\\{max(1,floor(wsw/32+0.5))\\}\n.param n4=\\{max(1,floor(wsw/64+0.5))\\}\n.param n5=\\{max(1,floor(wsw/128+0.5))\\}}')
+out.append('S {.param w=1.41 l=13.73 wsw=104\n.param n0=\\{max(1,floor(wsw/4+0.5))\\}\n.param n1=\\{max(1,floor(wsw/8+0.5))\\}\n.param n2=\\{max(1,floor(wsw/16+0.5))\\}\n.param n3=\\{max(1,floor(wsw/32+0.5))\\}\n.param n4=\\{max(1,floor(wsw/64+0.5))\\}\n.param n5=\\{max(1,floor(wsw/128+0.5))\\}}')
 out.append('E {}')
 n = 0
 def lab(x, y, name, flip=0):

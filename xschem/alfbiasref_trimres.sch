@@ -2,10 +2,10 @@ v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname w=@w l=@l wsw=@wsw"
-template="w=1.41 l=13.73 wsw=108"
+template="w=1.41 l=13.73 wsw=104"
 }
 V {}
-S {.param w=1.41 l=13.73 wsw=108
+S {.param w=1.41 l=13.73 wsw=104
 .param n0=\{max(1,floor(wsw/4+0.5))\}
 .param n1=\{max(1,floor(wsw/8+0.5))\}
 .param n2=\{max(1,floor(wsw/16+0.5))\}
