@@ -51,7 +51,7 @@ start-up keeps the loop away from its false operating point.
 
 ## Results
 
-The figures below come from `make test` at commit e505551, whose `signoff run signoff/alfbiasref.toml`
+The figures below come from `make test` at commit 4fddfed, whose `signoff run signoff/alfbiasref.toml`
 ended SIGNOFF OPEN (every failure is on the pending list) and whose `signoff run
 signoff/alfbiasref_core.toml` ended SIGNOFF PASS. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C,
 resistors and capacitors high) and ff_hot (1.98 V, 110 C, low). The core is simulated as extracted
@@ -62,20 +62,20 @@ its limit.
 
 | Row | Limit | Worst | Where | Range over corners | Margin | Status |
 |---|---|---|---|---|---|---|
-| Output current after trim at 27 C, codes found at 1.8 V and held at the corner supply | at least 1.96, at most 2.04 uA | 1.9916 uA | tt | 1.9916 to 2.0037 | 0.0316 uA | met |
-| Temperature coefficient after trim, box method over -20 to 110 C | at most 150 ppm/C | 72.4 ppm/C | ss_cold | 41.646 to 72.4 | 77.6 ppm/C | met |
-| Temperature coefficient after trim, stretch | at most 60 ppm/C | 72.4 ppm/C | ss_cold | 41.646 to 72.4 | -12.4 ppm/C | missed (stretch) |
-| Magnitude trim reach above the nominal code's current | at least 30 % | 30.137 % | ss_cold | 30.137 to 30.339 | 0.137 % | met |
-| Magnitude trim reach below the nominal code's current | at least 30 % | 30.552 % | ss_cold | 30.552 to 30.708 | 0.552 % | met |
-| Largest current step between adjacent magnitude codes | at most 1.4 % | 1.3671 % | ff_hot | 1.3594 to 1.3671 | 0.0329 % | met |
-| Whole circuit after power-up, nominal codes, each output | at least 1.7, at most 2.3 uA | 2.0128 uA | tt | 2.0128 to 2.0128 | 0.2872 uA | met |
-| Whole circuit after power-up, nominal codes, each output, within the trim reach | at least 1.4, at most 2.6 uA | 2.3116 uA | ff_hot | 1.7994 to 2.3116 | 0.2884 uA | met |
-| Untrimmed current of output 1, mean plus and minus 3 sigma under mismatch at typical | at least 1.7, at most 2.3 uA | 1.8322 uA | tt, 3sigma of 30 samples | 1.8322 to 2.1629 | 0.1322 uA | met |
-| Total supply current at typical, outputs included, from a transient | at most 24 uA | 15.119 uA | tt | 15.119 to 15.119 | 8.881 uA | met |
-| Supply sensitivity (dI/I)/dVDD at DC, magnitude | at most 0.01 1/V | 0.0046748 1/V | ss_cold | 8.7846e-06 to 0.0046748 | 0.005325 1/V | met |
-| Supply sensitivity (dI/I)/dVDD at 1 MHz, magnitude | at most 0.3 1/V | 0.14536 1/V | ss_cold | 0.044506 to 0.14536 | 0.1546 1/V | met |
-| Error-loop phase margin | at least 55 deg | 63.218 deg | ff_hot | 63.218 to 81.206 | 8.218 deg | met |
-| Time from the start of a 1 us supply ramp to 1.62 V until the output stays within 1% of its final current | at most 20 us | 14.53 us | ss_cold vdd=1.62 | 9.459 to 14.53 | 5.47 us | met |
+| Output current after trim at 27 C, codes found at 1.8 V and held at the corner supply | at least 1.96, at most 2.04 uA | 1.9914 uA | tt | 1.9914 to 2.0037 | 0.0314 uA | met |
+| Temperature coefficient after trim, box method over -20 to 110 C | at most 150 ppm/C | 72.446 ppm/C | ss_cold | 41.561 to 72.446 | 77.55 ppm/C | met |
+| Temperature coefficient after trim, stretch | at most 60 ppm/C | 72.446 ppm/C | ss_cold | 41.561 to 72.446 | -12.45 ppm/C | missed (stretch) |
+| Magnitude trim reach above the nominal code's current | at least 30 % | 30.155 % | ss_cold | 30.155 to 30.355 | 0.155 % | met |
+| Magnitude trim reach below the nominal code's current | at least 30 % | 30.563 % | ss_cold | 30.563 to 30.718 | 0.563 % | met |
+| Largest current step between adjacent magnitude codes | at most 1.4 % | 1.3678 % | ff_hot | 1.3601 to 1.3678 | 0.0322 % | met |
+| Whole circuit after power-up, nominal codes, each output | at least 1.7, at most 2.3 uA | 2.0126 uA | tt | 2.0126 to 2.0126 | 0.2874 uA | met |
+| Whole circuit after power-up, nominal codes, each output, within the trim reach | at least 1.4, at most 2.6 uA | 2.3108 uA | ff_hot | 1.7993 to 2.3108 | 0.2892 uA | met |
+| Untrimmed current of output 1, mean plus and minus 3 sigma under mismatch at typical | at least 1.7, at most 2.3 uA | 2.1331 uA | tt, 3sigma of 30 samples | 1.8721 to 2.1331 | 0.1669 uA | met |
+| Total supply current at typical, outputs included, from a transient | at most 24 uA | 15.118 uA | tt | 15.118 to 15.118 | 8.882 uA | met |
+| Supply sensitivity (dI/I)/dVDD at DC, magnitude | at most 0.01 1/V | 0.0041368 1/V | ss_cold | 9.5049e-06 to 0.0041368 | 0.005863 1/V | met |
+| Supply sensitivity (dI/I)/dVDD at 1 MHz, magnitude | at most 0.3 1/V | 0.13369 1/V | ss_cold | 0.04104 to 0.13369 | 0.1663 1/V | met |
+| Error-loop phase margin | at least 55 deg | 61.488 deg | ff_hot | 61.488 to 79.195 | 6.488 deg | met |
+| Time from the start of a 1 us supply ramp to 1.62 V until the output stays within 1% of its final current | at most 20 us | 15.827 us | ss_cold vdd=1.62 | 10.094 to 15.827 | 4.173 us | met |
 | Time after a 1 ms supply ramp reaches 1.62 V until the output stays within 1% of its final current, zero if already there; no stall | at most 20 us | 0 us | tt vdd=1.62 | 0 to 0 | 20 us | met |
 | Largest difference between the model's and the schematic's output current over -20 to 110 C | at most 0.5 % | not measured | | | | not measured |
 | Integrated output current noise from 1 kHz to 1 MHz, rms, an estimate from .noise | at most 0.1 % | not measured | | | | not measured (stretch) |
@@ -84,27 +84,27 @@ its limit.
 | Worst slack of the routed decoder at the slow Liberty corner, 5% derate | at least 0 ns | not measured | | | | not measured |
 | Worst slack of the routed decoder at the fast Liberty corner, 5% derate | at least 0 ns | not measured | | | | not measured |
 | Routing and DRC violations of the routed decoder | at most 0 | not measured | | | | not measured |
-| Whole circuit after power-up with every trim pin left open, each output | at least 1.7, at most 2.3 uA | 2.0128 uA | tt | 2.0128 to 2.0128 | 0.2872 uA | met |
-| Error amplifier open-loop dc gain over input common mode 0.27 to 0.6 V, output at the gate line's level | at least 66 dB | 86.756 dB | ff_hot | 86.756 to 93.801 | 20.76 dB | met |
+| Whole circuit after power-up with every trim pin left open, each output | at least 1.7, at most 2.3 uA | 2.0126 uA | tt | 2.0126 to 2.0126 | 0.2874 uA | met |
+| Error amplifier open-loop dc gain over input common mode 0.27 to 0.6 V, output at the gate line's level | at least 66 dB | 90.356 dB | ff_hot | 90.356 to 97.159 | 24.36 dB | met |
 | Chain conductance rises with every code step, all 64 codes, R1 and R2 chains | at least 1 flag | 1 flag | tt | 1 to 1 | 0 flag | met |
-| Largest conductance step between adjacent codes of one chain | at most 1.36 % | 1.276 % | ss_cold | 1.2719 to 1.276 | 0.084 % | met |
-| Worst switch on-resistance against its own segment, LSB and MSB | at most 0.5 % | 0.43057 % | ff_hot | 0.33193 to 0.43057 | 0.06943 % | met |
+| Largest conductance step between adjacent codes of one chain | at most 1.36 % | 1.2765 % | ss_cold | 1.2724 to 1.2765 | 0.0835 % | met |
+| Worst switch on-resistance against its own segment, LSB and MSB | at most 0.5 % | 0.39777 % | ff_hot | 0.30198 to 0.39777 | 0.1022 % | met |
 | Trim search points rerun from a supply ramp that are not flat within 0.1 % over their last 10 us, or sit outside 1.40 to 2.60 uA scaled to their code | at most 0 count | 0 count | tt | 0 to 0 | 0 count | met |
 | Decoder outputs off their expected rail by more than 10% of vdd | at most 0 count | 0 count | tt | 0 to 0 | 0 count | met |
 | Bank code read back with every pin open | at least 1, at most 1 code | 1 code | tt | 1 to 1 | exact | met |
 | Magnitude code read back with every pin open | at least 41, at most 41 code | 41 code | tt | 41 to 41 | exact | met |
 | Inversion coefficient of one DTMOS unit at 1.5 uA, against the specific current of its channel | at most 0.1 I/Ispec | 0.093752 I/Ispec | ss_cold | 0.072218 to 0.093752 | 0.006248 I/Ispec | met |
-| Greatest output current during a 1 us ramp to 1.62 V over the final current, pair as drawn and skewed 3 mV each way | at most 1.5 x final | 1.0735 x final | ff_hot vdd=1.62 | 1 to 1.0735 | 0.4265 x final | met |
-| Greatest output current during a 1 ms ramp to 1.62 V over the final current, pair as drawn and skewed 3 mV each way | at most 1.5 x final | 1.1825 x final | ss_cold vdd=1.62 | 1 to 1.1825 | 0.3175 x final | met |
+| Greatest output current during a 1 us ramp to 1.62 V over the final current, pair as drawn and skewed 3 mV each way | at most 1.5 x final | 1.0872 x final | ff_hot vdd=1.62 | 1 to 1.0872 | 0.4128 x final | met |
+| Greatest output current during a 1 ms ramp to 1.62 V over the final current, pair as drawn and skewed 3 mV each way | at most 1.5 x final | 1.1978 x final | ss_cold vdd=1.62 | 1 to 1.1978 | 0.3022 x final | met |
 | Falls of the start-up's active node through half the supply during a 1 us ramp to 1.62 V, counted above 0.8 V | at least 1, at most 1 count | 1 count | tt vdd=1.62 | 1 to 1 | exact | met |
 | Falls of the start-up's active node through half the supply during a 1 ms ramp to 1.62 V, counted above 0.8 V | at least 1, at most 1 count | 1 count | tt vdd=1.62 | 1 to 1 | exact | met |
-| Time from the end of a 10 us dip of the supply to 0.5 V until the output stays within 1% of its final current | at most 20 us | 10.841 us | ss_cold | 9.2606 to 10.841 | 9.159 us | met |
-| Output current 48 us after the supply returns from a dip to 0.5 V | at least 1.4, at most 2.6 uA | 2.3116 uA | ff_hot | 1.7994 to 2.3116 | 0.2884 uA | met |
+| Time from the end of a 10 us dip of the supply to 0.5 V until the output stays within 1% of its final current | at most 20 us | 11.305 us | ss_cold | 9.6103 to 11.305 | 8.695 us | met |
+| Output current 48 us after the supply returns from a dip to 0.5 V | at least 1.4, at most 2.6 uA | 2.3108 uA | ff_hot | 1.7993 to 2.3108 | 0.2892 uA | met |
 | Start-up releases after a 10 us dip of the supply to 0.5 V | at least 1, at most 1 count | 1 count | tt | 1 to 1 | exact | met |
-| Error-loop gain margin at the vga/vg break, codes 0, 41 and 63 | at least 10 dB | 14.084 dB | ss_cold | 14.084 to 19.355 | 4.084 dB | met |
+| Error-loop gain margin at the vga/vg break, codes 0, 41 and 63 | at least 10 dB | 12.965 dB | ss_cold | 12.965 to 17.857 | 2.965 dB | met |
 | Passes of the error-loop gain through 0 dB from 10 Hz to 1 GHz, codes 0, 41 and 63 | at least 1, at most 1 count | 1 count | tt | 1 to 1 | exact | met |
-| Greatest loop-gain magnitude at the break between the gate line and the amplifier's bias copies, from 10 Hz to 1 GHz, codes 0, 41 and 63 | at most 0.3 V/V | 0.14126 V/V | ff_hot | 0.078088 to 0.14126 | 0.1587 V/V | met |
-| Whole circuit after power-up at ss_cold and 1.98 V, nominal codes, each output | at least 1.4, at most 2.6 uA | 1.8002 uA | ss_cold vdd=1.98 | 1.8002 to 1.8002 | 0.4002 uA | met |
+| Greatest loop-gain magnitude at the break between the gate line and the amplifier's bias copies, from 10 Hz to 1 GHz, codes 0, 41 and 63 | at most 0.3 V/V | 0.13271 V/V | ff_hot | 0.073393 to 0.13271 | 0.1673 V/V | met |
+| Whole circuit after power-up at ss_cold and 1.98 V, nominal codes, each output | at least 1.4, at most 2.6 uA | 1.8001 uA | ss_cold vdd=1.98 | 1.8001 to 1.8001 | 0.4001 uA | met |
 
 | Drawn core | Limit | Figure | Status |
 |---|---|---|---|
