@@ -43,22 +43,7 @@ def read_log_value(text, name):
 
 
 def read_waveform(text):
-    times, currents = [], []
-    lines = [line for line in text.splitlines() if line.strip()]
-    for number, line in enumerate(lines):
-        fields = line.split()
-        if not all(re.fullmatch(NUMBER, field) for field in fields):
-            if number == 0:
-                continue
-            raise ValueError(f"startup.dat: line {number + 1} is not numeric: {line!r}")
-        if len(fields) != 2:
-            raise ValueError(f"startup.dat: line {number + 1} has {len(fields)} columns, expected 2")
-        times.append(float(fields[0]))
-        currents.append(float(fields[1]))
-    if len(times) < 2:
-        raise ValueError("startup.dat: fewer than two samples")
-    if not all(math.isfinite(value) for value in times + currents):
-        raise ValueError("startup.dat: non-finite value")
+    times, currents = read_table(text, 2, "startup.dat")
     return times, currents
 
 

@@ -9,6 +9,7 @@
 | Switch on-resistance 0.53% at 48 um | The kit default `nrd = nrs = 0.29/W` adds about 3 Ohm to the channel at the LSB. | `wsw` was raised to 64 um (R1) and 384 um (R2). |
 | Switch widths | Segment i has 2^i units, so a constant Ron/R needs W = wsw/2^i, with the widest switch on the LSB. | Applied as such. |
 | Pull-up model fails at ss, -20 C | BSIM4 parameter check (Pclm negative) for L = 20 um. | Pulls use stacked L = 10 um devices. |
+| Trim switches of L 0.15 um warn in ngspice's model check at ff and 110 C (Eta0 negative) | Their kit bin has a negative Eta0 at that corner. | L 0.2 um, with wsw 104 um (R1) and 672 um (R2), so the on-resistance stays under 0.5 % of its segment at every corner and crossing (0.48 % at ff, 110 C and 1.62 V, `make crossings` at commit 4fddfed). Widths of 108 and 690 um hung ngspice's transient in the brown-out dip at tt. |
 | Loop vectors lost in ngspice control scripts | Every `op` makes a new current plot. | Loop vectors are kept in the const plot. Note that `>` in a `let` is an output redirect, so `gt` is used. |
 | Trim points taken from a transient operating point | When gmin and source stepping fail, ngspice 45 falls back to a transient (optran, armed by default as `optran 1 1 1 100n 10u 0`) and reports only that it finished. `optran 0 0 0 100n 10u 0` does not switch it off: the first three fields are restored by `reset`, and given after `reset` they skip Newton, gmin and source stepping, so every point comes from the transient (0.18 to 0.30 % higher at tt). | Every trim deck gives `optran 1 1 1 0 10u 0` before its first `reset`, because a zero step deselects the fallback for the whole session. The parser also rejects any log line with "Transient op". |
 
