@@ -1,7 +1,47 @@
 # Long runs
 
 Runs that take longer than CI are make targets. Their results are recorded here with the commit that
-made them. All are schematic figures.
+made them. All whole-circuit figures simulate the core as extracted from its layout and every other
+block as its schematic, unless the section says otherwise.
+
+## make crossings
+
+`make crossings` of commit 4fddfed, about 13 min with two runs at a time. It runs each block's
+shortest bench once at the four crossing corners of `long/crossings.toml`: ss at -20 C and 1.98 V
+with high resistors and capacitors (ss_cold_high_supply), ff at 110 C and 1.62 V with low ones
+(ff_hot_low_supply), ss at -20 C and 1.62 V with low ones (ss_cold_low_passives), and ff at 110 C
+and 1.98 V with high ones (ff_hot_high_passives). The start-up rows run at 1.62 V, as the locked rows
+do, and function_cold_high_supply adds a function run at 1.98 V at each corner.
+
+| Row | Limit | Worst over the four crossings | Where | Status |
+|---|---|---|---|---|
+| function_corners | 1.4 to 2.6 uA | 2.434 uA (1.699 to 2.434) | ss_cold_low_passives | met |
+| function_cold_high_supply | 1.4 to 2.6 uA | 2.435 uA (1.699 to 2.435) | ss_cold_low_passives at 1.98 V | met |
+| supply_current | at most 24 uA | 16.99 uA | ff_hot_low_supply | met |
+| psr_dc | at most 0.01 /V | 0.0062 /V | ss_cold_low_passives | met |
+| psr_1mhz | at most 0.3 /V | 0.198 /V | ss_cold_low_passives | met |
+| phase_margin | at least 55 deg | 61.2 deg | ff_hot_low_supply | met |
+| gain_margin | at least 10 dB | 12.8 dB | ss_cold_high_supply | met |
+| loop_crossings | exactly 1 | 1 | every crossing | met |
+| copy_loop_gain | at most 0.3 | 0.132 | ff_hot_low_supply | met |
+| startup_fast | at most 20 us | 15.8 us | ss_cold_high_supply | met |
+| startup_slow | at most 20 us, no stall | 0 us | every crossing | met |
+| startup_peak, startup_slow_peak | at most 1.5 | 1.087, 1.198 | ff_hot_low_supply, ss_cold_high_supply | met |
+| startup_releases, startup_slow_releases | exactly 1 | 1 | every crossing | met |
+| erramp_gain | at least 66 dB | 88.8 dB | ff_hot_low_supply | met |
+| trimres_step | at most 1.36 % | 1.277 % | ss_cold_high_supply | met |
+| trimres_ron | at most 0.5 % | 0.482 % | ff_hot_low_supply | met |
+| trimres_monotonic | every step rises | monotonic | every crossing | met |
+| dtmos_inversion | at most 0.1 | 0.094 | ss_cold_high_supply | met |
+
+The make target exits 1 because `signoff sim` also applies function_typical, a row of the typical
+corner alone (1.7 to 2.3 uA), to the crossing corners, where the untrimmed current reads 1.699 to
+2.434 uA. The corners' own window, function_corners, holds there.
+
+The same target at commit dd54946, before the trim switches were widened, read a switch
+on-resistance of 0.520 % at ff_hot_low_supply against the 0.5 % of trimres_ron. The switches are now
+104 and 672 um wide (0.482 %). The first cut's crossings (one function run at ss_cold and 1.98 V,
+which did not lock) are superseded by this record.
 
 ## make mismatch
 
