@@ -128,3 +128,28 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 300 0 0 {name=CV model=cap_mim_m3_1 W=50 
 C {lab_pin.sym} 2000 270 0 1 {name=l75 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2000 330 0 1 {name=l76 sig_type=std_logic lab=out}
 T {holds the gate line to vdd at 1 MHz} 2060 290 0 0 0.2 0.2 {}
+T {estimated wire loads} -40 600 0 0 0.3 0.3 {}
+C {capa.sym} 0 700 0 0 {name=CW1 value=20f m=1 device="wire load"}
+C {lab_pin.sym} 0 670 0 1 {name=l900 sig_type=std_logic lab=x}
+C {lab_pin.sym} 0 730 0 1 {name=l901 sig_type=std_logic lab=vss}
+C {capa.sym} 100 700 0 0 {name=CW2 value=20f m=1 device="wire load"}
+C {lab_pin.sym} 100 670 0 1 {name=l902 sig_type=std_logic lab=xd}
+C {lab_pin.sym} 100 730 0 1 {name=l903 sig_type=std_logic lab=vss}
+C {capa.sym} 200 700 0 0 {name=CW3 value=30f m=1 device="wire load"}
+C {lab_pin.sym} 200 670 0 1 {name=l904 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 200 730 0 1 {name=l905 sig_type=std_logic lab=vss}
+C {capa.sym} 300 700 0 0 {name=CW4 value=10f m=1 device="wire load"}
+C {lab_pin.sym} 300 670 0 1 {name=l906 sig_type=std_logic lab=ncas}
+C {lab_pin.sym} 300 730 0 1 {name=l907 sig_type=std_logic lab=vss}
+C {capa.sym} 400 700 0 0 {name=CW5 value=10f m=1 device="wire load"}
+C {lab_pin.sym} 400 670 0 1 {name=l908 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 400 730 0 1 {name=l909 sig_type=std_logic lab=vss}
+C {capa.sym} 500 700 0 0 {name=CW6 value=10f m=1 device="wire load"}
+C {lab_pin.sym} 500 670 0 1 {name=l910 sig_type=std_logic lab=folda}
+C {lab_pin.sym} 500 730 0 1 {name=l911 sig_type=std_logic lab=vss}
+C {capa.sym} 600 700 0 0 {name=CW7 value=10f m=1 device="wire load"}
+C {lab_pin.sym} 600 670 0 1 {name=l912 sig_type=std_logic lab=foldb}
+C {lab_pin.sym} 600 730 0 1 {name=l913 sig_type=std_logic lab=vss}
+C {capa.sym} 700 700 0 0 {name=CW8 value=30f m=1 device="wire load"}
+C {lab_pin.sym} 700 670 0 1 {name=l914 sig_type=std_logic lab=out}
+C {lab_pin.sym} 700 730 0 1 {name=l915 sig_type=std_logic lab=vss}

@@ -146,3 +146,22 @@ C {lab_pin.sym} 2520 30 0 1 {name=l91 sig_type=std_logic lab=x}
 C {lab_pin.sym} 2480 0 0 0 {name=l92 sig_type=std_logic lab=activeb}
 C {lab_pin.sym} 2520 -30 0 1 {name=l93 sig_type=std_logic lab=xd}
 C {lab_pin.sym} 2520 0 0 1 {name=l94 sig_type=std_logic lab=vdd}
+T {estimated wire loads} -40 700 0 0 0.3 0.3 {}
+C {capa.sym} 0 800 0 0 {name=CW1 value=10f m=1 device="wire load"}
+C {lab_pin.sym} 0 770 0 1 {name=l900 sig_type=std_logic lab=active}
+C {lab_pin.sym} 0 830 0 1 {name=l901 sig_type=std_logic lab=vss}
+C {capa.sym} 100 800 0 0 {name=CW2 value=5f m=1 device="wire load"}
+C {lab_pin.sym} 100 770 0 1 {name=l902 sig_type=std_logic lab=activeb}
+C {lab_pin.sym} 100 830 0 1 {name=l903 sig_type=std_logic lab=vss}
+C {capa.sym} 200 800 0 0 {name=CW3 value=10f m=1 device="wire load"}
+C {lab_pin.sym} 200 770 0 1 {name=l904 sig_type=std_logic lab=tap}
+C {lab_pin.sym} 200 830 0 1 {name=l905 sig_type=std_logic lab=vss}
+C {capa.sym} 300 800 0 0 {name=CW4 value=5f m=1 device="wire load"}
+C {lab_pin.sym} 300 770 0 1 {name=l906 sig_type=std_logic lab=tapf}
+C {lab_pin.sym} 300 830 0 1 {name=l907 sig_type=std_logic lab=vss}
+C {capa.sym} 400 800 0 0 {name=CW5 value=5f m=1 device="wire load"}
+C {lab_pin.sym} 400 770 0 1 {name=l908 sig_type=std_logic lab=bk}
+C {lab_pin.sym} 400 830 0 1 {name=l909 sig_type=std_logic lab=vss}
+C {capa.sym} 500 800 0 0 {name=CW6 value=5f m=1 device="wire load"}
+C {lab_pin.sym} 500 770 0 1 {name=l910 sig_type=std_logic lab=faded}
+C {lab_pin.sym} 500 830 0 1 {name=l911 sig_type=std_logic lab=vss}
