@@ -7,7 +7,7 @@ S1 and S2. The first cut was then read and run (cases C1 to C11), and the revise
 start-up were reviewed by hand before they were built (cases A1 to A5). The table keeps each
 fault with its failing case, its fix and the run that covers it. The last column says whether that
 run met, missed or did not judge the case. Unless it names another run, "sign-off run" means
-``signoff run`` of both configurations at commit 4fddfed, with the core extracted.
+``signoff run`` of both configurations at commit ea587ec, with the core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -136,7 +136,7 @@ run met, missed or did not judge the case. Unless it names another run, "sign-of
        crossover moves by a decade with the code.
      - Major
      - Miller capacitor 5 pF with a 600-square nulling resistor, and a 5 pF capacitor from the
-       gate line to vdd. The loop gain crosses 0 dB once, near -20 dB/decade, at 222 to 376 kHz
+       gate line to vdd. The loop gain crosses 0 dB once, near -20 dB/decade, at 222 to 375 kHz
        over codes and corners.
      - Rows phase_margin, gain_margin, loop_crossings: met in the sign-off run.
    * - C4

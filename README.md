@@ -51,7 +51,7 @@ start-up keeps the loop away from its false operating point.
 
 ## Results
 
-The figures below come from `make test` at commit 4fddfed, whose `signoff run signoff/alfbiasref.toml`
+The figures below come from `make test` at commit ea587ec, whose `signoff run signoff/alfbiasref.toml`
 ended SIGNOFF OPEN (every failure is on the pending list) and whose `signoff run
 signoff/alfbiasref_core.toml` ended SIGNOFF PASS. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C,
 resistors and capacitors high) and ff_hot (1.98 V, 110 C, low). The core is simulated as extracted
@@ -73,9 +73,9 @@ its limit.
 | Untrimmed current of output 1, mean plus and minus 3 sigma under mismatch at typical | at least 1.7, at most 2.3 uA | 2.1331 uA | tt, 3sigma of 30 samples | 1.8721 to 2.1331 | 0.1669 uA | met |
 | Total supply current at typical, outputs included, from a transient | at most 24 uA | 15.118 uA | tt | 15.118 to 15.118 | 8.882 uA | met |
 | Supply sensitivity (dI/I)/dVDD at DC, magnitude | at most 0.01 1/V | 0.0041368 1/V | ss_cold | 9.5049e-06 to 0.0041368 | 0.005863 1/V | met |
-| Supply sensitivity (dI/I)/dVDD at 1 MHz, magnitude | at most 0.3 1/V | 0.13369 1/V | ss_cold | 0.04104 to 0.13369 | 0.1663 1/V | met |
-| Error-loop phase margin | at least 55 deg | 61.488 deg | ff_hot | 61.488 to 79.195 | 6.488 deg | met |
-| Time from the start of a 1 us supply ramp to 1.62 V until the output stays within 1% of its final current | at most 20 us | 15.827 us | ss_cold vdd=1.62 | 10.094 to 15.827 | 4.173 us | met |
+| Supply sensitivity (dI/I)/dVDD at 1 MHz, magnitude | at most 0.3 1/V | 0.12096 1/V | ss_cold | 0.057299 to 0.12096 | 0.179 1/V | met |
+| Error-loop phase margin | at least 55 deg | 60.959 deg | ff_hot | 60.959 to 78.376 | 5.959 deg | met |
+| Time from the start of a 1 us supply ramp to 1.62 V until the output stays within 1% of its final current | at most 20 us | 15.374 us | ss_cold vdd=1.62 | 9.9718 to 15.374 | 4.626 us | met |
 | Time after a 1 ms supply ramp reaches 1.62 V until the output stays within 1% of its final current, zero if already there; no stall | at most 20 us | 0 us | tt vdd=1.62 | 0 to 0 | 20 us | met |
 | Largest difference between the model's and the schematic's output current over -20 to 110 C | at most 0.5 % | not measured | | | | not measured |
 | Integrated output current noise from 1 kHz to 1 MHz, rms, an estimate from .noise | at most 0.1 % | not measured | | | | not measured (stretch) |
@@ -94,16 +94,16 @@ its limit.
 | Bank code read back with every pin open | at least 1, at most 1 code | 1 code | tt | 1 to 1 | exact | met |
 | Magnitude code read back with every pin open | at least 41, at most 41 code | 41 code | tt | 41 to 41 | exact | met |
 | Inversion coefficient of one DTMOS unit at 1.5 uA, against the specific current of its channel | at most 0.1 I/Ispec | 0.093752 I/Ispec | ss_cold | 0.072218 to 0.093752 | 0.006248 I/Ispec | met |
-| Greatest output current during a 1 us ramp to 1.62 V over the final current, pair as drawn and skewed 3 mV each way | at most 1.5 x final | 1.0872 x final | ff_hot vdd=1.62 | 1 to 1.0872 | 0.4128 x final | met |
-| Greatest output current during a 1 ms ramp to 1.62 V over the final current, pair as drawn and skewed 3 mV each way | at most 1.5 x final | 1.1978 x final | ss_cold vdd=1.62 | 1 to 1.1978 | 0.3022 x final | met |
+| Greatest output current during a 1 us ramp to 1.62 V over the final current, pair as drawn and skewed 3 mV each way | at most 1.5 x final | 1.084 x final | ff_hot vdd=1.62 | 1 to 1.084 | 0.416 x final | met |
+| Greatest output current during a 1 ms ramp to 1.62 V over the final current, pair as drawn and skewed 3 mV each way | at most 1.5 x final | 1.1829 x final | ss_cold vdd=1.62 | 1 to 1.1829 | 0.3171 x final | met |
 | Falls of the start-up's active node through half the supply during a 1 us ramp to 1.62 V, counted above 0.8 V | at least 1, at most 1 count | 1 count | tt vdd=1.62 | 1 to 1 | exact | met |
 | Falls of the start-up's active node through half the supply during a 1 ms ramp to 1.62 V, counted above 0.8 V | at least 1, at most 1 count | 1 count | tt vdd=1.62 | 1 to 1 | exact | met |
-| Time from the end of a 10 us dip of the supply to 0.5 V until the output stays within 1% of its final current | at most 20 us | 11.305 us | ss_cold | 9.6103 to 11.305 | 8.695 us | met |
+| Time from the end of a 10 us dip of the supply to 0.5 V until the output stays within 1% of its final current | at most 20 us | 11.313 us | ss_cold | 9.6096 to 11.313 | 8.687 us | met |
 | Output current 48 us after the supply returns from a dip to 0.5 V | at least 1.4, at most 2.6 uA | 2.3108 uA | ff_hot | 1.7993 to 2.3108 | 0.2892 uA | met |
 | Start-up releases after a 10 us dip of the supply to 0.5 V | at least 1, at most 1 count | 1 count | tt | 1 to 1 | exact | met |
-| Error-loop gain margin at the vga/vg break, codes 0, 41 and 63 | at least 10 dB | 12.965 dB | ss_cold | 12.965 to 17.857 | 2.965 dB | met |
+| Error-loop gain margin at the vga/vg break, codes 0, 41 and 63 | at least 10 dB | 12.597 dB | ss_cold | 12.597 to 17.618 | 2.597 dB | met |
 | Passes of the error-loop gain through 0 dB from 10 Hz to 1 GHz, codes 0, 41 and 63 | at least 1, at most 1 count | 1 count | tt | 1 to 1 | exact | met |
-| Greatest loop-gain magnitude at the break between the gate line and the amplifier's bias copies, from 10 Hz to 1 GHz, codes 0, 41 and 63 | at most 0.3 V/V | 0.13271 V/V | ff_hot | 0.073393 to 0.13271 | 0.1673 V/V | met |
+| Greatest loop-gain magnitude at the break between the gate line and the amplifier's bias copies, from 10 Hz to 1 GHz, codes 0, 41 and 63 | at most 0.3 V/V | 0.13304 V/V | ff_hot | 0.073268 to 0.13304 | 0.167 V/V | met |
 | Whole circuit after power-up at ss_cold and 1.98 V, nominal codes, each output | at least 1.4, at most 2.6 uA | 1.8001 uA | ss_cold vdd=1.98 | 1.8001 to 1.8001 | 0.4001 uA | met |
 
 | Drawn core | Limit | Figure | Status |

@@ -5,7 +5,7 @@ on a SKY130 processor die. The current is the sum of a CTAT part, the DTMOS volt
 PTAT part, the difference of two DTMOS voltages across R2. A two-bit bank code sets the slope and a
 six-bit magnitude code sets the current after manufacture. Both codes are static pins.
 
-Every figure below comes from `make test` at commit 4fddfed (one `signoff run` of each
+Every figure below comes from `make test` at commit ea587ec (one `signoff run` of each
 configuration), unless its line names another run. The core is simulated as extracted from its
 layout and every other block as its schematic. None is from the model, which is not built yet.
 Untrimmed figures use the nominal codes (bank 1, magnitude 41). Trimmed figures use the codes that
@@ -29,13 +29,13 @@ the trim search picks at each corner at 1.8 V, held at the corner's supply.
 | Output current after trim | 27 C | 1.991 | 2.004 | 1.993 | uA |
 | Temperature coefficient after trim | box, -20 to 110 C | 41.6 | 72.4 | 49.3 | ppm/C |
 | Supply sensitivity at dc | codes 0 and 63, worst | 0.0041 worst (ss_cold) | | | 1/V |
-| Supply sensitivity at 1 MHz | codes 0, 41 and 63, worst | 0.134 worst (ss_cold) | | | 1/V |
+| Supply sensitivity at 1 MHz | codes 0, 41 and 63, worst | 0.121 worst (ss_cold) | | | 1/V |
 | Supply current | outputs included | 15.1 | | | uA |
-| Error-loop phase margin | codes 0, 41 and 63, worst | 61.5 worst (ff_hot) | | | deg |
-| Error-loop gain margin | codes 0, 41 and 63, worst | 13.0 worst (ss_cold) | | | dB |
-| Start-up, 1 us ramp to 1.62 V | to 1 % of the final current, input pair skewed 0 and 3 mV each way | 10.1 to 15.8 over corners | | | us |
+| Error-loop phase margin | codes 0, 41 and 63, worst | 61.0 worst (ff_hot) | | | deg |
+| Error-loop gain margin | codes 0, 41 and 63, worst | 12.6 worst (ss_cold) | | | dB |
+| Start-up, 1 us ramp to 1.62 V | to 1 % of the final current, input pair skewed 0 and 3 mV each way | 10.0 to 15.4 over corners | | | us |
 | Start-up, 1 ms ramp to 1.62 V | after the ramp ends | 0 | 0 | 0 | us |
-| Peak current during power-up | over the final current, both ramps | 1.20 worst (ss_cold, 1 ms ramp) | | | |
+| Peak current during power-up | over the final current, both ramps | 1.18 worst (ss_cold, 1 ms ramp) | | | |
 | Restart after a 10 us dip to 0.5 V | to 1 % of the final current | 9.6 to 11.3 over corners | | | us |
 | Magnitude trim reach | against code 41 | +30.16, -30.56 worst | | | % |
 | Largest magnitude step | adjacent codes | 1.368 worst (ff_hot) | | | % |

@@ -16,8 +16,8 @@ The lvt copies conduct once vg is about 0.6 V below vdd, well before the main pa
 1.0 V below vdd), so the amplifier is biased before the branch current flows. Their degeneration
 brings gm/I down to about 2.5 /V. The loop from vg through a copy and the output sink back to vg has
 a gain of (gm/I of the copy) over (gm/I of the output device) in mid-band, which the second Tian
-break of the stability testbench measures: at most 0.13 at any corner and code in the run of
-commit 4fddfed (row copy_loop_gain, limit 0.3).
+break of the stability testbench measures: at most 0.14 at any corner and code in the run of
+commit ea587ec (row copy_loop_gain, limit 0.3).
 
 | Branch | Units | Current at tt |
 |---|---|---|
@@ -40,7 +40,7 @@ level xd. The start-up holds x there while it acts, so the hand-over starts from
 | Systematic input offset (mV) | -0.017 | -0.046 | -0.040 |
 
 Gain, supply current and offset come from the amplifier testbench (`bench/erramp.sp`, output and x
-loaded as in the whole circuit, out servoed to the gate line's level) in the run of commit 4fddfed.
+loaded as in the whole circuit, out servoed to the gate line's level) in the run of commit ea587ec.
 Over 30 mismatch samples at tt (`signoff sim signoff/alfbiasref.toml erramp --corner tt --samples
 30` at commit 22c3167) the input offset has a sigma of 1.98 mV.
 
@@ -51,7 +51,7 @@ for the input pair, 1.09 mV for the four fold sinks of one side, 0.79 mV for one
 0.05 mV for a cascode or the output stage. With the first load of W 8, L 4 um (commit e505551) the lvt
 load was the largest term and the offset sigma was 2.57 mV. A W 16, L 8 um load, tried without a
 commit, gave 1.70 mV but took the phase margin to 59.7 degrees and the ss_cold start-up to 16.8 us. The W 12, L 6 um load (1.98 mV, phase
-margin 61.5 degrees, start-up 15.8 us) is the compromise. Offset adds to the PTAT voltage, so it
+margin 61.5 degrees, start-up 15.8 us at commit 4fddfed) is the compromise. Offset adds to the PTAT voltage, so it
 shows in the untrimmed spread (sigma 2.2 % at tt) and is removed by the magnitude trim.
 
 ## Problems met

@@ -2,7 +2,10 @@
 
 Runs that take longer than CI are make targets. Their results are recorded here with the commit that
 made them. All whole-circuit figures simulate the core as extracted from its layout and every other
-block as its schematic, unless the section says otherwise.
+block as its schematic, unless the section says otherwise. The records of commit 4fddfed predate the
+estimated wire loads (10 to 30 fF) that commit ea587ec put on the amplifier's and the start-up's inner
+nodes. The sign-off run of ea587ec moved no locked figure by more than 0.5 us or 0.6 degrees from
+that of 4fddfed.
 
 ## make crossings
 
