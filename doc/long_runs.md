@@ -48,84 +48,80 @@ which did not lock) are superseded by this record.
 
 ## make mismatch
 
-`signoff sim long/mismatch.toml startup startup_slow trimres` of commit d61d9b3, 5 min on
-8 cores. The start-up benches run at ss_cold on 30 mismatch samples, each sample from a power-up
-transient, three times: with the input pair as drawn and skewed 3 mV each way. The trim chain bench
-runs at tt on 30 samples over all 64 codes of both the R1 and the R2 chain. The make target exits 1
-because one row is missed.
+`make mismatch` of commit 4fddfed, about 60 min with four runs at a time. The start-up benches run
+at ss_cold and ff_hot on 30 mismatch samples, each sample from a power-up transient, three times:
+with the input pair as drawn and skewed 3 mV each way. The trim chain bench and the whole trim search
+run at tt on 30 samples. The make target exits 1 because one row is missed.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| startup_fast_mismatch, 1 us ramp to 1.62 V | at most 20 us | 7.46 to 11.14 us over 90 runs | met |
+| startup_fast_mismatch, 1 us ramp to 1.62 V | at most 20 us | 9.64 to 21.27 us over 180 runs; ss_cold 14.15 to 21.27, ff_hot 9.64 to 10.56 | missed in 1 of 180 runs (ss_cold, sample 16, pair as drawn) |
+| startup_peak_mismatch | at most 1.5 | 1.00 to 1.10 | met |
+| startup_releases_mismatch | exactly 1 | 1 in every run | met |
 | startup_slow_mismatch, 1 ms ramp to 1.62 V | at most 20 us, no stall | 0 us in every run, no stall | met |
+| startup_slow_peak_mismatch | at most 1.5 | 1.00 to 1.38 | met |
+| startup_slow_releases_mismatch | exactly 1 | 1 in every run | met |
+| trimres_step_mismatch, largest conductance step of one chain | at most 1.4 % | 1.263 to 1.299 % | met |
 | trimres_monotonic_mismatch | every code step raises the conductance | monotonic in all 30 samples | met |
-| trimres_step_mismatch, largest conductance step of one chain | at most 1.4 % | 1.290 to 1.405 %, sample 25 over by 0.005 % | missed |
+| iout_trimmed_mismatch, both outputs | 1.96 to 2.04 uA | 1.979 to 2.023 uA | met |
+| tc_trimmed_mismatch | at most 150 ppm/C | 39.2 to 71.9 ppm/C | met |
+| trim_step_mismatch, largest step of output 1's current | at most 1.4 % | 1.352 to 1.392 % | met |
+| trim_powerup_unsettled_mismatch | 0 | no sample needed a rerun | met |
 
-The final current under mismatch at ss_cold was 1.737 to 1.869 uA (sigma 0.034 uA) with the pair as
-drawn, and the 3 mV skews moved it by about 3 % each way.
+The slow start-up at ss_cold is the pull-down's floor phase. In sample 16 the brake stops the main
+pull-down near 0.6 uA (a third of the final current), and the floor of about 0.17 uA then drags the
+gate line, loaded by the held Miller capacitor, to the release point (near 80 % of the final current)
+in about 8 us. A floor of four mirror units instead of two brought samples 1 to 20 at ss_cold to
+13.7 to 15.4 us (sample 16 included), but the brown-out run then hung ngspice at tt and released
+twice at ss, -20 C and 1.98 V, so it was not kept. The case stands on the pending list.
 
-The missed step is the top step of one sample's chain. The current step is about 1.06 times the
-conductance step, so that sample's current step is near 1.49 % against the 1.4 % limit of trim_step.
-The nominal chain leaves no room for mismatch, because a fixed part large enough for the top step
-eats into the 30 % down reach (see the trim notes). The chain has since been resized (Trim chain and decoder
-notes, magnitude chain), and the same trimres command on commit 68ebc57 read a largest conductance step of
-1.262 to 1.298 % over the 30 samples, monotonic in every one.
+The slow-ramp peak of 1.38 (ss_cold, sample 9) is reached near a supply of 1.3 V, below the specified
+range, 20 us after release, and the current settles to its final value before the ramp ends.
 
-## Trim search under mismatch
+The magnitude reach is not a row of this run. Measured from each sample's nominal code it was 29.97
+to 30.57 % up and 30.45 to 30.89 % down, so sample 6 falls 0.03 % short of 30 % up. The reach is
+also on the pending list.
 
-`signoff sim long/mismatch.toml trim --corner tt --samples 30 -j 2` of commit 68ebc57, 39 min with two
-runs at a time (76 CPU minutes). Each sample runs the whole trim search on its own mismatch draw:
-bank chords at 27 and 85 C, the magnitude code nearest 2.00 uA, then the box coefficient and all 64
-codes with the codes held. One sample takes about 2.2 min. The command exits 1 because one row is
-missed.
-
-| Row | Limit | Result | Status |
-|---|---|---|---|
-| iout_trimmed_mismatch, each output | 1.96 to 2.04 uA | 1.958 to 2.023 uA, output 2 of sample 28 at 1.958 | missed |
-| tc_trimmed_mismatch | at most 150 ppm/C | 41.1 to 71.5 ppm/C | met |
-| trim_step_mismatch, largest current step | at most 1.4 % | 1.347 to 1.394 % | met |
-| trim_powerup_unsettled_mismatch | 0 | no point needed a power-up rerun | met |
+Each sample runs the whole trim search on its own mismatch draw, on the mean of both outputs:
 
 | Sample | Bank, magnitude | Output 1 (uA) | Output 2 (uA) | Box TC (ppm/C) | Largest step (%) | Reach up, down (%) |
 |---|---|---|---|---|---|---|
-| none | 1, 40 | 1.9910 | 1.9910 | 41.6 | 1.3637 (62 to 63) | 30.25, 30.64 |
-| 1 | 1, 40 | 2.0080 | 2.0180 | 47.7 | 1.3613 (61 to 62) | 30.29, 30.60 |
-| 2 | 1, 40 | 1.9943 | 1.9952 | 47.7 | 1.3633 (62 to 63) | 30.14, 30.60 |
-| 3 | 2, 36 | 1.9963 | 1.9683 | 65.6 | 1.3640 (61 to 62) | 30.07, 30.47 |
-| 4 | 2, 36 | 1.9912 | 2.0036 | 63.0 | 1.3639 (62 to 63) | 30.18, 30.50 |
-| 5 | 1, 40 | 1.9897 | 2.0043 | 41.5 | 1.3711 (62 to 63) | 30.35, 30.72 |
-| 6 | 2, 37 | 2.0041 | 1.9979 | 60.8 | 1.3530 (62 to 63) | 30.07, 30.56 |
-| 7 | 1, 40 | 2.0038 | 2.0140 | 44.5 | 1.3630 (61 to 62) | 30.21, 30.59 |
-| 8 | 1, 40 | 1.9910 | 1.9737 | 48.3 | 1.3502 (61 to 62) | 30.24, 30.68 |
-| 9 | 1, 40 | 1.9943 | 2.0102 | 41.2 | 1.3671 (61 to 62) | 30.22, 30.57 |
-| 10 | 1, 43 | 1.9945 | 1.9980 | 55.4 | 1.3899 (62 to 63) | 30.39, 30.82 |
-| 11 | 1, 42 | 2.0084 | 2.0214 | 47.6 | 1.3632 (62 to 63) | 30.37, 30.73 |
-| 12 | 2, 37 | 1.9926 | 1.9823 | 69.5 | 1.3706 (62 to 63) | 30.26, 30.59 |
-| 13 | 2, 36 | 1.9924 | 1.9757 | 62.3 | 1.3731 (62 to 63) | 30.07, 30.47 |
-| 14 | 1, 42 | 1.9895 | 2.0103 | 59.5 | 1.3752 (62 to 63) | 30.51, 30.86 |
-| 15 | 1, 39 | 1.9921 | 2.0008 | 45.5 | 1.3684 (62 to 63) | 30.22, 30.61 |
-| 16 | 1, 44 | 2.0091 | 2.0004 | 70.0 | 1.3852 (62 to 63) | 30.69, 30.97 |
-| 17 | 1, 40 | 1.9912 | 2.0066 | 42.4 | 1.3766 (61 to 62) | 30.37, 30.69 |
-| 18 | 1, 42 | 1.9930 | 1.9980 | 52.7 | 1.3714 (59 to 60) | 30.46, 30.80 |
-| 19 | 2, 35 | 1.9967 | 1.9916 | 58.3 | 1.3631 (61 to 62) | 30.03, 30.46 |
-| 20 | 1, 41 | 1.9907 | 2.0089 | 47.9 | 1.3708 (61 to 62) | 30.34, 30.71 |
-| 21 | 1, 41 | 1.9898 | 1.9787 | 63.1 | 1.3936 (61 to 62) | 30.45, 30.74 |
-| 22 | 1, 39 | 1.9897 | 2.0025 | 45.4 | 1.3564 (55 to 56) | 30.05, 30.64 |
-| 23 | 2, 37 | 1.9925 | 1.9689 | 67.3 | 1.3672 (62 to 63) | 30.20, 30.60 |
-| 24 | 1, 40 | 1.9901 | 1.9854 | 43.3 | 1.3472 (62 to 63) | 30.15, 30.56 |
-| 25 | 1, 40 | 2.0103 | 2.0227 | 44.5 | 1.3590 (62 to 63) | 30.15, 30.56 |
-| 26 | 2, 37 | 2.0093 | 2.0079 | 71.5 | 1.3583 (62 to 63) | 30.21, 30.60 |
-| 27 | 1, 41 | 1.9974 | 1.9960 | 41.1 | 1.3729 (62 to 63) | 30.31, 30.73 |
-| 28 | 1, 40 | 1.9958 | 1.9580 | 44.6 | 1.3517 (61 to 62) | 30.24, 30.61 |
-| 29 | 1, 41 | 2.0105 | 2.0053 | 46.1 | 1.3630 (62 to 63) | 30.25, 30.62 |
-| 30 | 1, 40 | 1.9896 | 1.9762 | 41.2 | 1.3627 (62 to 63) | 30.20, 30.54 |
+| 1 | 1, 40 | 1.9816 | 2.0081 | 43.3 | 1.3655 | 30.16, 30.60 |
+| 2 | 2, 37 | 2.0040 | 1.9814 | 61.2 | 1.3679 | 30.11, 30.52 |
+| 3 | 1, 40 | 2.0080 | 1.9896 | 45.8 | 1.3559 | 30.22, 30.64 |
+| 4 | 1, 41 | 2.0079 | 1.9836 | 47.8 | 1.3604 | 30.15, 30.61 |
+| 5 | 1, 39 | 1.9849 | 1.9938 | 47.2 | 1.3717 | 30.25, 30.64 |
+| 6 | 2, 35 | 2.0164 | 1.9948 | 67.1 | 1.3584 | 29.97, 30.50 |
+| 7 | 1, 42 | 2.0046 | 2.0057 | 39.2 | 1.3559 | 30.19, 30.69 |
+| 8 | 1, 43 | 1.9911 | 2.0034 | 64.7 | 1.3872 | 30.54, 30.89 |
+| 9 | 2, 34 | 1.9951 | 1.9992 | 71.9 | 1.3523 | 30.11, 30.57 |
+| 10 | 1, 43 | 2.0234 | 1.9914 | 47.5 | 1.3752 | 30.38, 30.78 |
+| 11 | 1, 40 | 1.9841 | 1.9990 | 55.7 | 1.3649 | 30.36, 30.71 |
+| 12 | 1, 40 | 2.0062 | 1.9985 | 45.4 | 1.3667 | 30.19, 30.65 |
+| 13 | 2, 37 | 1.9984 | 1.9893 | 63.8 | 1.3529 | 30.04, 30.45 |
+| 14 | 1, 39 | 2.0079 | 2.0008 | 49.4 | 1.3624 | 30.12, 30.55 |
+| 15 | 1, 42 | 2.0004 | 1.9794 | 54.8 | 1.3657 | 30.48, 30.73 |
+| 16 | 1, 39 | 1.9942 | 1.9961 | 48.8 | 1.3726 | 30.25, 30.62 |
+| 17 | 1, 40 | 2.0065 | 1.9959 | 48.9 | 1.3536 | 30.19, 30.58 |
+| 18 | 1, 41 | 1.9846 | 2.0005 | 60.8 | 1.3670 | 30.34, 30.80 |
+| 19 | 1, 44 | 1.9972 | 2.0106 | 59.0 | 1.3877 | 30.53, 30.76 |
+| 20 | 1, 46 | 1.9925 | 2.0051 | 66.0 | 1.3667 | 30.57, 30.85 |
+| 21 | 1, 39 | 2.0071 | 2.0085 | 47.2 | 1.3721 | 30.14, 30.64 |
+| 22 | 2, 38 | 2.0113 | 1.9974 | 64.5 | 1.3573 | 30.07, 30.48 |
+| 23 | 1, 44 | 2.0091 | 2.0041 | 60.8 | 1.3916 | 30.41, 30.76 |
+| 24 | 1, 41 | 2.0164 | 2.0007 | 48.8 | 1.3666 | 30.19, 30.65 |
+| 25 | 1, 41 | 1.9970 | 1.9912 | 40.9 | 1.3708 | 30.26, 30.65 |
+| 26 | 1, 42 | 1.9992 | 2.0102 | 58.0 | 1.3880 | 30.50, 30.79 |
+| 27 | 1, 43 | 2.0124 | 1.9975 | 52.2 | 1.3739 | 30.35, 30.71 |
+| 28 | 1, 41 | 1.9864 | 1.9934 | 47.0 | 1.3659 | 30.22, 30.64 |
+| 29 | 1, 43 | 2.0050 | 1.9985 | 63.9 | 1.3773 | 30.48, 30.77 |
+| 30 | 1, 40 | 1.9884 | 1.9978 | 41.0 | 1.3651 | 30.28, 30.62 |
 
-The search trims output 1, which stays within 1.9895 to 2.0105 uA. Output 2 is a second copy of the
-same gate line and differs from output 1 by -1.90 to +1.04 % (sigma 0.74 % over the 30 samples), so
-quantisation and copy mismatch together take it past the 2 % limit in sample 28. The magnitude window
-never had to widen (5 candidates in every sample), and no operating point fell into the zero-current
-state. The sample without mismatch repeats the trim run of the Trim chain and decoder notes
-(results).
+## Earlier records
 
-A first start of the same command on the same commit stopped after 26 min, during the held sweep of
-samples 22 and 23, with no figures printed. Its finished samples 1 to 21 read exactly as above.
+`signoff sim long/mismatch.toml startup startup_slow trimres` of commit d61d9b3 (first cut) met the
+start-up rows at ss_cold over 90 runs and missed trimres_step_mismatch (1.405 % in one sample), which
+led to the wider R1 unit. The trim search on 30 samples at commit 68ebc57, which trimmed output 1
+alone, read output 2 at 1.958 uA in sample 28, against 1.96 uA, which led to trimming the mean of
+both outputs. The start-up run on 30 samples at commit b27897a (before the load, switch and wire-load
+changes) met every start-up row at ss_cold and ff_hot, 9.1 to 14.6 us on the 1 us ramp.
