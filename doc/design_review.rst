@@ -75,7 +75,8 @@ run met, missed or did not judge the case. Unless it names another run, "sign-of
        one unit is 1.28 % of R(63) and the current steps are under 1.37 % with the measured
        exponent (e near 0.062). Each switch is sized with its segment.
      - Rows trim_step, trim_range_up, trim_range_down and trimres_step: met in the sign-off run.
-       ``make mismatch`` on 30 samples: see the long runs.
+       ``make mismatch`` of 4fddfed on 30 samples: step met, upward reach 29.97 % in one sample
+       (pending list).
    * - R8
      - The trim switches' on-resistance follows vdd and was missing from the dc supply budget.
      - Major
@@ -123,7 +124,9 @@ run met, missed or did not judge the case. Unless it names another run, "sign-of
        releases only once the replica on vp conducts and nbias is up.
      - Rows function_cold_high_supply, startup_peak, startup_slow_peak, startup_releases,
        startup_slow_releases, brownout_settle, brownout_final and brownout_releases: met in the
-       sign-off run. ``make mismatch`` and ``make crossings``: see the long runs.
+       sign-off run and at the four crossings (``make crossings`` of 4fddfed). ``make mismatch``
+       of 4fddfed: peak and release rows met in all 180 runs; the 1 us ramp missed 20 us in one
+       run at ss_cold (21.27 us), on the pending list.
    * - C2
      - The function figures are averages, so a limit cycle of 0 to 4 uA reads 2.0 uA.
      - Major
@@ -144,7 +147,8 @@ run met, missed or did not judge the case. Unless it names another run, "sign-of
      - Major
      - settle.py fails a final current outside 1.40 to 2.60 uA. The mismatch start-up run covers
        ff_hot as well as ss_cold.
-     - Test: a 0.6 uA plateau fails. ``make mismatch``: see the long runs.
+     - Test: a 0.6 uA plateau fails. ``make mismatch`` of 4fddfed at ss_cold and ff_hot: no
+       stall in 360 runs.
    * - C5
      - The trim search accepts transient operating points and unchecked reruns, and its
        magnitude window need not bracket 2.00 uA.
@@ -168,14 +172,16 @@ run met, missed or did not judge the case. Unless it names another run, "sign-of
      - Major
      - R1 unit of four times the area (1.41 x 13.73 um), a 78-unit fixed part and the nominal
        code 41, which give 1.36 % steps with about 3 sigma of margin under mismatch.
-     - Row trim_step: met in the sign-off run. ``make mismatch`` (trim search on 30 samples,
-       step in output current): see the long runs.
+     - Row trim_step: met in the sign-off run. ``make mismatch`` of 4fddfed (trim search on 30
+       samples, step in output current): 1.352 to 1.392 %, met. The upward reach read 29.97 % in
+       one sample, on the pending list.
    * - C8
      - Crossings were run for one bench only.
      - Major
      - ``long/crossings.toml`` with the four crossing corners and ``make crossings`` over the
        function, startup, startup_slow, stb, psr, erramp, trimres and dtmos benches.
-     - ``make crossings``: see the long runs.
+     - ``make crossings`` of 4fddfed: every row met at the four crossings (function_typical,
+       a row of the typical corner, is not judged there).
    * - C9
      - The decoder bench cannot see two swapped magnitude bits.
      - Minor
