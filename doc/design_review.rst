@@ -45,8 +45,8 @@ run met, missed or did not judge the case. Unless it names another run, "sign-of
        cut also injected current into vp, which the held amplifier cannot use (A1 below).
      - Row spread_untrimmed (30 mismatch samples, each from a power-up transient) and the
        start-up rows, each run with the input pair as drawn and skewed by 3 mV each way: met in
-       the sign-off run. ``make mismatch`` runs both ramps on 30 samples at ss_cold and ff_hot:
-       see the long runs.
+       the sign-off run. ``make mismatch`` of 4fddfed runs both ramps on 30 samples at ss_cold
+       and ff_hot: no stall, one run of 21.27 us on the 1 us ramp (pending list).
    * - R4
      - A 4 um x 4 um DTMOS unit at 1 uA is in moderate inversion, with dV near 80 mV and a slope
        the bank cannot reach.
