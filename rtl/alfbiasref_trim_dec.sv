@@ -1,0 +1,18 @@
+module alfbiasref_trim_dec (
+    input  logic [1:0] bank,
+    input  logic [5:0] mag,
+    output logic [2:0] key,
+    output logic [5:0] magb,
+    output logic [5:0] magq
+);
+
+    // bank thermometer: K = 7 plus the number of keys on
+    assign key[0] = bank[0] | bank[1];
+    assign key[1] = bank[1];
+    assign key[2] = bank[0] & bank[1];
+
+    // magnitude gates, R1 chains and the quiet-rail R2 chain
+    assign magb = mag;
+    assign magq = mag;
+
+endmodule
