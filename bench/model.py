@@ -1,0 +1,397 @@
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(HERE, "..", "model"))
+import measure  # noqa: E402
+import trim  # noqa: E402
+from alfbiasref_model import (BITS, FULL_CODE, Blocks, Chain, ModelError, Table,  # noqa: E402
+                              disagreement_pct, operating_point)
+
+TEMPERATURES = trim.TC_TEMPERATURES
+BANKS = tuple(trim.BANKS)
+LAW_CODES = (FULL_CODE,) + tuple(FULL_CODE - (1 << bit) for bit in range(BITS))
+
+# dc sweeps of the branch nodes and the gate line
+NODE_SWEEP = (0.15, 0.65, 0.002)
+CHAIN_SWEEP = (0.15, 0.65, 0.01)
+GATE_SPAN = (1.75, 0.25, 0.002)
+R2_DROP = 0.055
+MIRROR_RANGE = (0.1e-6, 20e-6)
+
+# amplifier offset at three branch currents, covering the magnitude reach and the banks
+OFFSET_LEVELS = (0.6, 1.0, 1.5)
+
+# .noise band and the floor below which the op is taken for the zero-current state
+NOISE_BAND = (1e3, 1e6)
+NOISE_POINTS = 20
+
+TEMPERATURE_TOLERANCE = 0.01
+UNIT_JUNCTION = "sky130_fd_pr__model__parasitic__diode_ps2dn area=114.3 perim=43"
+
+
+class SimulationError(Exception):
+    pass
+
+
+def header(title):
+    root = os.getcwd()
+    return [
+        title,
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {root}/netlist/alfbiasref.spice",
+        f".include {root}/bench/fixture.spice",
+        "",
+        "* thermometer: 1 mA into 1 kohm at 1 %/C reads 1 V at 27 C",
+        ".model thermometer_res r (tc1=0.01 tnom=27)",
+        "ithermometer 0 nthermometer dc 1m",
+        "rthermometer nthermometer 0 1k thermometer_res",
+        "",
+    ]
+
+
+def keys(bank):
+    """Thermometer keys of a bank code."""
+    return (int(bank > 0), int(bank > 1), int(bank > 2))
+
+
+def bits(code):
+    return [(code >> bit) & 1 for bit in range(BITS)]
+
+
+def run(name, lines):
+    directory = os.environ["SIGNOFF_DIR"]
+    deck = os.path.join(directory, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    completed = subprocess.run(["ngspice", "-b", deck], cwd=directory, capture_output=True, text=True)
+    output = completed.stdout + completed.stderr
+    with open(os.path.join(directory, f"{name}.log"), "w") as handle:
+        handle.write(output)
+    if completed.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {completed.returncode}")
+    trouble = [line for line in output.splitlines() if trim.TROUBLE.search(line)]
+    if trouble:
+        raise SimulationError(f"{name}: ngspice reported: " + " | ".join(trouble[:5]))
+    if "@done" not in output:
+        raise SimulationError(f"{name}: session did not reach its end")
+    return output
+
+
+def read_table(name, columns):
+    """A wrdata file with vector names, checked for its columns."""
+    path = os.path.join(os.environ["SIGNOFF_DIR"], name)
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"{name}: {error}") from None
+    if names != columns or data.shape[1] != len(columns) or not np.all(np.isfinite(data)):
+        raise SimulationError(f"{name}: columns {names}, expected {columns}")
+    return {column: data[:, index] for index, column in enumerate(columns)}
+
+
+def check_temperature(name, thermometer, temp):
+    ran = measure_temperature(thermometer)
+    if abs(ran - temp) > TEMPERATURE_TOLERANCE:
+        raise SimulationError(f"{name}: ran at {ran:.3f} C instead of {temp} C")
+
+
+def measure_temperature(thermometer):
+    return trim.ROOM + (float(np.mean(thermometer)) - 1) * 100
+
+
+def temperature_loop(analysis, files):
+    """Control lines that repeat an analysis at every temperature and write its vectors."""
+    lines = [".options method=gear", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             trim.NO_TRANSIENT_OP]
+    for index, temp in enumerate(TEMPERATURES):
+        lines += ["reset", f"option temp={temp}", analysis]
+        lines += [f"wrdata {name}{index}.dat {' '.join(vectors)}" for name, vectors in files]
+        lines.append("destroy all")
+    return lines + ["echo @done", ".endc", ".end"]
+
+
+# dtmos units in the core
+
+def core_deck():
+    lines = header("alfbiasref model: DT0 and the keyed bank of the core, P1 and P2 off")
+    lines += ["vsupply vdd 0 {vdd}", "vcasbias vcas 0 {vdd-0.6}", "vsweep sweep 0 0.4"]
+    for bank in BANKS:
+        lines.append("")
+        lines += [f"vkey{bank}_{index} key{bank}_{index} 0 {{{level}*vdd}}" for index, level in enumerate(keys(bank))]
+        lines += [f"vp{bank} sweep p{bank} 0", f"vn{bank} sweep n{bank} 0", f"vd{bank} sweep d{bank} 0"]
+        lines.append(f"xcore{bank} vdd 0 vdd vcas p{bank} n{bank} d{bank} key{bank}_0 key{bank}_1 key{bank}_2 alfbiasref_core")
+        lines.append(f"xjp{bank} 0 p{bank} {UNIT_JUNCTION}")
+        lines += [f"xjd{bank}_{unit} 0 d{bank} {UNIT_JUNCTION}" for unit in range(10)]
+    lines.append("")
+    start, stop, step = NODE_SWEEP
+    vectors = ["v(nthermometer)", "i(vp0)"] + [f"i(vd{bank})" for bank in BANKS]
+    return lines + temperature_loop(f"dc vsweep {start} {stop} {step}", [("core", vectors)])
+
+
+def core_tables():
+    run("model_core", core_deck())
+    columns = ["v-sweep", "v(nthermometer)", "i(vp0)"] + [f"i(vd{bank})" for bank in BANKS]
+    tables = []
+    for index, temp in enumerate(TEMPERATURES):
+        data = read_table(f"core{index}.dat", columns)
+        check_temperature("model_core", data["v(nthermometer)"], temp)
+        volts = data["v-sweep"]
+        dtmos = Table(f"DT0 at {temp} C", volts, data["i(vp0)"], logarithmic=True)
+        banks = {bank: Table(f"bank {bank} at {temp} C", volts, data[f"i(vd{bank})"], logarithmic=True)
+                 for bank in BANKS}
+        tables.append((dtmos, banks))
+    return tables
+
+
+# trim chains at the law codes
+
+def chain_deck():
+    lines = header("alfbiasref model: R1 and R2 chains at the codes of the chain law")
+    lines += ["vsupply vdd 0 {vdd}", "vsweep sweep 0 0.4", f"etop top 0 vol='v(sweep) + {R2_DROP}'"]
+    for code in LAW_CODES:
+        gates = " ".join(f"g{code}_{bit}" for bit in range(BITS))
+        lines.append("")
+        lines += [f"vg{code}_{bit} g{code}_{bit} 0 {{{level}*vdd}}" for bit, level in enumerate(bits(code))]
+        lines.append(f"va{code} sweep a{code} 0")
+        lines.append(f"xr1_{code} a{code} 0 0 {gates} alfbiasref_trimres w={{r1_w}} l={{r1_l}} wsw={{r1_wsw}}")
+        lines.append(f"vt{code} top t{code} 0")
+        lines.append(f"xr2_{code} t{code} sweep 0 {gates} alfbiasref_trimres w={{r2_w}} l={{r2_l}} wsw={{r2_wsw}}")
+    lines.append("")
+    start, stop, step = CHAIN_SWEEP
+    vectors = ["v(nthermometer)"] + [f"i(va{code})" for code in LAW_CODES] + [f"i(vt{code})" for code in LAW_CODES]
+    return lines + temperature_loop(f"dc vsweep {start} {stop} {step}", [("chain", vectors)])
+
+
+def chain_tables():
+    run("model_chain", chain_deck())
+    columns = ["v-sweep", "v(nthermometer)"] + [f"i(va{code})" for code in LAW_CODES] + \
+        [f"i(vt{code})" for code in LAW_CODES]
+    tables = []
+    for index, temp in enumerate(TEMPERATURES):
+        data = read_table(f"chain{index}.dat", columns)
+        check_temperature("model_chain", data["v(nthermometer)"], temp)
+        volts = data["v-sweep"]
+        r1 = {code: Table(f"R1 code {code} at {temp} C", volts, volts / data[f"i(va{code})"], monotonic=False)
+              for code in LAW_CODES}
+        r2 = {code: Table(f"R2 code {code} at {temp} C", volts, R2_DROP / data[f"i(vt{code})"], monotonic=False)
+              for code in LAW_CODES}
+        tables.append((Chain(f"R1 at {temp} C", r1), Chain(f"R2 at {temp} C", r2)))
+    return tables
+
+
+# pair, cascodes and output copies against the gate line
+
+def mirror_deck(levels):
+    lines = header("alfbiasref model: P1, P2 and the output copies against the gate line")
+    lines += [
+        "vsupply vdd 0 {vdd}",
+        ".param branch=0.4 bottom=0.35",
+        "vgate vg 0 {vdd-1}",
+        "vholdp p 0 {branch}",
+        "vholdn n 0 {branch}",
+        "vholdd d 0 {bottom}",
+        "vkey0 key0 0 {vdd}",
+        "xcore vdd 0 vg vcas p n d key0 0 0 alfbiasref_core",
+        "xout vdd 0 vg vcas iout1 iout2 alfbiasref_outmirror",
+        "vmeas1 iout1 l1 0",
+        "xload1 l1 0 load_mirror",
+        "vmeas2 iout2 l2 0",
+        "xload2 l2 0 load_mirror",
+        "",
+    ]
+    supply = float(os.environ["SIGNOFF_VDD"])
+    high, low, step = GATE_SPAN
+    vectors = ["v(nthermometer)", "i(vholdp)", "i(vholdn)", "i(vmeas1)", "i(vmeas2)"]
+    control = [".options method=gear", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+               trim.NO_TRANSIENT_OP]
+    for index, (temp, (branch, bottom)) in enumerate(zip(TEMPERATURES, levels)):
+        control += [f"alterparam branch={branch:.6f}", f"alterparam bottom={bottom:.6f}", "reset",
+                    f"option temp={temp}", f"dc vgate {supply - high:.6f} {supply - low:.6f} {step}"]
+        control += [f"wrdata mirror{index}.dat {' '.join(vectors)}", "destroy all"]
+    return lines + control + ["echo @done", ".endc", ".end"]
+
+
+def mirror_tables(levels):
+    supply = float(os.environ["SIGNOFF_VDD"])
+    run("model_mirror", mirror_deck(levels))
+    columns = ["v-sweep", "v(nthermometer)", "i(vholdp)", "i(vholdn)", "i(vmeas1)", "i(vmeas2)"]
+    tables = []
+    for index, temp in enumerate(TEMPERATURES):
+        data = read_table(f"mirror{index}.dat", columns)
+        check_temperature("model_mirror", data["v(nthermometer)"], temp)
+        gate = data["v-sweep"]
+        if abs(gate[-1] - (supply - GATE_SPAN[1])) > 1e-6:
+            raise SimulationError(f"mirror{index}.dat: sweep ends at {gate[-1]}")
+
+        # the held nodes also feed DT0 and the bank, so the current at the sweep's top, where the
+        # pair is nearly off, is taken off as their share
+        pair1 = data["i(vholdp)"] - data["i(vholdp)"][-1]
+        pair2 = data["i(vholdn)"] - data["i(vholdn)"][-1]
+        inside = (pair1 > MIRROR_RANGE[0]) & (pair1 < MIRROR_RANGE[1])
+        if inside.sum() < 10:
+            raise SimulationError(f"mirror{index}.dat: P1 never carries {MIRROR_RANGE[0]} to {MIRROR_RANGE[1]} A")
+        name = f"at {temp} C"
+        tables.append({
+            "p1": Table(f"P1 {name}", gate[inside], pair1[inside], logarithmic=True),
+            "p2": Table(f"P2 {name}", gate[inside], pair2[inside], logarithmic=True),
+            "out1": Table(f"output 1 {name}", gate[inside], data["i(vmeas1)"][inside], logarithmic=True),
+            "out2": Table(f"output 2 {name}", gate[inside], data["i(vmeas2)"][inside], logarithmic=True),
+        })
+    return tables
+
+
+# amplifier offset at the branch level, with the start-up as in the circuit
+
+def offset_deck(levels):
+    lines = header("alfbiasref model: amplifier offset at its operating points")
+    lines += [
+        "vsupply vdd 0 {vdd}",
+        ".param gate=1.0 branch=0.4",
+        "vgline vgl 0 {gate}",
+        "vbranch inn 0 {branch}",
+        "einp inp 0 vol='v(inn) - (v(out) - v(vgl))'",
+        "xamp vdd 0 inp inn out vgl x nbias xd alfbiasref_erramp",
+        "xstart vdd 0 out x inn nbias xd alfbiasref_startup",
+        "",
+        ".options method=gear",
+        ".control",
+        "set num_threads=1",
+        trim.NO_TRANSIENT_OP,
+    ]
+    for index, (temp, points) in enumerate(zip(TEMPERATURES, levels)):
+        for level, (gate, branch) in enumerate(points):
+            lines += [f"alterparam gate={gate:.6f}", f"alterparam branch={branch:.6f}", "reset",
+                      f"option temp={temp}", "op", f"echo @point {index} {level}",
+                      "let offset = v(inn) - v(inp)", "let active = v(xstart.active)",
+                      "let thermometer = v(nthermometer)", "let balance = v(out) - v(vgl)",
+                      "print offset active thermometer balance", "destroy all"]
+    return lines + ["echo @done", ".endc", ".end"]
+
+
+def offset_tables(levels, currents):
+    output = run("model_offset", offset_deck(levels))
+    values = {}
+    point = None
+    for line in output.splitlines():
+        parts = line.split()
+        if len(parts) == 3 and parts[0] == "@point":
+            point = (int(parts[1]), int(parts[2]))
+            values[point] = {}
+        elif point is not None and len(parts) == 3 and parts[1] == "=":
+            values[point][parts[0]] = float(parts[2])
+    supply = float(os.environ["SIGNOFF_VDD"])
+    tables = []
+    for index, temp in enumerate(TEMPERATURES):
+        offsets = []
+        for level in range(len(OFFSET_LEVELS)):
+            entry = values.get((index, level), {})
+            if set(entry) != {"offset", "active", "thermometer", "balance"}:
+                raise SimulationError(f"model_offset: point {index} {level} printed {sorted(entry)}")
+            check_temperature("model_offset", [entry["thermometer"]], temp)
+            if entry["active"] > supply / 2:
+                raise SimulationError(f"model_offset: the start-up still acts at {temp} C, level {level}")
+            if abs(entry["balance"]) > 0.01:
+                raise SimulationError(f"model_offset: output {entry['balance']} V off the gate line at {temp} C")
+            offsets.append(entry["offset"])
+        tables.append(Table(f"offset at {temp} C", currents[index], offsets, monotonic=False))
+    return tables
+
+
+# the model at a corner
+
+def identity(name):
+    return Table(name, [1e-12, 1e-3], [1e-12, 1e-3], logarithmic=True)
+
+
+def rough_blocks(core, chains):
+    """Blocks with an ideal pair and no offset, for the levels of the mirror and amplifier runs."""
+    blocks = []
+    for temp, (dtmos, banks), (r1, r2) in zip(TEMPERATURES, core, chains):
+        blocks.append(Blocks(temp, dtmos, banks, r1, r2, identity("P1"), identity("P2"), identity("output 1"),
+                             identity("output 2"), Table("no offset", [0, 1], [0, 0], monotonic=False)))
+    return blocks
+
+
+def build_blocks():
+    core = core_tables()
+    chains = chain_tables()
+    rough = [operating_point(blocks, 1, measure.NOMINAL_CODE) for blocks in rough_blocks(core, chains)]
+    mirrors = mirror_tables([(point.vp, point.vd) for point in rough])
+
+    # offset levels: the gate line that P1 needs for each current, at the nominal branch level
+    levels, currents = [], []
+    for point, mirror in zip(rough, mirrors):
+        scaled = [point.current * share for share in OFFSET_LEVELS]
+        levels.append([(mirror["p1"].inverse(current), point.vp) for current in scaled])
+        currents.append(scaled)
+    offsets = offset_tables(levels, currents)
+
+    return [Blocks(temp, dtmos, banks, r1, r2, mirror["p1"], mirror["p2"], mirror["out1"], mirror["out2"], offset)
+            for temp, (dtmos, banks), (r1, r2), mirror, offset in zip(TEMPERATURES, core, chains, mirrors, offsets)]
+
+
+def model_trim(blocks):
+    """Bank and magnitude codes, picked on the model as the trim search picks them on the circuit."""
+    by_temp = {block.temp: block for block in blocks}
+
+    def mean_output(block, bank, mag):
+        point = operating_point(block, bank, mag)
+        return (point.iout1 + point.iout2) / 2
+
+    room, hot = by_temp[trim.ROOM], by_temp[trim.HOT]
+    estimates = {bank: measure.magnitude_estimate(mean_output(room, bank, measure.NOMINAL_CODE)) for bank in BANKS}
+    chords = {bank: measure.chord_ppm(mean_output(room, bank, estimates[bank]), mean_output(hot, bank, estimates[bank]))
+              for bank in BANKS}
+    bank = measure.pick_bank(chords)
+    candidates = {code: mean_output(room, bank, code) for code in range(FULL_CODE + 1)}
+    return bank, measure.pick_nearest(candidates)
+
+
+def main():
+    try:
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+                   if not os.environ.get(name)]
+        if missing:
+            raise SimulationError("not set: " + " ".join(missing))
+        supply = float(os.environ["SIGNOFF_VDD"])
+        blocks = build_blocks()
+        bank, mag = model_trim(blocks)
+        model = [operating_point(block, bank, mag) for block in blocks]
+
+        # the whole circuit at the same codes and temperatures
+        bench = trim.Bench()
+        points = [trim.Point(bank, mag, temp, supply) for temp in TEMPERATURES]
+        circuit = bench("model_circuit", "alfbiasref model: whole circuit at the model's codes", points)
+
+        figures = [("bank_code", bank), ("mag_code", mag)]
+        for temp, point, (current1, current2) in zip(TEMPERATURES, model, circuit):
+            print(f"model: {temp:6.1f} C  model {point.iout1 * 1e6:.5f} {point.iout2 * 1e6:.5f} uA  "
+                  f"circuit {current1 * 1e6:.5f} {current2 * 1e6:.5f} uA  vp {point.vp:.4f} "
+                  f"vp-vn {(point.vp - point.vn) * 1e3:.4f} mV", file=sys.stderr)
+        model_currents = [value for point in model for value in (point.iout1, point.iout2)]
+        circuit_currents = [value for pair in circuit for value in pair]
+        figures += [
+            ("agree_pct", disagreement_pct(model_currents, circuit_currents)),
+            ("tc_model_ppm", measure.box_tc_ppm(TEMPERATURES, [point.iout1 for point in model])),
+            ("tc_circuit_ppm", measure.box_tc_ppm(TEMPERATURES, [pair[0] for pair in circuit])),
+            ("circuit_reruns", bench.reruns),
+        ]
+    except (SimulationError, ModelError, trim.SimulationError, ValueError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
+
+    for name, value in figures:
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main()

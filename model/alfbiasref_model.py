@@ -1,0 +1,184 @@
+"""Branch equations of alfbiasref, solved on characteristics taken from block simulations.
+
+Branch P carries DT0 and R1A, branch N carries R1B and, through R2, the keyed bank:
+
+    I1 = V / R1 + Idt0(V)                                   P1, from the gate line vg
+    I2 = (V - Vos) / R1 + Ibank(vd)                         P2, from the same vg
+    V - Vos - vd = Ibank(vd) * R2                           R2 carries the bank's current
+    iout = Iout(vg)                                         each cascoded copy
+
+with Vos = vp - vn, the amplifier's systematic offset at its operating point, and the chain law
+
+    R(code) = R(63) + sum over the cleared bits k of (R(63 - 2^k) - R(63))
+
+for each chain, which holds because every segment is bypassed by its own switch.
+"""
+import bisect
+import math
+from dataclasses import dataclass
+
+KELVIN = 273.15
+BOLTZMANN_OVER_CHARGE = 8.617333262e-5
+CODE_COUNT = 64
+BITS = 6
+FULL_CODE = CODE_COUNT - 1
+
+
+class ModelError(ValueError):
+    pass
+
+
+def thermal_voltage(celsius):
+    return BOLTZMANN_OVER_CHARGE * (celsius + KELVIN)
+
+
+class Table:
+    """A characteristic sampled by a dc sweep, read between its samples only. Only a monotonic one
+    can be inverted."""
+
+    def __init__(self, name, x, y, logarithmic=False, monotonic=True):
+        self.name = name
+        self.logarithmic = logarithmic
+        try:
+            x = [float(value) for value in x]
+            y = [float(value) for value in y]
+        except (TypeError, ValueError):
+            raise ModelError(f"{name}: not a list of numbers") from None
+        if len(x) != len(y) or len(x) < 2:
+            raise ModelError(f"{name}: {len(x)} abscissae and {len(y)} values")
+        if not all(math.isfinite(value) for value in x + y):
+            raise ModelError(f"{name}: non-finite sample")
+        if any(later <= earlier for earlier, later in zip(x, x[1:])):
+            raise ModelError(f"{name}: abscissae do not rise")
+        steps = [later - earlier for earlier, later in zip(y, y[1:])]
+        self.monotonic = all(step > 0 for step in steps) or all(step < 0 for step in steps)
+        if monotonic and not self.monotonic:
+            raise ModelError(f"{name}: not monotonic")
+        if logarithmic and min(y) <= 0:
+            raise ModelError(f"{name}: logarithmic table with a value at or below zero")
+        self.x = x
+        self.y = y
+        self._fy = [math.log(value) for value in y] if logarithmic else y
+
+    def _interpolate(self, xs, ys, value, what):
+        if not xs[0] <= value <= xs[-1]:
+            raise ModelError(f"{self.name}: {what} {value:.6g} outside {xs[0]:.6g} to {xs[-1]:.6g}")
+        index = min(max(bisect.bisect_right(xs, value) - 1, 0), len(xs) - 2)
+        share = (value - xs[index]) / (xs[index + 1] - xs[index])
+        return ys[index] + share * (ys[index + 1] - ys[index])
+
+    def at(self, value):
+        result = self._interpolate(self.x, self._fy, value, "abscissa")
+        return math.exp(result) if self.logarithmic else result
+
+    def inverse(self, value):
+        if not self.monotonic:
+            raise ModelError(f"{self.name}: not monotonic, so it has no inverse")
+        if self.logarithmic:
+            if value <= 0:
+                raise ModelError(f"{self.name}: inverse of {value:.6g}")
+            value = math.log(value)
+        xs, ys = self._fy, self.x
+        if xs[0] > xs[-1]:
+            xs, ys = xs[::-1], ys[::-1]
+        return self._interpolate(xs, ys, value, "value")
+
+    def contains(self, value):
+        return self.x[0] <= value <= self.x[-1]
+
+
+class Chain:
+    """Resistance of one trim chain at any code from its law codes, each against a node voltage."""
+
+    def __init__(self, name, law):
+        self.name = name
+        wanted = [FULL_CODE] + [FULL_CODE - (1 << bit) for bit in range(BITS)]
+        missing = [code for code in wanted if code not in law]
+        if missing:
+            raise ModelError(f"{name}: no resistance at codes {missing}")
+        self.law = law
+
+    def resistance(self, code, volts):
+        if not (isinstance(code, int) and 0 <= code <= FULL_CODE):
+            raise ModelError(f"{self.name}: code {code!r}")
+        full = self.law[FULL_CODE].at(volts)
+        cleared = [bit for bit in range(BITS) if not code >> bit & 1]
+        return full + sum(self.law[FULL_CODE - (1 << bit)].at(volts) - full for bit in cleared)
+
+
+@dataclass
+class Blocks:
+    """Block characteristics at one temperature and supply."""
+    temp: float
+    dtmos: Table          # DT0 current against vp
+    banks: dict           # bank code to the keyed bank's current against vd
+    r1: Chain             # R1A and R1B against the node voltage
+    r2: Chain             # R2 against vd
+    p1: Table             # P1 current against vg
+    p2: Table             # P2 current against vg
+    out1: Table           # output currents against vg
+    out2: Table
+    offset: Table         # vp - vn against P1 current
+
+
+@dataclass
+class Point:
+    current: float
+    vp: float
+    vn: float
+    vd: float
+    vg: float
+    iout1: float
+    iout2: float
+
+
+def _residual(blocks, bank, mag, volts):
+    """R2's voltage error for a trial vp, with every branch current that follows from it."""
+    r1 = blocks.r1.resistance(mag, volts)
+    current1 = volts / r1 + blocks.dtmos.at(volts)
+    gate = blocks.p1.inverse(current1)
+    current2 = blocks.p2.at(gate)
+    vn = volts - blocks.offset.at(current1)
+    bank_current = current2 - vn / blocks.r1.resistance(mag, vn)
+    vd = blocks.banks[bank].inverse(bank_current)
+    error = vn - vd - bank_current * blocks.r2.resistance(mag, vd)
+    return error, Point(current1, volts, vn, vd, gate, blocks.out1.at(gate), blocks.out2.at(gate))
+
+
+def operating_point(blocks, bank, mag, tolerance=1e-9):
+    """The operating point with the most current, found by a scan down vp and bisection."""
+    if bank not in blocks.banks:
+        raise ModelError(f"no bank table for code {bank!r}")
+    grid = blocks.dtmos.x
+    previous = None
+    for volts in reversed(grid):
+        try:
+            error = _residual(blocks, bank, mag, volts)[0]
+        except ModelError:
+            previous = None
+            continue
+        if previous is not None and (error <= 0) != (previous[1] <= 0):
+            low, high = volts, previous[0]
+            low_error = error
+            while high - low > tolerance:
+                middle = (low + high) / 2
+                middle_error = _residual(blocks, bank, mag, middle)[0]
+                if (middle_error <= 0) == (low_error <= 0):
+                    low, low_error = middle, middle_error
+                else:
+                    high = middle
+            return _residual(blocks, bank, mag, (low + high) / 2)[1]
+        previous = (volts, error)
+    raise ModelError(f"no operating point at bank {bank}, code {mag}, {blocks.temp} C")
+
+
+def disagreement_pct(model, circuit):
+    """Largest relative difference of the model's currents from the circuit's, in percent."""
+    if len(model) != len(circuit) or not model:
+        raise ModelError(f"{len(model)} model and {len(circuit)} circuit currents")
+    worst = 0.0
+    for predicted, measured in zip(model, circuit):
+        if not (math.isfinite(predicted) and math.isfinite(measured)) or measured <= 0:
+            raise ModelError(f"cannot compare {predicted} with {measured}")
+        worst = max(worst, abs(predicted / measured - 1) * 100)
+    return worst
