@@ -1,0 +1,72 @@
+`timescale 1ns / 1ps
+
+module alfbiasref_trim_dec_tb;
+
+    logic [1:0] bank;
+    logic [5:0] mag;
+    logic [2:0] key;
+    logic [5:0] magb;
+    logic [5:0] magq;
+
+    int failures = 0;
+    int checks = 0;
+
+    alfbiasref_trim_dec dut (
+        .bank(bank),
+        .mag(mag),
+        .key(key),
+        .magb(magb),
+        .magq(magq)
+    );
+
+    // reference: the bank code counts the keys that are on, K = 7 + count,
+    // and the keys turn on from key[0] upwards
+    function automatic logic [2:0] expected_key(input logic [1:0] code);
+        int ratio;
+        logic [2:0] pattern;
+        ratio = 7 + code;
+        pattern = '0;
+        for (int index = 0; index < 3; index++)
+            pattern[index] = (ratio - 7 > index);
+        return pattern;
+    endfunction
+
+    // both magnitude outputs carry the code bit for bit
+    function automatic logic [5:0] expected_mag(input logic [5:0] code);
+        logic [5:0] copy;
+        for (int index = 0; index < 6; index++)
+            copy[index] = code[index];
+        return copy;
+    endfunction
+
+    task automatic compare(input string name, input logic [5:0] actual, input logic [5:0] expected);
+        checks++;
+        if (actual !== expected) begin
+            failures++;
+            $display("mismatch bank=%0d mag=%0d %s: got %b, expected %b", bank, mag, name, actual, expected);
+        end
+    endtask
+
+    initial begin
+        for (int bank_code = 0; bank_code < 4; bank_code++) begin
+            for (int mag_code = 0; mag_code < 64; mag_code++) begin
+                bank = bank_code[1:0];
+                mag = mag_code[5:0];
+                #10;
+                compare("key", {3'b000, key}, {3'b000, expected_key(bank)});
+                compare("magb", magb, expected_mag(mag));
+                compare("magq", magq, expected_mag(mag));
+            end
+        end
+
+        // a bench that checked too little must not pass
+        if (checks != 4 * 64 * 3) begin
+            $display("expected %0d checks, made %0d", 4 * 64 * 3, checks);
+            failures++;
+        end
+        $display("checks = %0d", checks);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
