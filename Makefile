@@ -49,10 +49,15 @@ unit:
 signoff: netlists layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: netlists layout unit modelcheck signoff
+test: netlists layout unit modelcheck equiv signoff
 
 clean:
 	rm -rf build
+
+# the decoder netlist that the circuit benches simulate, proven equal to its RTL
+.PHONY: equiv
+equiv:
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) tb/trim_dec_equiv.py netlist/alfbiasref_trim_dec.spice rtl/alfbiasref_trim_dec.sv build/equiv
 
 # longer than CI: start-up, trim chain and trim search on 30 mismatch samples, results in doc/long_runs.md
 .PHONY: mismatch

@@ -1,0 +1,62 @@
+.subckt alfbiasref_trim_dec vdd vss bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5 key0 key1 key2 magb0 magb1 magb2 magb3 magb4 magb5
++ magq0 magq1 magq2 magq3 magq4 magq5
+
+* bank thermometer
+xkey0 bank0 bank1 vss vss vdd vdd key0 sky130_fd_sc_hd__and2_2
+xkey1 bank1 vss vss vdd vdd key1 sky130_fd_sc_hd__buf_2
+xkey2 bank0 bank1 vss vss vdd vdd key2 sky130_fd_sc_hd__or2_2
+
+* magnitude buffers, each loads up to about 1 pF of switch gates
+xmagb0 mag0 vss vss vdd vdd magb0 sky130_fd_sc_hd__buf_4
+xmagb1 mag1 vss vss vdd vdd magb1 sky130_fd_sc_hd__buf_4
+xmagb2 mag2 vss vss vdd vdd magb2 sky130_fd_sc_hd__buf_4
+xmagb3 mag3 vss vss vdd vdd magb3 sky130_fd_sc_hd__buf_4
+xmagb4 mag4 vss vss vdd vdd magb4 sky130_fd_sc_hd__buf_4
+xmagb5 mag5 vss vss vdd vdd magb5 sky130_fd_sc_hd__buf_4
+
+* R2 switch gates from a quiet rail: 300 kohm and 10 pF take 1 MHz supply ripple
+* off the 1 pF of gate that each on switch couples into the R2 chain
+xrquiet vdd vddq vss sky130_fd_pr__res_high_po w=0.35 l=323
+xcquiet vddq vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xmagq0 mag0 vss vss vddq vddq magq0 sky130_fd_sc_hd__buf_4
+xmagq1 mag1 vss vss vddq vddq magq1 sky130_fd_sc_hd__buf_4
+xmagq2 mag2 vss vss vddq vddq magq2 sky130_fd_sc_hd__buf_4
+xmagq3 mag3 vss vss vddq vddq magq3 sky130_fd_sc_hd__buf_4
+xmagq4 mag4 vss vss vddq vddq magq4 sky130_fd_sc_hd__buf_4
+xmagq5 mag5 vss vss vddq vddq magq5 sky130_fd_sc_hd__buf_4
+
+* pin pulls for the open-pin code bank 1, mag 41
+* l is kept at 10 um per device and stacked, because the ss model fails its parameter check at -20 C with l = 20 um
+xpull_bank0_0 bank0_up1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull_bank0_1 bank0 vss bank0_up1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull_bank1_0 bank1 vdd bank1_down1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull_bank1_1 bank1_down1 vdd bank1_down2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull_bank1_2 bank1_down2 vdd bank1_down3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull_bank1_3 bank1_down3 vdd bank1_down4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull_bank1_4 bank1_down4 vdd bank1_down5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull_bank1_5 bank1_down5 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull_mag0_0 mag0_up1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull_mag0_1 mag0 vss mag0_up1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull_mag1_0 mag1 vdd mag1_down1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull_mag1_1 mag1_down1 vdd mag1_down2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull_mag1_2 mag1_down2 vdd mag1_down3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull_mag1_3 mag1_down3 vdd mag1_down4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull_mag1_4 mag1_down4 vdd mag1_down5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull_mag1_5 mag1_down5 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull_mag2_0 mag2 vdd mag2_down1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull_mag2_1 mag2_down1 vdd mag2_down2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull_mag2_2 mag2_down2 vdd mag2_down3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull_mag2_3 mag2_down3 vdd mag2_down4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull_mag2_4 mag2_down4 vdd mag2_down5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull_mag2_5 mag2_down5 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull_mag3_0 mag3_up1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull_mag3_1 mag3 vss mag3_up1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull_mag4_0 mag4 vdd mag4_down1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull_mag4_1 mag4_down1 vdd mag4_down2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull_mag4_2 mag4_down2 vdd mag4_down3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull_mag4_3 mag4_down3 vdd mag4_down4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull_mag4_4 mag4_down4 vdd mag4_down5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull_mag4_5 mag4_down5 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull_mag5_0 mag5_up1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull_mag5_1 mag5 vss mag5_up1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
