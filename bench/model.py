@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -10,17 +11,17 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(HERE, "..", "model"))
 import measure  # noqa: E402
 import trim  # noqa: E402
-from alfbiasref_model import (BITS, FULL_CODE, Blocks, Chain, ModelError, Table,  # noqa: E402
-                              disagreement_pct, operating_point)
+from alfbiasref_model import (BITS, FULL_CODE, MISMATCH_TERMS, Blocks, Chain, ModelError, Table,  # noqa: E402
+                              disagreement_pct, operating_point, root_sum_square, sensitivities)
 
 TEMPERATURES = trim.TC_TEMPERATURES
 BANKS = tuple(trim.BANKS)
 LAW_CODES = (FULL_CODE,) + tuple(FULL_CODE - (1 << bit) for bit in range(BITS))
 
 # dc sweeps of the branch nodes and the gate line
-NODE_SWEEP = (0.15, 0.65, 0.002)
+NODE_SWEEP = (0.15, 0.65, 0.004)
 CHAIN_SWEEP = (0.15, 0.65, 0.01)
-GATE_SPAN = (1.75, 0.25, 0.002)
+GATE_SPAN = (1.75, 0.25, 0.004)
 R2_DROP = 0.055
 MIRROR_RANGE = (0.1e-6, 20e-6)
 
@@ -30,6 +31,11 @@ OFFSET_LEVELS = (0.6, 1.0, 1.5)
 # .noise band and the floor below which the op is taken for the zero-current state
 NOISE_BAND = (1e3, 1e6)
 NOISE_POINTS = 20
+
+SUPPLY_RANGE = (1.62, 1.98)
+
+# instances a block, each with its own mismatch draw
+MISMATCH_SAMPLES = 30
 
 TEMPERATURE_TOLERANCE = 0.01
 UNIT_JUNCTION = "sky130_fd_pr__model__parasitic__diode_ps2dn area=114.3 perim=43"
@@ -356,35 +362,273 @@ def model_trim(blocks):
     return bank, measure.pick_nearest(candidates)
 
 
+# mismatch of each block, from instances that draw their own mismatch in one run
+
+MISMATCH_GROUPS = {
+    # group: the lines of one instance, and the values it prints
+    "units": (
+        ["xunits{n} vdd 0 vdd vcas dt{n} dt{n} bk{n} key0 key1 key2 alfbiasref_core",
+         "idt{n} 0 dt{n} {dt0}",
+         "ibk{n} 0 bk{n} {dt0}"],
+        {"dt0": "v(dt{n})", "bank": "v(bk{n})"},
+    ),
+    "pair": (
+        ["xpair{n} vdd 0 gline cas{n} p{n} n{n} d{n} key0 key1 key2 alfbiasref_core",
+         "xcopy{n} vdd 0 gline cas{n} o1_{n} o2_{n} alfbiasref_outmirror",
+         "vp{n} p{n} 0 0",
+         "vn{n} n{n} 0 0",
+         "vd{n} d{n} 0 0",
+         "vo{n} o1_{n} l1_{n} 0",
+         "xload1_{n} l1_{n} 0 load_mirror",
+         "xload2_{n} o2_{n} 0 load_mirror"],
+        {"p1": "i(vp{n})", "p2": "i(vn{n})", "out1": "i(vo{n})"},
+    ),
+    "chains": (
+        ["vra{n} branch ra{n} 0",
+         "xr1_{n} ra{n} 0 0 {gates} alfbiasref_trimres w={{r1_w}} l={{r1_l}} wsw={{r1_wsw}}",
+         "vrb{n} top rb{n} 0",
+         "xr2_{n} rb{n} branch 0 {gates} alfbiasref_trimres w={{r2_w}} l={{r2_l}} wsw={{r2_wsw}}"],
+        {"r1": "v(branch) / i(vra{n})", "r2": f"{R2_DROP} / i(vrb{{n}})"},
+    ),
+    "amplifier": (
+        ["einp{n} inp{n} 0 vol='v(branch) - (v(amp{n}) - v(gline))'",
+         "xamp{n} vdd 0 inp{n} branch amp{n} gline x{n} nbias{n} xd{n} alfbiasref_erramp"],
+        {"offset": "v(branch) - v(inp{n})"},
+    ),
+}
+
+
+def mismatch_deck(group, point, dt0_current, bank, mag):
+    """Instances of one block group at the operating point, each drawing its own mismatch."""
+    instance, measured = MISMATCH_GROUPS[group]
+    gates = " ".join(f"mag{bit}" for bit in range(BITS))
+    lines = header(f"alfbiasref model: {group} mismatch at the operating point")
+    lines += [
+        "* every instance draws its own mismatch",
+        ".param MC_MM_SWITCH=1",
+        "vsupply vdd 0 {vdd}",
+        "vcasbias vcas 0 {vdd-0.6}",
+        f"vbranch branch 0 {point.vp:.6f}",
+        f"vgline gline 0 {point.vg:.6f}",
+        f"etop top 0 vol='v(branch) + {R2_DROP}'",
+    ]
+    lines += [f"vkey{index} key{index} 0 {{{level}*vdd}}" for index, level in enumerate(keys(bank))]
+    lines += [f"vmag{bit} mag{bit} 0 {{{level}*vdd}}" for bit, level in enumerate(bits(mag))]
+    for index in range(MISMATCH_SAMPLES):
+        lines.append("")
+        lines += [line.format(n=index, dt0=f"{dt0_current:.6e}", gates=gates) for line in instance]
+    lines += ["", ".options method=gear", ".control", "set num_threads=1", trim.NO_TRANSIENT_OP, "op"]
+    names = []
+    for index in range(MISMATCH_SAMPLES):
+        for name, expression in measured.items():
+            lines.append(f"let {name}_{index} = {expression.format(n=index)}")
+            names.append(f"{name}_{index}")
+    lines += [f"print {name}" for name in names]
+    return lines + ["echo @done", ".endc", ".end"], names
+
+
+def mismatch_sigmas(point, dt0_current, bank, mag):
+    """One-sigma spread of each block term over the instances."""
+    values = {}
+    for group in MISMATCH_GROUPS:
+        lines, names = mismatch_deck(group, point, dt0_current, bank, mag)
+        output = run(f"model_mismatch_{group}", lines)
+        found = {}
+        for line in output.splitlines():
+            parts = line.split()
+            if len(parts) == 3 and parts[1] == "=" and parts[0] in names:
+                if parts[0] in found:
+                    raise SimulationError(f"model_mismatch_{group}: {parts[0]} printed twice")
+                found[parts[0]] = float(parts[2])
+        missing = [name for name in names if name not in found]
+        if missing:
+            raise SimulationError(f"model_mismatch_{group}: {len(missing)} values missing, first {missing[0]}")
+        values.update(found)
+
+    def series(name):
+        data = np.array([values[f"{name}_{index}"] for index in range(MISMATCH_SAMPLES)])
+        if not np.all(np.isfinite(data)):
+            raise SimulationError(f"model_mismatch: non-finite {name}")
+        return data
+
+    def spread(data):
+        return float(np.std(data, ddof=1))
+
+    p1 = series("p1")
+    if np.min(p1) <= 0:
+        raise SimulationError("model_mismatch: a pair instance carries no current")
+    r1 = series("r1")
+    r2 = series("r2")
+    return {
+        "dtmos_dt0": spread(series("dt0")),
+        "dtmos_bank": spread(series("bank")),
+        "resistor_r1a": spread(r1 / np.mean(r1)),
+        "resistor_r1b": spread(r1 / np.mean(r1)),
+        "resistor_r2": spread(r2 / np.mean(r2)),
+        "mirror_p2": spread(series("p2") / p1),
+        "mirror_out1": spread(series("out1") / p1),
+        "amplifier_offset": spread(series("offset")),
+    }
+
+
+# output noise
+
+def noise_deck(bank, mag, supply):
+    lines = trim.testbench("alfbiasref model: output noise at the model's codes", powerup=False)
+    lines = [line + " ac 1" if line.startswith("vsupply ") else line for line in lines]
+    lines += ["* output 1 current read as a voltage, 1 V per uA", "hsense nsense 0 vmeas1 1e6", ""]
+    start, stop = NOISE_BAND
+    point = trim.Point(bank, mag, None, supply)
+    lines += [".options method=gear", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              trim.NO_TRANSIENT_OP]
+    lines += [f"alter v{pin} dc={level}" for pin, level in trim.pin_levels(point).items()]
+    lines += [
+        "op",
+        "let current1 = i(vmeas1)",
+        "print current1",
+        f"noise v(nsense) vsupply dec {NOISE_POINTS} {start:g} {stop:g} 1",
+        "print onoise_total",
+        "setplot noise1",
+        "wrdata noise.dat all",
+        "echo @done",
+        ".endc",
+        ".end",
+    ]
+    return lines
+
+
+NOISE_DEVICE = re.compile(r"^onoise(?:\.m\.(?P<mos>\S+?)\.m[^.]+|_(?P<other>[rd]\.\S+?))$")
+NOISE_PART = re.compile(r"(?:\.|_)(?:1overf|thermal|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)$")
+BLOCK = re.compile(r"xdut\.xopen\.([^.]+)")
+
+
+def noise_figures(bank, mag, supply, expected):
+    """Integrated output noise over the band, in all and by block, from the whole circuit's .noise."""
+    output = run("model_noise", noise_deck(bank, mag, supply))
+    if "Using SPARSE" not in output or "KLU" in output:
+        raise SimulationError("model_noise: .noise must run on the Sparse solver, not KLU")
+    currents = [float(line.split()[2]) for line in output.splitlines() if line.startswith("current1 = ")]
+    if len(currents) != 1 or abs(currents[0] / expected - 1) > 0.05:
+        raise SimulationError(f"model_noise: operating point at {currents} A, the model gives {expected:.4g} A")
+    path = os.path.join(os.environ["SIGNOFF_DIR"], "noise.dat")
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"noise.dat: {error}") from None
+    if data.shape[1] != len(names) or "onoise_spectrum" not in names or not np.all(np.isfinite(data)):
+        raise SimulationError("noise.dat: unreadable")
+    frequency = data[:, 0]
+    if abs(frequency[0] - NOISE_BAND[0]) > 1e-6 * NOISE_BAND[0] or abs(frequency[-1] / NOISE_BAND[1] - 1) > 1e-6:
+        raise SimulationError(f"noise.dat: band {frequency[0]} to {frequency[-1]} Hz")
+
+    # densities are in V/sqrt(Hz) of the 1 V/uA sense, so integrals of squares are uA^2
+    def integral(density):
+        return float(np.trapezoid(density ** 2, frequency))
+
+    total = integral(data[:, names.index("onoise_spectrum")])
+    blocks = {}
+    resistors = 0.0
+    for index, name in enumerate(names):
+        if NOISE_PART.search(name):
+            if name.endswith("rbody_thermal"):
+                resistors += integral(data[:, index])
+            continue
+        match = NOISE_DEVICE.match(name)
+        if not match:
+            continue
+        block = BLOCK.search(name)
+        key = block.group(1) if block else "bench"
+        blocks[key] = blocks.get(key, 0.0) + integral(data[:, index])
+    summed = sum(blocks.values())
+    if abs(summed / total - 1) > 1e-3:
+        raise SimulationError(f"noise.dat: the devices sum to {summed:.4g}, the total is {total:.4g}")
+    if resistors <= 0:
+        raise SimulationError("noise.dat: the poly resistors make no thermal noise")
+    return math.sqrt(total) * 1e-6, {key: math.sqrt(value) * 1e-6 for key, value in blocks.items()}, \
+        math.sqrt(resistors) * 1e-6
+
+
 def main():
     try:
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
                    if not os.environ.get(name)]
         if missing:
             raise SimulationError("not set: " + " ".join(missing))
         supply = float(os.environ["SIGNOFF_VDD"])
+        corner_temp = float(os.environ["SIGNOFF_TEMP"])
         blocks = build_blocks()
+        here = {block.temp: block for block in blocks}.get(corner_temp)
+        if here is None:
+            raise SimulationError(f"no blocks at the corner's {corner_temp} C")
         bank, mag = model_trim(blocks)
         model = [operating_point(block, bank, mag) for block in blocks]
 
-        # the whole circuit at the same codes and temperatures
+        # the whole circuit at the same codes, over temperature and at the ends of the supply range
         bench = trim.Bench()
         points = [trim.Point(bank, mag, temp, supply) for temp in TEMPERATURES]
-        circuit = bench("model_circuit", "alfbiasref model: whole circuit at the model's codes", points)
+        points += [trim.Point(bank, mag, corner_temp, level) for level in SUPPLY_RANGE]
+        results = bench("model_circuit", "alfbiasref model: whole circuit at the model's codes", points)
+        circuit = results[:len(TEMPERATURES)]
+        supply_ends = results[len(TEMPERATURES):]
 
-        figures = [("bank_code", bank), ("mag_code", mag)]
         for temp, point, (current1, current2) in zip(TEMPERATURES, model, circuit):
             print(f"model: {temp:6.1f} C  model {point.iout1 * 1e6:.5f} {point.iout2 * 1e6:.5f} uA  "
                   f"circuit {current1 * 1e6:.5f} {current2 * 1e6:.5f} uA  vp {point.vp:.4f} "
                   f"vp-vn {(point.vp - point.vn) * 1e3:.4f} mV", file=sys.stderr)
         model_currents = [value for point in model for value in (point.iout1, point.iout2)]
         circuit_currents = [value for pair in circuit for value in pair]
-        figures += [
+        at_corner = circuit[TEMPERATURES.index(corner_temp)][0]
+        figures = [
+            ("bank_code", bank),
+            ("mag_code", mag),
             ("agree_pct", disagreement_pct(model_currents, circuit_currents)),
             ("tc_model_ppm", measure.box_tc_ppm(TEMPERATURES, [point.iout1 for point in model])),
             ("tc_circuit_ppm", measure.box_tc_ppm(TEMPERATURES, [pair[0] for pair in circuit])),
             ("circuit_reruns", bench.reruns),
         ]
+
+        # untrimmed spread at the nominal codes
+        nominal = operating_point(here, 1, measure.NOMINAL_CODE)
+        sigmas = mismatch_sigmas(nominal, here.dtmos.at(nominal.vp), 1, measure.NOMINAL_CODE)
+        slopes = sensitivities(here, 1, measure.NOMINAL_CODE)
+        shares = {term: abs(slopes[term]) * sigmas[term] * 100 for term in MISMATCH_TERMS}
+        groups = {
+            "dtmos": ("dtmos_dt0", "dtmos_bank"),
+            "resistor": ("resistor_r1a", "resistor_r1b", "resistor_r2"),
+            "mirror": ("mirror_p2", "mirror_out1"),
+            "offset": ("amplifier_offset",),
+        }
+        noise, noise_blocks, noise_resistors = noise_figures(bank, mag, supply, model[TEMPERATURES.index(corner_temp)].iout1)
+        noise_pct = noise / at_corner * 100
+        untrimmed = root_sum_square([*shares.values(), noise_pct])
+        figures += [("untrimmed_ua", nominal.iout1 * 1e6)]
+        figures += [(f"sigma_{name}_pct", root_sum_square(shares[term] for term in terms))
+                    for name, terms in groups.items()]
+        figures += [("offset_sigma_mv", sigmas["amplifier_offset"] * 1e3), ("spread_3sigma_pct", 3 * untrimmed)]
+
+        # trimmed accuracy: half the larger step next to the code, supply, copy mismatch and noise
+        neighbours = [code for code in (mag - 1, mag + 1) if 0 <= code <= FULL_CODE]
+        trimmed = operating_point(here, bank, mag).iout1
+        steps = [abs(operating_point(here, bank, code).iout1 / trimmed - 1) for code in neighbours]
+        quantisation = max(steps) / 2 * 100
+        supply_pct = max(abs(pair[0] / at_corner - 1) for pair in supply_ends) * 100
+
+        # the search trims the mean of both copies, so each keeps half their difference. the
+        # instances give output 1 against P1, two devices of one size, so one copy is that over root 2
+        copy_sigma = shares["mirror_out1"] / 2
+        random_3sigma = 3 * root_sum_square([copy_sigma, noise_pct])
+        figures += [
+            ("quantisation_pct", quantisation),
+            ("supply_pct", supply_pct),
+            ("copy_sigma_pct", copy_sigma),
+            ("trimmed_worst_pct", quantisation + supply_pct + random_3sigma),
+            ("noise_pct", noise_pct),
+            ("noise_na", noise * 1e9),
+            ("noise_resistors_na", noise_resistors * 1e9),
+        ]
+        figures += [(f"noise_{name}_na", value * 1e9) for name, value in sorted(noise_blocks.items())]
     except (SimulationError, ModelError, trim.SimulationError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

@@ -14,6 +14,7 @@ with Vos = vp - vn, the amplifier's systematic offset at its operating point, an
 for each chain, which holds because every segment is bypassed by its own switch.
 """
 import bisect
+import dataclasses
 import math
 from dataclasses import dataclass
 
@@ -120,6 +121,17 @@ class Blocks:
     out2: Table
     offset: Table         # vp - vn against P1 current
 
+    # mismatch terms, zero in the nominal circuit
+    dtmos_shift: float = 0.0      # DT0's voltage at a given current
+    bank_shift: float = 0.0       # the bank's voltage at a given current
+    r1a_scale: float = 1.0
+    r1b_scale: float = 1.0
+    r2_scale: float = 1.0
+    p2_scale: float = 1.0         # P2 against P1 at one gate voltage
+    out1_scale: float = 1.0       # each copy against its table
+    out2_scale: float = 1.0
+    offset_shift: float = 0.0     # random amplifier offset, vp - vn
+
 
 @dataclass
 class Point:
@@ -134,15 +146,16 @@ class Point:
 
 def _residual(blocks, bank, mag, volts):
     """R2's voltage error for a trial vp, with every branch current that follows from it."""
-    r1 = blocks.r1.resistance(mag, volts)
-    current1 = volts / r1 + blocks.dtmos.at(volts)
+    r1a = blocks.r1.resistance(mag, volts) * blocks.r1a_scale
+    current1 = volts / r1a + blocks.dtmos.at(volts - blocks.dtmos_shift)
     gate = blocks.p1.inverse(current1)
-    current2 = blocks.p2.at(gate)
-    vn = volts - blocks.offset.at(current1)
-    bank_current = current2 - vn / blocks.r1.resistance(mag, vn)
-    vd = blocks.banks[bank].inverse(bank_current)
-    error = vn - vd - bank_current * blocks.r2.resistance(mag, vd)
-    return error, Point(current1, volts, vn, vd, gate, blocks.out1.at(gate), blocks.out2.at(gate))
+    current2 = blocks.p2.at(gate) * blocks.p2_scale
+    vn = volts - blocks.offset.at(current1) - blocks.offset_shift
+    bank_current = current2 - vn / (blocks.r1.resistance(mag, vn) * blocks.r1b_scale)
+    vd = blocks.banks[bank].inverse(bank_current) + blocks.bank_shift
+    error = vn - vd - bank_current * blocks.r2.resistance(mag, vd) * blocks.r2_scale
+    return error, Point(current1, volts, vn, vd, gate, blocks.out1.at(gate) * blocks.out1_scale,
+                        blocks.out2.at(gate) * blocks.out2_scale)
 
 
 def operating_point(blocks, bank, mag, tolerance=1e-9):
@@ -182,3 +195,37 @@ def disagreement_pct(model, circuit):
             raise ModelError(f"cannot compare {predicted} with {measured}")
         worst = max(worst, abs(predicted / measured - 1) * 100)
     return worst
+
+
+MISMATCH_TERMS = {
+    # term: (field, nominal, step)
+    "dtmos_dt0": ("dtmos_shift", 0.0, 1e-3),
+    "dtmos_bank": ("bank_shift", 0.0, 1e-3),
+    "resistor_r1a": ("r1a_scale", 1.0, 1e-2),
+    "resistor_r1b": ("r1b_scale", 1.0, 1e-2),
+    "resistor_r2": ("r2_scale", 1.0, 1e-2),
+    "mirror_p2": ("p2_scale", 1.0, 1e-2),
+    "mirror_out1": ("out1_scale", 1.0, 1e-2),
+    "amplifier_offset": ("offset_shift", 0.0, 1e-3),
+}
+
+
+def sensitivities(blocks, bank, mag):
+    """Relative change of output 1 for a unit of each mismatch term, by a central difference."""
+    result = {}
+    for term, (name, nominal, step) in MISMATCH_TERMS.items():
+        currents = []
+        for sign in (1, -1):
+            shifted = dataclasses.replace(blocks, **{name: nominal + sign * step})
+            currents.append(operating_point(shifted, bank, mag).iout1)
+        centre = operating_point(blocks, bank, mag).iout1
+        result[term] = (currents[0] - currents[1]) / (2 * step) / centre
+    return result
+
+
+def root_sum_square(terms):
+    """Root of the sum of squares of independent terms."""
+    values = list(terms)
+    if not values or not all(math.isfinite(value) for value in values):
+        raise ModelError("root sum square of nothing or of a non-finite term")
+    return math.sqrt(sum(value * value for value in values))
