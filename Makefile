@@ -12,7 +12,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout layout_png sim test unit signoff clean
+.PHONY: all netlists layout layout_png sim test unit signoff clean flow
 
 all: netlists layout
 
@@ -44,6 +44,10 @@ sim: netlists
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# trim decoder through the stock OpenROAD flow, started afresh in build/flow
+flow:
+	PDK_ROOT=$(PDK_ROOT) flow/run.sh build/flow
 
 # every configuration runs, and any failure fails the target
 signoff: netlists layout
