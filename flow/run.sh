@@ -1,5 +1,4 @@
 #!/bin/bash
-# usage: flow/run.sh WORK_DIR
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -12,6 +11,10 @@ export TMPDIR=/tmp
 export TERM=${TERM:-dumb}
 
 # every run starts from an empty work folder, so nothing of an earlier run is reused
+prefix="${work%/}/"
+case "$root/" in
+    "$prefix"*) echo "run.sh: $work holds the project, not a work folder" >&2; exit 1 ;;
+esac
 rm -rf "$work"
 mkdir -p "$work"
 

@@ -1,6 +1,3 @@
-# timing of the routed decoder at one Liberty corner
-# env: STA_RESULTS (flow results folder), STA_LIBERTY, STA_SDC, STA_CORNER, STA_REPORT
-
 proc captured { body } {
   sta::redirect_string_begin
   uplevel 1 $body
