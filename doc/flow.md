@@ -82,7 +82,7 @@ The violation count is the sum of:
 The fanout count is taken from the flow's report because sta::max_fanout_violation_count crashes a
 standalone OpenROAD session on this design (signal 11 in CheckFanouts).
 
-Results of commit d747b06, `signoff sim` as above (about 50 s):
+Results of commit 122bda4, `signoff sim` as above (about 45 s). Commit d747b06 gave the same figures.
 
 | Figure | Value | Limit | Worst path |
 |---|---|---|---|
