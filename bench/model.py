@@ -528,6 +528,8 @@ def noise_figures(bank, mag, supply, expected):
         return float(np.trapezoid(density ** 2, frequency))
 
     total = integral(data[:, names.index("onoise_spectrum")])
+    if total <= 0:
+        raise SimulationError("noise.dat: no output noise at all")
     blocks = {}
     resistors = 0.0
     for index, name in enumerate(names):
