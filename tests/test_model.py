@@ -1,0 +1,567 @@
+import dataclasses
+import math
+import os
+import shutil
+import sys
+import types
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases", "model")
+sys.path.insert(0, os.path.join(ROOT, "bench"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import alfbiasref_model as alf  # noqa: E402
+import model as bench  # noqa: E402
+from alfbiasref_model import Blocks, Chain, ModelError, Table  # noqa: E402
+
+LAW_CODES = bench.LAW_CODES
+pytestmark = pytest.mark.filterwarnings("ignore:loadtxt. input contained no data")
+FULL = alf.FULL_CODE
+
+
+# table
+
+def test_linear_between_samples():
+    table = Table("linear", [0.0, 1.0, 2.0], [0.0, 10.0, 30.0])
+    assert table.at(0.25) == pytest.approx(2.5)
+    assert table.at(1.5) == pytest.approx(20.0)
+    assert table.at(0.0) == 0.0
+    assert table.at(2.0) == 30.0
+
+
+def test_logarithmic_between_samples():
+    # geometric mean, where a linear reading would give 50.5
+    table = Table("log", [0.0, 1.0], [1.0, 100.0], logarithmic=True)
+    assert table.at(0.5) == pytest.approx(10.0, rel=1e-12)
+    assert table.at(0.25) == pytest.approx(math.sqrt(10.0), rel=1e-12)
+
+
+def test_inverse_rising_and_falling():
+    rising = Table("rising", [0.0, 1.0, 2.0], [0.0, 10.0, 30.0])
+    assert rising.inverse(20.0) == pytest.approx(1.5)
+    assert rising.inverse(5.0) == pytest.approx(0.5)
+    falling = Table("falling", [0.0, 1.0, 2.0], [30.0, 10.0, 0.0])
+    assert falling.inverse(20.0) == pytest.approx(0.5)
+    assert falling.inverse(5.0) == pytest.approx(1.5)
+    assert Table("log rising", [0.0, 1.0], [1.0, 100.0], logarithmic=True).inverse(10.0) == pytest.approx(0.5)
+    assert Table("log falling", [0.0, 1.0], [100.0, 1.0], logarithmic=True).inverse(10.0) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("value", [-0.01, 2.01, float("nan")])
+def test_abscissa_outside_fails(value):
+    with pytest.raises(ModelError):
+        Table("linear", [0.0, 1.0, 2.0], [0.0, 10.0, 30.0]).at(value)
+
+
+@pytest.mark.parametrize("value", [-1.0, 31.0])
+def test_inverse_outside_fails(value):
+    with pytest.raises(ModelError):
+        Table("linear", [0.0, 1.0, 2.0], [0.0, 10.0, 30.0]).inverse(value)
+
+
+@pytest.mark.parametrize("value", [0.0, -1.0, 0.5, 101.0])
+def test_logarithmic_inverse_outside_fails(value):
+    with pytest.raises(ModelError):
+        Table("log", [0.0, 1.0], [1.0, 100.0], logarithmic=True).inverse(value)
+
+
+@pytest.mark.parametrize("x, y, logarithmic", [
+    ([0.0, 1.0, 2.0], [0.0, 2.0, 1.0], False),
+    ([0.0, 1.0, 2.0], [0.0, 0.0, 1.0], False),
+    ([0.0, 0.0, 2.0], [0.0, 1.0, 2.0], False),
+    ([0.0, 2.0, 1.0], [0.0, 1.0, 2.0], False),
+    ([0.0, 1.0, 2.0], [0.0, float("nan"), 2.0], False),
+    ([0.0, 1.0, float("inf")], [0.0, 1.0, 2.0], False),
+    ([0.0], [1.0], False),
+    ([], [], False),
+    ([0.0, 1.0, 2.0], [0.0, 1.0], False),
+    ([0.0, 1.0], ["a", "b"], False),
+    ([0.0, None], [0.0, 1.0], False),
+    (None, [0.0, 1.0], False),
+    ([0.0, 1.0], [0.0, 1.0], True),
+    ([0.0, 1.0], [-1.0, 1.0], True),
+])
+def test_bad_table_fails(x, y, logarithmic):
+    with pytest.raises(ModelError):
+        Table("bad", x, y, logarithmic=logarithmic)
+
+
+@pytest.mark.parametrize("y", [[0.0, 2.0, 1.0], [5.0, 5.0, 5.0]])
+def test_unchecked_table_reads_but_has_no_inverse(y):
+    table = Table("unchecked", [0.0, 1.0, 2.0], y, monotonic=False)
+    assert table.at(1.5) == pytest.approx((y[1] + y[2]) / 2)
+    with pytest.raises(ModelError):
+        table.inverse(y[1])
+
+
+# chain law
+
+def law_chain(full=100.0, unit=1.0, slope=0.0):
+    """R(63) = full + slope v, and each cleared bit k adds 2^k (unit + slope v)."""
+    return {code: Table(f"code {code}", [0.0, 1.0],
+                        [full + (FULL - code) * unit, full + slope + (FULL - code) * (unit + slope)],
+                        monotonic=False)
+            for code in LAW_CODES}
+
+
+@pytest.mark.parametrize("code, expected", [(63, 100.0), (62, 101.0), (31, 132.0), (40, 123.0), (1, 162.0),
+                                            (0, 163.0)])
+def test_chain_law(code, expected):
+    assert Chain("made up", law_chain()).resistance(code, 0.3) == pytest.approx(expected, rel=1e-12)
+
+
+def test_chain_reads_at_the_node_voltage():
+    chain = Chain("sloped", law_chain(slope=10.0))
+    assert chain.resistance(63, 0.5) == pytest.approx(105.0)
+    assert chain.resistance(0, 0.5) == pytest.approx(105.0 + 63 * 6.0)
+    assert chain.resistance(0, 0.0) == pytest.approx(163.0)
+
+
+def test_chain_missing_law_code_fails():
+    law = law_chain()
+    del law[31]
+    with pytest.raises(ModelError):
+        Chain("short", law)
+
+
+@pytest.mark.parametrize("code", [-1, 64, 1.0, 40.5, "40", None])
+def test_chain_bad_code_fails(code):
+    with pytest.raises(ModelError):
+        Chain("made up", law_chain()).resistance(code, 0.3)
+
+
+# synthetic circuit with a closed-form operating point
+
+SLOPE = 1.3 * alf.thermal_voltage(27.0)
+UNIT = 1e-6 * math.exp(-0.4 / SLOPE)
+RATIOS = {1: 8, 2: 4}
+R1 = (400e3, 1e3)
+R2 = (70e3, 500.0)
+NODE = [0.15 + 0.002 * step for step in range(251)]
+
+
+def exponential(name, ratio):
+    return Table(name, NODE, [ratio * UNIT * math.exp(volts / SLOPE) for volts in NODE], logarithmic=True)
+
+
+def gate_line(name):
+    return Table(name, [0.0, 1.0], [1e-12, 1e-2], logarithmic=True)
+
+
+def synthetic(ratios=RATIOS):
+    banks = {bank: exponential(f"bank {bank}", ratio) for bank, ratio in ratios.items()}
+    return Blocks(27.0, exponential("DT0", 1), banks, Chain("R1", law_chain(*R1)), Chain("R2", law_chain(*R2)),
+                  gate_line("P1"), gate_line("P2"), gate_line("output 1"), gate_line("output 2"),
+                  Table("no offset", [0.0, 1.0], [0.0, 0.0], monotonic=False))
+
+
+def resistances(mag):
+    return R1[0] + (FULL - mag) * R1[1], R2[0] + (FULL - mag) * R2[1]
+
+
+def closed_form(bank, mag):
+    """Branch voltage, PTAT current and branch current of the ideal circuit."""
+    r1, r2 = resistances(mag)
+    ptat = SLOPE * math.log(RATIOS[bank]) / r2
+    volts = SLOPE * math.log(ptat / UNIT)
+    return volts, ptat, volts / r1 + ptat
+
+
+@pytest.mark.parametrize("bank, mag", [(1, 63), (2, 40), (1, 0)])
+def test_operating_point_closed_form(bank, mag):
+    point = alf.operating_point(synthetic(), bank, mag)
+    volts, _, current = closed_form(bank, mag)
+    assert point.vp == pytest.approx(volts, abs=1e-8)
+    assert point.vp - point.vd == pytest.approx(SLOPE * math.log(RATIOS[bank]), abs=1e-8)
+    assert point.vn == point.vp
+    assert point.current == pytest.approx(current, rel=1e-6)
+    assert point.iout1 == pytest.approx(current, rel=1e-6)
+    assert point.iout2 == pytest.approx(current, rel=1e-6)
+
+
+def test_positive_offset_lowers_current():
+    # with vp - vn = Vos the bank carries Idt + Vos/R1 under only ln(K) n VT - Vos, so less current
+    blocks = synthetic()
+    nominal = alf.operating_point(blocks, 1, 63).current
+    raised = alf.operating_point(dataclasses.replace(blocks, offset_shift=1e-3), 1, 63)
+    lowered = alf.operating_point(dataclasses.replace(blocks, offset_shift=-1e-3), 1, 63)
+    assert raised.vp - raised.vn == pytest.approx(1e-3, abs=1e-12)
+    assert raised.current < nominal < lowered.current
+    assert 0.5 < (nominal - raised.current) / (lowered.current - nominal) < 2
+
+
+def test_systematic_offset_acts_as_random_offset():
+    blocks = synthetic()
+    table = dataclasses.replace(blocks, offset=Table("offset", [0.0, 1.0], [1e-3, 1e-3], monotonic=False))
+    shift = dataclasses.replace(blocks, offset_shift=1e-3)
+    assert alf.operating_point(table, 1, 63).current == pytest.approx(alf.operating_point(shift, 1, 63).current,
+                                                                      rel=1e-9)
+
+
+def test_bank_without_table_fails():
+    with pytest.raises(ModelError):
+        alf.operating_point(synthetic(), 3, 63)
+
+
+def test_no_root_fails():
+    # equal units make no PTAT voltage, so only the zero-current state is left
+    with pytest.raises(ModelError):
+        alf.operating_point(synthetic({1: 1}), 1, 63)
+
+
+# sensitivities
+
+def expected_slopes(bank, mag):
+    """Relative change of the current per unit of each term, to first order."""
+    r1, r2 = resistances(mag)
+    _, ptat, current = closed_form(bank, mag)
+    log_share = SLOPE / (r1 * ptat)
+    per_offset = -(1 + r2 / r1 + log_share) / r2 * (1 + log_share)
+    return {
+        "resistor_r2": -(ptat + SLOPE / r1) / current,
+        "mirror_out1": 1.0,
+        "dtmos_dt0": ((1 + SLOPE / (r2 * ptat)) / r1 + 1 / r2) / current,
+        "dtmos_bank": -(1 + log_share) / r2 / current,
+        "amplifier_offset": per_offset / current,
+    }
+
+
+def test_sensitivities_closed_form():
+    slopes = alf.sensitivities(synthetic(), 1, 63)
+    assert set(slopes) == set(alf.MISMATCH_TERMS)
+    assert all(math.isfinite(value) for value in slopes.values())
+    for term, value in expected_slopes(1, 63).items():
+        assert slopes[term] == pytest.approx(value, rel=5e-4), term
+
+
+def test_r2_sensitivity_is_the_ptat_share():
+    _, ptat, current = closed_form(1, 63)
+    slope = alf.sensitivities(synthetic(), 1, 63)["resistor_r2"]
+    assert slope < 0
+    assert 0.8 < slope / -(ptat / current) < 1.25
+
+
+def test_sensitivities_do_not_follow_the_step(monkeypatch):
+    blocks = synthetic()
+    single = alf.sensitivities(blocks, 1, 63)
+    doubled = {term: (name, nominal, 2 * step) for term, (name, nominal, step) in alf.MISMATCH_TERMS.items()}
+    monkeypatch.setattr(alf, "MISMATCH_TERMS", doubled)
+    twice = alf.sensitivities(blocks, 1, 63)
+    for term in single:
+        assert twice[term] == pytest.approx(single[term], rel=2e-3), term
+
+
+# agreement and root sum square
+
+@pytest.mark.parametrize("model, circuit, expected", [
+    ([2.02e-6, 1.99e-6], [2.0e-6, 2.0e-6], 1.0),
+    ([1.99e-6, 2.02e-6], [2.0e-6, 2.0e-6], 1.0),
+    ([2.0e-6, 1.97e-6, 2.01e-6], [2.0e-6, 2.0e-6, 2.0e-6], 1.5),
+    ([4.0e-6], [2.0e-6], 100.0),
+    ([2.0e-6], [4.0e-6], 50.0),
+    ([2.0e-6, 2.0e-6], [2.0e-6, 2.0e-6], 0.0),
+])
+def test_disagreement(model, circuit, expected):
+    assert alf.disagreement_pct(model, circuit) == pytest.approx(expected, rel=1e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("model, circuit", [
+    ([2.0e-6], [0.0]),
+    ([2.0e-6, 2.0e-6], [2.0e-6, -2.0e-6]),
+    ([2.0e-6, 2.0e-6], [2.0e-6]),
+    ([2.0e-6], [2.0e-6, 2.0e-6]),
+    ([], []),
+    ([float("nan")], [2.0e-6]),
+    ([2.0e-6], [float("inf")]),
+    ([float("-inf")], [2.0e-6]),
+])
+def test_disagreement_fails(model, circuit):
+    with pytest.raises(ModelError):
+        alf.disagreement_pct(model, circuit)
+
+
+@pytest.mark.parametrize("terms, expected", [
+    ([3.0, 4.0], 5.0),
+    ([4.0, 3.0], 5.0),
+    ([-3.0, 4.0], 5.0),
+    ((value for value in (1.0, 2.0, 2.0)), 3.0),
+    ([0.5], 0.5),
+])
+def test_root_sum_square(terms, expected):
+    assert alf.root_sum_square(terms) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("terms", [[], [float("nan")], [1.0, float("inf")]])
+def test_root_sum_square_fails(terms):
+    with pytest.raises(ModelError):
+        alf.root_sum_square(terms)
+
+
+# bench readers
+
+COLUMNS = ["v-sweep", "v(nthermometer)", "i(vp0)"]
+
+
+def test_read_table(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", CASES)
+    data = bench.read_table("table.dat", COLUMNS)
+    assert list(data) == COLUMNS
+    assert list(data["v-sweep"]) == [0.15, 0.154, 0.158]
+    assert list(data["i(vp0)"]) == [2.0e-9, 2.5e-9, 3.0e-9]
+
+
+@pytest.mark.parametrize("name", ["table_renamed.dat", "table_missing.dat", "table_ragged.dat", "table_text.dat",
+                                  "table_nan.dat", "table_empty.dat", "table_absent.dat"])
+def test_read_table_fails(monkeypatch, name):
+    monkeypatch.setenv("SIGNOFF_DIR", CASES)
+    with pytest.raises(bench.SimulationError):
+        bench.read_table(name, COLUMNS)
+
+
+def test_read_table_wants_every_column(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", CASES)
+    with pytest.raises(bench.SimulationError):
+        bench.read_table("table.dat", COLUMNS + ["i(vd0)"])
+    with pytest.raises(bench.SimulationError):
+        bench.read_table("table.dat", COLUMNS[::-1])
+
+
+def test_keys():
+    assert [bench.keys(bank) for bank in range(4)] == [(0, 0, 0), (1, 0, 0), (1, 1, 0), (1, 1, 1)]
+
+
+def test_bits():
+    assert bench.bits(0) == [0] * 6
+    assert bench.bits(63) == [1] * 6
+    assert bench.bits(1) == [1, 0, 0, 0, 0, 0]
+    assert bench.bits(40) == [0, 0, 0, 1, 0, 1]
+
+
+def test_thermometer():
+    assert bench.measure_temperature([1.58, 1.58]) == pytest.approx(85.0)
+    assert bench.measure_temperature([0.53]) == pytest.approx(-20.0)
+    bench.check_temperature("deck", [1.58], 85.0)
+    with pytest.raises(bench.SimulationError):
+        bench.check_temperature("deck", [1.5802], 85.0)
+
+
+# ngspice session
+
+def fake_ngspice(monkeypatch, output, returncode=0):
+    calls = []
+
+    def completed(command, **options):
+        calls.append((command, options["cwd"]))
+        return types.SimpleNamespace(returncode=returncode, stdout=output, stderr="")
+
+    monkeypatch.setattr(bench.subprocess, "run", completed)
+    return calls
+
+
+def test_run_writes_deck_and_log(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    calls = fake_ngspice(monkeypatch, "current1 = 2e-06\n@done\n")
+    assert bench.run("deck", ["title", ".end"]) == "current1 = 2e-06\n@done\n"
+    deck = str(tmp_path / "deck.sp")
+    assert calls == [(["ngspice", "-b", deck], str(tmp_path))]
+    assert (tmp_path / "deck.sp").read_text() == "title\n.end\n"
+    assert (tmp_path / "deck.log").read_text() == "current1 = 2e-06\n@done\n"
+
+
+@pytest.mark.parametrize("output, returncode", [
+    ("@done\n", 1),
+    ("current1 = 2e-06\n", 0),
+    ("Error: no such vector i(vmeas1)\n@done\n", 0),
+    ("Note: Transient op started\n@done\n", 0),
+    ("doAnalyses: TRAN:  Timestep too small\n@done\n", 0),
+])
+def test_run_rejects(monkeypatch, tmp_path, output, returncode):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    fake_ngspice(monkeypatch, output, returncode)
+    with pytest.raises(bench.SimulationError):
+        bench.run("deck", ["title", ".end"])
+
+
+# noise reader
+
+BAND = 1e6 - 1e3
+
+
+def noise_case(monkeypatch, tmp_path, log=None, drop=(), replace=None, rows=None):
+    """A run folder with the canned noise.dat, edited, and run() answering with the canned log."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
+    with open(os.path.join(CASES, "noise.log")) as handle:
+        canned = handle.read()
+    monkeypatch.setattr(bench, "run", lambda name, lines: canned if log is None else log(canned))
+    with open(os.path.join(CASES, "noise.dat")) as handle:
+        table = [line.split() for line in handle]
+    names = table[0]
+    kept = [index for index, name in enumerate(names) if name not in drop]
+    table = [[row[index] for index in kept] for row in table]
+    if replace:
+        column = table[0].index(replace[0])
+        for row in table[1:]:
+            row[column] = replace[1]
+    if rows is not None:
+        table = table[:1] + table[1:][rows]
+    (tmp_path / "noise.dat").write_text("".join(" ".join(row) + "\n" for row in table))
+
+
+def test_noise_figures(monkeypatch, tmp_path):
+    noise_case(monkeypatch, tmp_path)
+    total, blocks, resistors = bench.noise_figures(1, 40, 1.8, 2.0e-6)
+    assert total == pytest.approx(math.sqrt(25e-14 * BAND) * 1e-6, rel=1e-9)
+    assert total == pytest.approx(0.49975e-9, rel=1e-9)
+    assert set(blocks) == {"xcore", "xamp", "xr1a", "bench"}
+    assert blocks["xcore"] == pytest.approx(math.sqrt(16e-14 * BAND) * 1e-6, rel=1e-6)
+    assert blocks["xamp"] == pytest.approx(math.sqrt(4e-14 * BAND) * 1e-6, rel=1e-6)
+    assert blocks["xr1a"] == pytest.approx(math.sqrt(4e-14 * BAND) * 1e-6, rel=1e-6)
+    assert blocks["bench"] == pytest.approx(math.sqrt(1e-14 * BAND) * 1e-6, rel=1e-6)
+    assert resistors == pytest.approx(math.sqrt(4e-14 * BAND) * 1e-6, rel=1e-6)
+
+
+def test_noise_reads_the_canned_file(monkeypatch, tmp_path):
+    noise_case(monkeypatch, tmp_path)
+    shutil.copy(os.path.join(CASES, "noise.dat"), tmp_path / "noise.dat")
+    assert bench.noise_figures(1, 40, 1.8, 2.0e-6)[0] == pytest.approx(0.49975e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda log: log.replace("Using SPARSE 1.3", "Using KLU"),
+    lambda log: log.replace("Using SPARSE 1.3 as Direct Linear Solver", "Direct Linear Solver"),
+    lambda log: log + "Using KLU as Direct Linear Solver\n",
+    lambda log: log.replace("current1 = 2.000000e-06\n", ""),
+    lambda log: log.replace("current1 = 2.000000e-06", "current1 = 2.200000e-06"),
+    lambda log: log.replace("current1 = 2.000000e-06", "current1 = 1.800000e-06"),
+    lambda log: log.replace("current1 = 2.000000e-06", "current1 = 2.000000e-06\ncurrent1 = 2.000000e-06"),
+])
+def test_noise_rejects_log(monkeypatch, tmp_path, edit):
+    noise_case(monkeypatch, tmp_path, log=edit)
+    with pytest.raises(bench.SimulationError):
+        bench.noise_figures(1, 40, 1.8, 2.0e-6)
+
+
+@pytest.mark.parametrize("change", [
+    {"drop": ["onoise_r.xdut.xopen.xr1a.xrf0.rbody_thermal"]},
+    {"replace": ("onoise_r.xdut.xopen.xr1a.xrf0.rbody_thermal", "0.0")},
+    {"drop": ["onoise.m.xdut.xopen.xamp.xm3.msky130_fd_pr__pfet_01v8"]},
+    {"replace": ("onoise_spectrum", "5.1e-07")},
+    {"replace": ("onoise.m.xdut.xopen.xcore.xm1.msky130_fd_pr__nfet_01v8", "4.1e-07")},
+    {"drop": ["onoise_spectrum"]},
+    {"replace": ("onoise_spectrum", "nan")},
+    {"replace": ("onoise_spectrum", "5.0e-O7")},
+    {"rows": slice(0, 3)},
+    {"rows": slice(1, 4)},
+    {"rows": slice(0, 0)},
+])
+def test_noise_rejects_table(monkeypatch, tmp_path, change):
+    noise_case(monkeypatch, tmp_path, **change)
+    with pytest.raises(bench.SimulationError):
+        bench.noise_figures(1, 40, 1.8, 2.0e-6)
+
+
+def test_noise_without_table_fails(monkeypatch, tmp_path):
+    noise_case(monkeypatch, tmp_path)
+    os.remove(tmp_path / "noise.dat")
+    with pytest.raises(bench.SimulationError):
+        bench.noise_figures(1, 40, 1.8, 2.0e-6)
+
+
+# amplifier offset reader
+
+def offset_output(skip=None, **changes):
+    lines = ["Circuit: alfbiasref model: amplifier offset at its operating points"]
+    for index, temp in enumerate(bench.TEMPERATURES):
+        for level in range(len(bench.OFFSET_LEVELS)):
+            values = {"offset": 1e-3 * (level + 1), "active": 0.0, "thermometer": 1 + 0.01 * (temp - 27),
+                      "balance": 1e-4}
+            if (index, level) == (3, 1):
+                values.update(changes)
+            lines += [f"@point {index} {level}"] + [f"{name} = {value:.6e}" for name, value in values.items()
+                                                    if not (name == skip and (index, level) == (3, 1))]
+    return "\n".join(lines + ["@done"])
+
+
+def offset_case(monkeypatch, output):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setattr(bench, "run", lambda name, lines: output)
+    levels = [[(1.0, 0.4)] * 3 for _ in bench.TEMPERATURES]
+    currents = [[1.2e-6, 2.0e-6, 3.0e-6] for _ in bench.TEMPERATURES]
+    return bench.offset_tables(levels, currents)
+
+
+def test_offset_tables(monkeypatch):
+    tables = offset_case(monkeypatch, offset_output())
+    assert len(tables) == len(bench.TEMPERATURES)
+    assert tables[3].at(2.0e-6) == pytest.approx(2e-3)
+    assert tables[3].at(2.5e-6) == pytest.approx(2.5e-3)
+
+
+@pytest.mark.parametrize("output", [
+    offset_output(skip="offset"),
+    offset_output(skip="active"),
+    offset_output(active=1.8),
+    offset_output(thermometer=1.02),
+    offset_output(balance=0.02),
+    offset_output(balance=-0.02),
+    offset_output().replace("@point 3 1", "@point 3 7"),
+])
+def test_offset_tables_reject(monkeypatch, output):
+    with pytest.raises(bench.SimulationError):
+        offset_case(monkeypatch, output)
+
+
+# block mismatch reader
+
+SPREAD = math.sqrt(bench.MISMATCH_SAMPLES / (bench.MISMATCH_SAMPLES - 1))
+MISMATCH_MEANS = {"dt0": 0.4, "bank": 0.33, "p1": 2e-6, "p2": 2e-6, "out1": 2e-6, "offset": 0.0, "r1": 4e5,
+                  "r2": 7e4}
+MISMATCH_DEVIATIONS = {"dt0": 1e-3, "bank": 2e-3, "p1": 0.0, "p2": 2e-8, "out1": 4e-8, "offset": 5e-4,
+                       "r1": 4e3, "r2": 1.4e3}
+
+
+def mismatch_output(group, edit=None):
+    names = bench.MISMATCH_GROUPS[group][1]
+    lines = []
+    for index in range(bench.MISMATCH_SAMPLES):
+        sign = 1 if index % 2 else -1
+        for name in names:
+            lines.append(f"{name}_{index} = {MISMATCH_MEANS[name] + sign * MISMATCH_DEVIATIONS[name]:.9e}")
+    output = "\n".join(lines + ["@done"])
+    return edit(output) if edit else output
+
+
+def mismatch_case(monkeypatch, edits=None):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
+    edits = edits or {}
+    monkeypatch.setattr(bench, "run", lambda name, lines: mismatch_output(name.split("_")[-1], edits.get(name)))
+    point = alf.Point(2e-6, 0.4, 0.4, 0.33, 1.0, 2e-6, 2e-6)
+    return bench.mismatch_sigmas(point, 1e-6, 1, 41)
+
+
+def test_mismatch_sigmas(monkeypatch):
+    sigmas = mismatch_case(monkeypatch)
+    assert set(sigmas) == set(alf.MISMATCH_TERMS)
+    expected = {"dtmos_dt0": 1e-3, "dtmos_bank": 2e-3, "resistor_r1a": 1e-2, "resistor_r1b": 1e-2,
+                "resistor_r2": 2e-2, "mirror_p2": 1e-2, "mirror_out1": 2e-2, "amplifier_offset": 5e-4}
+    for term, value in expected.items():
+        assert sigmas[term] == pytest.approx(value * SPREAD, rel=1e-6), term
+
+
+@pytest.mark.parametrize("name, edit", [
+    ("model_mismatch_units", lambda output: output.replace("dt0_7 = ", "dt0_77 = ")),
+    ("model_mismatch_pair", lambda output: output + "\np2_3 = 2.0e-06"),
+    ("model_mismatch_pair", lambda output: output.replace("p1_5 = 2.000000000e-06", "p1_5 = 0.0")),
+    ("model_mismatch_chains", lambda output: output.replace("r2_0 = 6.860000000e+04", "r2_0 = nan")),
+    ("model_mismatch_amplifier", lambda output: output.replace("offset_29 = ", "offset_29 : ")),
+])
+def test_mismatch_sigmas_reject(monkeypatch, name, edit):
+    with pytest.raises(bench.SimulationError):
+        mismatch_case(monkeypatch, {name: edit})
