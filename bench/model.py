@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -28,7 +27,7 @@ MIRROR_RANGE = (0.1e-6, 20e-6)
 # amplifier offset at three branch currents, covering the magnitude reach and the banks
 OFFSET_LEVELS = (0.6, 1.0, 1.5)
 
-# .noise band and the floor below which the op is taken for the zero-current state
+# .noise band, points a decade
 NOISE_BAND = (1e3, 1e6)
 NOISE_POINTS = 20
 
@@ -38,7 +37,7 @@ SUPPLY_RANGE = (1.62, 1.98)
 MISMATCH_SAMPLES = 30
 
 TEMPERATURE_TOLERANCE = 0.01
-UNIT_JUNCTION = "sky130_fd_pr__model__parasitic__diode_ps2dn area=114.3 perim=43"
+JUNCTION = re.compile(r"^x\w+ vss (vp|vd) (sky130_fd_pr__model__parasitic__diode_ps2dn area=\S+ perim=\S+)$", re.M)
 
 
 class SimulationError(Exception):
@@ -62,6 +61,16 @@ def header(title):
     ]
 
 
+def junctions():
+    """The deep-n-well junctions that the top puts on vp and vd, which the core runs need too."""
+    with open(os.path.join(os.getcwd(), "netlist", "alfbiasref.spice")) as handle:
+        found = JUNCTION.findall(handle.read())
+    nodes = [node for node, _ in found]
+    if nodes.count("vp") != 1 or nodes.count("vd") < 1:
+        raise SimulationError(f"top netlist: junctions on {nodes}")
+    return found
+
+
 def keys(bank):
     """Thermometer keys of a bank code."""
     return (int(bank > 0), int(bank > 1), int(bank > 2))
@@ -72,16 +81,10 @@ def bits(code):
 
 
 def run(name, lines):
-    directory = os.environ["SIGNOFF_DIR"]
-    deck = os.path.join(directory, f"{name}.sp")
-    with open(deck, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    completed = subprocess.run(["ngspice", "-b", deck], cwd=directory, capture_output=True, text=True)
-    output = completed.stdout + completed.stderr
-    with open(os.path.join(directory, f"{name}.log"), "w") as handle:
-        handle.write(output)
-    if completed.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited with {completed.returncode}")
+    try:
+        output = trim.run_deck(name, lines)
+    except trim.SimulationError as error:
+        raise SimulationError(str(error)) from None
     trouble = [line for line in output.splitlines() if trim.TROUBLE.search(line)]
     if trouble:
         raise SimulationError(f"{name}: ngspice reported: " + " | ".join(trouble[:5]))
@@ -135,8 +138,7 @@ def core_deck():
         lines += [f"vkey{bank}_{index} key{bank}_{index} 0 {{{level}*vdd}}" for index, level in enumerate(keys(bank))]
         lines += [f"vp{bank} sweep p{bank} 0", f"vn{bank} sweep n{bank} 0", f"vd{bank} sweep d{bank} 0"]
         lines.append(f"xcore{bank} vdd 0 vdd vcas p{bank} n{bank} d{bank} key{bank}_0 key{bank}_1 key{bank}_2 alfbiasref_core")
-        lines.append(f"xjp{bank} 0 p{bank} {UNIT_JUNCTION}")
-        lines += [f"xjd{bank}_{unit} 0 d{bank} {UNIT_JUNCTION}" for unit in range(10)]
+        lines += [f"xj{bank}_{index} 0 {node[1]}{bank} {device}" for index, (node, device) in enumerate(junctions())]
     lines.append("")
     start, stop, step = NODE_SWEEP
     vectors = ["v(nthermometer)", "i(vp0)"] + [f"i(vd{bank})" for bank in BANKS]

@@ -196,11 +196,12 @@ def parse(output, points, names=OP_NAMES):
     return results
 
 
-def run_session(name, title, points, powerup):
+def run_deck(name, lines):
+    """ngspice's output for a deck written to the run folder, with the log kept beside it."""
     directory = os.environ["SIGNOFF_DIR"]
     deck = os.path.join(directory, f"{name}.sp")
     with open(deck, "w") as handle:
-        handle.write("\n".join(testbench(title, powerup) + control(points, powerup)) + "\n")
+        handle.write("\n".join(lines) + "\n")
 
     completed = subprocess.run(["ngspice", "-b", deck], cwd=directory, capture_output=True, text=True)
     output = completed.stdout + completed.stderr
@@ -208,6 +209,11 @@ def run_session(name, title, points, powerup):
         handle.write(output)
     if completed.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {completed.returncode}")
+    return output
+
+
+def run_session(name, title, points, powerup):
+    output = run_deck(name, testbench(title, powerup) + control(points, powerup))
     try:
         return parse(output, points, WINDOW_NAMES if powerup else OP_NAMES)
     except SimulationError as error:

@@ -1,6 +1,7 @@
 import dataclasses
 import math
 import os
+import subprocess
 import shutil
 import sys
 import types
@@ -356,7 +357,7 @@ def fake_ngspice(monkeypatch, output, returncode=0):
         calls.append((command, options["cwd"]))
         return types.SimpleNamespace(returncode=returncode, stdout=output, stderr="")
 
-    monkeypatch.setattr(bench.subprocess, "run", completed)
+    monkeypatch.setattr(subprocess, "run", completed)
     return calls
 
 
