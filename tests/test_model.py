@@ -1,8 +1,8 @@
 import dataclasses
 import math
 import os
-import subprocess
 import shutil
+import subprocess
 import sys
 import types
 
