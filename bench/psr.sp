@@ -38,6 +38,7 @@ xdut vdd 0 iout1 iout2 bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5 alfbiasref
 
 .control
 set num_threads=1
+set wr_singlescale
 let vnom = @vsupply[dc]
 let vstep = 0.05
 let code = 0
@@ -51,17 +52,20 @@ while code < 3
     alter vm3 dc=0
     alter vm4 dc=0
     alter vm5 dc=0
+    set label = 0
   end
   if code = 1
     alter vm0 dc=$&vnom
     alter vm3 dc=$&vnom
     alter vm5 dc=$&vnom
+    set label = 41
   end
   if code = 2
     alter vm0 dc=$&vnom
     alter vm1 dc=$&vnom
     alter vm2 dc=$&vnom
     alter vm4 dc=$&vnom
+    set label = 63
   end
 
   * dc: two-sided difference about the corner supply
@@ -81,6 +85,11 @@ while code < 3
   ac lin 1 1meg 1meg
   let acs = mag(i(vmeas1))/{$dc_run}.inom
   echo "ac_per_v = $&acs"
+
+  * the same ratio swept for the datasheet, kept out of the figures
+  ac dec 20 10 1g
+  let psr_per_v = mag(i(vmeas1))/{$dc_run}.inom
+  wrdata psr_{$label}.dat psr_per_v
   let code = code + 1
 end
 
