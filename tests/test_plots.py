@@ -1,0 +1,111 @@
+import importlib.util
+import os
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SPEC = importlib.util.spec_from_file_location("plots", os.path.join(ROOT, "doc", "plots.py"))
+plots = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(plots)
+
+NAMES = ("iout_vs_temperature.png", "startup.png", "psr.png", "loop_gain.png")
+
+
+def write(path, *columns):
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as handle:
+        handle.write("\n".join(" ".join(f"{value:.9e}" for value in row) for row in zip(*columns)) + "\n")
+
+
+def sweep(first, last, points):
+    return np.logspace(np.log10(first), np.log10(last), points)
+
+
+def fake_run(run):
+    """A run folder with every file that the plots read, in the shapes that the benches write."""
+    for corner in plots.CORNERS:
+        held = os.path.join(run, "spec", "trim", corner, "trim_held.log")
+        currents = [2e-6] * (1 + len(plots.TC_TEMPERATURES) + 64)
+        os.makedirs(os.path.dirname(held), exist_ok=True)
+        with open(held, "w") as handle:
+            handle.write("".join(f"current1 = {value:e}\ncurrent2 = {value:e}\n" for value in currents))
+
+        times = np.linspace(0, plots.STARTUP_END, 3001)
+        supply = np.minimum(times / 1e-6, 1.0) * plots.STARTUP_SUPPLY
+        current = np.where(times > 8e-6, 2e-6, 0.0)
+        folder = os.path.join(run, "spec", "startup", f"{corner}_vdd_1.62")
+        for tag, _, _ in plots.STARTUP_RUNS:
+            write(os.path.join(folder, f"startup{tag}.dat"), times, current)
+            write(os.path.join(folder, f"active{tag}.dat"), times, supply, supply)
+
+        for code in plots.CODES:
+            frequencies = sweep(*plots.PSR_SWEEP)
+            write(os.path.join(run, "spec", "psr", corner, f"psr_{code}.dat"), frequencies, 0.004 + frequencies * 1e-7)
+            frequencies = sweep(*plots.LOOP_SWEEP)
+            gain = 60 - 20 * np.log10(1 + frequencies / 1e3)
+            phase = -np.degrees(np.arctan(frequencies / 1e3) + np.arctan(frequencies / 1e6))
+            write(os.path.join(run, "spec", "stb", corner, f"loop_{code}.dat"), frequencies, gain, phase,
+                  np.full_like(frequencies, 0.01))
+
+
+def test_complete_run_draws_every_plot(tmp_path):
+    fake_run(tmp_path / "run")
+    plots.main([str(tmp_path / "run"), str(tmp_path)])
+    for name in NAMES:
+        assert (tmp_path / name).stat().st_size > 1000
+
+
+def test_sweep_values_come_through(tmp_path):
+    fake_run(tmp_path)
+    frequencies, ratio = plots.read_sweep(str(tmp_path / "spec" / "psr" / "tt" / "psr_41.dat"), 2, plots.PSR_SWEEP)
+    assert frequencies[80] == pytest.approx(1e5, rel=1e-6)
+    assert ratio[80] == pytest.approx(0.014, rel=1e-6)
+
+
+def test_missing_file_fails_and_writes_nothing(tmp_path):
+    fake_run(tmp_path / "run")
+    os.remove(tmp_path / "run" / "spec" / "stb" / "ff_hot" / "loop_63.dat")
+    with pytest.raises(SystemExit, match="loop_63"):
+        plots.main([str(tmp_path / "run"), str(tmp_path)])
+    assert not any((tmp_path / name).exists() for name in NAMES)
+
+
+def test_short_sweep_fails(tmp_path):
+    fake_run(tmp_path)
+    frequencies = sweep(10, 1e9, 160)
+    write(str(tmp_path / "spec" / "psr" / "ss_cold" / "psr_0.dat"), frequencies, np.full_like(frequencies, 0.01))
+    with pytest.raises(SystemExit, match="161 points"):
+        plots.plot_psr(str(tmp_path))
+
+
+def test_sweep_of_other_span_fails(tmp_path):
+    fake_run(tmp_path)
+    frequencies = sweep(10, 1e8, 161)
+    write(str(tmp_path / "spec" / "psr" / "tt" / "psr_63.dat"), frequencies, np.full_like(frequencies, 0.01))
+    with pytest.raises(SystemExit, match="expected 10 to 1e\\+09"):
+        plots.plot_psr(str(tmp_path))
+
+
+def test_garbled_sweep_fails(tmp_path):
+    fake_run(tmp_path)
+    with open(tmp_path / "spec" / "stb" / "tt" / "loop_41.dat", "a") as handle:
+        handle.write("1e9 nan -190\n")
+    with pytest.raises(SystemExit):
+        plots.plot_loop(str(tmp_path))
+
+
+def test_wrong_trim_count_fails(tmp_path):
+    fake_run(tmp_path)
+    with open(tmp_path / "spec" / "trim" / "tt" / "trim_held.log", "a") as handle:
+        handle.write("current1 = 2e-6\n")
+    with pytest.raises(SystemExit, match="expected 75 points, found 76"):
+        plots.plot_temperature(str(tmp_path))
+
+
+def test_short_startup_fails(tmp_path):
+    fake_run(tmp_path)
+    times = np.linspace(0, 30e-6, 1501)
+    write(str(tmp_path / "spec" / "startup" / "ss_cold_vdd_1.62" / "startup_neg.dat"), times, np.full_like(times, 2e-6))
+    with pytest.raises(SystemExit, match="startup_neg"):
+        plots.plot_startup(str(tmp_path))

@@ -42,7 +42,7 @@ the trim search picks at each corner at 1.8 V, held at the corner's supply.
 | Bank slope step | chord 27 to 85 C, per bank code | 56 to 81 | | | ppm/C |
 
 The power-up locks at every crossing of these ranges that has been run (see the long runs in the
-README's list). The two curves below are drawn by `doc/plots.py` (`make plots`) from the run above.
+README's list). The curves below are drawn by `doc/plots.py` (`make plots`) from the run above.
 
 The output current after trim over temperature, at each corner:
 
@@ -52,6 +52,18 @@ Power-up with a 1 us ramp to 1.62 V. The start-up pulls the gate line down while
 amplifier's second stage at its balance point, and hands over once the DTMOS units conduct:
 
 ![power-up](startup.png)
+
+Supply sensitivity of output 1 against frequency for magnitude codes 0, 41 and 63. The ac source is
+placed ahead of the 10 ohm and 100 pF supply network, as for the 1 MHz row. The sensitivity peaks
+near 0.13 1/V between 150 and 650 kHz, dips near 1.2 MHz and passes 0.3 1/V above 3.5 MHz. Only the
+dc and 1 MHz points are specified.
+
+![supply sensitivity against frequency](psr.png)
+
+Error-loop gain at the vga/vg break for codes 0, 41 and 63. The gain crosses 0 dB once, between 220
+and 380 kHz. Above 8 MHz it climbs back to about -30 dB and levels off there.
+
+![error-loop gain and phase](loop_gain.png)
 
 ## Trim
 
