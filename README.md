@@ -37,7 +37,7 @@ start-up keeps the loop away from its false operating point.
 | `alfbiasref_startup` | xschem | lvt replica on vp against a hysteretic pull-up; while it acts it holds x at the load-diode level and pulls vg down through a mirror that fades as the branch current comes up |
 | `alfbiasref_trimres` | xschem (typed out by `xschem/alfbiasref_trimres.py`) | a fixed part of 78 res_high_po units and binary segments of 32 to 1 units, each bypassed by a switch sized with its segment |
 | `alfbiasref_outmirror` | xschem | two cascoded copies of the P1/P2 unit and the vcas bias |
-| `alfbiasref_trim_dec` | SPICE, sky130_fd_sc_hd | thermometer bank decode, magnitude buffers, the quiet rail for R2's gates, weak pulls to the nominal code |
+| `alfbiasref_trim_dec` | SPICE, sky130_fd_sc_hd, and SystemVerilog | thermometer bank decode, magnitude buffers, the quiet rail for R2's gates, weak pulls to the nominal code; `rtl/alfbiasref_trim_dec.sv` describes the logic, `make equiv` proves the cells equal to it, and `flow/` takes it through the OpenROAD flow (see `doc/logic.md` and `doc/flow.md`) |
 | `alfbiasref_open`, `alfbiasref` | SPICE | the top with the amplifier output (vga), the gate line (vg) and the amplifier's copy line (vgc) as ports, and the top that joins them; deep-n-well junctions |
 
 ## Ports
@@ -51,14 +51,15 @@ start-up keeps the loop away from its false operating point.
 
 ## Results
 
-The figures below come from `make test` at commit ea587ec, whose `signoff run signoff/alfbiasref.toml`
-ended SIGNOFF OPEN (every failure is on the pending list) and whose `signoff run
-signoff/alfbiasref_core.toml` ended SIGNOFF PASS. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C,
-resistors and capacitors high) and ff_hot (1.98 V, 110 C, low). The core is simulated as extracted
-from its layout, and every other block as its schematic, so every whole-circuit figure below mixes
-the two. Nothing here is from the model, which is not built yet. Trimmed figures use the codes that
-the trim search picks at each corner at 1.8 V. The margin is the distance of the worst figure from
-its limit.
+The figures below come from `make test` at commit 41f729c, whose `signoff run` ended SIGNOFF PASS on
+both configurations (stretch rows are printed and gate nothing). Corners are tt (1.8 V, 27 C),
+ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 110 C, low). The core is
+simulated as extracted from its layout, and every other block as its schematic, so every
+whole-circuit figure below mixes the two. The rows marked (model) in the datasheet come from the
+Python model on block characteristics of the same run, and the logic rows from Icarus and the
+OpenROAD flow. Trimmed figures use the codes that the trim search picks at each corner at 1.8 V. The
+margin is the distance of the worst figure from its limit. The table is printed by
+`doc/results_table.py` from the run's folder.
 
 | Row | Limit | Worst | Where | Range over corners | Margin | Status |
 |---|---|---|---|---|---|---|
@@ -77,13 +78,13 @@ its limit.
 | Error-loop phase margin | at least 55 deg | 60.959 deg | ff_hot | 60.959 to 78.376 | 5.959 deg | met |
 | Time from the start of a 1 us supply ramp to 1.62 V until the output stays within 1% of its final current | at most 20 us | 15.374 us | ss_cold vdd=1.62 | 9.9718 to 15.374 | 4.626 us | met |
 | Time after a 1 ms supply ramp reaches 1.62 V until the output stays within 1% of its final current, zero if already there; no stall | at most 20 us | 0 us | tt vdd=1.62 | 0 to 0 | 20 us | met |
-| Largest difference between the model's and the schematic's output current over -20 to 110 C | at most 0.5 % | not measured | | | | not measured |
-| Integrated output current noise from 1 kHz to 1 MHz, rms, an estimate from .noise | at most 0.1 % | not measured | | | | not measured (stretch) |
-| Self-checking bench of the trim decoder against its reference model, failed checks | at most 0 | not measured | | | | not measured |
-| Outputs that are unknown after inputs settle, Icarus | at most 0 | not measured | | | | not measured |
-| Worst slack of the routed decoder at the slow Liberty corner, 5% derate | at least 0 ns | not measured | | | | not measured |
-| Worst slack of the routed decoder at the fast Liberty corner, 5% derate | at least 0 ns | not measured | | | | not measured |
-| Routing and DRC violations of the routed decoder | at most 0 | not measured | | | | not measured |
+| Largest difference between the model's and the schematic's output current over -20 to 110 C | at most 0.5 % | 0.076002 % | tt | 0.076002 to 0.076002 | 0.424 % | met |
+| Integrated output current noise from 1 kHz to 1 MHz, rms, an estimate from .noise | at most 0.1 % | 0.13315 % | ff_hot | 0.11988 to 0.13315 | -0.03315 % | missed (stretch) |
+| Self-checking bench of the trim decoder against its reference model, failed checks | at most 0 | 0 | tt | 0 to 0 | 0 | met |
+| Outputs that are unknown after inputs settle, Icarus | at most 0 | 0 | tt | 0 to 0 | 0 | met |
+| Worst slack of the routed decoder at the slow Liberty corner, 5% derate | at least 0 ns | 0.6928 ns | tt | 0.6928 to 0.6928 | 0.6928 ns | met |
+| Worst slack of the routed decoder at the fast Liberty corner, 5% derate | at least 0 ns | 0.2617 ns | tt | 0.2617 to 0.2617 | 0.2617 ns | met |
+| Routing and DRC violations of the routed decoder | at most 0 | 0 | tt | 0 to 0 | 0 | met |
 | Whole circuit after power-up with every trim pin left open, each output | at least 1.7, at most 2.3 uA | 2.0126 uA | tt | 2.0126 to 2.0126 | 0.2874 uA | met |
 | Error amplifier open-loop dc gain over input common mode 0.27 to 0.6 V, output at the gate line's level | at least 66 dB | 90.356 dB | ff_hot | 90.356 to 97.159 | 24.36 dB | met |
 | Chain conductance rises with every code step, all 64 codes, R1 and R2 chains | at least 1 flag | 1 flag | tt | 1 to 1 | 0 flag | met |
@@ -93,6 +94,8 @@ its limit.
 | Decoder outputs off their expected rail by more than 10% of vdd | at most 0 count | 0 count | tt | 0 to 0 | 0 count | met |
 | Bank code read back with every pin open | at least 1, at most 1 code | 1 code | tt | 1 to 1 | exact | met |
 | Magnitude code read back with every pin open | at least 41, at most 41 code | 41 code | tt | 41 to 41 | exact | met |
+| Bank code read back from the RTL with every pin open on the pull model, -1 where unknown | at least 1, at most 1 code | 1 code | tt | 1 to 1 | exact | met |
+| Magnitude code read back from the RTL with every pin open on the pull model, -1 where unknown | at least 41, at most 41 code | 41 code | tt | 41 to 41 | exact | met |
 | Inversion coefficient of one DTMOS unit at 1.5 uA, against the specific current of its channel | at most 0.1 I/Ispec | 0.093752 I/Ispec | ss_cold | 0.072218 to 0.093752 | 0.006248 I/Ispec | met |
 | Greatest output current during a 1 us ramp to 1.62 V over the final current, pair as drawn and skewed 3 mV each way | at most 1.5 x final | 1.084 x final | ff_hot vdd=1.62 | 1 to 1.084 | 0.416 x final | met |
 | Greatest output current during a 1 ms ramp to 1.62 V over the final current, pair as drawn and skewed 3 mV each way | at most 1.5 x final | 1.1829 x final | ss_cold vdd=1.62 | 1 to 1.1829 | 0.3171 x final | met |
@@ -105,6 +108,7 @@ its limit.
 | Passes of the error-loop gain through 0 dB from 10 Hz to 1 GHz, codes 0, 41 and 63 | at least 1, at most 1 count | 1 count | tt | 1 to 1 | exact | met |
 | Greatest loop-gain magnitude at the break between the gate line and the amplifier's bias copies, from 10 Hz to 1 GHz, codes 0, 41 and 63 | at most 0.3 V/V | 0.13304 V/V | ff_hot | 0.073268 to 0.13304 | 0.167 V/V | met |
 | Whole circuit after power-up at ss_cold and 1.98 V, nominal codes, each output | at least 1.4, at most 2.6 uA | 1.8001 uA | ss_cold vdd=1.98 | 1.8001 to 1.8001 | 0.4001 uA | met |
+| Box temperature coefficient over -20 to 110 C that the model predicts at the codes it picks as the trim search does | at most 150 ppm/C | 72.287 ppm/C | ss_cold | 47.351 to 72.287 | 77.71 ppm/C | met |
 
 | Drawn core | Limit | Figure | Status |
 |---|---|---|---|
@@ -112,8 +116,14 @@ its limit.
 | DRC in Magic and KLayout, LVS, extraction with capacitance only | clean, match | clean, match, 544.5 fF of wiring | met |
 | Area (`alfbiasref_core.area_um2`) | | 8258 um2 (104.4 um x 79.1 um) | |
 
-The planted faults are caught: the swapped amplifier inputs by function_typical, and the layout slip
-(every keying switch's drain via on its source strip) by LVS.
+The planted faults are caught: the swapped amplifier inputs by function_typical, R2's unit length
+typed as 2.51 um by the model's model_tc row (578 to 631 ppm/C over the corners), two bank keys
+swapped in the decoder RTL by logic_bench (64 failed checks), and the layout slip (every keying
+switch's drain via on its source strip) by LVS.
+
+The model (`model/`, run by the `model` bench, see `doc/model.md`) solves the branch equations on
+characteristics of the DTMOS units, the chains, the pair, the copies and the amplifier that it
+simulates at the same corner. It gives the error budget and the noise estimate of the datasheet.
 
 The rows that are missed, and the parts that are not built, stand in `signoff/pending` with their
 best figures and reasons; CI prints that list. Runs longer than CI (mismatch and the crossings of the
@@ -124,7 +134,8 @@ the design review table in `doc/design_review.rst`, and the datasheet in `doc/da
 
 The sign-off tool `signoff` is required. Only a run whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failure is on the pending list. The machine image provides ngspice,
-xschem, Magic, KLayout, the sky130A kit under `PDK_ROOT` and `signoff`.
+xschem, Magic, KLayout, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `FLOW_HOME`,
+the sky130A kit under `PDK_ROOT` and `signoff`.
 
 Set up, then run the main job (the whole circuit's power-up at typical, printing the output currents):
 
@@ -140,8 +151,9 @@ make test
 ```
 
 It builds every netlist and the core's layout from source, runs the tests of the project's own
-measurement code, runs ngspice's model parameter check at every corner and crossing
-(`make modelcheck`), and then `signoff run` on every configuration in `signoff/`.
+measurement code and the model, runs ngspice's model parameter check at every corner and crossing
+(`make modelcheck`), proves the decoder's cell netlist equivalent to its RTL (`make equiv`), and then
+`signoff run` on every configuration in `signoff/`.
 
 | Target | Runs | Record |
 |---|---|---|
@@ -149,3 +161,4 @@ measurement code, runs ngspice's model parameter check at every corner and cross
 | `make crossings` | each block's shortest bench at the four crossing corners of `long/crossings.toml` | `doc/long_runs.md` |
 | `make layout_png` | the core layout picture, `doc/alfbiasref_core_layout.png` | |
 | `make plots` | the datasheet curves from the last `signoff run` | `doc/datasheet.md` |
+| `make flow` | the decoder alone through the OpenROAD flow, into build/flow | `doc/flow.md` |

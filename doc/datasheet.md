@@ -2,14 +2,23 @@
 
 alfbiasref sources two copies of a 2.00 uA reference current into the mirror inputs of analog blocks
 on a SKY130 processor die. The current is the sum of a CTAT part, the DTMOS voltage across R1, and a
-PTAT part, the difference of two DTMOS voltages across R2. A two-bit bank code sets the slope and a
-six-bit magnitude code sets the current after manufacture. Both codes are static pins.
+PTAT part, the difference of two DTMOS voltages across R2. An error amplifier holds the two branches
+at one voltage, a current-sensing start-up keeps the loop off its zero-current state, and a cascoded
+PMOS mirror gives the two outputs. A two-bit bank code sets the slope and a six-bit magnitude code
+sets the current after manufacture. Both codes are static pins.
 
-Every figure below comes from `make test` at commit ea587ec (one `signoff run` of each
-configuration), unless its line names another run. The core is simulated as extracted from its
-layout and every other block as its schematic. None is from the model, which is not built yet.
-Untrimmed figures use the nominal codes (bank 1, magnitude 41). Trimmed figures use the codes that
-the trim search picks at each corner at 1.8 V, held at the corner's supply.
+Every figure below comes from `make test` at commit 41f729c (one `signoff run` of each configuration,
+SIGNOFF PASS on both), unless its line names another source. Each figure says where it comes from:
+
+- extracted: the whole circuit in ngspice with the core (DTMOS bank, keying switches, P1/P2 pair) as
+  extracted from its layout and every other block as its schematic with estimated wire loads;
+- schematic: a block or the whole circuit from schematics alone;
+- model: the Python model on block characteristics of the same run (see the model notes).
+
+Untrimmed figures use the nominal codes (bank 1, magnitude 41, which open pins also read). Trimmed
+figures use the codes that the trim search picks at each corner at 1.8 V, held at the corner's
+supply. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and
+ff_hot (1.98 V, 110 C, low).
 
 ## Operating conditions
 
@@ -19,74 +28,178 @@ the trim search picks at each corner at 1.8 V, held at the corner's supply.
 | Temperature | -20 | 27 | 110 | C |
 | Output load (NMOS mirror input) | | 0.9 | 1.0 | V |
 | Supply source | 10 ohm series with 100 pF on die | | | |
+| Trim pins | static CMOS levels, driven through 1 kohm or left open | | | |
 
-## Characteristics
+## Ports
 
-| Parameter | Condition | tt | ss_cold | ff_hot | Unit |
-|---|---|---|---|---|---|
-| Output current, untrimmed | nominal codes, each output | 2.013 | 1.799 | 2.311 | uA |
-| Untrimmed spread, mean and 3 sigma | 30 mismatch samples | 1.872 to 2.133 (sigma 2.2 %) | | | uA |
-| Output current after trim | 27 C | 1.991 | 2.004 | 1.993 | uA |
-| Temperature coefficient after trim | box, -20 to 110 C | 41.6 | 72.4 | 49.3 | ppm/C |
-| Supply sensitivity at dc | codes 0 and 63, worst | 0.0041 worst (ss_cold) | | | 1/V |
-| Supply sensitivity at 1 MHz | codes 0, 41 and 63, worst | 0.121 worst (ss_cold) | | | 1/V |
-| Supply current | outputs included | 15.1 | | | uA |
-| Error-loop phase margin | codes 0, 41 and 63, worst | 61.0 worst (ff_hot) | | | deg |
-| Error-loop gain margin | codes 0, 41 and 63, worst | 12.6 worst (ss_cold) | | | dB |
-| Start-up, 1 us ramp to 1.62 V | to 1 % of the final current, input pair skewed 0 and 3 mV each way | 10.0 to 15.4 over corners | | | us |
-| Start-up, 1 ms ramp to 1.62 V | after the ramp ends | 0 | 0 | 0 | us |
-| Peak current during power-up | over the final current, both ramps | 1.18 worst (ss_cold, 1 ms ramp) | | | |
-| Restart after a 10 us dip to 0.5 V | to 1 % of the final current | 9.6 to 11.3 over corners | | | us |
-| Magnitude trim reach | against code 41 | +30.16, -30.56 worst | | | % |
-| Largest magnitude step | adjacent codes | 1.368 worst (ff_hot) | | | % |
-| Bank slope step | chord 27 to 85 C, per bank code | 56 to 81 | | | ppm/C |
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V core supply |
+| iout1, iout2 | output | 2.00 uA each, sourced into a load near 0.9 V |
+| bank0, bank1 | input | slope code, static CMOS; open reads 1 |
+| mag0 to mag5 | input | magnitude code, static CMOS; open reads 41; a higher code gives more current |
 
-The power-up locks at every crossing of these ranges that has been run (see the long runs in the
-README's list). The curves below are drawn by `doc/plots.py` (`make plots`) from the run above.
-
-The output current after trim over temperature, at each corner:
-
-![trimmed output current against temperature](iout_vs_temperature.png)
-
-Power-up with a 1 us ramp to 1.62 V. The start-up pulls the gate line down while it holds the
-amplifier's second stage at its balance point, and hands over once the DTMOS units conduct:
-
-![power-up](startup.png)
-
-Supply sensitivity of output 1 against frequency for magnitude codes 0, 41 and 63. The ac source is
-placed ahead of the 10 ohm and 100 pF supply network, as for the 1 MHz row. The sensitivity peaks
-near 0.13 1/V between 150 and 650 kHz, dips near 1.2 MHz and passes 0.3 1/V above 3.5 MHz. Only the
-dc and 1 MHz points are specified.
-
-![supply sensitivity against frequency](psr.png)
-
-Error-loop gain at the vga/vg break for codes 0, 41 and 63. The gain crosses 0 dB once, between 220
-and 380 kHz. Above 8 MHz it climbs back to about -30 dB and levels off there.
-
-![error-loop gain and phase](loop_gain.png)
-
-## Trim
+## Trim codes
 
 | Code | Pins | Range | Effect |
 |---|---|---|---|
 | bank | bank1, bank0 | 0 to 3, open reads 1 | K = 7 + code DTMOS units in the bank; each code raises the slope by 56 to 81 ppm/C |
 | magnitude | mag5 to mag0 | 0 to 63, open reads 41 | all three resistors are (141 - code) units; a higher code gives more current |
 
+The decoder turns the bank code into three thermometer keys (key0 = bank0 or bank1, key1 = bank1,
+key2 = bank0 and bank1) and buffers each magnitude bit twice, once for the R1 chains and once from a
+quiet rail for R2. Each pin has a weak pull to the open-pin code.
+
 The trim search runs at 1.8 V on the mean of the two outputs. It measures each bank code at
 magnitude 41, estimates that bank's magnitude code for 2.00 uA, takes the chord of each bank between
 27 and 85 C at that code, keeps the bank with the smallest chord, and then picks the magnitude code
-nearest 2.00 uA at 27 C, widening its window until the candidates bracket the target. The codes are
-then held. The picks of the run above were bank 1 and magnitude 40 at tt, bank 2 and 48 at ss_cold,
-and bank 1 and 26 at ff_hot. The bank chords ran from -99 to +107 ppm/C at tt, -122 to +82 at ss_cold
-and -78 to +128 at ff_hot.
+nearest 2.00 uA at 27 C. The codes are then held.
 
-## Error budget and area
+| Corner | Bank chords, codes 0 to 3 (ppm/C) | Bank | Magnitude |
+|---|---|---|---|
+| tt | -98.7, -17.4, +50.6, +106.7 | 1 | 40 |
+| ss_cold | -121.9, -41.6, +25.7, +82.4 | 2 | 48 |
+| ff_hot | -78.0, +3.3, +71.0, +128.0 | 1 | 26 |
 
-The error budget, its .noise estimate and the model's agreement with the transistors wait for the
-Python model. Until then the untrimmed spread above is the measured mismatch figure: sigma is 2.2 %
-of the mean at tt over 30 samples, against the 5 % that the 15 % three-sigma limit allows. The
-amplifier's offset is most of it (sigma 2.0 mV at tt over 30 samples of the amplifier testbench at
-commit 22c3167).
+## Characteristics
 
-The drawn core (DTMOS bank, keying switches, P1/P2 pair) covers 8258 um2 (104.4 um x 79.1 um, signoff's
-`alfbiasref_core.area_um2`). The rest of the IP is not drawn.
+| Parameter | Condition | Source | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|---|---|
+| Output current, before trim | nominal codes, each output | extracted | 2.013 | 1.799 | 2.311 | uA |
+| Untrimmed spread, 3 sigma about the mean | 30 mismatch samples | extracted | 1.872 to 2.133 | | | uA |
+| Output current after trim | 27 C | extracted | 1.991 | 2.004 | 1.993 | uA |
+| Temperature coefficient after trim | box, -20 to 110 C | extracted | 41.6 | 72.4 | 49.3 | ppm/C |
+| Temperature coefficient after trim | box, -20 to 110 C, the model's own codes | model | 47.4 | 72.3 | 49.2 | ppm/C |
+| Model against transistors | largest difference over -20 to 110 C, after trim | model, extracted | 0.076 | 0.070 | 0.076 | % |
+| Supply sensitivity at dc | codes 0 and 63, worst | extracted | 0.0017 | 0.0041 | 0.0011 | 1/V |
+| Supply sensitivity at 1 MHz | codes 0, 41 and 63, worst | extracted | 0.079 | 0.121 | 0.059 | 1/V |
+| Output noise, 1 kHz to 1 MHz | after trim, estimate from .noise | extracted | 0.127 | 0.120 | 0.133 | % rms |
+| Supply current | nominal codes, outputs included | extracted | 15.1 | | | uA |
+| Error-loop phase margin | codes 0, 41 and 63, worst | extracted | 66.4 | 65.4 | 61.0 | deg |
+| Error-loop gain margin | codes 0, 41 and 63, worst | extracted | 13.6 | 12.6 | 15.9 | dB |
+| Start-up, 1 us ramp to 1.62 V | to 1 % of the final current, pair as drawn and skewed 3 mV each way | extracted | 11.1 | 15.4 | 10.0 | us |
+| Start-up, 1 ms ramp to 1.62 V | after the ramp ends | extracted | 0 | 0 | 0 | us |
+| Peak current during power-up | over the final current, worst of both ramps | extracted | 1.07 | 1.18 | 1.08 | |
+| Restart after a 10 us dip to 0.5 V | to 1 % of the final current | extracted | 10.5 | 11.3 | 9.6 | us |
+| Magnitude trim reach | above and below code 41's current | extracted | +30.27, -30.65 | +30.15, -30.56 | +30.35, -30.72 | % |
+| Largest magnitude step | adjacent codes | extracted | 1.365 | 1.360 | 1.368 | % |
+| Amplifier open-loop gain | input common mode 0.27 to 0.6 V, worst | schematic | 97.0 | 93.2 | 90.4 | dB |
+| Amplifier offset, one sigma | 30 instances at the operating point | schematic | 1.64 | 1.69 | 1.64 | mV |
+
+At ss_cold and 1.98 V, a crossing of the ranges that the corners do not reach, the untrimmed current
+is 1.800 uA (extracted). The longer runs at the other crossings and under mismatch are listed in the
+long-run record. Two of them miss a limit: one power-up at ss_cold in 180 mismatch runs took 21.27 us,
+and the upward reach of one mismatch sample at tt was 29.97 %. Both stand on the pending list.
+
+The supply sensitivity is held to 0.3/V at 1 MHz by the specification. Above about 3.5 MHz (ss_cold,
+code 0) and up to 50 MHz elsewhere it rises past 0.3/V and reaches 0.7 to 1.5/V at 1 GHz, measured at
+the source ahead of the 10 ohm and 100 pF supply network.
+
+## Error budget
+
+The model sums each mismatch term as its sensitivity times the sigma of 30 instances of its block,
+at the corner's temperature and supply. All terms are in % of the output current, one sigma unless
+marked.
+
+| Term | Source | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| DTMOS units (DT0 and the bank) | model | 0.59 | 0.59 | 0.54 |
+| Amplifier offset | model | 1.67 | 1.75 | 1.62 |
+| Mirror (P2 against P1, output 1 against P1) | model | 1.53 | 1.75 | 1.28 |
+| Resistors (R1A, R1B, R2) | model | 0.06 | 0.06 | 0.06 |
+| Noise, 1 kHz to 1 MHz | model | 0.13 | 0.12 | 0.13 |
+| Untrimmed spread, 3 sigma | model | 7.0 | 7.6 | 6.4 |
+| Untrimmed spread, 3 sigma, 30 samples of the whole circuit | extracted | 6.5 | | |
+| Half the larger magnitude step at the trimmed code | model | 0.53 | 0.57 | 0.47 |
+| Supply, 1.8 V to 1.62 or 1.98 V | extracted | 0.02 | 0.05 | 0.01 |
+| Copy mismatch left after trim, one sigma | model | 0.41 | 0.47 | 0.35 |
+| Trimmed, worst case (half step, supply, 3 sigma of copy mismatch and noise) | model | 1.86 | 2.09 | 1.60 |
+| Trimmed, 30 mismatch samples of the whole circuit, both outputs | extracted | 1.15 | | |
+
+The trim cannot remove the mismatch between the two copies, because the search trims their mean. That
+term is most of the trimmed worst case, which reaches 2.09 % at ss_cold against the specification's
+2 %. The specification's row holds at every corner without mismatch (2.004 uA worst, 0.19 %), and the
+trim search under mismatch at tt kept both outputs within 1.979 to 2.023 uA over 30 samples (make
+mismatch at commit 4fddfed). The whole-circuit figures of the last two lines come from that run and
+from `spread_untrimmed`.
+
+## Noise
+
+The output noise is an estimate from .noise of the whole circuit at its trimmed operating point
+(ngspice has no noise in transient). Over 1 kHz to 1 MHz at tt it is 2.53 nA rms, 0.127 % of the
+output, against the 0.1 % stretch limit. Its density is flat at about 2.9 pA per root hertz up to the
+loop's crossover near 300 kHz and falls above it.
+
+| Block | tt (nA rms) |
+|---|---|
+| Error amplifier | 2.20 |
+| Core (DTMOS units and P1/P2) | 0.98 |
+| Output mirror | 0.56 |
+| R2 chain | 0.45 |
+| R1B chain | 0.30 |
+| R1A chain | 0.12 |
+| All poly resistors' body, thermal | 0.82 |
+| Total | 2.53 |
+
+The poly resistors make thermal noise only, because the kit gives them no flicker noise. The
+amplifier's share is the thermal noise of its input pair, load, folding sinks and nulling resistor,
+filtered by the loop.
+
+## Decoder logic
+
+The decoder is `rtl/alfbiasref_trim_dec.sv`. Its self-checking testbench compares all 4 x 64 codes
+with a reference model (0 failures), and its Icarus reset test finds no unknown output from power-up
+with the pins driven or open (0). The sky130_fd_sc_hd netlist that the circuit benches simulate is
+proven equivalent to the RTL by Yosys (`make equiv`). Through the stock OpenROAD flow (sky130hd, a
+virtual 10 ns clock with 3 ns input and output delays, 5 % derate) the routed decoder has a worst slack
+of 0.693 ns at the slow Liberty corner and 0.262 ns at the fast one (both hold), and no routing or
+antenna violation. It holds 32 logic cells on a 39.6 x 38.1 um core.
+
+## Area
+
+| Part | Basis | Area (um2) |
+|---|---|---|
+| Core (DTMOS bank, keying switches, P1/P2 pair) | drawn, signoff's `alfbiasref_core.area_um2` | 8258 |
+| Error amplifier | estimate | 10284 |
+| Start-up | estimate | 1302 |
+| Output mirror | estimate | 922 |
+| R1A and R1B chains | estimate | 17160 |
+| R2 chain | estimate | 9378 |
+| Decoder quiet rail and pin pulls | estimate | 6400 |
+| Decoder logic | routed core of the flow | 1509 |
+| Total | | 55213 |
+
+The estimates come from `doc/area_estimate.py` on the schematics (after `make netlists`). Each MOS
+finger counts as (W + 0.6 um) x (L + 0.9 um), doubled for wells, taps and wiring, each poly resistor
+as (W + 1.3 um) x (L + 4 um) plus 20 %, and each MIM capacitor as its plate plus 1 um each way. The
+MIM capacitors (two 50 x 50 um plates in the amplifier, one 70 x 70 um plate in the decoder) could
+sit above other circuits, but the estimate counts them beside.
+
+## Curves
+
+All curves are drawn by `doc/plots.py` (`make plots`) from the sign-off run above.
+
+The output current after trim over temperature, at each corner (extracted):
+
+![trimmed output current against temperature](iout_vs_temperature.png)
+
+Power-up with a 1 us ramp to 1.62 V at each corner, the pair as drawn and skewed 3 mV each way
+(extracted). The start-up pulls the gate line down while it holds the amplifier's second stage at its
+balance point, and hands over once the DTMOS units conduct. At ss_cold the current steps briefly near
+0.8 uA, where the pull-down's brake takes over:
+
+![power-up](startup.png)
+
+Supply sensitivity of output 1 against frequency, codes 0, 41 and 63 (extracted). The specification
+holds the 1 MHz point:
+
+![supply sensitivity against frequency](psr.png)
+
+Error-loop gain at the vga/vg break for codes 0, 41 and 63 (extracted). The gain crosses 0 dB once,
+between 220 and 380 kHz. Above 8 MHz it climbs back to about -30 dB and levels off there:
+
+![error-loop gain and phase](loop_gain.png)
+
+The drawn core:
+
+![core layout](alfbiasref_core_layout.png)
