@@ -4,10 +4,11 @@ Design review
 The design was reviewed before design work by reviewers who had no part in it, working by hand
 calculation from the requirements and the design documents (cases R1 to R10). A second pass added
 S1 and S2. The first cut was then read and run (cases C1 to C11), and the revised amplifier and
-start-up were reviewed by hand before they were built (cases A1 to A5). The table keeps each
+start-up were reviewed by hand before they were built (cases A1 to A5). The model's error budget
+added M1. The table keeps each
 fault with its failing case, its fix and the run that covers it. The last column says whether that
 run met, missed or did not judge the case. Unless it names another run, "sign-off run" means
-``signoff run`` of both configurations at commit ea587ec, with the core extracted.
+``signoff run`` of both configurations at commit 41f729c, with the core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -232,3 +233,14 @@ run met, missed or did not judge the case. Unless it names another run, "sign-of
      - peak_ratio and releases are printed by the start-up and brown-out benches and held by
        rows. ``make modelcheck`` loads every device size at every corner with the check on.
      - Those rows and that target: met.
+   * - M1
+     - The trimmed-current budget (quantisation, supply, extraction) leaves out the mismatch
+       between the two output copies, which the trim cannot remove because the search trims their
+       mean. At one sigma of 0.35 to 0.47 % a copy after trim, the model's trimmed worst case
+       (half step, supply, three sigma of copy mismatch and noise) is 1.60 to 2.09 %, over the
+       2 % limit at ss_cold.
+     - Minor: the specification's row is judged without mismatch and is met
+     - None yet. Larger output and pair devices, or a trim of each output, would cut the term.
+     - Model bench figures copy_sigma_pct and trimmed_worst_pct in the sign-off run (no row).
+       ``make mismatch`` at commit 4fddfed: both outputs within 1.979 to 2.023 uA after trim over
+       30 samples at tt.
