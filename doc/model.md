@@ -29,7 +29,8 @@ seven codes, because every segment is bypassed by its own switch:
 | model_circuit | the whole circuit at the model's codes, ten temperatures and both supply ends | the currents that the model is judged against |
 | model_noise | the whole circuit at the model's codes, .noise from 1 kHz to 1 MHz | integrated output noise by block |
 
-Every run is repeated at ten temperatures from -20 to 110 C where it applies, and a thermometer in
+The offset run holds the amplifier's output at the gate line's level, so the amplifier's finite gain
+is part of the offset that the model uses. Every run is repeated at ten temperatures from -20 to 110 C where it applies, and a thermometer in
 each deck checks that the devices ran at the temperature asked for. The first solution (ideal pair,
 no offset) only sets the levels of the mirror and amplifier runs.
 
