@@ -9,6 +9,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(HERE, "..", "model"))
 import measure  # noqa: E402
+import powerup  # noqa: E402
 import trim  # noqa: E402
 from alfbiasref_model import (BITS, FULL_CODE, MISMATCH_TERMS, Blocks, Chain, ModelError, Table,  # noqa: E402
                               disagreement_pct, operating_point, root_sum_square, sensitivities)
@@ -93,18 +94,25 @@ def run(name, lines):
     return output
 
 
-def read_table(name, columns):
-    """A wrdata file with vector names, checked for its columns."""
+def read_wrdata(name):
+    """Vector names and columns of a wrdata file of the run folder, written with its vector names."""
     path = os.path.join(os.environ["SIGNOFF_DIR"], name)
     try:
         with open(path) as handle:
-            names = handle.readline().split()
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
+            text = handle.read()
+        names = text.split("\n", 1)[0].split()
+        columns = powerup.read_table(text, len(names), name)
     except (OSError, ValueError) as error:
         raise SimulationError(f"{name}: {error}") from None
-    if names != columns or data.shape[1] != len(columns) or not np.all(np.isfinite(data)):
+    return names, [np.array(column) for column in columns]
+
+
+def read_table(name, columns):
+    """A wrdata file checked for its columns, as a dict of them."""
+    names, data = read_wrdata(name)
+    if names != columns:
         raise SimulationError(f"{name}: columns {names}, expected {columns}")
-    return {column: data[:, index] for index, column in enumerate(columns)}
+    return dict(zip(columns, data))
 
 
 def check_temperature(name, thermometer, temp):
@@ -114,7 +122,7 @@ def check_temperature(name, thermometer, temp):
 
 
 def measure_temperature(thermometer):
-    return trim.ROOM + (float(np.mean(thermometer)) - 1) * 100
+    return trim.thermometer_celsius(float(np.mean(thermometer)))
 
 
 def temperature_loop(analysis, files):
@@ -512,16 +520,10 @@ def noise_figures(bank, mag, supply, expected):
     currents = [float(line.split()[2]) for line in output.splitlines() if line.startswith("current1 = ")]
     if len(currents) != 1 or abs(currents[0] / expected - 1) > 0.05:
         raise SimulationError(f"model_noise: operating point at {currents} A, the model gives {expected:.4g} A")
-    path = os.path.join(os.environ["SIGNOFF_DIR"], "noise.dat")
-    try:
-        with open(path) as handle:
-            names = handle.readline().split()
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise SimulationError(f"noise.dat: {error}") from None
-    if data.shape[1] != len(names) or "onoise_spectrum" not in names or not np.all(np.isfinite(data)):
-        raise SimulationError("noise.dat: unreadable")
-    frequency = data[:, 0]
+    names, data = read_wrdata("noise.dat")
+    if "onoise_spectrum" not in names:
+        raise SimulationError("noise.dat: no onoise_spectrum")
+    frequency = data[0]
     if abs(frequency[0] - NOISE_BAND[0]) > 1e-6 * NOISE_BAND[0] or abs(frequency[-1] / NOISE_BAND[1] - 1) > 1e-6:
         raise SimulationError(f"noise.dat: band {frequency[0]} to {frequency[-1]} Hz")
 
@@ -529,7 +531,7 @@ def noise_figures(bank, mag, supply, expected):
     def integral(density):
         return float(np.trapezoid(density ** 2, frequency))
 
-    total = integral(data[:, names.index("onoise_spectrum")])
+    total = integral(data[names.index("onoise_spectrum")])
     if total <= 0:
         raise SimulationError("noise.dat: no output noise at all")
     blocks = {}
@@ -537,14 +539,14 @@ def noise_figures(bank, mag, supply, expected):
     for index, name in enumerate(names):
         if NOISE_PART.search(name):
             if name.endswith("rbody_thermal"):
-                resistors += integral(data[:, index])
+                resistors += integral(data[index])
             continue
         match = NOISE_DEVICE.match(name)
         if not match:
             continue
         block = BLOCK.search(name)
         key = block.group(1) if block else "bench"
-        blocks[key] = blocks.get(key, 0.0) + integral(data[:, index])
+        blocks[key] = blocks.get(key, 0.0) + integral(data[index])
     summed = sum(blocks.values())
     if abs(summed / total - 1) > 1e-3:
         raise SimulationError(f"noise.dat: the devices sum to {summed:.4g}, the total is {total:.4g}")
@@ -556,10 +558,7 @@ def noise_figures(bank, mag, supply, expected):
 
 def main():
     try:
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
-                   if not os.environ.get(name)]
-        if missing:
-            raise SimulationError("not set: " + " ".join(missing))
+        trim.require_environment(("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"))
         supply = float(os.environ["SIGNOFF_VDD"])
         corner_temp = float(os.environ["SIGNOFF_TEMP"])
         blocks = build_blocks()
@@ -637,8 +636,7 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)
 
-    for name, value in figures:
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    trim.print_figures(figures)
 
 
 if __name__ == "__main__":

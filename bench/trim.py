@@ -58,6 +58,22 @@ class SimulationError(Exception):
     pass
 
 
+def thermometer_celsius(volts):
+    """Temperature that the decks' thermometer resistor reads, 1 V at 27 C and 1 %/C."""
+    return ROOM + (volts - 1) * 100
+
+
+def require_environment(names):
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError("not set: " + " ".join(missing))
+
+
+def print_figures(figures):
+    for name, value in figures:
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
 def pin_levels(point):
     bits = [point.bank & 1, point.bank >> 1] + [(point.mag >> bit) & 1 for bit in range(6)]
     return {pin: point.supply * bit for pin, bit in zip(PINS, bits)}
@@ -189,7 +205,7 @@ def parse(output, points, names=OP_NAMES):
         for name, level in expected.items():
             if abs(block[name] - level) > LEVEL_TOLERANCE:
                 raise SimulationError(f"point {index}: {name} {block[name]} instead of {level}")
-        temperature = ROOM + (block["thermometer"] - 1) * 100
+        temperature = thermometer_celsius(block["thermometer"])
         if abs(temperature - point.temp) > TEMPERATURE_TOLERANCE:
             raise SimulationError(f"point {index}: ran at {temperature:.3f} C instead of {point.temp} C")
         results.append({name: block[name] for name in names})
@@ -327,10 +343,7 @@ def main():
     arguments = parser.parse_args()
 
     try:
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-                   if not os.environ.get(name)]
-        if missing:
-            raise SimulationError("not set: " + " ".join(missing))
+        require_environment(("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"))
         bench = Bench()
         figures = search(bench, float(os.environ["SIGNOFF_VDD"]), arguments.chord_target)
         figures += [("powerup_reruns", bench.reruns), ("powerup_unsettled", bench.unsettled)]
@@ -338,8 +351,7 @@ def main():
         print(f"trim: {error}", file=sys.stderr)
         sys.exit(1)
 
-    for name, value in figures:
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":
