@@ -19,24 +19,13 @@ module alfbiasref_trim_dec_tb;
         .magq(magq)
     );
 
-    // reference: the bank code counts the keys that are on, K = 7 + count,
+    // reference: the bank code counts the keys that are on (K = 7 + code),
     // and the keys turn on from key[0] upwards
     function automatic logic [2:0] expected_key(input logic [1:0] code);
-        int ratio;
         logic [2:0] pattern;
-        ratio = 7 + code;
-        pattern = '0;
         for (int index = 0; index < 3; index++)
-            pattern[index] = (ratio - 7 > index);
+            pattern[index] = (code > index);
         return pattern;
-    endfunction
-
-    // both magnitude outputs carry the code bit for bit
-    function automatic logic [5:0] expected_mag(input logic [5:0] code);
-        logic [5:0] copy;
-        for (int index = 0; index < 6; index++)
-            copy[index] = code[index];
-        return copy;
     endfunction
 
     task automatic compare(input string name, input logic [5:0] actual, input logic [5:0] expected);
@@ -54,8 +43,8 @@ module alfbiasref_trim_dec_tb;
                 mag = mag_code[5:0];
                 #10;
                 compare("key", {3'b000, key}, {3'b000, expected_key(bank)});
-                compare("magb", magb, expected_mag(mag));
-                compare("magq", magq, expected_mag(mag));
+                compare("magb", magb, mag);
+                compare("magq", magq, mag);
             end
         end
 

@@ -71,19 +71,15 @@ def test_missing_file_fails_and_writes_nothing(tmp_path):
     assert not any((tmp_path / name).exists() for name in NAMES)
 
 
-def test_short_sweep_fails(tmp_path):
+@pytest.mark.parametrize("corner, code, last, points, message", [
+    ("ss_cold", 0, 1e9, 160, "161 points"),
+    ("tt", 63, 1e8, 161, "expected 10 to 1e\\+09"),
+])
+def test_sweep_of_other_points_or_span_fails(tmp_path, corner, code, last, points, message):
     fake_run(tmp_path)
-    frequencies = sweep(10, 1e9, 160)
-    write(str(tmp_path / "spec" / "psr" / "ss_cold" / "psr_0.dat"), frequencies, np.full_like(frequencies, 0.01))
-    with pytest.raises(SystemExit, match="161 points"):
-        plots.plot_psr(str(tmp_path))
-
-
-def test_sweep_of_other_span_fails(tmp_path):
-    fake_run(tmp_path)
-    frequencies = sweep(10, 1e8, 161)
-    write(str(tmp_path / "spec" / "psr" / "tt" / "psr_63.dat"), frequencies, np.full_like(frequencies, 0.01))
-    with pytest.raises(SystemExit, match="expected 10 to 1e\\+09"):
+    frequencies = sweep(10, last, points)
+    write(str(tmp_path / "spec" / "psr" / corner / f"psr_{code}.dat"), frequencies, np.full_like(frequencies, 0.01))
+    with pytest.raises(SystemExit, match=message):
         plots.plot_psr(str(tmp_path))
 
 
