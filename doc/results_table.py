@@ -39,7 +39,6 @@ def main():
         if len(cells) != 8:
             raise SystemExit(f"{path}: unreadable row {line!r}")
         row, limit, worst, unit, where, least, greatest, status = cells
-        row = re.sub(r" \((transistors|model|logic|model against transistors)[^)]*\)$", "", row)
         status = re.sub(r" on the schematic", "", status)
         if worst in ("", "not measured"):
             print(f"| {row} | {limit} {unit} | not measured | | | | {status} |")

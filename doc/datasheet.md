@@ -169,7 +169,7 @@ antenna violation. It holds 32 logic cells on a 39.6 x 38.1 um core.
 | Decoder logic | routed core of the flow | 1509 |
 | Total | | 55213 |
 
-The estimates come from `doc/area_estimate.py` on the schematics (after `make netlists`). Each MOS
+The estimates come from `doc/area_estimate.py` on the schematics of 41f729c (after `make netlists`). Each MOS
 finger counts as (W + 0.6 um) x (L + 0.9 um), doubled for wells, taps and wiring, each poly resistor
 as (W + 1.3 um) x (L + 4 um) plus 20 %, and each MIM capacitor as its plate plus 1 um each way. The
 MIM capacitors (two 50 x 50 um plates in the amplifier, one 70 x 70 um plate in the decoder) could

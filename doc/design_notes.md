@@ -38,3 +38,4 @@ before the cells were entered in xschem; the sign-off figures of the final cells
 | The start-up's 0.42 x 20 um pull-ups fail ngspice's model check at ss and -20 C (Pclm negative). At ff and 110 C the trim switches of L 0.15 um, the first start-up inverters (W 0.5, L 2 um), its brake switches (W 0.5, L 0.5 um) and its replica at L 0.5 um warn that Eta0 or Pdibl2 is negative. | Those sizes fall in kit bins whose parameters are invalid at those corners. signoff runs ngspice with the check off. | Pull-up units of W 0.5, L 20 um, trim switches at L 0.2 um (widths scaled to keep their on-resistance), inverters at L 1 um, brake switches at L 1 um and the replica at L 0.6 um. `make modelcheck` runs the whole circuit's operating point at every corner and crossing with the check on and is a step of `make test`. The decoder's sky130_fd_sc_hd transistors keep 5 (ss) and 71 (ff) warnings, which are counted apart because they are the kit's sizes. |
 | The amplifier's input offset had a sigma of 2.57 mV over 30 mismatch samples at tt (commit e505551), against 0.85 mV for the first cut, and the untrimmed spread a sigma of 2.8 % (sign-off run of e505551). | The revised first stage runs its load at the input pair's current (0.7 uA) with lvt devices of 32 um2, whose mismatch reaches the input almost one for one (0.79 mV per mV). | Load of W 12, L 6 um, the output device's W/L at 2.25 times its area: 1.98 mV and a spread sigma of 2.2 % (commit 4fddfed), at a cost of 1.7 degrees of phase margin and 1.3 us of ss_cold start-up. See the amplifier notes. |
 | At commit 69f2622 the brown-out run at tt never finished: ngspice stopped advancing in the first microsecond of the dip to 0.5 V. | Trim switches of 108 and 690 um, whose finger counts differ from those before, put ngspice's transient into a loop that neither converged nor failed. With 104 and 672 um the same deck runs in 30 s. | Switch widths 104 and 672 um (0.48 % on-resistance at ff, 110 C and 1.62 V). The hang was not traced to a model cause, so a time-out of a start-up or brown-out run must be read as a simulator hang first. |
+| The model's planted fault, R2's unit length typed as 2.51 um for 5.21 um, passed model_agreement (0.078 % at tt, model bench on a patched copy of the working tree that became b063cb2). | The model takes R2 from a simulation of the same wrong netlist, so it follows the slip and still agrees with the circuit. | A project row on a model figure, model_tc (the model's own TC at the codes it picks, at most 150 ppm/C), catches it at 578 to 631 ppm/C (sign-off run of 41f729c). |

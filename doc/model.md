@@ -40,7 +40,8 @@ magnitude code nearest 2.00 uA at 27 C. `agree_pct` is the largest difference be
 the whole circuit's output currents, both outputs, over the ten temperatures at those codes. The
 project's `model_tc` row holds the model's own temperature coefficient at its codes to the
 specification's 150 ppm/C, and catches the planted `wrong_r2_unit` fault, where R2's unit length is
-typed as 2.51 um (the model then predicts about 605 ppm/C at tt).
+typed as 2.51 um (the model then predicts 578 to 631 ppm/C over the corners, faults check of the
+sign-off run of 41f729c).
 
 ## Error budget
 
