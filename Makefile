@@ -39,7 +39,7 @@ layout_png: doc/alfbiasref_core_layout.png
 doc/alfbiasref_core_layout.png: build/layout/alfbiasref_core.gds layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py $< $@ 1600 $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-sim: netlists
+sim: netlists layout
 	signoff sim $(CONFIG) function --corner tt --samples 0 --out build/signoff/sim | grep -E '^function|^row|rror'
 
 unit:
@@ -84,5 +84,5 @@ CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ss_cold_low_passives,ff_hot_h
 .PHONY: crossings
 crossings: netlists layout
 	@mkdir -p build/signoff
-	{ git log -1 --format='commit %H'; signoff sim long/crossings.toml function startup startup_slow stb psr erramp trimres dtmos \
+	{ git log -1 --format='commit %H'; signoff sim long/crossings.toml function startup startup_slow stb psr supplystep aggressor erramp trimres dtmos \
 	  --corner $(CROSSINGS) --samples 0 -j 2 --out build/signoff/crossings 2>&1; } | tee build/signoff/crossings.log

@@ -21,10 +21,10 @@ vc1 c1_cas vcas 0
 vc2 c2_cas vcas 0
 vbranch branch 0 0.4
 cwire out 0 40f
-xout vdd 0 out vcas iout1 iout2 alfbiasref_outmirror
+xout vdd 0 out vcas iout1 iout2 active activeb alfbiasref_outmirror
 xload1 iout1 0 load_mirror
 xload2 iout2 0 load_mirror
-xstart vdd 0 out x replica nbias xd alfbiasref_startup
+xstart vdd 0 out x replica nbias xd active activeb alfbiasref_startup
 vreplica replica 0 0.45
 
 * input common mode
@@ -44,7 +44,7 @@ foreach level 0.27 0.4 0.6
   op
   let idd = i(vsense) * 1e6
   let offset = (v(inp) - v(inn)) * 1e3
-  let active = v(xstart.active)
+  let active = v(active)
   echo "startup_active_v = $&active"
   if $level = 0.4
     echo "idd_ua = $&idd"

@@ -217,7 +217,7 @@ def mirror_deck(levels):
         "vholdd d 0 {bottom}",
         "vkey0 key0 0 {vdd}",
         "xcore vdd 0 vg vcas p n d key0 0 0 alfbiasref_core",
-        "xout vdd 0 vg vcas iout1 iout2 alfbiasref_outmirror",
+        "xout vdd 0 vg vcas iout1 iout2 0 vdd alfbiasref_outmirror",
         "vmeas1 iout1 l1 0",
         "xload1 l1 0 load_mirror",
         "vmeas2 iout2 l2 0",
@@ -276,7 +276,7 @@ def offset_deck(levels):
         "vbranch inn 0 {branch}",
         "einp inp 0 vol='v(inn) - (v(out) - v(vgl))'",
         "xamp vdd 0 inp inn out vgl x nbias xd alfbiasref_erramp",
-        "xstart vdd 0 out x inn nbias xd alfbiasref_startup",
+        "xstart vdd 0 out x inn nbias xd active activeb alfbiasref_startup",
         "",
         ".options method=gear",
         ".control",
@@ -287,7 +287,7 @@ def offset_deck(levels):
         for level, (gate, branch) in enumerate(points):
             lines += [f"alterparam gate={gate:.6f}", f"alterparam branch={branch:.6f}", "reset",
                       f"option temp={temp}", "op", f"echo @point {index} {level}",
-                      "let offset = v(inn) - v(inp)", "let active = v(xstart.active)",
+                      "let offset = v(inn) - v(inp)", "let active = v(active)",
                       "let thermometer = v(nthermometer)", "let balance = v(out) - v(vgl)",
                       "print offset active thermometer balance", "destroy all"]
     return lines + ["echo @done", ".endc", ".end"]
@@ -384,7 +384,7 @@ MISMATCH_GROUPS = {
     ),
     "pair": (
         ["xpair{n} vdd 0 gline cas{n} p{n} n{n} d{n} key0 key1 key2 alfbiasref_core",
-         "xcopy{n} vdd 0 gline cas{n} o1_{n} o2_{n} alfbiasref_outmirror",
+         "xcopy{n} vdd 0 gline cas{n} o1_{n} o2_{n} 0 vdd alfbiasref_outmirror",
          "vp{n} p{n} 0 0",
          "vn{n} n{n} 0 0",
          "vd{n} d{n} 0 0",

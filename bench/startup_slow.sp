@@ -30,7 +30,7 @@ xdut vdd 0 iout1 iout2 bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5 alfbiasref
 
 .control
 set num_threads=1
-save vmeas1#branch vdd xdut.xopen.xstart.active
+save vmeas1#branch vdd xdut.xopen.active
 set wr_singlescale
 op
 let ifinal = i(vmeas1)
@@ -39,7 +39,7 @@ echo "t_start = 1e-3"
 echo "t_watch = 0"
 tran 200n 1.06m
 wrdata startup.dat i(vmeas1)
-wrdata active.dat v(vdd) v(xdut.xopen.xstart.active)
+wrdata active.dat v(vdd) v(xdut.xopen.active)
 
 * input pair skewed by 3 mV each way, so a wrong-sign offset cannot park the loop.
 * the corner's own threshold shift lives in the same delvto, so the skew is added to it
@@ -52,7 +52,7 @@ let ifinal = i(vmeas1)
 echo "i_final_op_pos = $&ifinal"
 tran 200n 1.06m
 wrdata startup_pos.dat i(vmeas1)
-wrdata active_pos.dat v(vdd) v(xdut.xopen.xstart.active)
+wrdata active_pos.dat v(vdd) v(xdut.xopen.active)
 let skewed = $shift_held - 0.003
 alter @m.xdut.xopen.xamp.xmi1.msky130_fd_pr__pfet_01v8_lvt[delvto] = $&skewed
 op
@@ -60,7 +60,7 @@ let ifinal = i(vmeas1)
 echo "i_final_op_neg = $&ifinal"
 tran 200n 1.06m
 wrdata startup_neg.dat i(vmeas1)
-wrdata active_neg.dat v(vdd) v(xdut.xopen.xstart.active)
+wrdata active_neg.dat v(vdd) v(xdut.xopen.active)
 .endc
 
 .end

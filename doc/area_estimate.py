@@ -83,7 +83,8 @@ def main():
         "alfbiasref_outmirror": cell_area(os.path.join(ROOT, "build", "netlist", "alfbiasref_outmirror.spice")),
         "alfbiasref_trimres, R1A and R1B": {key: 2 * value for key, value in chain_area(*chain["r1"], units).items()},
         "alfbiasref_trimres, R2": chain_area(*chain["r2"], units),
-        "alfbiasref_trim_dec, quiet rail and pulls": cell_area(os.path.join(ROOT, "netlist", "alfbiasref_trim_dec.spice")),
+        "alfbiasref_quietrail": cell_area(os.path.join(ROOT, "build", "netlist", "alfbiasref_quietrail.spice")),
+        "alfbiasref_trim_dec, pin pulls": cell_area(os.path.join(ROOT, "netlist", "alfbiasref_trim_dec.spice")),
         "alfbiasref_trim_dec, logic": {"mos": DECODER_CORE[0] * DECODER_CORE[1], "resistor": 0.0, "mim": 0.0},
     }
     print("| Block | Transistors | Resistors | MIM capacitors | Total |")

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Datasheet curves from a finished sign-off run: python3 doc/plots.py [RUN_FOLDER [OUTPUT_FOLDER]]
 
-The PNGs in doc/ (iout_vs_temperature, startup, psr, loop_gain) are generated files. `make plots` draws
+The PNGs in doc/ (iout_vs_temperature, startup, psr, loop_gain, supply_step) are generated files. `make plots` draws
 them from build/signoff/alfbiasref, the folder that `signoff run signoff/alfbiasref.toml` leaves. Any
-folder from `signoff sim signoff/alfbiasref.toml trim startup psr stb --corner tt,ss_cold,ff_hot
+folder from `signoff sim signoff/alfbiasref.toml trim startup psr stb supplystep --corner tt,ss_cold,ff_hot
 --samples 0 --out DIR` serves as well."""
 import math
 import os
@@ -18,6 +18,7 @@ import numpy as np  # noqa: E402
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "bench"))
 from powerup import read_table  # noqa: E402
+from supplystep import SETTLED_SPAN, edges  # noqa: E402
 from trim import TC_TEMPERATURES  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -34,6 +35,8 @@ CODE_STYLES = {41: ("-", 1.2), 0: ("--", 0.7), 63: (":", 0.9)}
 STARTUP_SUPPLY = 1.62
 STARTUP_END = 60e-6
 STARTUP_LIMIT_US = 20.0
+STEP_WINDOW = (-0.5e-6, 5e-6)
+STEP_LIMITS = (5.0, 1.0)
 STARTUP_RUNS = (("", "pair as drawn", "-"), ("_pos", "pair skewed +3 mV", "--"), ("_neg", "pair skewed -3 mV", ":"))
 
 
@@ -173,12 +176,39 @@ def plot_loop(run):
     return figure, "loop_gain.png"
 
 
+def plot_supply_step(run):
+    figure, panels = plt.subplots(1, 2, sharey=True, figsize=SIZE, dpi=DPI)
+    for corner in CORNERS:
+        times, supply, current, _ = read_columns(os.path.join(run, "spec", "supplystep", corner, "supplystep.dat"), 4)
+        try:
+            starts = edges(list(times), list(supply))
+        except ValueError as error:
+            fail(f"{corner}: {error}")
+        ends = (starts[1], times[-1] + 1e-12)
+        for axes, start, end in zip(panels, starts, ends):
+            settled = current[(times >= end - SETTLED_SPAN) & (times < end)].mean()
+            shown = (times >= start + STEP_WINDOW[0]) & (times <= start + STEP_WINDOW[1])
+            axes.plot((times[shown] - start) * 1e6, (current[shown] / settled - 1) * 100, color=COLORS[corner],
+                      linewidth=0.9, label=corner)
+    for axes, title in zip(panels, ("supply up 0.18 V", "supply back down")):
+        for limit in STEP_LIMITS:
+            for sign in (1, -1):
+                axes.axhline(sign * limit, color="black", linewidth=0.5, linestyle=":" if limit < 2 else "--")
+        axes.set_title(title, fontsize=9)
+        axes.set_xlabel("time after the edge (us)")
+        axes.grid(True, alpha=0.3)
+    panels[0].set_ylabel("iout1 against settled (%)")
+    panels[0].set_ylim(-6, 6)
+    panels[0].legend(fontsize=7)
+    return figure, "supply_step.png"
+
+
 def main(arguments):
     run = arguments[0] if arguments else os.path.join("build", "signoff", "alfbiasref")
     folder = arguments[1] if len(arguments) > 1 else HERE
 
     # every input is read before the first file is replaced
-    figures = [plot(run) for plot in (plot_temperature, plot_startup, plot_psr, plot_loop)]
+    figures = [plot(run) for plot in (plot_temperature, plot_startup, plot_psr, plot_loop, plot_supply_step)]
     for figure, name in figures:
         figure.tight_layout()
         figure.savefig(os.path.join(folder, name))

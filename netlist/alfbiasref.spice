@@ -14,13 +14,14 @@
 
 * trim decode and pin pulls
 xdec vdd vss bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5 key0 key1 key2
-+ magb0 magb1 magb2 magb3 magb4 magb5 magq0 magq1 magq2 magq3 magq4 magq5 alfbiasref_trim_dec
++ magb0 magb1 magb2 magb3 magb4 magb5 magq0 magq1 magq2 magq3 magq4 magq5 vddq alfbiasref_trim_dec
+xrail vdd vss vddq activeb alfbiasref_quietrail
 
 * blocks
 xcore vdd vss vg vcas vp vn vd key0 key1 key2 alfbiasref_core
 xamp vdd vss vn vp vga vgc x nbias xd alfbiasref_erramp
-xstart vdd vss vg x vp nbias xd alfbiasref_startup
-xout vdd vss vg vcas iout1 iout2 alfbiasref_outmirror
+xstart vdd vss vg x vp nbias xd active activeb alfbiasref_startup
+xout vdd vss vg vcas iout1 iout2 active activeb alfbiasref_outmirror
 
 * trim chains, one shared code
 xr1a vp vss vss magb0 magb1 magb2 magb3 magb4 magb5 alfbiasref_trimres w={r1_w} l={r1_l} wsw={r1_wsw}

@@ -9,7 +9,7 @@ SPEC = importlib.util.spec_from_file_location("plots", os.path.join(ROOT, "doc",
 plots = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(plots)
 
-NAMES = ("iout_vs_temperature.png", "startup.png", "psr.png", "loop_gain.png")
+NAMES = ("iout_vs_temperature.png", "startup.png", "psr.png", "loop_gain.png", "supply_step.png")
 
 
 def write(path, *columns):
@@ -38,6 +38,11 @@ def fake_run(run):
         for tag, _, _ in plots.STARTUP_RUNS:
             write(os.path.join(folder, f"startup{tag}.dat"), times, current)
             write(os.path.join(folder, f"active{tag}.dat"), times, supply, supply)
+
+        times = np.arange(0, 42e-6, 5e-9)
+        supply = 1.8 + 0.18 * (np.clip((times - 2e-6) / 1e-9, 0, 1) - np.clip((times - 22e-6) / 1e-9, 0, 1))
+        current = 2e-6 * (1 + 0.01 * np.exp(-np.abs(times - 2e-6) / 1e-6) * (times > 2e-6))
+        write(os.path.join(run, "spec", "supplystep", corner, "supplystep.dat"), times, supply, current, current)
 
         for code in plots.CODES:
             frequencies = sweep(*plots.PSR_SWEEP)

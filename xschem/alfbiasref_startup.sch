@@ -11,6 +11,8 @@ C {iopin.sym} -400 120 0 0 {name=p4 lab=x}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=vp}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=nbias}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=xd}
+C {iopin.sym} -400 280 0 0 {name=p8 lab=active}
+C {iopin.sym} -400 320 0 0 {name=p9 lab=activeb}
 T {release sense} -40 -200 0 0 0.3 0.3 {}
 T {a 0.16 uA pull-up, with 0.31 uA more while active (tt), against an lvt replica on vp.} -40 -170 0 0 0.2 0.2 {}
 T {The replica path also waits for nbias, so the amplifier is biased before it takes over.} -40 -150 0 0 0.2 0.2 {}
@@ -37,10 +39,16 @@ C {lab_pin.sym} 600 30 0 1 {name=l14 sig_type=std_logic lab=active}
 T {sets active during a fast supply ramp} 660 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MR L=0.6 W=80 nf=16 model=nfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l15 sig_type=std_logic lab=active}
-C {lab_pin.sym} -20 300 0 0 {name=l16 sig_type=std_logic lab=vp}
+C {lab_pin.sym} -20 300 0 0 {name=l16 sig_type=std_logic lab=vpr}
 C {lab_pin.sym} 20 330 0 1 {name=l17 sig_type=std_logic lab=rg}
 C {lab_pin.sym} 20 300 0 1 {name=l18 sig_type=std_logic lab=vss}
 T {replica, gate on vp only} 60 290 0 0 0.2 0.2 {}
+T {gate through 0.93 Mohm: active carries the supply's fast edges from CA, and in triode the replica's
+channel couples them into vp, where DT0 rectifies them. The gate draws nothing at dc} -300 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -200 620 0 0 {name=RR[2:0] W=0.35 L=333 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -200 590 0 1 {name=l17 lab=vp,r[1:0]}
+C {lab_pin.sym} -200 650 0 1 {name=l18 lab=r[1:0],vpr}
+C {lab_pin.sym} -220 620 0 0 {name=l19 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 450 0 0 {name=MRG L=0.5 W=8 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 20 420 0 1 {name=l19 sig_type=std_logic lab=rg}
 C {lab_pin.sym} -20 450 0 0 {name=l20 sig_type=std_logic lab=nbias}

@@ -1,0 +1,29 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {ports} -40 -460 0 0 0.4 0.4 {}
+C {iopin.sym} 0 -400 0 0 {name=p1 lab=vdd}
+C {iopin.sym} 0 -380 0 0 {name=p2 lab=vss}
+C {iopin.sym} 0 -360 0 0 {name=p3 lab=vddq}
+C {iopin.sym} 0 -340 0 0 {name=p4 lab=activeb}
+
+T {supply of R2's gate buffers. The on switches' 1 pF of gate drives C dV/dt into the R2 chain
+as the rail moves, so the rail follows vdd with 30 us: a 0.18 V step then injects 6 nA} 200 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 300 -400 0 0 {name=RQ[9:0] W=0.35 L=323 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 300 -430 0 1 {name=l11 lab=vdd,q[8:0]}
+C {lab_pin.sym} 300 -370 0 1 {name=l12 lab=q[8:0],vddq}
+C {lab_pin.sym} 280 -400 0 0 {name=l13 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -400 0 0 {name=CQ model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {lab_pin.sym} 500 -430 0 1 {name=l21 lab=vddq}
+C {lab_pin.sym} 500 -370 0 1 {name=l22 lab=vss}
+
+T {the rail is charged through this switch while the start-up acts, so the 30 us time constant
+never enters a power-up} 700 -480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=MQ L=0.5 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -430 0 1 {name=l31 lab=vdd}
+C {lab_pin.sym} 780 -400 0 0 {name=l32 lab=activeb}
+C {lab_pin.sym} 820 -370 0 1 {name=l33 lab=vddq}
+C {lab_pin.sym} 820 -400 0 1 {name=l34 lab=vdd}
