@@ -5,7 +5,9 @@ The design was reviewed before design work by reviewers who had no part in it, w
 calculation from the requirements and the design documents (cases R1 to R10). A second pass added
 S1 and S2. The first cut was then read and run (cases C1 to C11), and the revised amplifier and
 start-up were reviewed by hand before they were built (cases A1 to A5). The model's error budget
-added M1. The table keeps each
+added M1. The signed-off design was then read and run again (cases V1 to V14), and the revision
+that answers it was reviewed by hand before it was built (cases W1 to W4); the rows below hold the
+cases that the output stage answers. The table keeps each
 fault with its failing case, its fix and the run that covers it. The last column says whether that
 run met, missed or did not judge the case. Unless it names another run, "sign-off run" means
 ``signoff run`` of both configurations at commit 41f729c, with the core extracted.
@@ -244,3 +246,57 @@ run met, missed or did not judge the case. Unless it names another run, "sign-of
      - Model bench figures copy_sigma_pct and trimmed_worst_pct in the sign-off run (no row).
        ``make mismatch`` at commit 4fddfed: both outputs within 1.979 to 2.023 uA after trim over
        30 samples at tt.
+   * - V1
+     - The output copies (W 16, L 8 um) differ from the mean of both by 0.43 % one sigma, which the
+       trim cannot remove. With half a step and the supply the trimmed worst case at 27 C is
+       1.97 % at ss_cold against 2 %.
+     - Major
+     - Copies at four times the area at the same W/L (W 32, L 16 um), behind the output filter so
+       vg does not carry their gate capacitance.
+     - Model bench copy_sigma_pct 0.25 to 0.34 % and trimmed_worst_pct 1.28 to 1.67 % in the
+       sign-off run of FINALRUN (no row yet; the 1.5 % row comes with the model's corrected
+       budget). ``make mismatch`` of 0b5993d: both trimmed outputs on 30 samples at tt (long-run
+       record).
+   * - V5
+     - A 0.18 V supply step in 1 ns moves the output by +14 and -13 % at tt for about 50 ns and
+       leaves a -1.3 % tail for 3 us. A 100 mV, 20 MHz aggressor shifts the average by -0.18 to
+       -0.37 %. The tail comes from R2's gates on a 3 us quiet rail.
+     - Major
+     - Output filter near 100 kHz, 1 pF on each output against the cascode's junction and overlap
+       coupling, R2's gate rail at 30 us with a switch that charges it while the start-up acts, and
+       the start-up replica's gate fed through 0.93 Mohm so the active node's edges do not reach
+       vp.
+     - Rows supplystep_peak (at most 5 %), supplystep_settle (at most 2 us), aggressor_shift (at
+       most 0.1 %) and aggressor_ripple (at most 1 %): met in the sign-off run of FINALRUN.
+   * - V6
+     - The output noise from 1 kHz to 1 MHz is 0.127 % rms at tt and 0.133 % at ff_hot against the
+       0.1 % stretch row, flat to the loop's 300 kHz crossover and mostly the amplifier's.
+     - Minor (stretch)
+     - The output filter cuts the amplifier's and core's noise above its corner. Its resistor's own
+       noise is in the .noise estimate.
+     - Row noise_stretch: met in the sign-off run of FINALRUN.
+   * - W1
+     - A 40 kHz output filter settles in 17 to 18 us after a release at 51 % of the final current,
+       which comes 3 to 6 us after the ramp starts: 20 to 24 us against 20 us.
+     - Major
+     - Corner near 100 kHz (98 kHz at ss_cold with high passives, 1.62 us), bypassed while the
+       start-up acts. The budget, release time plus 4.2 time constants, is in the design notes
+       (19.2 us at ss_cold).
+     - Row startup_fast: met in the sign-off run of FINALRUN. ``make mismatch`` of 0b5993d at
+       ss_cold and ff_hot (long-run record).
+   * - W2
+     - A power-down hold device on the filter node leaking 1 nA at ff_hot moves the copies' gate by
+       0.70 mV through the filter resistor, 0.8 % of the output at 110 C alone.
+     - Major
+     - No device on the filter node but the resistor, its bypass and the copies' gates. The
+       bypass's leak moves the node by 3.8 nV at ff_hot (operating point of 0b5993d).
+     - Row tc_trimmed at ff_hot: met in the sign-off run of FINALRUN.
+   * - W3
+     - Four-times copies drawn in 8 um fingers take another pfet_01v8 bin than P1/P2's 4 um
+       fingers, a ratio error of up to 10 % at 27 C and about 180 ppm/C over temperature.
+     - Major
+     - Every mirror device on vg or vf in 4 um fingers with a length in the 8 to 20.2 um bin. A
+       stack of P1's finger was tried and dropped (design notes): it drifts by 2.3 % over
+       temperature even with its own well.
+     - ``tests/test_mirror_bins.py`` on the netlists, in ``make test``; row tc_trimmed at every
+       corner: met in the sign-off run of FINALRUN.

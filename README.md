@@ -34,10 +34,11 @@ start-up keeps the loop away from its false operating point.
 |---|---|---|
 | `alfbiasref_core` | xschem, drawn | P1/P2 cascoded pair with dummies, DT0 with seven parallel switches, ten bank units with their keying switches, four dummies; drawn by `layout/alfbiasref_core.tcl` (see `doc/core_layout.md`) |
 | `alfbiasref_erramp` | xschem | lvt PMOS input pair folded into NMOS cascodes, lvt PMOS common-source second stage, 5 pF Miller capacitor with a 600-square nulling resistor, 5 pF from the gate line to vdd; every bias from its own degenerated lvt copy of vg |
-| `alfbiasref_startup` | xschem | lvt replica on vp against a hysteretic pull-up; while it acts it holds x at the load-diode level and pulls vg down through a mirror that fades as the branch current comes up |
+| `alfbiasref_startup` | xschem | lvt replica on vp (gate through 0.93 Mohm) against a hysteretic pull-up; while it acts it holds x at the load-diode level and pulls vg down through a mirror that fades as the branch current comes up |
 | `alfbiasref_trimres` | xschem (typed out by `xschem/alfbiasref_trimres.py`) | a fixed part of 78 res_high_po units and binary segments of 32 to 1 units, each bypassed by a switch sized with its segment |
-| `alfbiasref_outmirror` | xschem | two cascoded copies of the P1/P2 unit and the vcas bias |
-| `alfbiasref_trim_dec` | SPICE, sky130_fd_sc_hd, and SystemVerilog | thermometer bank decode, magnitude buffers, the quiet rail for R2's gates, weak pulls to the nominal code; `rtl/alfbiasref_trim_dec.sv` describes the logic, `make equiv` proves the cells equal to it, and `flow/` takes it through the OpenROAD flow (see `doc/logic.md` and `doc/flow.md`) |
+| `alfbiasref_outmirror` | xschem | two cascoded copies at four times the P1/P2 area in the same model bin, fed from vg through a 100 kHz gate filter that a switch bypasses while the start-up acts, 1 pF on each output, and the vcas bias |
+| `alfbiasref_quietrail` | xschem | supply of R2's gate buffers: 3 Mohm of res_high_po and 10 pF of MIM (30 us), charged through a switch while the start-up acts |
+| `alfbiasref_trim_dec` | SPICE, sky130_fd_sc_hd, and SystemVerilog | thermometer bank decode, magnitude buffers (R2's on the quiet rail), weak pulls to the nominal code; `rtl/alfbiasref_trim_dec.sv` describes the logic, `make equiv` proves the cells equal to it, and `flow/` takes it through the OpenROAD flow (see `doc/logic.md` and `doc/flow.md`) |
 | `alfbiasref_open`, `alfbiasref` | SPICE | the top with the amplifier output (vga), the gate line (vg) and the amplifier's copy line (vgc) as ports, and the top that joins them; deep-n-well junctions |
 
 ## Ports
@@ -144,13 +145,15 @@ python3 -m pip install -r requirements.txt
 make sim
 ```
 
-The test command, which CI runs through `.ci/run`:
+The test command:
 
 ```
 make test
 ```
 
-It builds every netlist and the core's layout from source, runs the tests of the project's own
+CI (`.ci/run`) runs the set-up, the main job and the test command in a fresh clone. `make sim`
+builds the netlists and the core's layout before it simulates. The test command builds every
+netlist and the core's layout from source, runs the tests of the project's own
 measurement code and the model, runs ngspice's model parameter check at every corner and crossing
 (`make modelcheck`), proves the decoder's cell netlist equivalent to its RTL (`make equiv`), and then
 `signoff run` on every configuration in `signoff/`.

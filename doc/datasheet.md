@@ -4,7 +4,8 @@ alfbiasref sources two copies of a 2.00 uA reference current into the mirror inp
 on a SKY130 processor die. The current is the sum of a CTAT part, the DTMOS voltage across R1, and a
 PTAT part, the difference of two DTMOS voltages across R2. An error amplifier holds the two branches
 at one voltage, a current-sensing start-up keeps the loop off its zero-current state, and a cascoded
-PMOS mirror gives the two outputs. A two-bit bank code sets the slope and a six-bit magnitude code
+PMOS mirror gives the two outputs. The mirror's gates are fed through a 100 kHz low-pass to vdd, so
+the supply's fast edges and the loop's noise above that corner stay off the outputs. A two-bit bank code sets the slope and a six-bit magnitude code
 sets the current after manufacture. Both codes are static pins.
 
 Every figure below comes from `make test` at commit 41f729c (one `signoff run` of each configuration,
@@ -47,8 +48,9 @@ ff_hot (1.98 V, 110 C, low).
 | magnitude | mag5 to mag0 | 0 to 63, open reads 41 | all three resistors are (141 - code) units; a higher code gives more current |
 
 The decoder turns the bank code into three thermometer keys (key0 = bank0 or bank1, key1 = bank1,
-key2 = bank0 and bank1) and buffers each magnitude bit twice, once for the R1 chains and once from a
-quiet rail for R2. Each pin has a weak pull to the open-pin code.
+key2 = bank0 and bank1) and buffers each magnitude bit twice, once for the R1 chains and once for R2 on a
+quiet rail that follows vdd with a 30 us time constant (charged at once while the start-up acts), so
+that a supply step does not drive R2's switch gates into the chain. Each pin has a weak pull to the open-pin code.
 
 The trim search runs at 1.8 V on the mean of the two outputs. It measures each bank code at
 magnitude 41, estimates that bank's magnitude code for 2.00 uA, takes the chord of each bank between

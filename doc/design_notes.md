@@ -39,3 +39,37 @@ before the cells were entered in xschem; the sign-off figures of the final cells
 | The amplifier's input offset had a sigma of 2.57 mV over 30 mismatch samples at tt (commit e505551), against 0.85 mV for the first cut, and the untrimmed spread a sigma of 2.8 % (sign-off run of e505551). | The revised first stage runs its load at the input pair's current (0.7 uA) with lvt devices of 32 um2, whose mismatch reaches the input almost one for one (0.79 mV per mV). | Load of W 12, L 6 um, the output device's W/L at 2.25 times its area: 1.98 mV and a spread sigma of 2.2 % (commit 4fddfed), at a cost of 1.7 degrees of phase margin and 1.3 us of ss_cold start-up. See the amplifier notes. |
 | At commit 69f2622 the brown-out run at tt never finished: ngspice stopped advancing in the first microsecond of the dip to 0.5 V. | Trim switches of 108 and 690 um, whose finger counts differ from those before, put ngspice's transient into a loop that neither converged nor failed. With 104 and 672 um the same deck runs in 30 s. | Switch widths 104 and 672 um (0.48 % on-resistance at ff, 110 C and 1.62 V). The hang was not traced to a model cause, so a time-out of a start-up or brown-out run must be read as a simulator hang first. |
 | The model's planted fault, R2's unit length typed as 2.51 um for 5.21 um, passed model_agreement (0.078 % at tt, model bench on a patched copy of the working tree that became b063cb2). | The model takes R2 from a simulation of the same wrong netlist, so it follows the slip and still agrees with the circuit. | A project row on a model figure, model_tc (the model's own TC at the codes it picks, at most 150 ppm/C), catches it at 578 to 631 ppm/C (sign-off run of 41f729c). |
+
+## Output stage and supply edges
+
+The output copies are 32 um by 16 um in eight 4 um fingers, four times the area of P1/P2 at the
+same W/L. The kit bins pfet_01v8 by length from 8 to 20.2 um and by finger width from 3 to 5 um, so
+P1/P2 (16 by 8 um in 4 um fingers) and the copies share one model bin (`tests/test_mirror_bins.py`
+reads the bins from the kit and checks every pfet_01v8 on vg or vf). The copies' gates are fed from
+vg through 280 um of 0.35 um res_high_po (about 260 kohm). With the copies' own gate capacitance to
+vdd the corner is 111 kHz at tt, 98 kHz at ss_cold and 127 kHz at ff_hot (time constants 1.44, 1.62
+and 1.25 us; an ac run of the output mirror alone with its own cascode bias at 2 uA, commit
+0b5993d). A transmission gate on the start-up's active and activeb nodes bypasses the resistor
+while the start-up acts, so the filter node holds vg's level at release. The filter is outside the
+loop and carries no dc current. At ff_hot the filter node sits 3.8 nV below vg in the operating
+point, so the bypass's leak moves the output by under 1e-6 %.
+
+The start-up budget is the release time plus the filter's settling from the release level to 1 %,
+at most 4.2 time constants from 51 % of the final current. At ss_cold with high passives the
+release comes at 12.4 us after the start of the 1 us ramp and 4.2 time constants are 6.8 us, so the
+budget is 19.2 us against 20 us. The start-up bench reads 18.0 to 18.1 us there, because the release
+comes above 51 % (schematic run of commit 0b5993d). The margin is thin until the start-up's dead
+time (the current stays at zero for 7 us at ss_cold) is removed.
+
+The rows below were met while this stage was built. Their figures come from scratch copies of the
+bench decks, run by hand on the netlists of the run folders with single cells patched, unless a row
+names a signoff run.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Copies drawn as stacks of P1's finger (two 32 by 8 um devices in series, the lower one in its own well) gave 1.074, 1.060 and 1.050 times P1's current at -20, 27 and 110 C at tt, about 180 ppm/C of box error. With the lower device's well on vdd the ratio ran 0.992 to 0.975. | The series pair is not the 16 um device that the square law makes of it in this model: the upper device runs in triode at low drain voltage, where the kit's threshold and mobility terms differ from those of a saturated 8 um device. | One 32 by 16 um device in 4 um fingers, which shares P1/P2's bin: 0.9994, 1.0000 and 1.0008 of P1 over the same temperatures (about 11 ppm/C). |
+| With the filter in place the supply-step bench still read 13.9 % and 13.4 % for about 20 ns after each 1 ns edge at tt. | The edge reaches the output through the cascode's drain junction to its n-well and its overlap to vcas, both tied to nodes that follow vdd, about 1.4 fC for a 0.18 V step, straight into the load's gate. | A 22 by 22 um MIM capacitor (1 pF) from each output to vss takes the charge, so the load's gate moves under 2 mV. The bench then read 1.06 % at tt and 1.83 % at ss_cold. |
+| After the fast edge, the output held +0.9 % and swung to -0.9 % over 5 us at tt (the -1.3 % tail of the design review's run, now filtered). | R2's switch gates hang on a 3 us quiet rail, so the rail's slope drives 60 nA of gate current into the R2 chain for several microseconds. | The rail is its own cell, `alfbiasref_quietrail`: 10 x 323 um of res_high_po (3.0 Mohm) and 10 pF of MIM, 30 us, so a 0.18 V step drives 6 nA. A PMOS on activeb charges it while the start-up acts, so the 30 us never enters a power-up (without it the 1 us ramp took 59.6 us at ss_cold). The tail is then 0.15 %. |
+| The aggressor shifted the average output by -0.24 % at tt, with vp and vn carrying 20 and 16 mV peak to peak at 20 MHz. | The start-up's active node carries the supply edges from its 10 x 10 um MIM capacitor to vdd, and the lvt replica, in triode with its drain on that node, couples them into vp through its channel. DT0's exponential characteristic rectifies the ripple on vp, which vd, behind R2, does not see. With the capacitor moved to vss (a diagnostic run, not a design) the shift was 0.006 %. | The replica's gate is fed from vp through 3 x 333 um of res_high_po (0.93 Mohm), which the gate's dc current cannot load. vp then carries 4.2 mV and the shift is 0.024 % at tt and 0.046 % at ss_cold. |
+| The brown-out bench at tt stopped advancing at 40.925 us (time step 2.5e-20 s, "trouble with node bank1"), while ss_cold and ff_hot ran. With the rail's charge switch held off, or with trapezoidal integration, the same deck ran in 7 to 18 s. Larger or longer switches, another body tie, a discharge diode, an inverter on the rail, trtol, gmin and itl4 all left the stall. | During the dip the rail stays near 1.4 V while the pins fall to 0.6 V, so R2's gate buffers flip. A trapezoidal run of the same dip shows a smooth transition with no oscillation, so the stall is gear integration's, not the circuit's. | The brown-out bench integrates with `method=trap`. Its figures read no source current, so the ringing that gear avoids elsewhere does not enter them. It reads 6.3 to 6.4 us at the three corners. |
+| ngspice's model check warned that Pdibl2 is negative for the bypass NMOS (W 0.5, L 0.5 um) at ff and 110 C. | That size falls in a bin whose parameters are invalid at that corner. | L 1 um, as the start-up's brake switches. `make modelcheck` then reads 0 own messages at all seven corners. |

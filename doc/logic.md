@@ -1,6 +1,6 @@
 # Trim decoder logic
 
-The trim decoder (`alfbiasref_trim_dec`) turns the two bank pins into the thermometer keys of the DTMOS bank and buffers the six magnitude pins twice, once for the R1 chain switches (magb) and once from the quiet rail for the R2 chain switches (magq). Its RTL is `rtl/alfbiasref_trim_dec.sv`. The circuit benches simulate `netlist/alfbiasref_trim_dec.spice`, which holds the same logic as sky130_fd_sc_hd cells together with the quiet rail and the weak pin pulls.
+The trim decoder (`alfbiasref_trim_dec`) turns the two bank pins into the thermometer keys of the DTMOS bank and buffers the six magnitude pins twice, once for the R1 chain switches (magb) and once from the quiet rail (vddq, a supply port of the cell that `alfbiasref_quietrail` feeds) for the R2 chain switches (magq). Its RTL is `rtl/alfbiasref_trim_dec.sv`. The circuit benches simulate `netlist/alfbiasref_trim_dec.spice`, which holds the same logic as sky130_fd_sc_hd cells together with the weak pin pulls.
 
 ## Truth table
 
@@ -43,7 +43,7 @@ The planted fault `swapped_bank_keys` (`tests/faults/swapped_bank_keys.patch`) s
 
 `tb/trim_dec_equiv.py` reads the logic cells of `netlist/alfbiasref_trim_dec.spice`, writes them as a structural Verilog netlist (`build/equiv/alfbiasref_trim_dec.v`) and has Yosys prove it equivalent to the RTL with a miter and `sat -verify -prove-asserts`, using the PDK's functional cell models.
 
-Pin order comes from each cell's subckt line in the PDK's SPICE library, and pin direction from its Verilog model. Power pins must sit on vdd or vddq (VPWR, VPB) and on vss (VGND, VNB). Only the quiet rail resistor and capacitor (xrquiet, xcquiet) and the pull transistors (xpull_*) are skipped, and any other line, a net with two drivers or a port that reaches no cell stops the script. The miter must contain no unflattened cell, and anything but a successful proof fails.
+Pin order comes from each cell's subckt line in the PDK's SPICE library, and pin direction from its Verilog model. Power pins must sit on vdd or vddq (VPWR, VPB) and on vss (VGND, VNB). Only the pull transistors (xpull_*) and a quiet rail resistor and capacitor inside the cell (xrquiet, xcquiet, which the cell held before the rail became its own cell and the test cases still hold) are skipped, and any other line, a net with two drivers or a port that reaches no cell stops the script. The miter must contain no unflattened cell, and anything but a successful proof fails.
 
 ## Running
 
