@@ -27,10 +27,8 @@ xload2 load2 0 load_mirror
 
 xdut vdd 0 iout1 iout2 bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5 alfbiasref
 
-* trapezoidal: with gear, ngspice stalls at tt near 40.92 us, where R2's gate buffers on the
-* quiet rail flip as the pins fall below half the rail, with its time step at 1e-20 s. no figure
-* here reads a source current, so the ringing that gear avoids elsewhere does not matter
-.options method=trap
+* gear: trapezoidal integration rings in the source currents of this quiet circuit
+.options method=gear
 
 .control
 set num_threads=1

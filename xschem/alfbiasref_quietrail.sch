@@ -27,3 +27,11 @@ C {lab_pin.sym} 820 -430 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 780 -400 0 0 {name=l32 lab=activeb}
 C {lab_pin.sym} 820 -370 0 1 {name=l33 lab=vddq}
 C {lab_pin.sym} 820 -400 0 1 {name=l34 lab=vdd}
+
+T {in a supply dip the rail follows vdd down to one lvt threshold above it, so R2's buffers keep
+their code and the rail is near vdd when the supply returns. Off in operation and on a 0.18 V step} 1100 -480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -400 0 0 {name=MQD L=0.5 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 -430 0 1 {name=l41 lab=vddq}
+C {lab_pin.sym} 1180 -400 0 0 {name=l42 lab=vdd}
+C {lab_pin.sym} 1220 -370 0 1 {name=l43 lab=vdd}
+C {lab_pin.sym} 1220 -400 0 1 {name=l44 lab=vddq}

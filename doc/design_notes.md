@@ -71,5 +71,5 @@ names a signoff run.
 | With the filter in place the supply-step bench still read 13.9 % and 13.4 % for about 20 ns after each 1 ns edge at tt. | The edge reaches the output through the cascode's drain junction to its n-well and its overlap to vcas, both tied to nodes that follow vdd, about 1.4 fC for a 0.18 V step, straight into the load's gate. | A 22 by 22 um MIM capacitor (1 pF) from each output to vss takes the charge, so the load's gate moves under 2 mV. The bench then read 1.06 % at tt and 1.83 % at ss_cold. |
 | After the fast edge, the output held +0.9 % and swung to -0.9 % over 5 us at tt (the -1.3 % tail of the design review's run, now filtered). | R2's switch gates hang on a 3 us quiet rail, so the rail's slope drives 60 nA of gate current into the R2 chain for several microseconds. | The rail is its own cell, `alfbiasref_quietrail`: 10 x 323 um of res_high_po (3.0 Mohm) and 10 pF of MIM, 30 us, so a 0.18 V step drives 6 nA. A PMOS on activeb charges it while the start-up acts, so the 30 us never enters a power-up (without it the 1 us ramp took 59.6 us at ss_cold). The tail is then 0.15 %. |
 | The aggressor shifted the average output by -0.24 % at tt, with vp and vn carrying 20 and 16 mV peak to peak at 20 MHz. | The start-up's active node carries the supply edges from its 10 x 10 um MIM capacitor to vdd, and the lvt replica, in triode with its drain on that node, couples them into vp through its channel. DT0's exponential characteristic rectifies the ripple on vp, which vd, behind R2, does not see. With the capacitor moved to vss (a diagnostic run, not a design) the shift was 0.006 %. | The replica's gate is fed from vp through 3 x 333 um of res_high_po (0.93 Mohm), which the gate's dc current cannot load. vp then carries 4.2 mV and the shift is 0.024 % at tt and 0.046 % at ss_cold. |
-| The brown-out bench at tt stopped advancing at 40.925 us (time step 2.5e-20 s, "trouble with node bank1"), while ss_cold and ff_hot ran. With the rail's charge switch held off, or with trapezoidal integration, the same deck ran in 7 to 18 s. Larger or longer switches, another body tie, a discharge diode, an inverter on the rail, trtol, gmin and itl4 all left the stall. | During the dip the rail stays near 1.4 V while the pins fall to 0.6 V, so R2's gate buffers flip. A trapezoidal run of the same dip shows a smooth transition with no oscillation, so the stall is gear integration's, not the circuit's. | The brown-out bench integrates with `method=trap`. Its figures read no source current, so the ringing that gear avoids elsewhere does not enter them. It reads 6.3 to 6.4 us at the three corners. |
+| The brown-out bench at tt stopped advancing at 40.925 us (time step 2.5e-20 s, "trouble with node bank1"), while ss_cold and ff_hot ran. With the rail's charge switch held off the deck ran, but the restart then took 13 to 15 us because the rail came back with its 30 us. Larger or longer switches, another body tie, an NMOS discharge diode, an inverter on the rail, trtol, gmin, itl4, trapezoidal integration and rshunt each ran at some sizes and stalled at others. | During the dip the rail stayed near 1.4 V while vdd and the pins fell to 0.6 V, so R2's gate buffers on the rail flipped while the decoder's other cells, at 0.6 V, held their internal nodes by little more than leakage. | An lvt PMOS (W 2, L 0.5 um, its well on the rail) from the rail to vdd, gated by vdd, lets the rail follow vdd down to one lvt threshold above it. The buffers then keep their code through the dip and the rail is near vdd when the supply returns. The brown-out bench runs with gear at every corner and at widths of 2, 4 and 8 um (5.3 to 8.1 us); a 1 um by 1 um device stalled again at tt. The device is off in operation and on the 0.18 V step (supplystep figures unchanged to 0.02 %). |
 | ngspice's model check warned that Pdibl2 is negative for the bypass NMOS (W 0.5, L 0.5 um) at ff and 110 C. | That size falls in a bin whose parameters are invalid at that corner. | L 1 um, as the start-up's brake switches. `make modelcheck` then reads 0 own messages at all seven corners. |
