@@ -9,14 +9,14 @@ that of 4fddfed.
 
 ## make crossings
 
-`make crossings` of commit 0b5993d, about 7 min with two runs at a time (beside a `make mismatch`
+`make crossings` of commit 2119e9b, about 7 min with two runs at a time (beside a `make mismatch`
 run). It runs each block's shortest bench once at the four crossing corners of `long/crossings.toml`:
 ss at -20 C and 1.98 V with high resistors and capacitors (ss_cold_high_supply), ff at 110 C and
 1.62 V with low ones (ff_hot_low_supply), ss at -20 C and 1.62 V with low ones
 (ss_cold_low_passives), and ff at 110 C and 1.98 V with high ones (ff_hot_high_passives). The
 start-up rows run at 1.62 V, as the locked rows do, and function_cold_high_supply adds a function run
 at 1.98 V at each corner. The supply-step and aggressor benches joined the list with the output
-filter.
+filter. The run of 0b5993d, before the rail's clamp, gave the same figures to 0.01 us and 0.01 %.
 
 | Row | Limit | Worst over the four crossings | Where | Status |
 |---|---|---|---|---|
@@ -29,7 +29,7 @@ filter.
 | gain_margin | at least 10 dB | 11.3 dB | ss_cold_high_supply | met |
 | loop_crossings | exactly 1 | 1 | every crossing | met |
 | copy_loop_gain | at most 0.3 | 0.113 | ff_hot_low_supply | met |
-| startup_fast | at most 20 us | 18.26 us | ff_hot_high_passives | met |
+| startup_fast | at most 20 us | 18.25 us | ff_hot_high_passives | met |
 | startup_slow | at most 20 us, no stall | 0 us | every crossing | met |
 | startup_peak, startup_slow_peak | at most 1.5 | 1.003, 1.168 | ff_hot_low_supply, ss_cold_low_passives | met |
 | startup_releases, startup_slow_releases | exactly 1 | 1 | every crossing | met |
@@ -47,79 +47,89 @@ The make target exits 1 because `signoff sim` also applies function_typical, a r
 corner alone (1.7 to 2.3 uA), to the crossing corners, where the untrimmed current reads 1.694 to
 2.439 uA. The corners' own window, function_corners, holds there.
 
-The slowest power-up is now at ff with high passives (18.26 us), where the output filter's resistor
+The slowest power-up is now at ff with high passives (18.25 us), where the output filter's resistor
 is high. The brown-out bench is not part of the target.
 
 ## make mismatch
 
-`make mismatch` of commit 0b5993d (the target's command run with five runs at a time instead of four),
-about 30 min beside a `make crossings` run. The start-up benches run at ss_cold and ff_hot on 30
+`make mismatch` of commit 2119e9b (the target's command run with five runs at a time instead of four),
+about 40 min beside a `make crossings` run. The start-up benches run at ss_cold and ff_hot on 30
 mismatch samples, each sample from a power-up transient, three times: with the input pair as drawn
 and skewed 3 mV each way. The trim chain bench and the whole trim search run at tt on 30 samples.
-The rows without a sample count run once at each corner as in CI. The target exits 1 because one row
-is missed.
+The rows without a sample count run once at each corner as in CI, and all of them are met.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| startup_fast_mismatch, 1 us ramp to 1.62 V | at most 20 us | 11.65 to 20.003 us over 180 runs; ss_cold 17.08 to 20.003, ff_hot 11.65 to 12.49 | missed in 1 of 180 runs (ss_cold, sample 25, pair skewed -3 mV) |
-| startup_peak_mismatch | at most 1.5 | 1.000 to 1.005 | met |
+| startup_fast_mismatch, 1 us ramp to 1.62 V | at most 20 us | 11.59 to 18.77 us over 180 runs; ss_cold 16.61 to 18.77, ff_hot 11.59 to 12.48 | met |
+| startup_peak_mismatch | at most 1.5 | 1.000 to 1.004 | met |
 | startup_releases_mismatch | exactly 1 | 1 in every run | met |
 | startup_slow_mismatch, 1 ms ramp to 1.62 V | at most 20 us, no stall | 0 us in every run, no stall | met |
-| startup_slow_peak_mismatch | at most 1.5 | 1.00 to 1.30 | met |
+| startup_slow_peak_mismatch | at most 1.5 | 1.00 to 1.34 | met |
 | startup_slow_releases_mismatch | exactly 1 | 1 in every run | met |
 | trimres_step_mismatch, largest conductance step of one chain | at most 1.4 % | 1.263 to 1.299 % | met |
 | trimres_monotonic_mismatch | every code step raises the conductance | monotonic in all 30 samples | met |
-| iout_trimmed_mismatch, both outputs | 1.96 to 2.04 uA | 1.985 to 2.016 uA | met |
-| tc_trimmed_mismatch | at most 150 ppm/C | 35.1 to 70.5 ppm/C | met |
-| trim_step_mismatch, largest step of output 1's current | at most 1.4 % | 1.349 to 1.387 % | met |
+| iout_trimmed_mismatch, both outputs | 1.96 to 2.04 uA | 1.984 to 2.016 uA | met |
+| tc_trimmed_mismatch | at most 150 ppm/C | 38.6 to 74.5 ppm/C | met |
+| trim_step_mismatch, largest step of output 1's current | at most 1.4 % | 1.351 to 1.390 % | met |
 | trim_powerup_unsettled_mismatch | 0 | no sample needed a rerun | met |
 
-The output filter adds its settling to the 1 us power-up: at ss_cold the runs take 17.1 to 20.0 us,
-against 14.2 to 21.3 us before it (4fddfed). Sample 16, the slowest of that run, now reads 18.1 us,
-and sample 25 with the pair skewed -3 mV reads 20.003 us. The current still stays at zero for about
-7 us after the ramp before the start-up acts. The case stands on the pending list.
+The clamp that commit 2119e9b added to the quiet rail is one more device, so every mismatch draw after
+it in the netlist differs from the run of 0b5993d: the same seeds give other samples. That run, on a
+circuit whose power-up and trim never turn the clamp on, missed two limits, and both stand on the
+pending list because the margin they show is real:
+
+| Row | Run of 0b5993d | Run of 2119e9b |
+|---|---|---|
+| startup_fast_mismatch | 11.65 to 20.003 us; 1 of 180 runs over 20 us (ss_cold, sample 25, pair skewed -3 mV) | 11.59 to 18.77 us |
+| magnitude reach up, from each sample's nominal code (no row) | 29.94 to 30.54 %; samples 16 and 20 under 30 % | 30.01 to 30.61 % |
+| iout_trimmed_mismatch, both outputs | 1.985 to 2.016 uA | 1.984 to 2.016 uA |
+| tc_trimmed_mismatch | 35.1 to 70.5 ppm/C | 38.6 to 74.5 ppm/C |
+| trim_step_mismatch | 1.349 to 1.387 % | 1.351 to 1.390 % |
+
+The output filter adds its settling to the 1 us power-up: at ss_cold the runs take 16.6 to 20.0 us
+over both draws, against 14.2 to 21.3 us before it (4fddfed). The current still stays at zero for
+about 7 us after the ramp before the start-up acts, and that dead time leaves the margin.
 
 With the copies at four times the area the two trimmed outputs of one sample differ by at most
-0.014 uA (0.7 %), against 0.033 uA in the run of 4fddfed.
+0.021 uA (1.1 %), against 0.033 uA in the run of 4fddfed.
 
-The magnitude reach is not a row of this run. Measured from each sample's nominal code it was 29.94
-to 30.54 % up and 30.42 to 30.87 % down, so samples 16 and 20 fall 0.06 and 0.03 % short of 30 % up.
-The reach is on the pending list.
+The magnitude reach is not a row of this run. Measured from each sample's nominal code it was 30.01
+to 30.61 % up and 30.47 to 30.86 % down.
 
 Each sample runs the whole trim search on its own mismatch draw, on the mean of both outputs:
 
 | Sample | Bank, magnitude | Output 1 (uA) | Output 2 (uA) | Box TC (ppm/C) | Largest step (%) | Reach up, down (%) |
 |---|---|---|---|---|---|---|
-| 1 | 1, 40 | 1.9962 | 1.9930 | 38.7 | 1.3664 | 30.26, 30.62 |
-| 2 | 2, 33 | 1.9983 | 1.9905 | 53.1 | 1.3679 | 30.08, 30.47 |
-| 3 | 1, 43 | 1.9910 | 1.9927 | 46.6 | 1.3723 | 30.38, 30.78 |
-| 4 | 1, 39 | 2.0020 | 1.9958 | 45.3 | 1.3706 | 30.24, 30.54 |
-| 5 | 1, 42 | 1.9851 | 1.9951 | 37.2 | 1.3628 | 30.23, 30.62 |
-| 6 | 1, 41 | 2.0000 | 1.9995 | 43.1 | 1.3713 | 30.30, 30.63 |
-| 7 | 1, 41 | 1.9979 | 1.9992 | 40.2 | 1.3489 | 30.12, 30.59 |
-| 8 | 1, 40 | 2.0147 | 2.0026 | 54.0 | 1.3735 | 30.26, 30.62 |
-| 9 | 1, 42 | 1.9945 | 1.9969 | 48.2 | 1.3613 | 30.39, 30.73 |
-| 10 | 1, 40 | 2.0045 | 2.0116 | 55.0 | 1.3763 | 30.38, 30.73 |
-| 11 | 1, 42 | 1.9977 | 1.9874 | 51.6 | 1.3667 | 30.37, 30.74 |
-| 12 | 1, 42 | 1.9898 | 1.9918 | 35.1 | 1.3795 | 30.28, 30.60 |
-| 13 | 1, 41 | 2.0000 | 2.0112 | 55.9 | 1.3763 | 30.48, 30.81 |
-| 14 | 1, 44 | 2.0054 | 1.9978 | 62.1 | 1.3824 | 30.54, 30.87 |
-| 15 | 1, 40 | 2.0025 | 1.9991 | 45.1 | 1.3609 | 30.28, 30.70 |
-| 16 | 2, 33 | 2.0106 | 2.0055 | 49.4 | 1.3513 | 29.94, 30.42 |
-| 17 | 1, 39 | 1.9918 | 1.9932 | 39.8 | 1.3568 | 30.12, 30.62 |
-| 18 | 2, 36 | 2.0012 | 1.9985 | 69.3 | 1.3541 | 30.05, 30.54 |
-| 19 | 1, 41 | 1.9997 | 1.9923 | 44.1 | 1.3637 | 30.23, 30.67 |
-| 20 | 2, 37 | 2.0040 | 1.9994 | 52.5 | 1.3616 | 29.97, 30.48 |
-| 21 | 1, 42 | 2.0031 | 1.9989 | 48.8 | 1.3688 | 30.39, 30.66 |
-| 22 | 1, 40 | 2.0156 | 2.0037 | 46.9 | 1.3690 | 30.29, 30.59 |
-| 23 | 1, 41 | 2.0086 | 2.0044 | 48.2 | 1.3598 | 30.23, 30.58 |
-| 24 | 1, 43 | 2.0114 | 2.0043 | 53.5 | 1.3721 | 30.41, 30.71 |
-| 25 | 1, 40 | 2.0139 | 2.0059 | 41.4 | 1.3756 | 30.36, 30.70 |
-| 26 | 2, 39 | 1.9876 | 2.0002 | 67.6 | 1.3608 | 30.16, 30.58 |
-| 27 | 2, 37 | 2.0150 | 2.0012 | 50.2 | 1.3643 | 30.08, 30.48 |
-| 28 | 1, 45 | 2.0022 | 1.9974 | 63.7 | 1.3870 | 30.46, 30.79 |
-| 29 | 1, 41 | 2.0071 | 2.0009 | 46.6 | 1.3549 | 30.17, 30.64 |
-| 30 | 2, 36 | 1.9954 | 1.9982 | 70.5 | 1.3667 | 30.15, 30.67 |
+| 1 | 1, 41 | 2.0007 | 1.9994 | 38.6 | 1.3754 | 30.33, 30.70 |
+| 2 | 1, 42 | 2.0005 | 2.0062 | 46.8 | 1.3642 | 30.28, 30.72 |
+| 3 | 2, 37 | 1.9950 | 1.9974 | 69.0 | 1.3703 | 30.21, 30.55 |
+| 4 | 1, 41 | 2.0047 | 2.0123 | 45.3 | 1.3690 | 30.29, 30.69 |
+| 5 | 1, 39 | 1.9912 | 1.9952 | 48.9 | 1.3622 | 30.29, 30.65 |
+| 6 | 1, 39 | 1.9964 | 1.9844 | 49.4 | 1.3583 | 30.01, 30.48 |
+| 7 | 1, 41 | 1.9999 | 1.9987 | 51.6 | 1.3656 | 30.40, 30.74 |
+| 8 | 1, 40 | 1.9952 | 1.9888 | 61.6 | 1.3704 | 30.52, 30.76 |
+| 9 | 2, 35 | 1.9931 | 1.9941 | 67.0 | 1.3585 | 30.23, 30.56 |
+| 10 | 1, 40 | 1.9931 | 2.0061 | 40.8 | 1.3650 | 30.36, 30.72 |
+| 11 | 1, 43 | 1.9893 | 1.9991 | 61.2 | 1.3647 | 30.44, 30.77 |
+| 12 | 1, 38 | 1.9977 | 1.9936 | 47.9 | 1.3677 | 30.33, 30.69 |
+| 13 | 1, 38 | 1.9892 | 1.9939 | 48.5 | 1.3691 | 30.31, 30.65 |
+| 14 | 2, 34 | 1.9892 | 2.0106 | 66.5 | 1.3658 | 30.16, 30.62 |
+| 15 | 2, 36 | 1.9973 | 1.9919 | 62.3 | 1.3590 | 30.16, 30.53 |
+| 16 | 1, 44 | 2.0017 | 1.9911 | 70.9 | 1.3897 | 30.61, 30.85 |
+| 17 | 1, 42 | 2.0001 | 2.0084 | 55.2 | 1.3651 | 30.36, 30.78 |
+| 18 | 1, 42 | 1.9957 | 1.9902 | 45.0 | 1.3788 | 30.27, 30.69 |
+| 19 | 1, 40 | 1.9983 | 2.0109 | 54.2 | 1.3668 | 30.43, 30.75 |
+| 20 | 1, 40 | 1.9936 | 1.9987 | 55.9 | 1.3698 | 30.37, 30.74 |
+| 21 | 2, 34 | 2.0099 | 2.0088 | 57.7 | 1.3513 | 30.10, 30.47 |
+| 22 | 1, 44 | 1.9947 | 2.0046 | 74.5 | 1.3707 | 30.54, 30.86 |
+| 23 | 1, 42 | 2.0081 | 2.0106 | 63.5 | 1.3764 | 30.40, 30.80 |
+| 24 | 1, 41 | 2.0064 | 1.9987 | 53.6 | 1.3636 | 30.43, 30.73 |
+| 25 | 1, 42 | 2.0051 | 2.0159 | 40.5 | 1.3690 | 30.32, 30.67 |
+| 26 | 2, 34 | 1.9943 | 2.0035 | 59.9 | 1.3572 | 30.14, 30.52 |
+| 27 | 1, 40 | 1.9984 | 2.0037 | 45.7 | 1.3706 | 30.25, 30.67 |
+| 28 | 1, 41 | 1.9878 | 2.0030 | 59.1 | 1.3696 | 30.52, 30.80 |
+| 29 | 1, 40 | 1.9928 | 2.0004 | 44.2 | 1.3687 | 30.19, 30.67 |
+| 30 | 1, 40 | 2.0101 | 2.0054 | 48.5 | 1.3510 | 30.19, 30.59 |
 
 ## Earlier records
 
