@@ -254,9 +254,9 @@ run met, missed or did not judge the case. Unless it names another run, "sign-of
      - Copies at four times the area at the same W/L (W 32, L 16 um), behind the output filter so
        vg does not carry their gate capacitance.
      - Model bench copy_sigma_pct 0.25 to 0.34 % and trimmed_worst_pct 1.28 to 1.67 % in the
-       sign-off run of FINALRUN (no row yet; the 1.5 % row comes with the model's corrected
-       budget). ``make mismatch`` of 0b5993d: both trimmed outputs on 30 samples at tt (long-run
-       record).
+       sign-off run of 293ae14 (no row yet; the 1.5 % row comes with the model's corrected
+       budget). ``make mismatch`` of 2119e9b: both trimmed outputs within 1.984 to 2.016 uA on 30
+       samples at tt, met.
    * - V5
      - A 0.18 V supply step in 1 ns moves the output by +14 and -13 % at tt for about 50 ns and
        leaves a -1.3 % tail for 3 us. A 100 mV, 20 MHz aggressor shifts the average by -0.18 to
@@ -267,14 +267,14 @@ run met, missed or did not judge the case. Unless it names another run, "sign-of
        the start-up replica's gate fed through 0.93 Mohm so the active node's edges do not reach
        vp.
      - Rows supplystep_peak (at most 5 %), supplystep_settle (at most 2 us), aggressor_shift (at
-       most 0.1 %) and aggressor_ripple (at most 1 %): met in the sign-off run of FINALRUN.
+       most 0.1 %) and aggressor_ripple (at most 1 %): met in the sign-off run of 293ae14.
    * - V6
      - The output noise from 1 kHz to 1 MHz is 0.127 % rms at tt and 0.133 % at ff_hot against the
        0.1 % stretch row, flat to the loop's 300 kHz crossover and mostly the amplifier's.
      - Minor (stretch)
      - The output filter cuts the amplifier's and core's noise above its corner. Its resistor's own
        noise is in the .noise estimate.
-     - Row noise_stretch: met in the sign-off run of FINALRUN.
+     - Row noise_stretch: met in the sign-off run of 293ae14.
    * - W1
      - A 40 kHz output filter settles in 17 to 18 us after a release at 51 % of the final current,
        which comes 3 to 6 us after the ramp starts: 20 to 24 us against 20 us.
@@ -282,15 +282,17 @@ run met, missed or did not judge the case. Unless it names another run, "sign-of
      - Corner near 100 kHz (98 kHz at ss_cold with high passives, 1.62 us), bypassed while the
        start-up acts. The budget, release time plus 4.2 time constants, is in the design notes
        (19.2 us at ss_cold).
-     - Row startup_fast: met in the sign-off run of FINALRUN. ``make mismatch`` of 0b5993d at
-       ss_cold and ff_hot (long-run record).
+     - Row startup_fast: met in the sign-off run of 293ae14. ``make mismatch`` of 2119e9b at
+       ss_cold and ff_hot: 11.6 to 18.8 us, met; the draw of 0b5993d had one run of 180 at
+       20.003 us, missed (pending list).
    * - W2
      - A power-down hold device on the filter node leaking 1 nA at ff_hot moves the copies' gate by
        0.70 mV through the filter resistor, 0.8 % of the output at 110 C alone.
      - Major
      - No device on the filter node but the resistor, its bypass and the copies' gates. The
-       bypass's leak moves the node by 3.8 nV at ff_hot (operating point of 0b5993d).
-     - Row tc_trimmed at ff_hot: met in the sign-off run of FINALRUN.
+       bypass's leak moves the node by 3.8 nV at ff_hot (operating point of the psr deck of the
+       sign-off run of 293ae14).
+     - Row tc_trimmed at ff_hot: met in the sign-off run of 293ae14.
    * - W3
      - Four-times copies drawn in 8 um fingers take another pfet_01v8 bin than P1/P2's 4 um
        fingers, a ratio error of up to 10 % at 27 C and about 180 ppm/C over temperature.
@@ -299,4 +301,4 @@ run met, missed or did not judge the case. Unless it names another run, "sign-of
        stack of P1's finger was tried and dropped (design notes): it drifts by 2.3 % over
        temperature even with its own well.
      - ``tests/test_mirror_bins.py`` on the netlists, in ``make test``; row tc_trimmed at every
-       corner: met in the sign-off run of FINALRUN.
+       corner: met in the sign-off run of 293ae14.

@@ -8,8 +8,8 @@ PMOS mirror gives the two outputs. The mirror's gates are fed through a 100 kHz 
 the supply's fast edges and the loop's noise above that corner stay off the outputs. A two-bit bank code sets the slope and a six-bit magnitude code
 sets the current after manufacture. Both codes are static pins.
 
-Every figure below comes from `make test` at commit 41f729c (one `signoff run` of each configuration,
-SIGNOFF PASS on both), unless its line names another source. Each figure says where it comes from:
+Every figure below comes from `.ci/run` in a fresh clone of commit 293ae14 (`make test`, one `signoff
+run` of each configuration, SIGNOFF PASS on both), unless its line names another source. Each figure says where it comes from:
 
 - extracted: the whole circuit in ngspice with the core (DTMOS bank, keying switches, P1/P2 pair) as
   extracted from its layout and every other block as its schematic with estimated wire loads;
@@ -44,7 +44,7 @@ ff_hot (1.98 V, 110 C, low).
 
 | Code | Pins | Range | Effect |
 |---|---|---|---|
-| bank | bank1, bank0 | 0 to 3, open reads 1 | K = 7 + code DTMOS units in the bank; each code raises the slope by 56 to 81 ppm/C |
+| bank | bank1, bank0 | 0 to 3, open reads 1 | K = 7 + code DTMOS units in the bank; each code raises the slope by 56 to 83 ppm/C |
 | magnitude | mag5 to mag0 | 0 to 63, open reads 41 | all three resistors are (141 - code) units; a higher code gives more current |
 
 The decoder turns the bank code into three thermometer keys (key0 = bank0 or bank1, key1 = bank1,
@@ -59,93 +59,105 @@ nearest 2.00 uA at 27 C. The codes are then held.
 
 | Corner | Bank chords, codes 0 to 3 (ppm/C) | Bank | Magnitude |
 |---|---|---|---|
-| tt | -98.7, -17.4, +50.6, +106.7 | 1 | 40 |
-| ss_cold | -121.9, -41.6, +25.7, +82.4 | 2 | 48 |
-| ff_hot | -78.0, +3.3, +71.0, +128.0 | 1 | 26 |
+| tt | -98.2, -18.4, +49.6, +105.8 | 1 | 40 |
+| ss_cold | -125.7, -45.5, +21.9, +78.6 | 2 | 48 |
+| ff_hot | -76.1, +6.4, +73.0, +131.1 | 1 | 27 |
 
 ## Characteristics
 
 | Parameter | Condition | Source | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-| Output current, before trim | nominal codes, each output | extracted | 2.013 | 1.799 | 2.311 | uA |
-| Untrimmed spread, 3 sigma about the mean | 30 mismatch samples | extracted | 1.872 to 2.133 | | | uA |
-| Output current after trim | 27 C | extracted | 1.991 | 2.004 | 1.993 | uA |
-| Temperature coefficient after trim | box, -20 to 110 C | extracted | 41.6 | 72.4 | 49.3 | ppm/C |
-| Temperature coefficient after trim | box, -20 to 110 C, the model's own codes | model | 47.4 | 72.3 | 49.2 | ppm/C |
-| Model against transistors | largest difference over -20 to 110 C, after trim | model, extracted | 0.076 | 0.070 | 0.076 | % |
-| Supply sensitivity at dc | codes 0 and 63, worst | extracted | 0.0017 | 0.0041 | 0.0011 | 1/V |
-| Supply sensitivity at 1 MHz | codes 0, 41 and 63, worst | extracted | 0.079 | 0.121 | 0.059 | 1/V |
-| Output noise, 1 kHz to 1 MHz | after trim, estimate from .noise | extracted | 0.127 | 0.120 | 0.133 | % rms |
+| Output current, before trim | nominal codes, each output | extracted | 2.012 | 1.804 | 2.305 | uA |
+| Untrimmed spread, 3 sigma about the mean | 30 mismatch samples | extracted | 1.890 to 2.139 | | | uA |
+| Output current after trim | 27 C | extracted | 1.991 | 2.008 | 2.006 | uA |
+| Temperature coefficient after trim | box, -20 to 110 C | extracted | 41.8 | 69.1 | 51.3 | ppm/C |
+| Temperature coefficient after trim | box, -20 to 110 C, the model's own codes | model | 47.6 | 68.9 | 51.0 | ppm/C |
+| Model against transistors | largest difference over -20 to 110 C, after trim | model, extracted | 0.076 | 0.070 | 0.075 | % |
+| Supply sensitivity at dc | codes 0 and 63, worst | extracted | 0.0016 | 0.0038 | 0.0010 | 1/V |
+| Supply sensitivity at 1 MHz | codes 0, 41 and 63, worst | extracted | 0.071 | 0.115 | 0.047 | 1/V |
+| Supply step, 0.18 V in 1 ns up and down | largest deviation of either output | extracted | 1.25 | 1.83 | 0.92 | % |
+| Supply step, 0.18 V in 1 ns up and down | from each edge to within 1 %, worst | extracted | 0.45 | 0.83 | 0 | us |
+| Aggressor, 100 mV, 20 MHz, 1 ns edges on the supply | change of the average output | extracted | 0.023 | 0.047 | 0.0001 | % |
+| Aggressor, 100 mV, 20 MHz, 1 ns edges on the supply | largest deviation from the quiet output | extracted | 0.38 | 0.65 | 0.34 | % |
+| Output noise, 1 kHz to 1 MHz | after trim, estimate from .noise | extracted | 0.069 | 0.062 | 0.080 | % rms |
 | Supply current | nominal codes, outputs included | extracted | 15.1 | | | uA |
-| Error-loop phase margin | codes 0, 41 and 63, worst | extracted | 66.4 | 65.4 | 61.0 | deg |
-| Error-loop gain margin | codes 0, 41 and 63, worst | extracted | 13.6 | 12.6 | 15.9 | dB |
-| Start-up, 1 us ramp to 1.62 V | to 1 % of the final current, pair as drawn and skewed 3 mV each way | extracted | 11.1 | 15.4 | 10.0 | us |
+| Error-loop phase margin | codes 0, 41 and 63, worst | extracted | 75.3 | 74.0 | 67.2 | deg |
+| Error-loop gain margin | codes 0, 41 and 63, worst | extracted | 12.7 | 11.6 | 15.5 | dB |
+| Start-up, 1 us ramp to 1.62 V | to 1 % of the final current, pair as drawn and skewed 3 mV each way | extracted | 15.0 | 18.1 | 12.1 | us |
 | Start-up, 1 ms ramp to 1.62 V | after the ramp ends | extracted | 0 | 0 | 0 | us |
-| Peak current during power-up | over the final current, worst of both ramps | extracted | 1.07 | 1.18 | 1.08 | |
-| Restart after a 10 us dip to 0.5 V | to 1 % of the final current | extracted | 10.5 | 11.3 | 9.6 | us |
-| Magnitude trim reach | above and below code 41's current | extracted | +30.27, -30.65 | +30.15, -30.56 | +30.35, -30.72 | % |
-| Largest magnitude step | adjacent codes | extracted | 1.365 | 1.360 | 1.368 | % |
+| Peak current during power-up | over the final current, worst of both ramps | extracted | 1.00 | 1.04 | 1.00 | |
+| Restart after a 10 us dip to 0.5 V | to 1 % of the final current | extracted | 5.3 | 8.1 | 6.4 | us |
+| Magnitude trim reach | above and below code 41's current | extracted | +30.29, -30.66 | +30.15, -30.56 | +30.40, -30.75 | % |
+| Largest magnitude step | adjacent codes | extracted | 1.365 | 1.360 | 1.370 | % |
 | Amplifier open-loop gain | input common mode 0.27 to 0.6 V, worst | schematic | 97.0 | 93.2 | 90.4 | dB |
 | Amplifier offset, one sigma | 30 instances at the operating point | schematic | 1.64 | 1.69 | 1.64 | mV |
 
 At ss_cold and 1.98 V, a crossing of the ranges that the corners do not reach, the untrimmed current
-is 1.800 uA (extracted). The longer runs at the other crossings and under mismatch are listed in the
-long-run record. Two of them miss a limit: one power-up at ss_cold in 180 mismatch runs took 21.27 us,
-and the upward reach of one mismatch sample at tt was 29.97 %. Both stand on the pending list.
+is 1.804 uA (extracted). The longer runs at the other crossings and under mismatch are in the long-run
+record. `make mismatch` of commit 2119e9b met every row. One draw earlier (commit 0b5993d, whose
+samples differ because one device was added after it) missed two: one power-up at ss_cold in 180
+runs took 20.003 us, and the upward reach of two samples at tt was 29.94 and 29.97 %. Both stand on
+the pending list.
 
-The supply sensitivity is held to 0.3/V at 1 MHz by the specification. Above about 3.5 MHz (ss_cold,
-code 0) and up to 50 MHz elsewhere it rises past 0.3/V and reaches 0.7 to 1.5/V at 1 GHz, measured at
-the source ahead of the 10 ohm and 100 pF supply network.
+The supply sensitivity is held to 0.3/V at 1 MHz by the specification. With the output filter it
+stays under 0.14/V from 1 MHz to 1 GHz at every corner, measured at the source ahead of the 10 ohm
+and 100 pF supply network. A supply step moves the outputs for the first few nanoseconds by the
+charge that the cascodes' junctions couple in, which the 1 pF on each output absorbs, and then by
+the filter's settling, which ends within 1 % in under 1 us.
 
 ## Error budget
 
 The model sums each mismatch term as its sensitivity times the sigma of 30 instances of its block,
 at the corner's temperature and supply. All terms are in % of the output current, one sigma unless
-marked.
+marked. A sigma from 30 samples is good to about 13 %.
 
 | Term | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | DTMOS units (DT0 and the bank) | model | 0.59 | 0.59 | 0.54 |
 | Amplifier offset | model | 1.67 | 1.75 | 1.62 |
-| Mirror (P2 against P1, output 1 against P1) | model | 1.53 | 1.75 | 1.28 |
+| Mirror (P2 against P1, output 1 against P1) | model | 1.12 | 1.28 | 0.94 |
 | Resistors (R1A, R1B, R2) | model | 0.06 | 0.06 | 0.06 |
-| Noise, 1 kHz to 1 MHz | model | 0.13 | 0.12 | 0.13 |
-| Untrimmed spread, 3 sigma | model | 7.0 | 7.6 | 6.4 |
-| Untrimmed spread, 3 sigma, 30 samples of the whole circuit | extracted | 6.5 | | |
-| Half the larger magnitude step at the trimmed code | model | 0.53 | 0.57 | 0.47 |
+| Noise, 1 kHz to 1 MHz | model | 0.07 | 0.06 | 0.08 |
+| Untrimmed spread, 3 sigma | model | 6.3 | 6.7 | 5.8 |
+| Untrimmed spread, 3 sigma, 30 samples of the whole circuit | extracted | 6.2 | | |
+| Half the larger magnitude step at the trimmed code | model | 0.53 | 0.57 | 0.48 |
 | Supply, 1.8 V to 1.62 or 1.98 V | extracted | 0.02 | 0.05 | 0.01 |
-| Copy mismatch left after trim, one sigma | model | 0.41 | 0.47 | 0.35 |
-| Trimmed, worst case (half step, supply, 3 sigma of copy mismatch and noise) | model | 1.86 | 2.09 | 1.60 |
-| Trimmed, 30 mismatch samples of the whole circuit, both outputs | extracted | 1.15 | | |
+| Copy mismatch left after trim, one sigma | model | 0.30 | 0.34 | 0.25 |
+| Trimmed, worst case (half step, supply, 3 sigma of copy mismatch and noise) | model | 1.48 | 1.67 | 1.28 |
+| Trimmed, 30 mismatch samples of the whole circuit, both outputs | extracted | 0.80 | | |
 
-The trim cannot remove the mismatch between the two copies, because the search trims their mean. That
-term is most of the trimmed worst case, which reaches 2.09 % at ss_cold against the specification's
-2 %. The specification's row holds at every corner without mismatch (2.004 uA worst, 0.19 %), and the
-trim search under mismatch at tt kept both outputs within 1.979 to 2.023 uA over 30 samples (make
-mismatch at commit 4fddfed). The whole-circuit figures of the last two lines come from that run and
-from `spread_untrimmed`.
+The trim cannot remove the mismatch between the two copies, because the search trims their mean.
+With the copies at four times the pair's area that term fell from 0.35 to 0.47 % to 0.25 to 0.34 %,
+and the trimmed worst case from 1.60 to 2.09 % to 1.28 to 1.67 %. The model still adds the two
+mirror terms as if independent and works the trimmed terms at the corner's temperature, not at
+27 C, so these figures lean high. The whole-circuit line comes from `make mismatch` at commit 2119e9b
+(both outputs within 1.984 to 2.016 uA over 30 samples at tt), the untrimmed one from
+`spread_untrimmed`.
 
 ## Noise
 
 The output noise is an estimate from .noise of the whole circuit at its trimmed operating point
-(ngspice has no noise in transient). Over 1 kHz to 1 MHz at tt it is 2.53 nA rms, 0.127 % of the
-output, against the 0.1 % stretch limit. Its density is flat at about 2.9 pA per root hertz up to the
-loop's crossover near 300 kHz and falls above it.
+(ngspice has no noise in transient). Over 1 kHz to 1 MHz at tt it is 1.37 nA rms, 0.069 % of the
+output, against the 0.1 % stretch limit (0.062 % at ss_cold, 0.080 % at ff_hot). The output filter,
+whose corner sits near 100 kHz, cuts the amplifier's and the core's noise above it. The output
+mirror's share includes the filter resistor's thermal noise.
 
-| Block | tt (nA rms) |
-|---|---|
-| Error amplifier | 2.20 |
-| Core (DTMOS units and P1/P2) | 0.98 |
-| Output mirror | 0.56 |
-| R2 chain | 0.45 |
-| R1B chain | 0.30 |
-| R1A chain | 0.12 |
-| All poly resistors' body, thermal | 0.82 |
-| Total | 2.53 |
+| Block | tt (nA rms) | ss_cold | ff_hot |
+|---|---|---|---|
+| Error amplifier | 0.96 | 0.81 | 1.23 |
+| Output mirror and filter | 0.77 | 0.78 | 0.78 |
+| Core (DTMOS units and P1/P2) | 0.49 | 0.44 | 0.54 |
+| Bench load mirrors | 0.22 | 0.21 | 0.23 |
+| R2 chain | 0.20 | 0.18 | 0.24 |
+| R1B chain | 0.14 | 0.12 | 0.16 |
+| R1A chain | 0.06 | 0.05 | 0.07 |
+| Start-up | 0.009 | 0.008 | 0.010 |
+| All poly resistors' body, thermal | 0.61 | 0.59 | 0.64 |
+| Total | 1.37 | 1.24 | 1.60 |
 
 The poly resistors make thermal noise only, because the kit gives them no flicker noise. The
 amplifier's share is the thermal noise of its input pair, load, folding sinks and nulling resistor,
-filtered by the loop.
+filtered by the loop and by the output filter.
 
 ## Decoder logic
 
@@ -163,19 +175,21 @@ antenna violation. It holds 32 logic cells on a 39.6 x 38.1 um core.
 |---|---|---|
 | Core (DTMOS bank, keying switches, P1/P2 pair) | drawn, signoff's `alfbiasref_core.area_um2` | 8258 |
 | Error amplifier | estimate | 10284 |
-| Start-up | estimate | 1302 |
-| Output mirror | estimate | 922 |
+| Start-up | estimate | 3304 |
+| Output mirror and filter | estimate | 4382 |
 | R1A and R1B chains | estimate | 17160 |
 | R2 chain | estimate | 9378 |
-| Decoder quiet rail and pin pulls | estimate | 6400 |
+| Quiet rail | estimate | 11530 |
+| Decoder pin pulls | estimate | 712 |
 | Decoder logic | routed core of the flow | 1509 |
-| Total | | 55213 |
+| Total | | 66516 |
 
-The estimates come from `doc/area_estimate.py` on the schematics of 41f729c (after `make netlists`). Each MOS
+The estimates come from `doc/area_estimate.py` on the schematics of 293ae14 (after `make netlists`). Each MOS
 finger counts as (W + 0.6 um) x (L + 0.9 um), doubled for wells, taps and wiring, each poly resistor
 as (W + 1.3 um) x (L + 4 um) plus 20 %, and each MIM capacitor as its plate plus 1 um each way. The
-MIM capacitors (two 50 x 50 um plates in the amplifier, one 70 x 70 um plate in the decoder) could
-sit above other circuits, but the estimate counts them beside.
+MIM capacitors (two 50 x 50 um plates in the amplifier, one 70 x 70 um plate in the quiet rail, two
+22 x 22 um plates on the outputs) could sit above other circuits, but the estimate counts them
+beside.
 
 ## Curves
 
@@ -186,19 +200,26 @@ The output current after trim over temperature, at each corner (extracted):
 ![trimmed output current against temperature](iout_vs_temperature.png)
 
 Power-up with a 1 us ramp to 1.62 V at each corner, the pair as drawn and skewed 3 mV each way
-(extracted). The start-up pulls the gate line down while it holds the amplifier's second stage at its
-balance point, and hands over once the DTMOS units conduct. At ss_cold the current steps briefly near
-0.8 uA, where the pull-down's brake takes over:
+(extracted). The current stays at zero for 5 to 10 us after the ramp, then the start-up pulls the
+gate line down while it holds the amplifier's second stage at its balance point, and hands over once
+the DTMOS units conduct. After the release the output filter's settling sets the last few
+microseconds:
 
 ![power-up](startup.png)
 
 Supply sensitivity of output 1 against frequency, codes 0, 41 and 63 (extracted). The specification
-holds the 1 MHz point:
+holds the 1 MHz point. Above the output filter's corner the sensitivity levels off under 0.14/V:
 
 ![supply sensitivity against frequency](psr.png)
 
+Output 1 after each edge of a 0.18 V, 1 ns supply step through the 10 ohm and 100 pF network, at
+nominal codes, against its settled value after that edge (extracted). The dashed lines are the
+5 % peak limit and the dotted ones the 1 % settling band:
+
+![supply step](supply_step.png)
+
 Error-loop gain at the vga/vg break for codes 0, 41 and 63 (extracted). The gain crosses 0 dB once,
-between 220 and 380 kHz. Above 8 MHz it climbs back to about -30 dB and levels off there:
+between 195 and 370 kHz. Above 10 MHz it climbs back to about -33 dB and levels off there:
 
 ![error-loop gain and phase](loop_gain.png)
 

@@ -52,7 +52,7 @@ and 1.25 us; an ac run of the output mirror alone with its own cascode bias at 2
 0b5993d). A transmission gate on the start-up's active and activeb nodes bypasses the resistor
 while the start-up acts, so the filter node holds vg's level at release. The filter is outside the
 loop and carries no dc current. At ff_hot the filter node sits 3.8 nV below vg in the operating
-point, so the bypass's leak moves the output by under 1e-6 %.
+point (psr deck of the sign-off run of 293ae14), so the bypass's leak moves the output by under 1e-6 %.
 
 The start-up budget is the release time plus the filter's settling from the release level to 1 %,
 at most 4.2 time constants from 51 % of the final current. At ss_cold with high passives the
