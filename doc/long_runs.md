@@ -73,10 +73,11 @@ The rows without a sample count run once at each corner as in CI, and all of the
 | trim_step_mismatch, largest step of output 1's current | at most 1.4 % | 1.351 to 1.390 % | met |
 | trim_powerup_unsettled_mismatch | 0 | no sample needed a rerun | met |
 
-The clamp that commit 2119e9b added to the quiet rail is one more device, so every mismatch draw after
-it in the netlist differs from the run of 0b5993d: the same seeds give other samples. That run, on a
-circuit whose power-up and trim never turn the clamp on, missed two limits, and both stand on the
-pending list because the margin they show is real:
+The clamp that commit 2119e9b added to the quiet rail is the only netlist change from the run of
+0b5993d, yet the same seeds gave other samples (sample 16 picked bank 2, magnitude 33 in one run and
+bank 1, magnitude 44 in the other), so the added device moves the draws of the others. The run of
+0b5993d, on a circuit whose power-up and trim never turn the clamp on, missed two limits, and both
+stand on the pending list because the margin they show is real:
 
 | Row | Run of 0b5993d | Run of 2119e9b |
 |---|---|---|
