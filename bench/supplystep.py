@@ -40,18 +40,35 @@ def edges(times, supply):
     return tuple(starts)
 
 
-def edge_figures(times, current, start, end):
-    """Largest deviation from the settled value (percent) and time to stay within 1 % after start (us)."""
-    window = [(time, value) for time, value in zip(times, current) if start <= time < end]
-    if len(window) < 2 or window[-1][0] - window[0][0] < 2 * SETTLED_SPAN:
+def windows(times, supply):
+    """(start, end) of the time after each edge, end None for the run's last sample."""
+    rise, fall = edges(times, supply)
+    return [(rise, fall), (fall, None)]
+
+
+def inside(times, start, end):
+    return [index for index, time in enumerate(times) if start <= time and (end is None or time < end)]
+
+
+def settled_value(times, current, start, end):
+    """Mean of the last 2 us of the window after an edge."""
+    window = inside(times, start, end)
+    if len(window) < 2 or times[window[-1]] - times[window[0]] < 2 * SETTLED_SPAN:
         raise ValueError(f"too few samples from {start} to {end}")
-    tail = [value for time, value in window if time >= end - SETTLED_SPAN]
+    tail = [current[index] for index in window if times[index] >= times[window[-1]] - SETTLED_SPAN]
     settled = sum(tail) / len(tail)
     if settled <= 0:
         raise ValueError(f"settled current is not positive: {settled}")
-    peak = max(abs(value - settled) for _, value in window) / settled * 100
-    span = [time for time, _ in window]
-    values = [value for _, value in window]
+    return settled
+
+
+def edge_figures(times, current, start, end):
+    """Largest deviation from the settled value (percent) and time to stay within 1 % after start (us)."""
+    settled = settled_value(times, current, start, end)
+    window = inside(times, start, end)
+    span = [times[index] for index in window]
+    values = [current[index] for index in window]
+    peak = max(abs(value - settled) for value in values) / settled * 100
     settle = settle_time(span, values, settled, span[0], BAND)
     if settle is None:
         settle = span[-1] - span[0]
@@ -60,10 +77,9 @@ def edge_figures(times, current, start, end):
 
 def figures(text):
     times, supply, *outputs = read_table(text, 4, "supplystep.dat")
-    rise, fall = edges(times, supply)
     result = {"peak_pct": [], "settle_us": []}
     for current in outputs:
-        for start, end in ((rise, fall), (fall, times[-1] * (1 + 1e-12))):
+        for start, end in windows(times, supply):
             peak, settle = edge_figures(times, current, start, end)
             result["peak_pct"].append(peak)
             result["settle_us"].append(settle)

@@ -18,7 +18,7 @@ import numpy as np  # noqa: E402
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "bench"))
 from powerup import read_table  # noqa: E402
-from supplystep import SETTLED_SPAN, edges  # noqa: E402
+from supplystep import settled_value, windows  # noqa: E402
 from trim import TC_TEMPERATURES  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -181,14 +181,13 @@ def plot_supply_step(run):
     for corner in CORNERS:
         times, supply, current, _ = read_columns(os.path.join(run, "spec", "supplystep", corner, "supplystep.dat"), 4)
         try:
-            starts = edges(list(times), list(supply))
+            spans = windows(list(times), list(supply))
+            settled = [settled_value(list(times), list(current), start, end) for start, end in spans]
         except ValueError as error:
             fail(f"{corner}: {error}")
-        ends = (starts[1], times[-1] + 1e-12)
-        for axes, start, end in zip(panels, starts, ends):
-            settled = current[(times >= end - SETTLED_SPAN) & (times < end)].mean()
+        for axes, (start, _), level in zip(panels, spans, settled):
             shown = (times >= start + STEP_WINDOW[0]) & (times <= start + STEP_WINDOW[1])
-            axes.plot((times[shown] - start) * 1e6, (current[shown] / settled - 1) * 100, color=COLORS[corner],
+            axes.plot((times[shown] - start) * 1e6, (current[shown] / level - 1) * 100, color=COLORS[corner],
                       linewidth=0.9, label=corner)
     for axes, title in zip(panels, ("supply up 0.18 V", "supply back down")):
         for limit in STEP_LIMITS:

@@ -17,8 +17,6 @@ TOP_SUPPLIES = ("vdd", "vss")
 
 # analog parts of the decoder cell that stay out of the logic netlist, by instance name and model
 SKIPPED = [
-    ("xrquiet", {"sky130_fd_pr__res_high_po"}),
-    ("xcquiet", {"sky130_fd_pr__cap_mim_m3_1"}),
     ("xpull_", {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"}),
 ]
 

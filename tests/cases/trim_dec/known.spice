@@ -1,5 +1,5 @@
 .subckt small vdd vss a0 a1 y0 y1
-+ z
++ z vddq
 
 * gates
 xor a0 a1 vss vss vdd vdd y0 sky130_fd_sc_hd__or2_2
@@ -8,7 +8,5 @@ xand mid vdd vss vss vdd vdd y1 sky130_fd_sc_hd__and2_2
 xlast mid vss vss vdd vdd z sky130_fd_sc_hd__buf_2
 
 * analog parts
-xrquiet vdd vddq vss sky130_fd_pr__res_high_po w=0.35 l=323
-xcquiet vddq vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xpull_a0_0 a0 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends

@@ -1,5 +1,5 @@
 .subckt alfbiasref_trim_dec vdd vss bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5 key0 key1 key2 magb0 magb1 magb2 magb3 magb4 magb5
-+ magq0 magq1 magq2 magq3 magq4 magq5
++ magq0 magq1 magq2 magq3 magq4 magq5 vddq
 
 * bank thermometer
 xkey0 bank0 bank1 vss vss vdd vdd key0 sky130_fd_sc_hd__or2_2
@@ -16,8 +16,6 @@ xmagb5 mag5 vss vss vdd vdd magb5 sky130_fd_sc_hd__buf_4
 
 * R2 switch gates from a quiet rail: 300 kohm and 10 pF take 1 MHz supply ripple
 * off the 1 pF of gate that each on switch couples into the R2 chain
-xrquiet vdd vddq vss sky130_fd_pr__res_high_po w=0.35 l=323
-xcquiet vddq vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xmagq0 mag0 vss vss vddq vddq magq0 sky130_fd_sc_hd__buf_4
 xmagq1 mag1 vss vss vddq vddq magq1 sky130_fd_sc_hd__buf_4
 xmagq2 mag2 vss vss vddq vddq magq2 sky130_fd_sc_hd__buf_4

@@ -43,7 +43,7 @@ The planted fault `swapped_bank_keys` (`tests/faults/swapped_bank_keys.patch`) s
 
 `tb/trim_dec_equiv.py` reads the logic cells of `netlist/alfbiasref_trim_dec.spice`, writes them as a structural Verilog netlist (`build/equiv/alfbiasref_trim_dec.v`) and has Yosys prove it equivalent to the RTL with a miter and `sat -verify -prove-asserts`, using the PDK's functional cell models.
 
-Pin order comes from each cell's subckt line in the PDK's SPICE library, and pin direction from its Verilog model. Power pins must sit on vdd or vddq (VPWR, VPB) and on vss (VGND, VNB). Only the pull transistors (xpull_*) and a quiet rail resistor and capacitor inside the cell (xrquiet, xcquiet, which the cell held before the rail became its own cell and the test cases still hold) are skipped, and any other line, a net with two drivers or a port that reaches no cell stops the script. The miter must contain no unflattened cell, and anything but a successful proof fails.
+Pin order comes from each cell's subckt line in the PDK's SPICE library, and pin direction from its Verilog model. Power pins must sit on vdd or vddq (VPWR, VPB) and on vss (VGND, VNB). Only the pull transistors (xpull_*) are skipped, and any other line, a net with two drivers or a port that reaches no cell stops the script. The miter must contain no unflattened cell, and anything but a successful proof fails.
 
 ## Running
 
