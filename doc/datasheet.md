@@ -5,7 +5,7 @@ on a SKY130 processor die. The current is the sum of a CTAT part, the DTMOS volt
 PTAT part, the difference of two DTMOS voltages across R2. An error amplifier holds the two branches
 at one voltage, a current-sensing start-up keeps the loop off its zero-current state, and a cascoded
 PMOS mirror gives the two outputs. The mirror's gates are fed through a 100 kHz low-pass to vdd, so
-the supply's fast edges and the loop's noise above that corner stay off the outputs. A two-bit bank code sets the slope and a six-bit magnitude code
+the supply's fast edges and the loop's noise above that corner reach the outputs much reduced. A two-bit bank code sets the slope and a six-bit magnitude code
 sets the current after manufacture. Both codes are static pins.
 
 Every figure below comes from `.ci/run` in a fresh clone of commit 293ae14 (`make test`, one `signoff
