@@ -15,6 +15,8 @@ from powerup import peak_ratio, read_table, release_count  # noqa: E402
 # active.dat is wrdata output with wr_singlescale: time, v(vdd) and the start-up's active node.
 
 BAND = 0.01
+DELAY_FRACTION = 0.05
+SUPPLY_REACHED = 0.999
 STALL_PENALTY_US = 1000.0
 
 # a final current outside the function_corners window is the zero state or the false point,
@@ -63,6 +65,19 @@ def evaluate(log_text, data_text, tag=""):
     return settled * 1e6, 0
 
 
+def delay_time(times, currents, supply_times, supply, final):
+    """Time from the supply last reaching its final level until the output first passes 5 % of final.
+
+    None when the output never gets there after the supply is up."""
+    level = supply[-1] * SUPPLY_REACHED
+    below = [index for index, value in enumerate(supply) if value < level]
+    reached = supply_times[below[-1] + 1] if below else supply_times[0]
+    for time, current in zip(times, currents):
+        if time >= reached and current >= DELAY_FRACTION * final:
+            return time - reached
+    return None
+
+
 def figures(log_text, data_text, active_text, tag=""):
     settle_us, stalled = evaluate(log_text, data_text, tag)
     final = read_log_value(log_text, "i_final_op" + (f"_{tag}" if tag else ""))
@@ -72,13 +87,18 @@ def figures(log_text, data_text, active_text, tag=""):
         raise ValueError(f"final current is not positive: {final}")
     watched = [current for time, current in zip(times, currents) if time >= watch]
 
-    times, supply, active = read_table(active_text, 3, f"active_{tag}.dat" if tag else "active.dat")
+    supply_times, supply, active = read_table(active_text, 3, f"active_{tag}.dat" if tag else "active.dat")
+    if supply[-1] <= 0:
+        raise ValueError("supply does not end above zero")
+    delay = delay_time(times, currents, supply_times, supply, final)
+    span_us = (times[-1] - supply_times[0]) * 1e6
     return {
         "settle_us": settle_us,
+        "delay_us": span_us + STALL_PENALTY_US if delay is None else delay * 1e6,
         "stalled": stalled,
         "final_ua": currents[-1] * 1e6,
         "peak_ratio": peak_ratio(watched, final),
-        "releases": release_count(times, supply, active, watch),
+        "releases": release_count(supply_times, supply, active, watch),
     }
 
 

@@ -182,6 +182,33 @@ def test_figures_reject_log(log):
         settle.figures(log, data, active)
 
 
+# delay after the supply is up
+
+def test_delay_from_supply_reaching_final():
+    current = np.where(TIMES < 4e-6, 0.0, 2e-6 * np.minimum((TIMES - 4e-6) / 1e-6, 1.0))
+    result = settle.figures(LOG, table(TIMES, current), table(TIMES, RAMP, np.zeros_like(TIMES)))
+    assert result["delay_us"] == pytest.approx(3.05, abs=0.03)
+
+
+def test_delay_counts_from_the_last_dip():
+    supply = np.where((TIMES > 20e-6) & (TIMES < 22e-6), 0.5, RAMP)
+    current = np.where(TIMES < 25e-6, 0.0, 2e-6)
+    result = settle.figures(LOG, table(TIMES, current), table(TIMES, supply, np.zeros_like(TIMES)))
+    assert result["delay_us"] == pytest.approx(3.0, abs=0.03)
+
+
+def test_delay_zero_when_already_running():
+    current = np.full_like(TIMES, 2e-6)
+    result = settle.figures(LOG, table(TIMES, current), table(TIMES, RAMP, np.zeros_like(TIMES)))
+    assert result["delay_us"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_delay_never_reached_is_penalised():
+    current = np.full_like(TIMES, 0.05e-6)
+    result = settle.figures(LOG, table(TIMES, current), table(TIMES, RAMP, np.zeros_like(TIMES)))
+    assert result["delay_us"] > 1000
+
+
 def run_settle(directory, *tags):
     environment = dict(os.environ, SIGNOFF_DIR=str(directory))
     return subprocess.run([sys.executable, os.path.join(ROOT, "bench", "settle.py"), *tags],

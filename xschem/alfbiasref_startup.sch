@@ -65,7 +65,7 @@ C {lab_pin.sym} 280 450 0 0 {name=l28 sig_type=std_logic lab=active}
 C {lab_pin.sym} 320 480 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 450 0 1 {name=l30 sig_type=std_logic lab=vss}
 T {vg pull-down} 900 -200 0 0 0.3 0.3 {}
-T {6:1 mirror of a 0.64 uA pull-up (tt). A copy of the main device subtracts from it, so the} 900 -170 0 0 0.2 0.2 {}
+T {six L 1 um copies of the L 4 um diode under a 0.64 uA pull-up (tt), so vg crosses the range where no main device conducts in about 2 us. A copy of the main device subtracts from it, so the} 900 -170 0 0 0.2 0.2 {}
 T {pull-down fades as the branch current comes up. A small floor stays on until release.} 900 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=UT L=20 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 920 30 0 1 {name=l31 sig_type=std_logic lab=tsw}
@@ -82,7 +82,7 @@ C {lab_pin.sym} 920 270 0 1 {name=l39 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 880 300 0 0 {name=l40 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 920 330 0 1 {name=l41 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 300 0 1 {name=l42 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MPD[5:0] L=4 W=1 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MPD[5:0] L=1 W=1 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 1 {name=l43 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1180 300 0 0 {name=l44 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 1220 330 0 1 {name=l45 sig_type=std_logic lab=vss}
@@ -125,12 +125,12 @@ C {lab_pin.sym} 1820 120 0 1 {name=l71 sig_type=std_logic lab=faded}
 C {lab_pin.sym} 1780 150 0 0 {name=l72 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 1820 180 0 1 {name=l73 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 150 0 1 {name=l74 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=UF[3:0] L=20 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=UF[3:0] L=5 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 2120 30 0 1 {name=l75 sig_type=std_logic lab=f[2:0],fsw}
 C {lab_pin.sym} 2080 0 0 0 {name=l76 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 -30 0 1 {name=l77 sig_type=std_logic lab=vdd,f[2:0]}
 C {lab_pin.sym} 2120 0 0 1 {name=l78 sig_type=std_logic lab=vdd}
-T {floor} 2160 -10 0 0 0.2 0.2 {}
+T {floor, L 5 um units: brings the branch from the fade to the release within a few us} 2160 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 150 0 0 {name=MFS L=0.5 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 2120 180 0 1 {name=l79 sig_type=std_logic lab=tapf}
 C {lab_pin.sym} 2080 150 0 0 {name=l80 sig_type=std_logic lab=activeb}
