@@ -34,17 +34,24 @@ C {sky130_fd_pr/res_high_po.sym} 1400 -400 0 0 {name=RF W=0.35 L=280 model=res_h
 C {lab_pin.sym} 1400 -430 0 1 {name=l81 lab=vg}
 C {lab_pin.sym} 1400 -370 0 1 {name=l82 lab=vf}
 C {lab_pin.sym} 1380 -400 0 0 {name=l83 lab=vss}
-T {bypass while the start-up acts, so vf follows vg from zero current to release} 1500 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -260 0 0 {name=MBN L=1 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {bypass while the start-up acts, so vf follows vg from zero current to release. W 4 um: vf must keep up with the
+pull-down's slew, or the charge left on the output gates lifts vg when the pull-down fades} 1500 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -260 0 0 {name=MBN L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -290 0 1 {name=l84 lab=vg}
 C {lab_pin.sym} 1580 -260 0 0 {name=l85 lab=active}
 C {lab_pin.sym} 1620 -230 0 1 {name=l86 lab=vf}
 C {lab_pin.sym} 1620 -260 0 1 {name=l87 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -260 0 0 {name=MBP L=0.5 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -260 0 0 {name=MBP L=0.5 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -290 0 1 {name=l88 lab=vg}
 C {lab_pin.sym} 1780 -260 0 0 {name=l89 lab=activeb}
 C {lab_pin.sym} 1820 -230 0 1 {name=l90 lab=vf}
 C {lab_pin.sym} 1820 -260 0 1 {name=l91 lab=vdd}
+T {cascodes fully on while active, so the main branches conduct as soon as vg comes down} 2000 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -260 0 0 {name=MCS L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 -290 0 1 {name=l192 lab=vcas}
+C {lab_pin.sym} 1980 -260 0 0 {name=l193 lab=active}
+C {lab_pin.sym} 2020 -230 0 1 {name=l194 lab=vss}
+C {lab_pin.sym} 2020 -260 0 1 {name=l195 lab=vss}
 
 T {1 pF on each output takes the 1 ns supply edge that the cascode's drain junction and overlap
 couple into the output, about 1.4 fC, so the load's gate sees under 2 mV} 1300 -100 0 0 0.3 0.3 {}

@@ -65,9 +65,9 @@ C {lab_pin.sym} 280 450 0 0 {name=l28 sig_type=std_logic lab=active}
 C {lab_pin.sym} 320 480 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 450 0 1 {name=l30 sig_type=std_logic lab=vss}
 T {vg pull-down} 900 -200 0 0 0.3 0.3 {}
-T {six L 1 um copies of the L 4 um diode under a 0.64 uA pull-up (tt), so vg crosses the range where no main device conducts in about 2 us. A copy of the main device subtracts from it, so the} 900 -170 0 0 0.2 0.2 {}
+T {six L 1 um copies of the L 4 um diode under an L 8 um pull-up, so vg crosses the range where no main device conducts within about 1 us (ss_cold). A copy of the main device subtracts from it, so the} 900 -170 0 0 0.2 0.2 {}
 T {pull-down fades as the branch current comes up. A small floor stays on until release.} 900 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=UT L=20 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=UT L=8 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 920 30 0 1 {name=l31 sig_type=std_logic lab=tsw}
 C {lab_pin.sym} 880 0 0 0 {name=l32 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 -30 0 1 {name=l33 sig_type=std_logic lab=vdd}
@@ -98,22 +98,22 @@ C {lab_pin.sym} 1520 120 0 1 {name=l51 sig_type=std_logic lab=bk}
 C {lab_pin.sym} 1480 150 0 0 {name=l52 sig_type=std_logic lab=bk}
 C {lab_pin.sym} 1520 180 0 1 {name=l53 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 150 0 1 {name=l54 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 300 0 0 {name=MBS[1:0] L=4 W=1 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 300 0 0 {name=MBS[4:0] L=4 W=1 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1520 270 0 1 {name=l55 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 1480 300 0 0 {name=l56 sig_type=std_logic lab=bk}
 C {lab_pin.sym} 1520 330 0 1 {name=l57 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 300 0 1 {name=l58 sig_type=std_logic lab=vss}
 T {brake} 1560 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 450 0 0 {name=MBH[2:0] L=4 W=1 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-C {lab_pin.sym} 1820 420 0 1 {name=l59 sig_type=std_logic lab=bh[2:0]}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 450 0 0 {name=MBH[7:0] L=4 W=1 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 1820 420 0 1 {name=l59 sig_type=std_logic lab=bh[7:0]}
 C {lab_pin.sym} 1780 450 0 0 {name=l60 sig_type=std_logic lab=bk}
 C {lab_pin.sym} 1820 480 0 1 {name=l61 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 450 0 1 {name=l62 sig_type=std_logic lab=vss}
 T {more brake once faded, so it stays off} 1860 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=MBW[2:0] L=1 W=0.5 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=MBW[7:0] L=1 W=0.5 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1820 270 0 1 {name=l63 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 1780 300 0 0 {name=l64 sig_type=std_logic lab=faded}
-C {lab_pin.sym} 1820 330 0 1 {name=l65 sig_type=std_logic lab=bh[2:0]}
+C {lab_pin.sym} 1820 330 0 1 {name=l65 sig_type=std_logic lab=bh[7:0]}
 C {lab_pin.sym} 1820 300 0 1 {name=l66 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MFP L=1 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1820 30 0 1 {name=l67 sig_type=std_logic lab=faded}
