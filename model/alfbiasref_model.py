@@ -4,18 +4,20 @@ Branch P carries DT0 and R1A, branch N carries R1B and, through R2, the keyed ba
 
     I1 = V / R1 + Idt0(V)                                   P1, from the gate line vg
     I2 = (V - Vos) / R1 + Ibank(vd)                         P2, from the same vg
-    V - Vos - vd = Ibank(vd) * R2                           R2 carries the bank's current
+    V - Vos - vd = Ibank(vd) * R2(vd, V - Vos - vd)         R2 carries the bank's current
     iout = Iout(vg)                                         each cascoded copy
 
 with Vos = vp - vn, the amplifier's systematic offset at its operating point, and the chain law
 
     R(code) = R(63) + sum over the cleared bits k of (R(63 - 2^k) - R(63))
 
-for each chain, which holds because every segment is bypassed by its own switch.
+for each chain, which holds because every segment is bypassed by its own switch. R2 is read at its
+own drop as well as at its node voltage.
 """
 import bisect
 import dataclasses
 import math
+import statistics
 from dataclasses import dataclass
 
 KELVIN = 273.15
@@ -107,6 +109,26 @@ class Chain:
         return full + sum(self.law[FULL_CODE - (1 << bit)].at(volts) - full for bit in cleared)
 
 
+class DropChain:
+    """A chain characterised at several drops across it, read linearly between them."""
+
+    def __init__(self, name, chains):
+        self.name = name
+        self.drops = sorted(chains)
+        if len(self.drops) < 2:
+            raise ModelError(f"{name}: {len(self.drops)} drops, at least two are needed")
+        self.chains = chains
+
+    def resistance(self, code, volts, drop):
+        if not self.drops[0] <= drop <= self.drops[-1]:
+            raise ModelError(f"{self.name}: drop {drop:.6g} outside {self.drops[0]:.6g} to {self.drops[-1]:.6g}")
+        index = min(bisect.bisect_right(self.drops, drop) - 1, len(self.drops) - 2)
+        low, high = self.drops[index], self.drops[index + 1]
+        share = (drop - low) / (high - low)
+        below = self.chains[low].resistance(code, volts)
+        return below + share * (self.chains[high].resistance(code, volts) - below)
+
+
 @dataclass
 class Blocks:
     """Block characteristics at one temperature and supply."""
@@ -114,7 +136,7 @@ class Blocks:
     dtmos: Table          # DT0 current against vp
     banks: dict           # bank code to the keyed bank's current against vd
     r1: Chain             # R1A and R1B against the node voltage
-    r2: Chain             # R2 against vd
+    r2: DropChain         # R2 against vd and its drop
     p1: Table             # P1 current against vg
     p2: Table             # P2 current against vg
     out1: Table           # output currents against vg
@@ -153,7 +175,8 @@ def _residual(blocks, bank, mag, volts):
     vn = volts - blocks.offset.at(current1) - blocks.offset_shift
     bank_current = current2 - vn / (blocks.r1.resistance(mag, vn) * blocks.r1b_scale)
     vd = blocks.banks[bank].inverse(bank_current) + blocks.bank_shift
-    error = vn - vd - bank_current * blocks.r2.resistance(mag, vd) * blocks.r2_scale
+    drop = vn - vd
+    error = drop - bank_current * blocks.r2.resistance(mag, vd, drop) * blocks.r2_scale
     return error, Point(current1, volts, vn, vd, gate, blocks.out1.at(gate) * blocks.out1_scale,
                         blocks.out2.at(gate) * blocks.out2_scale)
 
@@ -229,3 +252,50 @@ def root_sum_square(terms):
     if not values or not all(math.isfinite(value) for value in values):
         raise ModelError("root sum square of nothing or of a non-finite term")
     return math.sqrt(sum(value * value for value in values))
+
+
+def sample_sigma(values):
+    """Sample standard deviation, with n - 1 degrees of freedom."""
+    values = list(values)
+    if len(values) < 2 or not all(math.isfinite(value) for value in values):
+        raise ModelError(f"sigma of {len(values)} values, or of a non-finite one")
+    return statistics.stdev(values)
+
+
+def instance_errors(slopes, deviations):
+    """Relative output error of each instance: the sum over its terms of slope times its own deviation.
+
+    Terms drawn from one instance keep their correlation this way, which a root sum square of
+    separate sigmas would drop."""
+    if not deviations:
+        raise ModelError("no mismatch terms")
+    missing = [term for term in deviations if term not in slopes]
+    if missing:
+        raise ModelError(f"no sensitivity for {missing}")
+    counts = {len(values) for values in deviations.values()}
+    if len(counts) != 1:
+        raise ModelError(f"terms with {sorted(counts)} instances")
+    count = counts.pop()
+    return [sum(slopes[term] * deviations[term][index] for term in deviations) for index in range(count)]
+
+
+def independent_sum(slopes, deviations):
+    """Root sum square of each term's slope times its own sigma, as if no two terms were correlated."""
+    return root_sum_square(slopes[term] * sample_sigma(values) for term, values in deviations.items())
+
+
+def chi_square_quantile(probability, freedom):
+    """Quantile of the chi-square distribution, by the Wilson-Hilferty approximation."""
+    if not 0 < probability < 1 or freedom < 1:
+        raise ModelError(f"chi-square quantile {probability} at {freedom} degrees of freedom")
+    spread = 2 / (9 * freedom)
+    normal = statistics.NormalDist().inv_cdf(probability)
+    return freedom * (1 - spread + normal * math.sqrt(spread)) ** 3
+
+
+def sigma_bounds(sigma, samples, confidence=0.90):
+    """Lower and upper confidence bounds of a sigma estimated from samples of a normal spread."""
+    freedom = samples - 1
+    tail = (1 - confidence) / 2
+    return (sigma * math.sqrt(freedom / chi_square_quantile(1 - tail, freedom)),
+            sigma * math.sqrt(freedom / chi_square_quantile(tail, freedom)))

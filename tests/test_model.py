@@ -15,7 +15,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import alfbiasref_model as alf  # noqa: E402
 import model as bench  # noqa: E402
-from alfbiasref_model import Blocks, Chain, ModelError, Table  # noqa: E402
+from alfbiasref_model import Blocks, Chain, DropChain, ModelError, Table  # noqa: E402
 
 LAW_CODES = bench.LAW_CODES
 pytestmark = pytest.mark.filterwarnings("ignore:loadtxt. input contained no data")
@@ -153,7 +153,8 @@ def gate_line(name):
 
 def synthetic(ratios=RATIOS):
     banks = {bank: exponential(f"bank {bank}", ratio) for bank, ratio in ratios.items()}
-    return Blocks(27.0, exponential("DT0", 1), banks, Chain("R1", law_chain(*R1)), Chain("R2", law_chain(*R2)),
+    r2 = Chain("R2", law_chain(*R2))
+    return Blocks(27.0, exponential("DT0", 1), banks, Chain("R1", law_chain(*R1)), DropChain("R2", {0.0: r2, 0.2: r2}),
                   gate_line("P1"), gate_line("P2"), gate_line("output 1"), gate_line("output 2"),
                   Table("no offset", [0.0, 1.0], [0.0, 0.0], monotonic=False))
 
