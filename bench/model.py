@@ -11,10 +11,12 @@ sys.path.insert(0, os.path.join(HERE, "..", "model"))
 import measure  # noqa: E402
 import powerup  # noqa: E402
 import trim  # noqa: E402
-from alfbiasref_model import (BITS, FULL_CODE, MISMATCH_TERMS, Blocks, Chain, ModelError, Table,  # noqa: E402
-                              disagreement_pct, operating_point, root_sum_square, sensitivities)
+from alfbiasref_model import (BITS, FULL_CODE, Blocks, Chain, DropChain, ModelError, Table,  # noqa: E402
+                              disagreement_pct, independent_sum, instance_errors, operating_point,
+                              root_sum_square, sample_sigma, sensitivities, sigma_bounds, trimmed_worst)
 
 TEMPERATURES = trim.TC_TEMPERATURES
+ROOM = trim.ROOM
 BANKS = tuple(trim.BANKS)
 LAW_CODES = (FULL_CODE,) + tuple(FULL_CODE - (1 << bit) for bit in range(BITS))
 
@@ -22,7 +24,6 @@ LAW_CODES = (FULL_CODE,) + tuple(FULL_CODE - (1 << bit) for bit in range(BITS))
 NODE_SWEEP = (0.15, 0.65, 0.004)
 CHAIN_SWEEP = (0.15, 0.65, 0.01)
 GATE_SPAN = (1.75, 0.25, 0.004)
-R2_DROP = 0.055
 MIRROR_RANGE = (0.1e-6, 20e-6)
 
 # amplifier offset at three branch currents, covering the magnitude reach and the banks
@@ -32,12 +33,17 @@ OFFSET_LEVELS = (0.6, 1.0, 1.5)
 NOISE_BAND = (1e3, 1e6)
 NOISE_POINTS = 20
 
-SUPPLY_RANGE = (1.62, 1.98)
+# R2 is characterised at several drops and read at the one that the model solves for
+R2_DROPS = (0.03, 0.07, 0.11, 0.15)
+
+SUPPLY_ENDS = (1.62, 1.98)
 
 # instances a block, each with its own mismatch draw
 MISMATCH_SAMPLES = 30
+CONFIDENCE = 0.95
 
 TEMPERATURE_TOLERANCE = 0.01
+SUPPLY_TOLERANCE = 1e-6
 JUNCTION = re.compile(r"^x\w+ vss (vp|vd) (sky130_fd_pr__model__parasitic__diode_ps2dn area=\S+ perim=\S+)$", re.M)
 
 
@@ -121,24 +127,47 @@ def check_temperature(name, thermometer, temp):
         raise SimulationError(f"{name}: ran at {ran:.3f} C instead of {temp} C")
 
 
+def check_supply(name, supply, level):
+    ran = float(np.mean(supply))
+    if abs(ran - level) > SUPPLY_TOLERANCE:
+        raise SimulationError(f"{name}: ran at {ran:.6g} V instead of {level} V")
+
+
 def measure_temperature(thermometer):
     return trim.thermometer_celsius(float(np.mean(thermometer)))
 
 
-def temperature_loop(analysis, files):
-    """Control lines that repeat an analysis at every temperature and write its vectors."""
+def conditions(corner_supply):
+    """Every temperature at the corner's supply, then 27 C at the search supply and at both supply ends."""
+    result = [(temp, corner_supply) for temp in TEMPERATURES]
+    for level in (trim.SEARCH_SUPPLY, *SUPPLY_ENDS):
+        if (ROOM, level) not in result:
+            result.append((ROOM, level))
+    return result
+
+
+def condition_loop(points, analysis, files):
+    """Control lines that repeat an analysis at every temperature and supply and write its vectors."""
     lines = [".options method=gear", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              trim.NO_TRANSIENT_OP]
-    for index, temp in enumerate(TEMPERATURES):
-        lines += ["reset", f"option temp={temp}", analysis]
+    for index, (temp, supply) in enumerate(points):
+        lines += [f"alterparam vdd={supply}", "reset", f"option temp={temp}", analysis]
         lines += [f"wrdata {name}{index}.dat {' '.join(vectors)}" for name, vectors in files]
         lines.append("destroy all")
     return lines + ["echo @done", ".endc", ".end"]
 
 
+def read_condition(name, index, columns, condition):
+    data = read_table(f"{name}{index}.dat", columns)
+    temp, supply = condition
+    check_temperature(f"model_{name}", data["v(nthermometer)"], temp)
+    check_supply(f"model_{name}", data["v(vdd)"], supply)
+    return data
+
+
 # dtmos units in the core
 
-def core_deck():
+def core_deck(points):
     lines = header("alfbiasref model: DT0 and the keyed bank of the core, P1 and P2 off")
     lines += ["vsupply vdd 0 {vdd}", "vcasbias vcas 0 {vdd-0.6}", "vsweep sweep 0 0.4"]
     for bank in BANKS:
@@ -149,20 +178,20 @@ def core_deck():
         lines += [f"xj{bank}_{index} 0 {node[1]}{bank} {device}" for index, (node, device) in enumerate(junctions())]
     lines.append("")
     start, stop, step = NODE_SWEEP
-    vectors = ["v(nthermometer)", "i(vp0)"] + [f"i(vd{bank})" for bank in BANKS]
-    return lines + temperature_loop(f"dc vsweep {start} {stop} {step}", [("core", vectors)])
+    vectors = ["v(nthermometer)", "v(vdd)", "i(vp0)"] + [f"i(vd{bank})" for bank in BANKS]
+    return lines + condition_loop(points, f"dc vsweep {start} {stop} {step}", [("core", vectors)])
 
 
-def core_tables():
-    run("model_core", core_deck())
-    columns = ["v-sweep", "v(nthermometer)", "i(vp0)"] + [f"i(vd{bank})" for bank in BANKS]
+def core_tables(points):
+    run("model_core", core_deck(points))
+    columns = ["v-sweep", "v(nthermometer)", "v(vdd)", "i(vp0)"] + [f"i(vd{bank})" for bank in BANKS]
     tables = []
-    for index, temp in enumerate(TEMPERATURES):
-        data = read_table(f"core{index}.dat", columns)
-        check_temperature("model_core", data["v(nthermometer)"], temp)
+    for index, point in enumerate(points):
+        data = read_condition("core", index, columns, point)
         volts = data["v-sweep"]
-        dtmos = Table(f"DT0 at {temp} C", volts, data["i(vp0)"], logarithmic=True)
-        banks = {bank: Table(f"bank {bank} at {temp} C", volts, data[f"i(vd{bank})"], logarithmic=True)
+        name = f"at {point[0]} C, {point[1]} V"
+        dtmos = Table(f"DT0 {name}", volts, data["i(vp0)"], logarithmic=True)
+        banks = {bank: Table(f"bank {bank} {name}", volts, data[f"i(vd{bank})"], logarithmic=True)
                  for bank in BANKS}
         tables.append((dtmos, banks))
     return tables
@@ -170,43 +199,54 @@ def core_tables():
 
 # trim chains at the law codes
 
-def chain_deck():
+def chain_deck(points):
     lines = header("alfbiasref model: R1 and R2 chains at the codes of the chain law")
-    lines += ["vsupply vdd 0 {vdd}", "vsweep sweep 0 0.4", f"etop top 0 vol='v(sweep) + {R2_DROP}'"]
+    lines += ["vsupply vdd 0 {vdd}", "vsweep sweep 0 0.4"]
+    lines += [f"etop{step} top{step} 0 vol='v(sweep) + {drop}'" for step, drop in enumerate(R2_DROPS)]
     for code in LAW_CODES:
         gates = " ".join(f"g{code}_{bit}" for bit in range(BITS))
         lines.append("")
         lines += [f"vg{code}_{bit} g{code}_{bit} 0 {{{level}*vdd}}" for bit, level in enumerate(bits(code))]
         lines.append(f"va{code} sweep a{code} 0")
         lines.append(f"xr1_{code} a{code} 0 0 {gates} alfbiasref_trimres w={{r1_w}} l={{r1_l}} wsw={{r1_wsw}}")
-        lines.append(f"vt{code} top t{code} 0")
-        lines.append(f"xr2_{code} t{code} sweep 0 {gates} alfbiasref_trimres w={{r2_w}} l={{r2_l}} wsw={{r2_wsw}}")
+        for step in range(len(R2_DROPS)):
+            lines.append(f"vt{code}_{step} top{step} t{code}_{step} 0")
+            lines.append(f"xr2_{code}_{step} t{code}_{step} sweep 0 {gates} alfbiasref_trimres "
+                         "w={r2_w} l={r2_l} wsw={r2_wsw}")
     lines.append("")
     start, stop, step = CHAIN_SWEEP
-    vectors = ["v(nthermometer)"] + [f"i(va{code})" for code in LAW_CODES] + [f"i(vt{code})" for code in LAW_CODES]
-    return lines + temperature_loop(f"dc vsweep {start} {stop} {step}", [("chain", vectors)])
+    vectors = ["v(nthermometer)", "v(vdd)"] + chain_vectors()
+    return lines + condition_loop(points, f"dc vsweep {start} {stop} {step}", [("chain", vectors)])
 
 
-def chain_tables():
-    run("model_chain", chain_deck())
-    columns = ["v-sweep", "v(nthermometer)"] + [f"i(va{code})" for code in LAW_CODES] + \
-        [f"i(vt{code})" for code in LAW_CODES]
+def chain_vectors():
+    return [f"i(va{code})" for code in LAW_CODES] + \
+        [f"i(vt{code}_{step})" for step in range(len(R2_DROPS)) for code in LAW_CODES]
+
+
+def chain_tables(points):
+    run("model_chain", chain_deck(points))
+    columns = ["v-sweep", "v(nthermometer)", "v(vdd)"] + chain_vectors()
     tables = []
-    for index, temp in enumerate(TEMPERATURES):
-        data = read_table(f"chain{index}.dat", columns)
-        check_temperature("model_chain", data["v(nthermometer)"], temp)
+    for index, point in enumerate(points):
+        data = read_condition("chain", index, columns, point)
         volts = data["v-sweep"]
-        r1 = {code: Table(f"R1 code {code} at {temp} C", volts, volts / data[f"i(va{code})"], monotonic=False)
+        name = f"at {point[0]} C, {point[1]} V"
+        r1 = {code: Table(f"R1 code {code} {name}", volts, volts / data[f"i(va{code})"], monotonic=False)
               for code in LAW_CODES}
-        r2 = {code: Table(f"R2 code {code} at {temp} C", volts, R2_DROP / data[f"i(vt{code})"], monotonic=False)
-              for code in LAW_CODES}
-        tables.append((Chain(f"R1 at {temp} C", r1), Chain(f"R2 at {temp} C", r2)))
+        r2 = {}
+        for step, drop in enumerate(R2_DROPS):
+            law = {code: Table(f"R2 code {code} {name}, {drop} V across", volts,
+                               drop / data[f"i(vt{code}_{step})"], monotonic=False)
+                   for code in LAW_CODES}
+            r2[drop] = Chain(f"R2 {name}, {drop} V across", law)
+        tables.append((Chain(f"R1 {name}", r1), DropChain(f"R2 {name}", r2)))
     return tables
 
 
 # pair, cascodes and output copies against the gate line
 
-def mirror_deck(levels):
+def mirror_deck(points, levels):
     lines = header("alfbiasref model: P1, P2 and the output copies against the gate line")
     lines += [
         "vsupply vdd 0 {vdd}",
@@ -224,28 +264,25 @@ def mirror_deck(levels):
         "xload2 l2 0 load_mirror",
         "",
     ]
-    supply = float(os.environ["SIGNOFF_VDD"])
     high, low, step = GATE_SPAN
-    vectors = ["v(nthermometer)", "i(vholdp)", "i(vholdn)", "i(vmeas1)", "i(vmeas2)"]
+    vectors = ["v(nthermometer)", "v(vdd)", "i(vholdp)", "i(vholdn)", "i(vmeas1)", "i(vmeas2)"]
     control = [".options method=gear", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                trim.NO_TRANSIENT_OP]
-    for index, (temp, (branch, bottom)) in enumerate(zip(TEMPERATURES, levels)):
-        control += [f"alterparam branch={branch:.6f}", f"alterparam bottom={bottom:.6f}", "reset",
-                    f"option temp={temp}", f"dc vgate {supply - high:.6f} {supply - low:.6f} {step}"]
+    for index, ((temp, supply), (branch, bottom)) in enumerate(zip(points, levels)):
+        control += [f"alterparam vdd={supply}", f"alterparam branch={branch:.6f}", f"alterparam bottom={bottom:.6f}",
+                    "reset", f"option temp={temp}", f"dc vgate {supply - high:.6f} {supply - low:.6f} {step}"]
         control += [f"wrdata mirror{index}.dat {' '.join(vectors)}", "destroy all"]
     return lines + control + ["echo @done", ".endc", ".end"]
 
 
-def mirror_tables(levels):
-    supply = float(os.environ["SIGNOFF_VDD"])
-    run("model_mirror", mirror_deck(levels))
-    columns = ["v-sweep", "v(nthermometer)", "i(vholdp)", "i(vholdn)", "i(vmeas1)", "i(vmeas2)"]
+def mirror_tables(points, levels):
+    run("model_mirror", mirror_deck(points, levels))
+    columns = ["v-sweep", "v(nthermometer)", "v(vdd)", "i(vholdp)", "i(vholdn)", "i(vmeas1)", "i(vmeas2)"]
     tables = []
-    for index, temp in enumerate(TEMPERATURES):
-        data = read_table(f"mirror{index}.dat", columns)
-        check_temperature("model_mirror", data["v(nthermometer)"], temp)
+    for index, point in enumerate(points):
+        data = read_condition("mirror", index, columns, point)
         gate = data["v-sweep"]
-        if abs(gate[-1] - (supply - GATE_SPAN[1])) > 1e-6:
+        if abs(gate[-1] - (point[1] - GATE_SPAN[1])) > 1e-6:
             raise SimulationError(f"mirror{index}.dat: sweep ends at {gate[-1]}")
 
         # the held nodes also feed DT0 and the bank, so the current at the sweep's top, where the
@@ -255,7 +292,7 @@ def mirror_tables(levels):
         inside = (pair1 > MIRROR_RANGE[0]) & (pair1 < MIRROR_RANGE[1])
         if inside.sum() < 10:
             raise SimulationError(f"mirror{index}.dat: P1 never carries {MIRROR_RANGE[0]} to {MIRROR_RANGE[1]} A")
-        name = f"at {temp} C"
+        name = f"at {point[0]} C, {point[1]} V"
         tables.append({
             "p1": Table(f"P1 {name}", gate[inside], pair1[inside], logarithmic=True),
             "p2": Table(f"P2 {name}", gate[inside], pair2[inside], logarithmic=True),
@@ -267,7 +304,10 @@ def mirror_tables(levels):
 
 # amplifier offset at the branch level, with the start-up as in the circuit
 
-def offset_deck(levels):
+OFFSET_VALUES = {"offset", "active", "thermometer", "supply", "balance"}
+
+
+def offset_deck(points, levels):
     lines = header("alfbiasref model: amplifier offset at its operating points")
     lines += [
         "vsupply vdd 0 {vdd}",
@@ -283,18 +323,18 @@ def offset_deck(levels):
         "set num_threads=1",
         trim.NO_TRANSIENT_OP,
     ]
-    for index, (temp, points) in enumerate(zip(TEMPERATURES, levels)):
-        for level, (gate, branch) in enumerate(points):
-            lines += [f"alterparam gate={gate:.6f}", f"alterparam branch={branch:.6f}", "reset",
-                      f"option temp={temp}", "op", f"echo @point {index} {level}",
+    for index, ((temp, supply), settings) in enumerate(zip(points, levels)):
+        for level, (gate, branch) in enumerate(settings):
+            lines += [f"alterparam vdd={supply}", f"alterparam gate={gate:.6f}", f"alterparam branch={branch:.6f}",
+                      "reset", f"option temp={temp}", "op", f"echo @point {index} {level}",
                       "let offset = v(inn) - v(inp)", "let active = v(active)",
-                      "let thermometer = v(nthermometer)", "let balance = v(out) - v(vgl)",
-                      "print offset active thermometer balance", "destroy all"]
+                      "let thermometer = v(nthermometer)", "let supply = v(vdd)", "let balance = v(out) - v(vgl)",
+                      "print offset active thermometer supply balance", "destroy all"]
     return lines + ["echo @done", ".endc", ".end"]
 
 
-def offset_tables(levels, currents):
-    output = run("model_offset", offset_deck(levels))
+def offset_tables(points, levels, currents):
+    output = run("model_offset", offset_deck(points, levels))
     values = {}
     point = None
     for line in output.splitlines():
@@ -304,44 +344,46 @@ def offset_tables(levels, currents):
             values[point] = {}
         elif point is not None and len(parts) == 3 and parts[1] == "=":
             values[point][parts[0]] = float(parts[2])
-    supply = float(os.environ["SIGNOFF_VDD"])
     tables = []
-    for index, temp in enumerate(TEMPERATURES):
+    for index, (temp, supply) in enumerate(points):
         offsets = []
         for level in range(len(OFFSET_LEVELS)):
             entry = values.get((index, level), {})
-            if set(entry) != {"offset", "active", "thermometer", "balance"}:
+            if set(entry) != OFFSET_VALUES:
                 raise SimulationError(f"model_offset: point {index} {level} printed {sorted(entry)}")
             check_temperature("model_offset", [entry["thermometer"]], temp)
+            check_supply("model_offset", [entry["supply"]], supply)
             if entry["active"] > supply / 2:
-                raise SimulationError(f"model_offset: the start-up still acts at {temp} C, level {level}")
+                raise SimulationError(f"model_offset: the start-up still acts at {temp} C, {supply} V, level {level}")
             if abs(entry["balance"]) > 0.01:
-                raise SimulationError(f"model_offset: output {entry['balance']} V off the gate line at {temp} C")
+                raise SimulationError(f"model_offset: output {entry['balance']} V off the gate line at {temp} C, "
+                                      f"{supply} V")
             offsets.append(entry["offset"])
-        tables.append(Table(f"offset at {temp} C", currents[index], offsets, monotonic=False))
+        tables.append(Table(f"offset at {temp} C, {supply} V", currents[index], offsets, monotonic=False))
     return tables
 
 
-# the model at a corner
+# the model at every condition
 
 def identity(name):
     return Table(name, [1e-12, 1e-3], [1e-12, 1e-3], logarithmic=True)
 
 
-def rough_blocks(core, chains):
+def rough_blocks(points, core, chains):
     """Blocks with an ideal pair and no offset, for the levels of the mirror and amplifier runs."""
     blocks = []
-    for temp, (dtmos, banks), (r1, r2) in zip(TEMPERATURES, core, chains):
+    for (temp, _), (dtmos, banks), (r1, r2) in zip(points, core, chains):
         blocks.append(Blocks(temp, dtmos, banks, r1, r2, identity("P1"), identity("P2"), identity("output 1"),
                              identity("output 2"), Table("no offset", [0, 1], [0, 0], monotonic=False)))
     return blocks
 
 
-def build_blocks():
-    core = core_tables()
-    chains = chain_tables()
-    rough = [operating_point(blocks, 1, measure.NOMINAL_CODE) for blocks in rough_blocks(core, chains)]
-    mirrors = mirror_tables([(point.vp, point.vd) for point in rough])
+def build_blocks(points):
+    """Blocks at every (temperature, supply) point, in their order."""
+    core = core_tables(points)
+    chains = chain_tables(points)
+    rough = [operating_point(blocks, 1, measure.NOMINAL_CODE) for blocks in rough_blocks(points, core, chains)]
+    mirrors = mirror_tables(points, [(point.vp, point.vd) for point in rough])
 
     # offset levels: the gate line that P1 needs for each current, at the nominal branch level
     levels, currents = [], []
@@ -349,27 +391,40 @@ def build_blocks():
         scaled = [point.current * share for share in OFFSET_LEVELS]
         levels.append([(mirror["p1"].inverse(current), point.vp) for current in scaled])
         currents.append(scaled)
-    offsets = offset_tables(levels, currents)
+    offsets = offset_tables(points, levels, currents)
 
     return [Blocks(temp, dtmos, banks, r1, r2, mirror["p1"], mirror["p2"], mirror["out1"], mirror["out2"], offset)
-            for temp, (dtmos, banks), (r1, r2), mirror, offset in zip(TEMPERATURES, core, chains, mirrors, offsets)]
+            for (temp, _), (dtmos, banks), (r1, r2), mirror, offset in zip(points, core, chains, mirrors, offsets)]
+
+
+def mean_output(blocks, bank, mag):
+    """Mean of both outputs, which the trim search sets."""
+    point = operating_point(blocks, bank, mag)
+    return (point.iout1 + point.iout2) / 2
 
 
 def model_trim(blocks):
     """Bank and magnitude codes, picked on the model as the trim search picks them on the circuit."""
     by_temp = {block.temp: block for block in blocks}
-
-    def mean_output(block, bank, mag):
-        point = operating_point(block, bank, mag)
-        return (point.iout1 + point.iout2) / 2
-
-    room, hot = by_temp[trim.ROOM], by_temp[trim.HOT]
+    room, hot = by_temp[ROOM], by_temp[trim.HOT]
     estimates = {bank: measure.magnitude_estimate(mean_output(room, bank, measure.NOMINAL_CODE)) for bank in BANKS}
     chords = {bank: measure.chord_ppm(mean_output(room, bank, estimates[bank]), mean_output(hot, bank, estimates[bank]))
               for bank in BANKS}
     bank = measure.pick_bank(chords)
     candidates = {code: mean_output(room, bank, code) for code in range(FULL_CODE + 1)}
     return bank, measure.pick_nearest(candidates)
+
+
+def supply_pct(currents, reference=trim.SEARCH_SUPPLY):
+    """Largest change of the current from the search supply to either end of the supply range, in %."""
+    missing = [level for level in (reference, *SUPPLY_ENDS) if level not in currents]
+    if missing:
+        raise ModelError(f"no current at {missing} V")
+    base = currents[reference]
+    values = [base] + [currents[level] for level in SUPPLY_ENDS]
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise ModelError(f"supply term of {values}")
+    return max(abs(currents[level] / base - 1) for level in SUPPLY_ENDS) * 100
 
 
 # mismatch of each block, from instances that draw their own mismatch in one run
@@ -379,7 +434,7 @@ MISMATCH_GROUPS = {
     "units": (
         ["xunits{n} vdd 0 vdd vcas dt{n} dt{n} bk{n} key0 key1 key2 alfbiasref_core",
          "idt{n} 0 dt{n} {dt0}",
-         "ibk{n} 0 bk{n} {dt0}"],
+         "ibk{n} 0 bk{n} {bank}"],
         {"dt0": "v(dt{n})", "bank": "v(bk{n})"},
     ),
     "pair": (
@@ -388,17 +443,20 @@ MISMATCH_GROUPS = {
          "vp{n} p{n} 0 0",
          "vn{n} n{n} 0 0",
          "vd{n} d{n} 0 0",
-         "vo{n} o1_{n} l1_{n} 0",
+         "vo1_{n} o1_{n} l1_{n} 0",
          "xload1_{n} l1_{n} 0 load_mirror",
-         "xload2_{n} o2_{n} 0 load_mirror"],
-        {"p1": "i(vp{n})", "p2": "i(vn{n})", "out1": "i(vo{n})"},
+         "vo2_{n} o2_{n} l2_{n} 0",
+         "xload2_{n} l2_{n} 0 load_mirror"],
+        {"p1": "i(vp{n})", "p2": "i(vn{n})", "out1": "i(vo1_{n})", "out2": "i(vo2_{n})"},
     ),
     "chains": (
         ["vra{n} branch ra{n} 0",
-         "xr1_{n} ra{n} 0 0 {gates} alfbiasref_trimres w={{r1_w}} l={{r1_l}} wsw={{r1_wsw}}",
-         "vrb{n} top rb{n} 0",
-         "xr2_{n} rb{n} branch 0 {gates} alfbiasref_trimres w={{r2_w}} l={{r2_l}} wsw={{r2_wsw}}"],
-        {"r1": "v(branch) / i(vra{n})", "r2": f"{R2_DROP} / i(vrb{{n}})"},
+         "xr1a_{n} ra{n} 0 0 {gates} alfbiasref_trimres w={{r1_w}} l={{r1_l}} wsw={{r1_wsw}}",
+         "vrb{n} branch rb{n} 0",
+         "xr1b_{n} rb{n} 0 0 {gates} alfbiasref_trimres w={{r1_w}} l={{r1_l}} wsw={{r1_wsw}}",
+         "vrt{n} top rt{n} 0",
+         "xr2_{n} rt{n} bottom 0 {gates} alfbiasref_trimres w={{r2_w}} l={{r2_l}} wsw={{r2_wsw}}"],
+        {"r1a": "v(branch) / i(vra{n})", "r1b": "v(branch) / i(vrb{n})", "r2": "(v(top) - v(bottom)) / i(vrt{n})"},
     ),
     "amplifier": (
         ["einp{n} inp{n} 0 vol='v(branch) - (v(amp{n}) - v(gline))'",
@@ -408,8 +466,8 @@ MISMATCH_GROUPS = {
 }
 
 
-def mismatch_deck(group, point, dt0_current, bank, mag):
-    """Instances of one block group at the operating point, each drawing its own mismatch."""
+def mismatch_deck(group, point, currents, bank, mag):
+    """Instances of one block group at the operating point and 27 C, each drawing its own mismatch."""
     instance, measured = MISMATCH_GROUPS[group]
     gates = " ".join(f"mag{bit}" for bit in range(BITS))
     lines = header(f"alfbiasref model: {group} mismatch at the operating point")
@@ -419,15 +477,19 @@ def mismatch_deck(group, point, dt0_current, bank, mag):
         "vsupply vdd 0 {vdd}",
         "vcasbias vcas 0 {vdd-0.6}",
         f"vbranch branch 0 {point.vp:.6f}",
+        f"vtop top 0 {point.vn:.6f}",
+        f"vbottom bottom 0 {point.vd:.6f}",
         f"vgline gline 0 {point.vg:.6f}",
-        f"etop top 0 vol='v(branch) + {R2_DROP}'",
     ]
     lines += [f"vkey{index} key{index} 0 {{{level}*vdd}}" for index, level in enumerate(keys(bank))]
     lines += [f"vmag{bit} mag{bit} 0 {{{level}*vdd}}" for bit, level in enumerate(bits(mag))]
+    dt0, bank_current = currents
     for index in range(MISMATCH_SAMPLES):
         lines.append("")
-        lines += [line.format(n=index, dt0=f"{dt0_current:.6e}", gates=gates) for line in instance]
-    lines += ["", ".options method=gear", ".control", "set num_threads=1", trim.NO_TRANSIENT_OP, "op"]
+        lines += [line.format(n=index, dt0=f"{dt0:.6e}", bank=f"{bank_current:.6e}", gates=gates)
+                  for line in instance]
+    lines += ["", ".options method=gear", ".control", "set num_threads=1", trim.NO_TRANSIENT_OP,
+              "reset", f"option temp={ROOM}", "op", "let thermometer = v(nthermometer)", "print thermometer"]
     names = []
     for index in range(MISMATCH_SAMPLES):
         for name, expression in measured.items():
@@ -437,53 +499,71 @@ def mismatch_deck(group, point, dt0_current, bank, mag):
     return lines + ["echo @done", ".endc", ".end"], names
 
 
-def mismatch_sigmas(point, dt0_current, bank, mag):
-    """One-sigma spread of each block term over the instances."""
+def mismatch_values(point, currents, bank, mag):
+    """Every printed value of every instance, as one array over the instances for each name."""
     values = {}
     for group in MISMATCH_GROUPS:
-        lines, names = mismatch_deck(group, point, dt0_current, bank, mag)
+        lines, names = mismatch_deck(group, point, currents, bank, mag)
         output = run(f"model_mismatch_{group}", lines)
         found = {}
+        wanted = set(names) | {"thermometer"}
         for line in output.splitlines():
             parts = line.split()
-            if len(parts) == 3 and parts[1] == "=" and parts[0] in names:
+            if len(parts) == 3 and parts[1] == "=" and parts[0] in wanted:
                 if parts[0] in found:
                     raise SimulationError(f"model_mismatch_{group}: {parts[0]} printed twice")
                 found[parts[0]] = float(parts[2])
         missing = [name for name in names if name not in found]
         if missing:
             raise SimulationError(f"model_mismatch_{group}: {len(missing)} values missing, first {missing[0]}")
+        if "thermometer" not in found:
+            raise SimulationError(f"model_mismatch_{group}: no thermometer reading")
+        check_temperature(f"model_mismatch_{group}", [found.pop("thermometer")], ROOM)
         values.update(found)
 
-    def series(name):
-        data = np.array([values[f"{name}_{index}"] for index in range(MISMATCH_SAMPLES)])
-        if not np.all(np.isfinite(data)):
-            raise SimulationError(f"model_mismatch: non-finite {name}")
-        return data
+    result = {}
+    for names in (measured for _, measured in MISMATCH_GROUPS.values()):
+        for name in names:
+            data = np.array([values[f"{name}_{index}"] for index in range(MISMATCH_SAMPLES)])
+            if not np.all(np.isfinite(data)):
+                raise SimulationError(f"model_mismatch: non-finite {name}")
+            result[name] = data
+    for name in ("p1", "out1", "out2", "r1a", "r1b", "r2"):
+        if np.min(result[name]) <= 0:
+            raise SimulationError(f"model_mismatch: an instance has {name} at or below zero")
+    return result
 
-    def spread(data):
-        return float(np.std(data, ddof=1))
 
-    p1 = series("p1")
-    if np.min(p1) <= 0:
-        raise SimulationError("model_mismatch: a pair instance carries no current")
-    r1 = series("r1")
-    r2 = series("r2")
+def mismatch_deviations(values):
+    """Each term's deviation on every instance, grouped by the instances that drew it.
+
+    P2 and output 1 are both read against P1 of their own instance, so their two terms share P1's
+    deviation and must be summed per instance."""
+    def shift(data):
+        return list(data - np.mean(data))
+
+    def scale(data):
+        return list(data / np.mean(data) - 1)
+
+    p1 = values["p1"]
     return {
-        "dtmos_dt0": spread(series("dt0")),
-        "dtmos_bank": spread(series("bank")),
-        "resistor_r1a": spread(r1 / np.mean(r1)),
-        "resistor_r1b": spread(r1 / np.mean(r1)),
-        "resistor_r2": spread(r2 / np.mean(r2)),
-        "mirror_p2": spread(series("p2") / p1),
-        "mirror_out1": spread(series("out1") / p1),
-        "amplifier_offset": spread(series("offset")),
+        "dtmos": {"dtmos_dt0": shift(values["dt0"]), "dtmos_bank": shift(values["bank"])},
+        "resistor": {"resistor_r1a": scale(values["r1a"]), "resistor_r1b": scale(values["r1b"]),
+                     "resistor_r2": scale(values["r2"])},
+        "mirror": {"mirror_p2": scale(values["p2"] / p1), "mirror_out1": scale(values["out1"] / p1)},
+        "offset": {"amplifier_offset": shift(values["offset"])},
     }
+
+
+def copy_deviations(values):
+    """Output 1 against the mean of both outputs on each instance, which the trim cannot remove."""
+    out1, out2 = values["out1"], values["out2"]
+    return list((out1 - out2) / (out1 + out2))
 
 
 # output noise
 
-def noise_deck(bank, mag, supply):
+def noise_deck(bank, mag, supply, temp=None):
     lines = trim.testbench("alfbiasref model: output noise at the model's codes", powerup=False)
     lines = [line + " ac 1" if line.startswith("vsupply ") else line for line in lines]
     lines += ["* output 1 current read as a voltage, 1 V per uA", "hsense nsense 0 vmeas1 1e6", ""]
@@ -491,15 +571,17 @@ def noise_deck(bank, mag, supply):
     point = trim.Point(bank, mag, None, supply)
     lines += [".options method=gear", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               trim.NO_TRANSIENT_OP]
+    if temp is not None:
+        lines += ["reset", f"option temp={temp}"]
     lines += [f"alter v{pin} dc={level}" for pin, level in trim.pin_levels(point).items()]
+    lines += ["op", "let current1 = i(vmeas1)", "print current1"]
+    if temp is not None:
+        lines += ["let thermometer = v(nthermometer)", "print thermometer"]
     lines += [
-        "op",
-        "let current1 = i(vmeas1)",
-        "print current1",
         f"noise v(nsense) vsupply dec {NOISE_POINTS} {start:g} {stop:g} 1",
         "print onoise_total",
         "setplot noise1",
-        "wrdata noise.dat all",
+        f"wrdata {noise_file(temp)} all",
         "echo @done",
         ".endc",
         ".end",
@@ -507,25 +589,38 @@ def noise_deck(bank, mag, supply):
     return lines
 
 
+def noise_file(temp):
+    return "noise.dat" if temp is None else "noise_room.dat"
+
+
 NOISE_DEVICE = re.compile(r"^onoise(?:\.m\.(?P<mos>\S+?)\.m[^.]+|_(?P<other>[rd]\.\S+?))$")
 NOISE_PART = re.compile(r"(?:\.|_)(?:1overf|thermal|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)$")
 BLOCK = re.compile(r"xdut\.xopen\.([^.]+)")
 
 
-def noise_figures(bank, mag, supply, expected):
-    """Integrated output noise over the band, in all and by block, from the whole circuit's .noise."""
-    output = run("model_noise", noise_deck(bank, mag, supply))
+def noise_figures(bank, mag, supply, expected, temp=None):
+    """Integrated output noise over the band, in all and by block, from the whole circuit's .noise.
+
+    Without a temperature the run keeps the corner's own."""
+    name = "model_noise" if temp is None else "model_noise_room"
+    output = run(name, noise_deck(bank, mag, supply, temp))
     if "Using SPARSE" not in output or "KLU" in output:
-        raise SimulationError("model_noise: .noise must run on the Sparse solver, not KLU")
+        raise SimulationError(f"{name}: .noise must run on the Sparse solver, not KLU")
     currents = [float(line.split()[2]) for line in output.splitlines() if line.startswith("current1 = ")]
     if len(currents) != 1 or abs(currents[0] / expected - 1) > 0.05:
-        raise SimulationError(f"model_noise: operating point at {currents} A, the model gives {expected:.4g} A")
-    names, data = read_wrdata("noise.dat")
+        raise SimulationError(f"{name}: operating point at {currents} A, the model gives {expected:.4g} A")
+    if temp is not None:
+        readings = [float(line.split()[2]) for line in output.splitlines() if line.startswith("thermometer = ")]
+        if len(readings) != 1:
+            raise SimulationError(f"{name}: {len(readings)} thermometer readings")
+        check_temperature(name, readings, temp)
+    file = noise_file(temp)
+    names, data = read_wrdata(file)
     if "onoise_spectrum" not in names:
-        raise SimulationError("noise.dat: no onoise_spectrum")
+        raise SimulationError(f"{file}: no onoise_spectrum")
     frequency = data[0]
     if abs(frequency[0] - NOISE_BAND[0]) > 1e-6 * NOISE_BAND[0] or abs(frequency[-1] / NOISE_BAND[1] - 1) > 1e-6:
-        raise SimulationError(f"noise.dat: band {frequency[0]} to {frequency[-1]} Hz")
+        raise SimulationError(f"{file}: band {frequency[0]} to {frequency[-1]} Hz")
 
     # densities are in V/sqrt(Hz) of the 1 V/uA sense, so integrals of squares are uA^2
     def integral(density):
@@ -533,7 +628,7 @@ def noise_figures(bank, mag, supply, expected):
 
     total = integral(data[names.index("onoise_spectrum")])
     if total <= 0:
-        raise SimulationError("noise.dat: no output noise at all")
+        raise SimulationError(f"{file}: no output noise at all")
     blocks = {}
     resistors = 0.0
     for index, name in enumerate(names):
@@ -549,11 +644,17 @@ def noise_figures(bank, mag, supply, expected):
         blocks[key] = blocks.get(key, 0.0) + integral(data[index])
     summed = sum(blocks.values())
     if abs(summed / total - 1) > 1e-3:
-        raise SimulationError(f"noise.dat: the devices sum to {summed:.4g}, the total is {total:.4g}")
+        raise SimulationError(f"{file}: the devices sum to {summed:.4g}, the total is {total:.4g}")
     if resistors <= 0:
-        raise SimulationError("noise.dat: the poly resistors make no thermal noise")
+        raise SimulationError(f"{file}: the poly resistors make no thermal noise")
     return math.sqrt(total) * 1e-6, {key: math.sqrt(value) * 1e-6 for key, value in blocks.items()}, \
         math.sqrt(resistors) * 1e-6
+
+
+def bounded(name, sigma):
+    """A 30-sample sigma in % with its confidence bounds, as figures."""
+    low, high = sigma_bounds(sigma, MISMATCH_SAMPLES, CONFIDENCE)
+    return [(name, sigma), (name.replace("_pct", "_low_pct"), low), (name.replace("_pct", "_high_pct"), high)]
 
 
 def main():
@@ -561,27 +662,32 @@ def main():
         trim.require_environment(("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"))
         supply = float(os.environ["SIGNOFF_VDD"])
         corner_temp = float(os.environ["SIGNOFF_TEMP"])
-        blocks = build_blocks()
-        here = {block.temp: block for block in blocks}.get(corner_temp)
-        if here is None:
-            raise SimulationError(f"no blocks at the corner's {corner_temp} C")
-        bank, mag = model_trim(blocks)
-        model = [operating_point(block, bank, mag) for block in blocks]
+        if corner_temp not in TEMPERATURES:
+            raise SimulationError(f"the corner's {corner_temp} C is none of the model's temperatures")
+        points = conditions(supply)
+        at = dict(zip(points, build_blocks(points)))
+        corner = [at[(temp, supply)] for temp in TEMPERATURES]
+        room = at[(ROOM, supply)]
+        bank, mag = model_trim(corner)
+        model = [operating_point(block, bank, mag) for block in corner]
 
-        # the whole circuit at the same codes, over temperature and at the ends of the supply range
+        # the whole circuit at the same codes, over temperature and at 27 C over the supply range
+        levels = (trim.SEARCH_SUPPLY, *SUPPLY_ENDS)
         bench = trim.Bench()
-        points = [trim.Point(bank, mag, temp, supply) for temp in TEMPERATURES]
-        points += [trim.Point(bank, mag, corner_temp, level) for level in SUPPLY_RANGE]
-        results = bench("model_circuit", "alfbiasref model: whole circuit at the model's codes", points)
+        circuit_points = [trim.Point(bank, mag, temp, supply) for temp in TEMPERATURES]
+        circuit_points += [trim.Point(bank, mag, ROOM, level) for level in levels]
+        results = bench("model_circuit", "alfbiasref model: whole circuit at the model's codes", circuit_points)
         circuit = results[:len(TEMPERATURES)]
-        supply_ends = results[len(TEMPERATURES):]
+        circuit_supply = {level: trim.mean_output(pair) for level, pair in zip(levels, results[len(TEMPERATURES):])}
 
         for temp, point, (current1, current2) in zip(TEMPERATURES, model, circuit):
             print(f"model: {temp:6.1f} C  model {point.iout1 * 1e6:.5f} {point.iout2 * 1e6:.5f} uA  "
                   f"circuit {current1 * 1e6:.5f} {current2 * 1e6:.5f} uA  vp {point.vp:.4f} "
-                  f"vp-vn {(point.vp - point.vn) * 1e3:.4f} mV", file=sys.stderr)
+                  f"vp-vn {(point.vp - point.vn) * 1e3:.4f} mV  R2 drop {(point.vn - point.vd) * 1e3:.3f} mV",
+                  file=sys.stderr)
         model_currents = [value for point in model for value in (point.iout1, point.iout2)]
         circuit_currents = [value for pair in circuit for value in pair]
+        drops = [(point.vn - point.vd) * 1e3 for point in model]
         at_corner = circuit[TEMPERATURES.index(corner_temp)][0]
         figures = [
             ("bank_code", bank),
@@ -590,43 +696,59 @@ def main():
             ("tc_model_ppm", measure.box_tc_ppm(TEMPERATURES, [point.iout1 for point in model])),
             ("tc_circuit_ppm", measure.box_tc_ppm(TEMPERATURES, [pair[0] for pair in circuit])),
             ("circuit_reruns", bench.reruns),
+            ("r2_drop_low_mv", min(drops)),
+            ("r2_drop_high_mv", max(drops)),
         ]
 
-        # untrimmed spread at the nominal codes
-        nominal = operating_point(here, 1, measure.NOMINAL_CODE)
-        sigmas = mismatch_sigmas(nominal, here.dtmos.at(nominal.vp), 1, measure.NOMINAL_CODE)
-        slopes = sensitivities(here, 1, measure.NOMINAL_CODE)
-        shares = {term: abs(slopes[term]) * sigmas[term] * 100 for term in MISMATCH_TERMS}
-        groups = {
-            "dtmos": ("dtmos_dt0", "dtmos_bank"),
-            "resistor": ("resistor_r1a", "resistor_r1b", "resistor_r2"),
-            "mirror": ("mirror_p2", "mirror_out1"),
-            "offset": ("amplifier_offset",),
-        }
+        # noise at the corner, and at 27 C for the budgets
         noise, noise_blocks, noise_resistors = noise_figures(bank, mag, supply, model[TEMPERATURES.index(corner_temp)].iout1)
         noise_pct = noise / at_corner * 100
-        untrimmed = root_sum_square([*shares.values(), noise_pct])
+        if corner_temp == ROOM:
+            noise_room_pct = noise_pct
+        else:
+            room_trimmed = operating_point(room, bank, mag).iout1
+            noise_room = noise_figures(bank, mag, supply, room_trimmed, temp=ROOM)[0]
+            noise_room_pct = noise_room / room_trimmed * 100
+
+        # untrimmed spread at the nominal codes and 27 C. each group of instances is summed per
+        # instance before its sigma is taken, and the groups, drawn apart, add as root sum square
+        nominal = operating_point(room, 1, measure.NOMINAL_CODE)
+        currents = (room.dtmos.at(nominal.vp), room.banks[1].at(nominal.vd))
+        values = mismatch_values(nominal, currents, 1, measure.NOMINAL_CODE)
+        slopes = sensitivities(room, 1, measure.NOMINAL_CODE)
+        deviations = mismatch_deviations(values)
+        sigmas = {group: sample_sigma(instance_errors(slopes, terms)) * 100 for group, terms in deviations.items()}
+        bounds = {group: sigma_bounds(sigma, MISMATCH_SAMPLES, CONFIDENCE) for group, sigma in sigmas.items()}
+        untrimmed = root_sum_square([*sigmas.values(), noise_room_pct])
         figures += [("untrimmed_ua", nominal.iout1 * 1e6)]
-        figures += [(f"sigma_{name}_pct", root_sum_square(shares[term] for term in terms))
-                    for name, terms in groups.items()]
-        figures += [("offset_sigma_mv", sigmas["amplifier_offset"] * 1e3), ("spread_3sigma_pct", 3 * untrimmed)]
-
-        # trimmed accuracy: half the larger step next to the code, supply, copy mismatch and noise
-        neighbours = [code for code in (mag - 1, mag + 1) if 0 <= code <= FULL_CODE]
-        trimmed = operating_point(here, bank, mag).iout1
-        steps = [abs(operating_point(here, bank, code).iout1 / trimmed - 1) for code in neighbours]
-        quantisation = max(steps) / 2 * 100
-        supply_pct = max(abs(pair[0] / at_corner - 1) for pair in supply_ends) * 100
-
-        # the search trims the mean of both copies, so each keeps half their difference. the
-        # instances give output 1 against P1, two devices of one size, so one copy is that over root 2
-        copy_sigma = shares["mirror_out1"] / 2
-        random_3sigma = 3 * root_sum_square([copy_sigma, noise_pct])
+        for group, sigma in sigmas.items():
+            figures += bounded(f"sigma_{group}_pct", sigma)
+        mirror = deviations["mirror"]
         figures += [
-            ("quantisation_pct", quantisation),
-            ("supply_pct", supply_pct),
-            ("copy_sigma_pct", copy_sigma),
-            ("trimmed_worst_pct", quantisation + supply_pct + random_3sigma),
+            ("sigma_mirror_independent_pct", independent_sum(slopes, mirror) * 100),
+            ("mirror_correlation", float(np.corrcoef(mirror["mirror_p2"], mirror["mirror_out1"])[0, 1])),
+            ("offset_sigma_mv", sample_sigma(deviations["offset"]["amplifier_offset"]) * 1e3),
+            ("spread_3sigma_pct", 3 * untrimmed),
+            ("spread_3sigma_low_pct", 3 * root_sum_square([low for low, _ in bounds.values()] + [noise_room_pct])),
+            ("spread_3sigma_high_pct", 3 * root_sum_square([high for _, high in bounds.values()] + [noise_room_pct])),
+        ]
+
+        # trimmed at 27 C: half the larger step next to the code at the search supply, the supply
+        # range from block characteristics, the copy mismatch and the noise
+        search = at[(ROOM, trim.SEARCH_SUPPLY)]
+        neighbours = [code for code in (mag - 1, mag + 1) if 0 <= code <= FULL_CODE]
+        trimmed = mean_output(search, bank, mag)
+        quantisation = max(abs(mean_output(search, bank, code) / trimmed - 1) for code in neighbours) / 2 * 100
+        supply_term = supply_pct({level: mean_output(at[(ROOM, level)], bank, mag) for level in levels})
+        copy_sigma = sample_sigma(copy_deviations(values)) * 100
+        copy_high = sigma_bounds(copy_sigma, MISMATCH_SAMPLES, CONFIDENCE)[1]
+        figures += [("quantisation_pct", quantisation), ("supply_pct", supply_term),
+                    ("supply_circuit_pct", supply_pct(circuit_supply))]
+        figures += bounded("copy_sigma_pct", copy_sigma)
+        figures += [
+            ("noise_room_pct", noise_room_pct),
+            ("trimmed_worst_pct", trimmed_worst(quantisation, supply_term, copy_sigma, noise_room_pct)),
+            ("trimmed_worst_high_pct", trimmed_worst(quantisation, supply_term, copy_high, noise_room_pct)),
             ("noise_pct", noise_pct),
             ("noise_na", noise * 1e9),
             ("noise_resistors_na", noise_resistors * 1e9),

@@ -284,18 +284,42 @@ def independent_sum(slopes, deviations):
     return root_sum_square(slopes[term] * sample_sigma(values) for term, values in deviations.items())
 
 
+def chi_square_cdf(value, freedom):
+    """Chi-square distribution function, the regularised lower incomplete gamma function by its series."""
+    if value <= 0:
+        return 0.0
+    shape, half = freedom / 2, value / 2
+    term = math.exp(shape * math.log(half) - half - math.lgamma(shape + 1))
+    total, index = term, 0
+    while term > 1e-17 * total:
+        index += 1
+        term *= half / (shape + index)
+        total += term
+    return min(total, 1.0)
+
+
 def chi_square_quantile(probability, freedom):
-    """Quantile of the chi-square distribution, by the Wilson-Hilferty approximation."""
+    """Quantile of the chi-square distribution, by bisection on its distribution function."""
     if not 0 < probability < 1 or freedom < 1:
         raise ModelError(f"chi-square quantile {probability} at {freedom} degrees of freedom")
-    spread = 2 / (9 * freedom)
-    normal = statistics.NormalDist().inv_cdf(probability)
-    return freedom * (1 - spread + normal * math.sqrt(spread)) ** 3
+    low, high = 0.0, freedom + 20 * math.sqrt(2 * freedom) + 20
+    while high - low > 1e-10 * high:
+        middle = (low + high) / 2
+        if chi_square_cdf(middle, freedom) < probability:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
 
 
-def sigma_bounds(sigma, samples, confidence=0.90):
+def sigma_bounds(sigma, samples, confidence=0.95):
     """Lower and upper confidence bounds of a sigma estimated from samples of a normal spread."""
     freedom = samples - 1
     tail = (1 - confidence) / 2
     return (sigma * math.sqrt(freedom / chi_square_quantile(1 - tail, freedom)),
             sigma * math.sqrt(freedom / chi_square_quantile(tail, freedom)))
+
+
+def trimmed_worst(half_step, supply, copy_sigma, noise):
+    """Trimmed worst case in %: half a step and the supply term in full, the random part at three sigma."""
+    return half_step + supply + 3 * root_sum_square([copy_sigma, noise])

@@ -6,6 +6,7 @@ import subprocess
 import sys
 import types
 
+import numpy as np
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -120,6 +121,27 @@ def test_chain_reads_at_the_node_voltage():
     assert chain.resistance(0, 0.0) == pytest.approx(163.0)
 
 
+def test_drop_chain_reads_between_drops():
+    chain = DropChain("R2", {0.10: Chain("high", law_chain(full=110.0)), 0.05: Chain("low", law_chain(full=100.0)),
+                             0.15: Chain("top", law_chain(full=130.0))})
+    assert chain.resistance(63, 0.3, 0.05) == pytest.approx(100.0)
+    assert chain.resistance(63, 0.3, 0.075) == pytest.approx(105.0)
+    assert chain.resistance(63, 0.3, 0.125) == pytest.approx(120.0)
+    assert chain.resistance(0, 0.3, 0.15) == pytest.approx(193.0)
+
+
+@pytest.mark.parametrize("drop", [0.049, 0.151, float("nan")])
+def test_drop_chain_outside_fails(drop):
+    chain = DropChain("R2", {0.05: Chain("low", law_chain()), 0.15: Chain("high", law_chain())})
+    with pytest.raises(ModelError):
+        chain.resistance(63, 0.3, drop)
+
+
+def test_drop_chain_of_one_drop_fails():
+    with pytest.raises(ModelError):
+        DropChain("R2", {0.05: Chain("low", law_chain())})
+
+
 def test_chain_missing_law_code_fails():
     law = law_chain()
     del law[31]
@@ -181,6 +203,23 @@ def test_operating_point_closed_form(bank, mag):
     assert point.current == pytest.approx(current, rel=1e-6)
     assert point.iout1 == pytest.approx(current, rel=1e-6)
     assert point.iout2 == pytest.approx(current, rel=1e-6)
+
+
+def test_r2_read_at_the_solved_drop():
+    # R2 rises by half over 0.2 V of drop, so the PTAT current follows R2 at n VT ln K, about 70 mV
+    blocks = synthetic()
+    law = law_chain(*R2)
+    steep = {code: Table(f"code {code}", table.x, [1.5 * value for value in table.y], monotonic=False)
+             for code, table in law.items()}
+    blocks = dataclasses.replace(blocks, r2=DropChain("R2", {0.0: Chain("R2", law), 0.2: Chain("R2 steep", steep)}))
+    point = alf.operating_point(blocks, 1, 63)
+    drop = SLOPE * math.log(RATIOS[1])
+    r1, r2 = resistances(63)
+    ptat = drop / (r2 * (1 + 0.5 * drop / 0.2))
+    volts = SLOPE * math.log(ptat / UNIT)
+    assert point.vn - point.vd == pytest.approx(drop, abs=1e-8)
+    assert point.current == pytest.approx(volts / r1 + ptat, rel=1e-6)
+    assert point.current < closed_form(1, 63)[2]
 
 
 def test_positive_offset_lowers_current():
@@ -475,12 +514,15 @@ def test_noise_without_table_fails(monkeypatch, tmp_path):
 
 # amplifier offset reader
 
+SUPPLY_POINTS = bench.conditions(1.8)
+
+
 def offset_output(skip=None, **changes):
     lines = ["Circuit: alfbiasref model: amplifier offset at its operating points"]
-    for index, temp in enumerate(bench.TEMPERATURES):
+    for index, (temp, supply) in enumerate(SUPPLY_POINTS):
         for level in range(len(bench.OFFSET_LEVELS)):
             values = {"offset": 1e-3 * (level + 1), "active": 0.0, "thermometer": 1 + 0.01 * (temp - 27),
-                      "balance": 1e-4}
+                      "supply": supply, "balance": 1e-4}
             if (index, level) == (3, 1):
                 values.update(changes)
             lines += [f"@point {index} {level}"] + [f"{name} = {value:.6e}" for name, value in values.items()
@@ -491,16 +533,15 @@ def offset_output(skip=None, **changes):
 def offset_case(monkeypatch, output):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setattr(bench, "run", lambda name, lines: output)
-    levels = [[(1.0, 0.4)] * 3 for _ in bench.TEMPERATURES]
-    currents = [[1.2e-6, 2.0e-6, 3.0e-6] for _ in bench.TEMPERATURES]
-    return bench.offset_tables(levels, currents)
+    levels = [[(1.0, 0.4)] * 3 for _ in SUPPLY_POINTS]
+    currents = [[1.2e-6, 2.0e-6, 3.0e-6] for _ in SUPPLY_POINTS]
+    return bench.offset_tables(SUPPLY_POINTS, levels, currents)
 
 
 def test_offset_tables(monkeypatch):
     tables = offset_case(monkeypatch, offset_output())
-    assert len(tables) == len(bench.TEMPERATURES)
+    assert len(tables) == len(SUPPLY_POINTS)
     assert tables[3].at(2.0e-6) == pytest.approx(2e-3)
     assert tables[3].at(2.5e-6) == pytest.approx(2.5e-3)
 
@@ -508,8 +549,10 @@ def test_offset_tables(monkeypatch):
 @pytest.mark.parametrize("output", [
     offset_output(skip="offset"),
     offset_output(skip="active"),
+    offset_output(skip="supply"),
     offset_output(active=1.8),
     offset_output(thermometer=1.02),
+    offset_output(supply=1.62),
     offset_output(balance=0.02),
     offset_output(balance=-0.02),
     offset_output().replace("@point 3 1", "@point 3 7"),
@@ -519,22 +562,89 @@ def test_offset_tables_reject(monkeypatch, output):
         offset_case(monkeypatch, output)
 
 
+# temperatures and supplies of the block runs
+
+@pytest.mark.parametrize("supply, extra", [
+    (1.8, [(27.0, 1.62), (27.0, 1.98)]),
+    (1.62, [(27.0, 1.8), (27.0, 1.98)]),
+    (1.98, [(27.0, 1.8), (27.0, 1.62)]),
+])
+def test_conditions(supply, extra):
+    points = bench.conditions(supply)
+    assert points[:len(bench.TEMPERATURES)] == [(temp, supply) for temp in bench.TEMPERATURES]
+    assert points[len(bench.TEMPERATURES):] == extra
+    assert len(set(points)) == len(points)
+
+
+def test_condition_loop_sets_supply_before_reset():
+    lines = bench.condition_loop([(27.0, 1.62), (110.0, 1.98)], "op", [("core", ["v(vdd)"])])
+    first = lines.index("alterparam vdd=1.62")
+    assert lines[first:first + 4] == ["alterparam vdd=1.62", "reset", "option temp=27.0", "op"]
+    assert "wrdata core1.dat v(vdd)" in lines
+    assert lines.index("alterparam vdd=1.98") > lines.index("wrdata core0.dat v(vdd)")
+
+
+def test_check_supply():
+    bench.check_supply("deck", [1.62, 1.62], 1.62)
+    with pytest.raises(bench.SimulationError):
+        bench.check_supply("deck", [1.8], 1.62)
+
+
+@pytest.mark.parametrize("currents, expected", [
+    ({1.8: 2.0e-6, 1.62: 1.99e-6, 1.98: 2.004e-6}, 0.5),
+    ({1.8: 2.0e-6, 1.62: 2.004e-6, 1.98: 1.99e-6}, 0.5),
+    ({1.8: 2.0e-6, 1.62: 2.0e-6, 1.98: 2.0e-6}, 0.0),
+    ({1.8: 1.0e-6, 1.62: 2.0e-6, 1.98: 1.0e-6}, 100.0),
+])
+def test_supply_pct(currents, expected):
+    assert bench.supply_pct(currents) == pytest.approx(expected, rel=1e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("currents", [
+    {1.8: 2.0e-6, 1.62: 2.0e-6},
+    {1.62: 2.0e-6, 1.98: 2.0e-6},
+    {1.8: 0.0, 1.62: 2.0e-6, 1.98: 2.0e-6},
+    {1.8: 2.0e-6, 1.62: float("nan"), 1.98: 2.0e-6},
+])
+def test_supply_pct_fails(currents):
+    with pytest.raises(ModelError):
+        bench.supply_pct(currents)
+
+
 # block mismatch reader
 
-SPREAD = math.sqrt(bench.MISMATCH_SAMPLES / (bench.MISMATCH_SAMPLES - 1))
-MISMATCH_MEANS = {"dt0": 0.4, "bank": 0.33, "p1": 2e-6, "p2": 2e-6, "out1": 2e-6, "offset": 0.0, "r1": 4e5,
-                  "r2": 7e4}
-MISMATCH_DEVIATIONS = {"dt0": 1e-3, "bank": 2e-3, "p1": 0.0, "p2": 2e-8, "out1": 4e-8, "offset": 5e-4,
-                       "r1": 4e3, "r2": 1.4e3}
+def unit_vector(harmonic, sine=False):
+    """A zero-mean series over the instances with a sample sigma of exactly 1, orthogonal to every other harmonic."""
+    count = bench.MISMATCH_SAMPLES
+    wave = math.sin if sine else math.cos
+    return [wave(2 * math.pi * harmonic * index / count) * math.sqrt((count - 1) / (count / 2))
+            for index in range(count)]
 
 
-def mismatch_output(group, edit=None):
+U, V, W, X = unit_vector(1), unit_vector(1, sine=True), unit_vector(2), unit_vector(2, sine=True)
+MISMATCH_MEANS = {"dt0": 0.4, "bank": 0.33, "p1": 2e-6, "p2": 2e-6, "out1": 2e-6, "out2": 2e-6, "offset": 0.0,
+                  "r1a": 4e5, "r1b": 4e5, "r2": 7e4}
+
+# p2, out1 and out2 move on their own, and p1 with both ratios; shifts are absolute, scales relative
+SIGMA_P1, SIGMA_P2, SIGMA_OUT = 2e-4, 2e-4, 1e-4
+MISMATCH_SERIES = {
+    "dt0": [1e-3 * value for value in U], "bank": [2e-3 * value for value in V],
+    "p1": [SIGMA_P1 * value for value in U], "p2": [SIGMA_P2 * value for value in V],
+    "out1": [SIGMA_OUT * value for value in W], "out2": [SIGMA_OUT * value for value in X],
+    "offset": [5e-4 * value for value in W],
+    "r1a": [1e-2 * value for value in U], "r1b": [1e-2 * value for value in V], "r2": [2e-2 * value for value in W],
+}
+SHIFTS = {"dt0", "bank", "offset"}
+
+
+def mismatch_output(group, edit=None, thermometer=1.0):
     names = bench.MISMATCH_GROUPS[group][1]
-    lines = []
+    lines = [f"thermometer = {thermometer:.6e}"]
     for index in range(bench.MISMATCH_SAMPLES):
-        sign = 1 if index % 2 else -1
         for name in names:
-            lines.append(f"{name}_{index} = {MISMATCH_MEANS[name] + sign * MISMATCH_DEVIATIONS[name]:.9e}")
+            mean, deviation = MISMATCH_MEANS[name], MISMATCH_SERIES[name][index]
+            value = mean + deviation if name in SHIFTS else mean * (1 + deviation)
+            lines.append(f"{name}_{index} = {value:.12e}")
     output = "\n".join(lines + ["@done"])
     return edit(output) if edit else output
 
@@ -545,25 +655,160 @@ def mismatch_case(monkeypatch, edits=None):
     edits = edits or {}
     monkeypatch.setattr(bench, "run", lambda name, lines: mismatch_output(name.split("_")[-1], edits.get(name)))
     point = alf.Point(2e-6, 0.4, 0.4, 0.33, 1.0, 2e-6, 2e-6)
-    return bench.mismatch_sigmas(point, 1e-6, 1, 41)
+    return bench.mismatch_values(point, (1e-6, 1e-6), 1, 41)
 
 
-def test_mismatch_sigmas(monkeypatch):
-    sigmas = mismatch_case(monkeypatch)
-    assert set(sigmas) == set(alf.MISMATCH_TERMS)
+def test_mismatch_values(monkeypatch):
+    values = mismatch_case(monkeypatch)
+    assert set(values) == set(MISMATCH_MEANS)
+    assert all(len(data) == bench.MISMATCH_SAMPLES for data in values.values())
+    assert values["dt0"][0] == pytest.approx(0.4 + 1e-3 * U[0], rel=1e-12)
+    assert values["r2"][5] == pytest.approx(7e4 * (1 + 2e-2 * W[5]), rel=1e-12)
+
+
+def test_mismatch_deviations(monkeypatch):
+    deviations = bench.mismatch_deviations(mismatch_case(monkeypatch))
+    terms = {term for group in deviations.values() for term in group}
+    assert terms == set(alf.MISMATCH_TERMS)
     expected = {"dtmos_dt0": 1e-3, "dtmos_bank": 2e-3, "resistor_r1a": 1e-2, "resistor_r1b": 1e-2,
-                "resistor_r2": 2e-2, "mirror_p2": 1e-2, "mirror_out1": 2e-2, "amplifier_offset": 5e-4}
-    for term, value in expected.items():
-        assert sigmas[term] == pytest.approx(value * SPREAD, rel=1e-6), term
+                "resistor_r2": 2e-2, "mirror_p2": math.hypot(SIGMA_P1, SIGMA_P2),
+                "mirror_out1": math.hypot(SIGMA_P1, SIGMA_OUT), "amplifier_offset": 5e-4}
+    for group in deviations.values():
+        for term, series in group.items():
+            assert alf.sample_sigma(series) == pytest.approx(expected[term], rel=1e-3), term
+
+
+def test_mirror_terms_summed_per_instance(monkeypatch):
+    # both ratios carry P1's deviation: correlation 1 / sqrt(2 x 1.25), as in the design with copies
+    # of four times the pair's area
+    mirror = bench.mismatch_deviations(mismatch_case(monkeypatch))["mirror"]
+    correlation = float(np.corrcoef(mirror["mirror_p2"], mirror["mirror_out1"])[0, 1])
+    assert correlation == pytest.approx(1 / math.sqrt(2.5), rel=1e-3)
+    slopes = {"mirror_p2": 0.8, "mirror_out1": 1.0}
+    analytic = math.sqrt((0.8 * SIGMA_P2) ** 2 + SIGMA_OUT ** 2 + (1.8 * SIGMA_P1) ** 2)
+    separate = math.sqrt((0.8 * math.hypot(SIGMA_P1, SIGMA_P2)) ** 2 + math.hypot(SIGMA_P1, SIGMA_OUT) ** 2)
+    assert alf.sample_sigma(alf.instance_errors(slopes, mirror)) == pytest.approx(analytic, rel=1e-3)
+    assert alf.independent_sum(slopes, mirror) == pytest.approx(separate, rel=1e-3)
+    assert analytic / separate == pytest.approx(1.2777, rel=1e-3)
+
+
+def test_copy_deviations(monkeypatch):
+    copies = bench.copy_deviations(mismatch_case(monkeypatch))
+    assert alf.sample_sigma(copies) == pytest.approx(math.hypot(SIGMA_OUT, SIGMA_OUT) / 2, rel=1e-3)
+    assert copies[0] == pytest.approx(SIGMA_OUT * (W[0] - X[0]) / 2, rel=1e-3)
 
 
 @pytest.mark.parametrize("name, edit", [
     ("model_mismatch_units", lambda output: output.replace("dt0_7 = ", "dt0_77 = ")),
     ("model_mismatch_pair", lambda output: output + "\np2_3 = 2.0e-06"),
-    ("model_mismatch_pair", lambda output: output.replace("p1_5 = 2.000000000e-06", "p1_5 = 0.0")),
-    ("model_mismatch_chains", lambda output: output.replace("r2_0 = 6.860000000e+04", "r2_0 = nan")),
+    ("model_mismatch_pair", lambda output: output.replace("out2_4 = ", "out2_4 = -")),
+    ("model_mismatch_pair", lambda output: output.replace("p1_5 = ", "p1_5 = 0.0\nignored = ")),
+    ("model_mismatch_chains", lambda output: output.replace("r2_0 = ", "r2_0 = nan\nignored = ")),
+    ("model_mismatch_chains", lambda output: output.replace("thermometer = 1.000000e+00", "thermometer = 1.0002")),
+    ("model_mismatch_chains", lambda output: output.replace("thermometer = 1.000000e+00\n", "")),
     ("model_mismatch_amplifier", lambda output: output.replace("offset_29 = ", "offset_29 : ")),
 ])
-def test_mismatch_sigmas_reject(monkeypatch, name, edit):
+def test_mismatch_values_reject(monkeypatch, name, edit):
     with pytest.raises(bench.SimulationError):
         mismatch_case(monkeypatch, {name: edit})
+
+
+def test_mismatch_deck_runs_at_room_temperature(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
+    point = alf.Point(2e-6, 0.41, 0.409, 0.34, 1.0, 2e-6, 2e-6)
+    lines, names = bench.mismatch_deck("chains", point, (1e-6, 1e-6), 1, 41)
+    assert lines.index("reset") < lines.index("option temp=27.0") < lines.index("op")
+    assert "vtop top 0 0.409000" in lines and "vbottom bottom 0 0.340000" in lines
+    assert len(names) == 3 * bench.MISMATCH_SAMPLES
+
+
+# per-instance sums and sampling error
+
+@pytest.mark.parametrize("correlation", [0.62, -0.62, 0.0])
+@pytest.mark.parametrize("first, second", [(1.0, 0.5), (0.5, 1.0), (1.0, -0.5)])
+def test_instance_errors_keep_correlation(correlation, first, second):
+    spread_a, spread_b = 2e-3, 3e-3
+    shared = math.sqrt(1 - correlation ** 2)
+    deviations = {"a": [spread_a * value for value in U],
+                  "b": [spread_b * (correlation * u + shared * v) for u, v in zip(U, V)]}
+    slopes = {"a": first, "b": second}
+    joint = alf.sample_sigma(alf.instance_errors(slopes, deviations))
+    analytic = math.sqrt((first * spread_a) ** 2 + (second * spread_b) ** 2
+                         + 2 * correlation * first * second * spread_a * spread_b)
+    separate = math.hypot(first * spread_a, second * spread_b)
+    assert joint == pytest.approx(analytic, rel=1e-9)
+    assert alf.independent_sum(slopes, deviations) == pytest.approx(separate, rel=1e-9)
+    if correlation:
+        assert abs(joint / separate - 1) > 0.05
+
+
+def test_instance_errors_sum_each_instance():
+    errors = alf.instance_errors({"a": 2.0, "b": -1.0}, {"a": [1.0, 2.0, 3.0], "b": [0.5, 0.0, 4.0]})
+    assert errors == [1.5, 4.0, 2.0]
+
+
+@pytest.mark.parametrize("slopes, deviations", [
+    ({"a": 1.0}, {}),
+    ({"a": 1.0}, {"a": [1.0, 2.0], "b": [1.0, 2.0]}),
+    ({"a": 1.0, "b": 1.0}, {"a": [1.0, 2.0], "b": [1.0, 2.0, 3.0]}),
+])
+def test_instance_errors_fail(slopes, deviations):
+    with pytest.raises(ModelError):
+        alf.instance_errors(slopes, deviations)
+
+
+@pytest.mark.parametrize("values, expected", [([1.0, 3.0], math.sqrt(2)), ([3.0, 1.0], math.sqrt(2)),
+                                              (U, 1.0), ([2.0, 2.0, 2.0], 0.0)])
+def test_sample_sigma(values, expected):
+    assert alf.sample_sigma(values) == pytest.approx(expected, rel=1e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("values", [[], [1.0], [1.0, float("nan")], [1.0, float("inf")]])
+def test_sample_sigma_fails(values):
+    with pytest.raises(ModelError):
+        alf.sample_sigma(values)
+
+
+@pytest.mark.parametrize("probability, freedom, expected", [
+    # chi-square tables, and the median of two degrees of freedom, 2 ln 2
+    (0.025, 29, 16.0471), (0.975, 29, 45.7223), (0.05, 29, 17.7084), (0.95, 29, 42.5570),
+    (0.025, 9, 2.70039), (0.975, 9, 19.0228), (0.975, 1, 5.02389), (0.5, 2, 2 * math.log(2)),
+])
+def test_chi_square_quantile(probability, freedom, expected):
+    assert alf.chi_square_quantile(probability, freedom) == pytest.approx(expected, rel=1e-4)
+
+
+@pytest.mark.parametrize("probability, freedom", [(0.0, 29), (1.0, 29), (-0.1, 29), (0.5, 0)])
+def test_chi_square_quantile_fails(probability, freedom):
+    with pytest.raises(ModelError):
+        alf.chi_square_quantile(probability, freedom)
+
+
+def test_sigma_bounds_of_thirty_samples():
+    low, high = alf.sigma_bounds(1.0, 30, 0.95)
+    assert low == pytest.approx(math.sqrt(29 / 45.7223), rel=1e-4)
+    assert high == pytest.approx(math.sqrt(29 / 16.0471), rel=1e-4)
+    assert 0.79 < low < 0.80 and 1.34 < high < 1.35
+    scaled = alf.sigma_bounds(0.3, 30, 0.95)
+    assert scaled == pytest.approx((0.3 * low, 0.3 * high), rel=1e-12)
+    narrow = alf.sigma_bounds(1.0, 30, 0.90)
+    assert low < narrow[0] < 1 < narrow[1] < high
+
+
+def test_sigma_bounds_of_one_sample_fail():
+    with pytest.raises(ModelError):
+        alf.sigma_bounds(1.0, 1)
+
+
+def test_bounded_figures():
+    figures = dict(bench.bounded("copy_sigma_pct", 0.2))
+    assert figures["copy_sigma_pct"] == 0.2
+    assert figures["copy_sigma_low_pct"] == pytest.approx(0.2 * math.sqrt(29 / 45.7223), rel=1e-4)
+    assert figures["copy_sigma_high_pct"] == pytest.approx(0.2 * math.sqrt(29 / 16.0471), rel=1e-4)
+
+
+@pytest.mark.parametrize("terms, expected", [((0.5, 0.1, 0.3, 0.4), 2.1), ((0.1, 0.5, 0.4, 0.3), 2.1),
+                                             ((0.0, 0.0, 0.2, 0.0), 0.6)])
+def test_trimmed_worst(terms, expected):
+    assert alf.trimmed_worst(*terms) == pytest.approx(expected, rel=1e-12)
