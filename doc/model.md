@@ -2,12 +2,12 @@
 
 The model (`model/alfbiasref_model.py`) solves the branch equations of the reference on
 characteristics that its bench (`bench/model.py`, the `model` bench) takes from block simulations at
-the same corner and supply. Nothing is read from an earlier run. Branch P carries DT0 and R1A, and
-branch N carries R1B and, through R2, the keyed bank:
+the same corner. Nothing is read from an earlier run. Branch P carries DT0 and R1A, and branch N
+carries R1B and, through R2, the keyed bank:
 
     I1 = V / R1 + Idt0(V)
     I2 = (V - Vos) / R1 + Ibank(vd)
-    V - Vos - vd = Ibank(vd) R2
+    V - Vos - vd = Ibank(vd) R2(vd, V - Vos - vd)
     iout = Iout(vg),  with I1 = P1(vg) and I2 = P2(vg)
 
 Vos is vp - vn, the amplifier's systematic offset at its operating point. For each temperature the
@@ -17,22 +17,30 @@ seven codes, because every segment is bypassed by its own switch:
 
     R(code) = R(63) + sum over the cleared bits k of (R(63 - 2^k) - R(63))
 
+R2 is characterised with 30, 70, 110 and 150 mV across it and is read, linearly between those, at the
+drop that the solution itself gives. At the model's codes that drop runs from 57.1 mV at -20 C to
+84.2 mV at 110 C at tt, and from 60.3 to 89.1 mV at ss_cold (figures `r2_drop_low_mv` and
+`r2_drop_high_mv`, runs listed under Results).
+
 ## Block simulations
+
+Every block run is repeated at ten temperatures from -20 to 110 C at the corner's supply, and at
+27 C at 1.62, 1.8 and 1.98 V. A thermometer in each deck and a reading of vdd check that the devices
+ran at the temperature and supply asked for.
 
 | Run | Circuit | Characteristic |
 |---|---|---|
 | model_core | four cores (one a bank code) with P1 and P2 off, the deep-n-well junctions beside them | DT0 current against vp, bank current against vd, 0.15 to 0.65 V in 4 mV steps |
-| model_chain | R1 and R2 chains at codes 63 and 63 - 2^k | resistance against node voltage, R2 with 55 mV across it |
+| model_chain | R1 and R2 chains at codes 63 and 63 - 2^k | resistance against node voltage, R2 at four drops |
 | model_mirror | core pair and output mirror with vp, vn and vd held at the first solution's levels | P1, P2 and both copies against the gate line |
 | model_offset | amplifier and start-up as in the circuit, output servoed to the gate line | vp - vn at 0.6, 1.0 and 1.5 times the branch current |
-| model_mismatch_* | 30 instances each of the DTMOS units, the pair with its copies, the chains and the amplifier, mismatch on | one-sigma spread of each term |
-| model_circuit | the whole circuit at the model's codes, ten temperatures and both supply ends | the currents that the model is judged against |
-| model_noise | the whole circuit at the model's codes, .noise from 1 kHz to 1 MHz | integrated output noise by block |
+| model_mismatch_* | 30 instances each of the DTMOS units, the pair with both copies, the R1A, R1B and R2 chains, and the amplifier, mismatch on, at 27 C | each value on each instance |
+| model_circuit | the whole circuit at the model's codes, ten temperatures at the corner's supply and 27 C at 1.62, 1.8 and 1.98 V | the currents that the model is judged against |
+| model_noise | the whole circuit at the model's codes, .noise from 1 kHz to 1 MHz, at the corner's temperature (and at 27 C as model_noise_room where the corner is elsewhere) | integrated output noise by block |
 
 The offset run holds the amplifier's output at the gate line's level, so the amplifier's finite gain
-is part of the offset that the model uses. Every run is repeated at ten temperatures from -20 to 110 C where it applies, and a thermometer in
-each deck checks that the devices ran at the temperature asked for. The first solution (ideal pair,
-no offset) only sets the levels of the mirror and amplifier runs.
+is part of the offset that the model uses. The first solution (ideal pair, no offset) only sets the
+levels of the mirror and amplifier runs.
 
 The model picks its codes as the trim search does. It estimates each bank's magnitude code at code
 41, takes the chord from 27 to 85 C there, keeps the bank with the smallest chord, and then picks the
@@ -40,19 +48,66 @@ magnitude code nearest 2.00 uA at 27 C. `agree_pct` is the largest difference be
 the whole circuit's output currents, both outputs, over the ten temperatures at those codes. The
 project's `model_tc` row holds the model's own temperature coefficient at its codes to the
 specification's 150 ppm/C, and catches the planted `wrong_r2_unit` fault, where R2's unit length is
-typed as 2.51 um (the model then predicts 578 to 631 ppm/C over the corners, faults check of the
-sign-off run of 41f729c).
+typed as 2.51 um. With that fault the model predicts 604.6 ppm/C at tt and 573.3 ppm/C at ss_cold
+(model bench on a copy of commit 4b7782a with the fault's patch applied).
 
 ## Error budget
 
 Each mismatch term enters the model as a shift (a DTMOS voltage, the amplifier offset) or a scale (a
-resistor, P2 against P1, a copy against P1). Its sensitivity is a central difference of the model's
-output current, and its sigma is the spread of the 30 instances of its block. The untrimmed spread is
-the root sum square of the terms and the noise at the nominal codes. After trim, what remains is half
-the larger step next to the picked code, the supply sensitivity from 1.8 V to the supply ends (two
-points of the whole circuit), and the random part that the trim cannot remove, the copy mismatch
-between the two outputs (the search trims their mean) and the noise. The trimmed worst case adds the
-first two to three sigma of the random part.
+resistor, P2 against P1, output 1 against P1). Its sensitivity is a central difference of output 1 at
+the nominal codes and 27 C. The mismatch runs hold the nodes at the model's nominal operating point
+at 27 C, and each DTMOS unit carries its own current there.
+
+Terms drawn from the same instances are correlated, so they are never added as independent. On each
+instance the relative error of output 1 is the sum over the group's terms of sensitivity times that
+instance's own deviation, and the group's sigma is the sample sigma of those 30 sums. P2 and output 1
+are both read against P1 of their instance, so the two mirror terms share P1's deviation (correlation
++0.66). Summed per instance the mirror group gives 0.71 % at tt, where a root sum square of the two
+terms would give 1.12 %. The groups are drawn apart (units, pair, chains, amplifier), so their sigmas
+and the noise add as a root sum square to the untrimmed sigma.
+
+Every sigma from 30 instances is printed with its 95 % confidence bounds from the chi-square
+distribution with 29 degrees of freedom, 0.796 and 1.344 times the estimate (figures ending in
+`_low_pct` and `_high_pct`). The bounds of the untrimmed spread put every group at its own bound
+together, so they are wider than that of a single sigma.
+
+The trimmed current is judged at 27 C, so the trimmed terms are all worked there.
+
+| Term | How it is worked | Figure |
+|---|---|---|
+| Quantisation | half the larger step to the two neighbouring magnitude codes, on the model at 27 C and 1.8 V | `quantisation_pct` |
+| Supply | the model solved on block characteristics at 27 C and 1.62, 1.8 and 1.98 V, largest change of the mean output from 1.8 V | `supply_pct` |
+| Copy mismatch | output 1 against output 2 on each pair instance, (out1 - out2) / (out1 + out2), its sample sigma | `copy_sigma_pct` |
+| Noise | .noise of the whole circuit at 27 C, 1 kHz to 1 MHz | `noise_room_pct` |
+
+The search trims the mean of both outputs, so the copy mismatch is the part of the mismatch that the
+trim leaves. `trimmed_worst_pct` adds quantisation and supply in full to three times the root sum
+square of copy mismatch and noise. `trimmed_worst_high_pct` is the same sum with the copy sigma at
+its upper bound. The whole circuit at the same three supplies gives `supply_circuit_pct` as a check
+on the supply term.
+
+## Results
+
+Figures from the model bench at commit 4b7782a, one `signoff sim` run a corner with `--samples 0`
+(the bench draws its own 30 instances). All are in % of the output current and one sigma unless
+marked.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Codes picked (bank, magnitude) | 1, 40 | 2, 48 | 1, 27 |
+| DTMOS units (DT0 and the bank) | 0.62 | 0.61 | 0.63 |
+| Amplifier offset | 1.67 | 1.71 | 1.66 |
+| Mirror, summed per instance | 0.71 | 0.74 | 0.68 |
+| Mirror, as if independent | 1.12 | 1.16 | 1.07 |
+| Resistors (R1A, R1B, R2) | 0.07 | 0.07 | 0.07 |
+| Untrimmed spread, 3 sigma (95 % bounds) | 5.77 (4.60 to 7.75) | 5.88 (4.68 to 7.90) | 5.70 (4.54 to 7.66) |
+| Half the larger magnitude step, 27 C | 0.53 | 0.58 | 0.47 |
+| Supply, 1.8 V to 1.62 or 1.98 V, 27 C, model | 0.022 | 0.027 | 0.012 |
+| Supply, the same, whole circuit | 0.021 | 0.027 | 0.011 |
+| Copy mismatch (95 % bounds) | 0.186 (0.148 to 0.250) | 0.192 (0.153 to 0.259) | 0.178 (0.141 to 0.239) |
+| Noise at 27 C | 0.069 | 0.066 | 0.071 |
+| Trimmed worst case at 27 C | 1.15 | 1.22 | 1.06 |
+| Trimmed worst case, copy sigma at its upper bound | 1.33 | 1.41 | 1.23 |
 
 ## Noise
 
@@ -62,3 +117,19 @@ current-controlled voltage source of 1 V per uA. The bench integrates every devi
 the band, fails if they do not add up to the total, and fails if the poly resistors' body resistors
 make no thermal noise. The kit gives the poly resistors no flicker noise, so their share is thermal
 only.
+
+## Design notes
+
+The first budget had three slips, and each moved the trimmed worst case. The two mirror terms were
+taken as separate sigmas from the same instances and added as independent, which overstated the
+mirror group by about half. It is now summed per instance, and the copy term is read as output 1
+against output 2 instead of half of output 1 against P1, which carried P1's own deviation. The
+trimmed terms were worked at the corner's temperature, though the trimmed-current row is at 27 C.
+The supply term came from two whole-circuit points, and R2 was characterised at a typed drop of
+55 mV, while the solution gives 57 to 89 mV. With those slips the trimmed worst case read 1.48 % at
+tt, 1.67 % at ss_cold and 1.28 % at ff_hot in the sign-off run of 293ae14, against 1.15, 1.22 and
+1.06 % now.
+
+The first run after R2 was read at its drop stopped at the first operating point, because the bench
+still built R2 as a chain of one drop. The bench now characterises R2 at four drops, and the model's
+tests build it the same way.
