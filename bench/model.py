@@ -33,8 +33,8 @@ OFFSET_LEVELS = (0.6, 1.0, 1.5)
 NOISE_BAND = (1e3, 1e6)
 NOISE_POINTS = 20
 
-# R2 is characterised at several drops and read at the one that the model solves for
-R2_DROPS = (0.03, 0.07, 0.11, 0.15)
+# R2 is characterised at both ends of its drop and read at the one that the model solves for
+R2_DROPS = (0.03, 0.15)
 
 SUPPLY_ENDS = (1.62, 1.98)
 
@@ -471,9 +471,12 @@ def mismatch_deck(group, point, currents, bank, mag):
     instance, measured = MISMATCH_GROUPS[group]
     gates = " ".join(f"mag{bit}" for bit in range(BITS))
     lines = header(f"alfbiasref model: {group} mismatch at the operating point")
+
+    # this .temp overrides the header's. reset and option temp would parse the instances twice
     lines += [
         "* every instance draws its own mismatch",
         ".param MC_MM_SWITCH=1",
+        f".temp {ROOM}",
         "vsupply vdd 0 {vdd}",
         "vcasbias vcas 0 {vdd-0.6}",
         f"vbranch branch 0 {point.vp:.6f}",
@@ -489,7 +492,7 @@ def mismatch_deck(group, point, currents, bank, mag):
         lines += [line.format(n=index, dt0=f"{dt0:.6e}", bank=f"{bank_current:.6e}", gates=gates)
                   for line in instance]
     lines += ["", ".options method=gear", ".control", "set num_threads=1", trim.NO_TRANSIENT_OP,
-              "reset", f"option temp={ROOM}", "op", "let thermometer = v(nthermometer)", "print thermometer"]
+              "op", "let thermometer = v(nthermometer)", "print thermometer"]
     names = []
     for index in range(MISMATCH_SAMPLES):
         for name, expression in measured.items():

@@ -718,7 +718,8 @@ def test_mismatch_deck_runs_at_room_temperature(monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
     point = alf.Point(2e-6, 0.41, 0.409, 0.34, 1.0, 2e-6, 2e-6)
     lines, names = bench.mismatch_deck("chains", point, (1e-6, 1e-6), 1, 41)
-    assert lines.index("reset") < lines.index("option temp=27.0") < lines.index("op")
+    assert lines.index(".temp 27.0") < lines.index(".control") < lines.index("op")
+    assert "reset" not in lines
     assert "vtop top 0 0.409000" in lines and "vbottom bottom 0 0.340000" in lines
     assert len(names) == 3 * bench.MISMATCH_SAMPLES
 
