@@ -33,8 +33,8 @@ OFFSET_LEVELS = (0.6, 1.0, 1.5)
 NOISE_BAND = (1e3, 1e6)
 NOISE_POINTS = 20
 
-# R2 is characterised at both ends of its drop and read at the one that the model solves for
-R2_DROPS = (0.03, 0.15)
+# R2 is characterised at three drops and read at the one that the model solves for
+R2_DROPS = (0.03, 0.09, 0.15)
 
 SUPPLY_ENDS = (1.62, 1.98)
 

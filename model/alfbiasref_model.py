@@ -110,13 +110,16 @@ class Chain:
 
 
 class DropChain:
-    """A chain characterised at several drops across it, read linearly between them."""
+    """A chain characterised at several drops across it. Its current, not its resistance, is read
+    linearly between them, which leaves a leak into the switches' junctions exact."""
 
     def __init__(self, name, chains):
         self.name = name
         self.drops = sorted(chains)
         if len(self.drops) < 2:
             raise ModelError(f"{name}: {len(self.drops)} drops, at least two are needed")
+        if self.drops[0] <= 0:
+            raise ModelError(f"{name}: drop {self.drops[0]} at or below zero")
         self.chains = chains
 
     def resistance(self, code, volts, drop):
@@ -125,8 +128,9 @@ class DropChain:
         index = min(bisect.bisect_right(self.drops, drop) - 1, len(self.drops) - 2)
         low, high = self.drops[index], self.drops[index + 1]
         share = (drop - low) / (high - low)
-        below = self.chains[low].resistance(code, volts)
-        return below + share * (self.chains[high].resistance(code, volts) - below)
+        below = low / self.chains[low].resistance(code, volts)
+        above = high / self.chains[high].resistance(code, volts)
+        return drop / (below + share * (above - below))
 
 
 @dataclass

@@ -121,13 +121,29 @@ def test_chain_reads_at_the_node_voltage():
     assert chain.resistance(0, 0.0) == pytest.approx(163.0)
 
 
+def leaky(full, leak, drop):
+    """Law tables of a chain that also leaks a fixed current, as seen with the given drop across it."""
+    return Chain(f"leaky at {drop}", {code: Table(f"code {code}", table.x, [drop / (drop / value + leak)
+                                                                             for value in table.y],
+                                                    monotonic=False)
+                                      for code, table in law_chain(full=full).items()})
+
+
 def test_drop_chain_reads_between_drops():
     chain = DropChain("R2", {0.10: Chain("high", law_chain(full=110.0)), 0.05: Chain("low", law_chain(full=100.0)),
                              0.15: Chain("top", law_chain(full=130.0))})
     assert chain.resistance(63, 0.3, 0.05) == pytest.approx(100.0)
-    assert chain.resistance(63, 0.3, 0.075) == pytest.approx(105.0)
-    assert chain.resistance(63, 0.3, 0.125) == pytest.approx(120.0)
+    assert chain.resistance(63, 0.3, 0.10) == pytest.approx(110.0)
+    assert chain.resistance(63, 0.3, 0.075) == pytest.approx(0.075 / (0.05 / 100 + 0.5 * (0.10 / 110 - 0.05 / 100)))
+    assert chain.resistance(63, 0.3, 0.125) == pytest.approx(0.125 / (0.10 / 110 + 0.5 * (0.15 / 130 - 0.10 / 110)))
     assert chain.resistance(0, 0.3, 0.15) == pytest.approx(193.0)
+
+
+@pytest.mark.parametrize("drop", [0.03, 0.057, 0.084, 0.15])
+def test_drop_chain_with_a_leak_is_exact(drop):
+    # a fixed leak makes the resistance follow 1 / drop, which a linear reading of it would miss
+    chain = DropChain("R2", {level: leaky(50e3, 20e-9, level) for level in (0.03, 0.15)})
+    assert chain.resistance(63, 0.3, drop) == pytest.approx(drop / (drop / 50e3 + 20e-9), rel=1e-12)
 
 
 @pytest.mark.parametrize("drop", [0.049, 0.151, float("nan")])
@@ -137,9 +153,11 @@ def test_drop_chain_outside_fails(drop):
         chain.resistance(63, 0.3, drop)
 
 
-def test_drop_chain_of_one_drop_fails():
+@pytest.mark.parametrize("chains", [{0.05: Chain("low", law_chain())},
+                                    {0.0: Chain("zero", law_chain()), 0.1: Chain("high", law_chain())}])
+def test_drop_chain_bad_drops_fail(chains):
     with pytest.raises(ModelError):
-        DropChain("R2", {0.05: Chain("low", law_chain())})
+        DropChain("R2", chains)
 
 
 def test_chain_missing_law_code_fails():
@@ -176,7 +194,7 @@ def gate_line(name):
 def synthetic(ratios=RATIOS):
     banks = {bank: exponential(f"bank {bank}", ratio) for bank, ratio in ratios.items()}
     r2 = Chain("R2", law_chain(*R2))
-    return Blocks(27.0, exponential("DT0", 1), banks, Chain("R1", law_chain(*R1)), DropChain("R2", {0.0: r2, 0.2: r2}),
+    return Blocks(27.0, exponential("DT0", 1), banks, Chain("R1", law_chain(*R1)), DropChain("R2", {0.01: r2, 0.2: r2}),
                   gate_line("P1"), gate_line("P2"), gate_line("output 1"), gate_line("output 2"),
                   Table("no offset", [0.0, 1.0], [0.0, 0.0], monotonic=False))
 
@@ -206,20 +224,17 @@ def test_operating_point_closed_form(bank, mag):
 
 
 def test_r2_read_at_the_solved_drop():
-    # R2 rises by half over 0.2 V of drop, so the PTAT current follows R2 at n VT ln K, about 70 mV
-    blocks = synthetic()
-    law = law_chain(*R2)
-    steep = {code: Table(f"code {code}", table.x, [1.5 * value for value in table.y], monotonic=False)
-             for code, table in law.items()}
-    blocks = dataclasses.replace(blocks, r2=DropChain("R2", {0.0: Chain("R2", law), 0.2: Chain("R2 steep", steep)}))
+    # R2 leaks 20 nA, so the PTAT current is n VT ln K over R2 plus the leak at the solved drop
+    leak = 20e-9
+    blocks = dataclasses.replace(synthetic(), r2=DropChain("R2", {drop: leaky(R2[0], leak, drop) for drop in (0.02, 0.2)}))
     point = alf.operating_point(blocks, 1, 63)
     drop = SLOPE * math.log(RATIOS[1])
     r1, r2 = resistances(63)
-    ptat = drop / (r2 * (1 + 0.5 * drop / 0.2))
+    ptat = drop / r2 + leak
     volts = SLOPE * math.log(ptat / UNIT)
     assert point.vn - point.vd == pytest.approx(drop, abs=1e-8)
     assert point.current == pytest.approx(volts / r1 + ptat, rel=1e-6)
-    assert point.current < closed_form(1, 63)[2]
+    assert point.current > closed_form(1, 63)[2]
 
 
 def test_positive_offset_lowers_current():
