@@ -39,6 +39,18 @@ vstim stim 0 dc 0 ac 1
 
 .control
 set num_threads=1
+
+* current sources judged for headroom, as the kit's inner device of each instance
+set pfet = msky130_fd_pr__pfet_01v8_lvt
+set nfet = msky130_fd_pr__nfet_01v8
+set sources = ( xmt1.$pfet xmt2.$pfet xmc.$pfet xmkc.$pfet xmb1.$nfet xmb2.$nfet xmk.$nfet )
+set sources = ( $sources xmsa1.$nfet xmsa2.$nfet xmsa3.$nfet xmsa4.$nfet xmsb1.$nfet xmsb2.$nfet xmsb3.$nfet xmsb4.$nfet )
+set sources = ( $sources xmn1.$nfet xmn2.$nfet xmn3.$nfet xmn4.$nfet xmca.$nfet xmcb.$nfet xmla.$pfet xmlb.$pfet )
+let headroom = 1e3
+let read = 0
+let expected = 3 * $#sources
+set worst = none
+
 foreach level 0.27 0.4 0.6
   alter vcm dc = $level
   op
@@ -48,8 +60,21 @@ foreach level 0.27 0.4 0.6
   echo "startup_active_v = $&active"
   if $level = 0.4
     echo "idd_ua = $&idd"
+    echo "offset_nominal_mv = $&offset"
   end
   echo "offset_mv = $&offset"
+
+  * a pfet may report its vds and vdsat with either sign, so magnitudes are compared
+  foreach device $sources
+    unlet margin
+    let margin = (abs(@m.xamp.{$device}[vds]) - abs(@m.xamp.{$device}[vdsat])) * 1e3
+    let read = read + 1 + 0 * margin
+    if margin < headroom
+      let headroom = margin
+      set worst = "$device at $level V"
+    end
+  end
+
   ac dec 20 1m 100meg
   let gain = db(v(out) / v(inp))
   let phase = 180 / pi * cph(v(out) / v(inp))
@@ -61,6 +86,14 @@ foreach level 0.27 0.4 0.6
   let pm = 180 + phase_ugf
   echo "ugf_khz = $&ugf_khz"
   echo "pm_deg_open = $&pm"
+end
+
+* an unread device leaves no figure, so the row fails rather than skipping it
+if read = expected
+  echo "headroom_mv = $&headroom"
+  echo "headroom limited by $worst"
+else
+  echo "headroom error: read $&read of $&expected device operating points"
 end
 .endc
 

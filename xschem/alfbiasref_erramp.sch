@@ -16,15 +16,24 @@ C {iopin.sym} -400 320 0 0 {name=p9 lab=xd}
 T {bias copies of vg} -40 -160 0 0 0.3 0.3 {}
 T {lvt copy with 100 squares of degeneration, about 0.7 uA at gm/I near 2.5 /V. The loop} -40 -130 0 0 0.2 0.2 {}
 T {vg, copy, sink, vg stays under 0.3, and the copies conduct before the main pair does.} -40 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RT[1:0] W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RT1 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=st[1:0]}
+C {lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=st1}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 120 0 0 {name=MT[1:0] L=8 W=0.5 nf=1 model=pfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 120 0 0 0 {name=RT2 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 120 -30 0 1 {name=l1_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 120 30 0 1 {name=l2_2 sig_type=std_logic lab=st2}
+C {lab_pin.sym} 100 0 0 0 {name=l3_2 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 120 0 0 {name=MT1 L=8 W=0.5 nf=1 model=pfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 20 150 0 1 {name=l4 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 120 0 0 {name=l5 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 20 90 0 1 {name=l6 sig_type=std_logic lab=st[1:0]}
+C {lab_pin.sym} 20 90 0 1 {name=l6 sig_type=std_logic lab=st1}
 C {lab_pin.sym} 20 120 0 1 {name=l7 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 120 0 0 {name=MT2 L=8 W=0.5 nf=1 model=pfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 140 150 0 1 {name=l4_2 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 100 120 0 0 {name=l5_2 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 140 90 0 1 {name=l6_2 sig_type=std_logic lab=st2}
+C {lab_pin.sym} 140 120 0 1 {name=l7_2 sig_type=std_logic lab=vdd}
 T {tail, two copies} 60 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=RC W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 -30 0 1 {name=l8 sig_type=std_logic lab=vdd}
@@ -46,11 +55,16 @@ C {lab_pin.sym} 580 120 0 0 {name=l19 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 620 90 0 1 {name=l20 sig_type=std_logic lab=skc}
 C {lab_pin.sym} 620 120 0 1 {name=l21 sig_type=std_logic lab=vdd}
 T {cascode bias} 660 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MB[1:0] L=20 W=1 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MB1 L=20 W=1 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 320 270 0 1 {name=l22 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 280 300 0 0 {name=l23 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 320 330 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 300 0 1 {name=l25 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 420 300 0 0 {name=MB2 L=20 W=1 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 440 270 0 1 {name=l22_2 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 400 300 0 0 {name=l23_2 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 440 330 0 1 {name=l24_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 440 300 0 1 {name=l25_2 sig_type=std_logic lab=vss}
 T {nbias diode, two sink units} 360 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MK L=20 W=1 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 620 270 0 1 {name=l26 sig_type=std_logic lab=ncas}
@@ -70,17 +84,47 @@ C {lab_pin.sym} 1220 30 0 1 {name=l34 sig_type=std_logic lab=foldb}
 C {lab_pin.sym} 1180 0 0 0 {name=l35 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1220 -30 0 1 {name=l36 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1220 0 0 1 {name=l37 sig_type=std_logic lab=tail}
-C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=MSA[3:0] L=20 W=1 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=MSA1 L=20 W=1 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 920 270 0 1 {name=l38 sig_type=std_logic lab=folda}
 C {lab_pin.sym} 880 300 0 0 {name=l39 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 920 330 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 300 0 1 {name=l41 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 960 300 0 0 {name=MSA2 L=20 W=1 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 980 270 0 1 {name=l38_2 sig_type=std_logic lab=folda}
+C {lab_pin.sym} 940 300 0 0 {name=l39_2 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 980 330 0 1 {name=l40_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 300 0 1 {name=l41_2 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 300 0 0 {name=MSA3 L=20 W=1 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 1040 270 0 1 {name=l38_3 sig_type=std_logic lab=folda}
+C {lab_pin.sym} 1000 300 0 0 {name=l39_3 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1040 330 0 1 {name=l40_3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1040 300 0 1 {name=l41_3 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 300 0 0 {name=MSA4 L=20 W=1 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 1100 270 0 1 {name=l38_4 sig_type=std_logic lab=folda}
+C {lab_pin.sym} 1060 300 0 0 {name=l39_4 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1100 330 0 1 {name=l40_4 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1100 300 0 1 {name=l41_4 sig_type=std_logic lab=vss}
 T {fold sinks, four units each} 960 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MSB[3:0] L=20 W=1 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MSB1 L=20 W=1 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 1 {name=l42 sig_type=std_logic lab=foldb}
 C {lab_pin.sym} 1180 300 0 0 {name=l43 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1220 330 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 300 0 1 {name=l45 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 300 0 0 {name=MSB2 L=20 W=1 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 1280 270 0 1 {name=l42_2 sig_type=std_logic lab=foldb}
+C {lab_pin.sym} 1240 300 0 0 {name=l43_2 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1280 330 0 1 {name=l44_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1280 300 0 1 {name=l45_2 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 300 0 0 {name=MSB3 L=20 W=1 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 1340 270 0 1 {name=l42_3 sig_type=std_logic lab=foldb}
+C {lab_pin.sym} 1300 300 0 0 {name=l43_3 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1340 330 0 1 {name=l44_3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1340 300 0 1 {name=l45_3 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 300 0 0 {name=MSB4 L=20 W=1 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 1400 270 0 1 {name=l42_4 sig_type=std_logic lab=foldb}
+C {lab_pin.sym} 1360 300 0 0 {name=l43_4 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1400 330 0 1 {name=l44_4 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1400 300 0 1 {name=l45_4 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 900 150 0 0 {name=MCA L=2 W=4 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 920 120 0 1 {name=l46 sig_type=std_logic lab=x}
 C {lab_pin.sym} 880 150 0 0 {name=l47 sig_type=std_logic lab=ncas}
@@ -110,11 +154,26 @@ C {lab_pin.sym} 1620 30 0 1 {name=l62 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1580 0 0 0 {name=l63 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1620 -30 0 1 {name=l64 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 0 0 1 {name=l65 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MN[3:0] L=20 W=1 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MN1 L=20 W=1 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 1 {name=l66 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1580 300 0 0 {name=l67 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1620 330 0 1 {name=l68 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 300 0 1 {name=l69 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1660 300 0 0 {name=MN2 L=20 W=1 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 1680 270 0 1 {name=l66_2 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1640 300 0 0 {name=l67_2 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1680 330 0 1 {name=l68_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1680 300 0 1 {name=l69_2 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1720 300 0 0 {name=MN3 L=20 W=1 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 1740 270 0 1 {name=l66_3 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1700 300 0 0 {name=l67_3 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1740 330 0 1 {name=l68_3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1740 300 0 1 {name=l69_3 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 300 0 0 {name=MN4 L=20 W=1 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 1800 270 0 1 {name=l66_4 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1760 300 0 0 {name=l67_4 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1800 330 0 1 {name=l68_4 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1800 300 0 1 {name=l69_4 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2000 0 0 0 {name=RZ W=1 L=600 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 -30 0 1 {name=l70 sig_type=std_logic lab=out}
 C {lab_pin.sym} 2000 30 0 1 {name=l71 sig_type=std_logic lab=miller}
