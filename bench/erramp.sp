@@ -32,10 +32,12 @@ vcm cm 0 0.4
 vinn inn cm 0
 
 * Hold out at the gate line through a servo that opens above a few uHz, so the AC run sees the open loop.
+* Its capacitor goes to ground, because across the stimulus it left ngspice a pivot order from the
+* first frequency that gave nonsense gain above 100 kHz.
 eservo servo 0 vol='v(cm) - (v(out) - v(vg))'
-lservo servo inp 1e6
-cservo inp stim 1
-vstim stim 0 dc 0 ac 1
+lservo servo hold 1e6
+chold hold 0 1
+vstim inp hold dc 0 ac 1
 
 .control
 set num_threads=1
@@ -43,9 +45,10 @@ set num_threads=1
 * current sources judged for headroom, as the kit's inner device of each instance
 set pfet = msky130_fd_pr__pfet_01v8_lvt
 set nfet = msky130_fd_pr__nfet_01v8
-set sources = ( xmt1.$pfet xmt2.$pfet xmc.$pfet xmkc.$pfet xmb1.$nfet xmb2.$nfet xmk.$nfet )
-set sources = ( $sources xmsa1.$nfet xmsa2.$nfet xmsa3.$nfet xmsa4.$nfet xmsb1.$nfet xmsb2.$nfet xmsb3.$nfet xmsb4.$nfet )
-set sources = ( $sources xmn1.$nfet xmn2.$nfet xmn3.$nfet xmn4.$nfet xmca.$nfet xmcb.$nfet xmla.$pfet xmlb.$pfet )
+set sources = ( xmc.$pfet xmkc.$pfet xmb1.$nfet xmb2.$nfet xmk.$nfet xmtd.$pfet xmt.$pfet xmtn1.$nfet )
+set sources = ( $sources xmtn2.$nfet xmsa1.$nfet xmsa2.$nfet xmsa3.$nfet xmsa4.$nfet xmsb1.$nfet xmsb2.$nfet xmsb3.$nfet )
+set sources = ( $sources xmsb4.$nfet xmn1.$nfet xmn2.$nfet xmn3.$nfet xmn4.$nfet xmca.$nfet xmcb.$nfet xmla.$pfet )
+set sources = ( $sources xmlb.$pfet )
 let headroom = 1e3
 let read = 0
 let expected = 3 * $#sources
