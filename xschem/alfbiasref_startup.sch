@@ -104,16 +104,17 @@ C {lab_pin.sym} 1480 300 0 0 {name=l56 sig_type=std_logic lab=bk}
 C {lab_pin.sym} 1520 330 0 1 {name=l57 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 300 0 1 {name=l58 sig_type=std_logic lab=vss}
 T {brake} 1560 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 450 0 0 {name=MBH[7:0] L=4 W=1 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-C {lab_pin.sym} 1820 420 0 1 {name=l59 sig_type=std_logic lab=bh[7:0]}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 450 0 0 {name=MBH[9:0] L=1 W=1 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 1820 420 0 1 {name=l59 sig_type=std_logic lab=bh[9:0]}
 C {lab_pin.sym} 1780 450 0 0 {name=l60 sig_type=std_logic lab=bk}
 C {lab_pin.sym} 1820 480 0 1 {name=l61 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 450 0 1 {name=l62 sig_type=std_logic lab=vss}
-T {more brake once faded, so it stays off} 1860 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=MBW[7:0] L=1 W=0.5 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+T {once faded, short units add about five times the fading brake, so the charge that the output gates
+give back to vg cannot start the pull-down again. A brown-out takes the branch current away and re-arms it} 1860 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=MBW[9:0] L=1 W=0.5 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1820 270 0 1 {name=l63 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 1780 300 0 0 {name=l64 sig_type=std_logic lab=faded}
-C {lab_pin.sym} 1820 330 0 1 {name=l65 sig_type=std_logic lab=bh[7:0]}
+C {lab_pin.sym} 1820 330 0 1 {name=l65 sig_type=std_logic lab=bh[9:0]}
 C {lab_pin.sym} 1820 300 0 1 {name=l66 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MFP L=1 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1820 30 0 1 {name=l67 sig_type=std_logic lab=faded}
@@ -125,12 +126,12 @@ C {lab_pin.sym} 1820 120 0 1 {name=l71 sig_type=std_logic lab=faded}
 C {lab_pin.sym} 1780 150 0 0 {name=l72 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 1820 180 0 1 {name=l73 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 150 0 1 {name=l74 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=UF[3:0] L=5 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=UF[3:0] L=4 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 2120 30 0 1 {name=l75 sig_type=std_logic lab=f[2:0],fsw}
 C {lab_pin.sym} 2080 0 0 0 {name=l76 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 -30 0 1 {name=l77 sig_type=std_logic lab=vdd,f[2:0]}
 C {lab_pin.sym} 2120 0 0 1 {name=l78 sig_type=std_logic lab=vdd}
-T {floor, L 5 um units: brings the branch from the fade to the release within a few us} 2160 -10 0 0 0.2 0.2 {}
+T {floor, L 4 um units: brings the branch from the fade to the release within a few us} 2160 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 150 0 0 {name=MFS L=0.5 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 2120 180 0 1 {name=l79 sig_type=std_logic lab=tapf}
 C {lab_pin.sym} 2080 150 0 0 {name=l80 sig_type=std_logic lab=activeb}
