@@ -17,21 +17,25 @@ seven codes, because every segment is bypassed by its own switch:
 
     R(code) = R(63) + sum over the cleared bits k of (R(63 - 2^k) - R(63))
 
-R2 is characterised with 30, 70, 110 and 150 mV across it and is read, linearly between those, at the
-drop that the solution itself gives. At the model's codes that drop runs from 57.1 mV at -20 C to
-84.2 mV at 110 C at tt, and from 60.3 to 89.1 mV at ss_cold (figures `r2_drop_low_mv` and
-`r2_drop_high_mv`, runs listed under Results).
+R2 is characterised with 30, 90 and 150 mV across it. Its current is read linearly in the drop
+between those, and its resistance follows at the drop that the solution itself gives. At the model's
+codes that drop runs from 57.1 mV at -20 C to 84.2 mV at 110 C at tt, and from 60.3 to 89.1 mV at
+ss_cold (figures `r2_drop_low_mv` and `r2_drop_high_mv`, runs listed under Results). The
+switches' junctions leak a nearly fixed current, so at 110 C R2's apparent resistance moves by up to
+6e-5 of itself from 30 to 150 mV on some law codes, and by up to 1.3e-5 at 27 C (model_chain with
+four drops, tt, commit 4b7782a). A fixed leak makes the current exactly linear in the drop, which is why
+the current and not the resistance is read between drops.
 
 ## Block simulations
 
-Every block run is repeated at ten temperatures from -20 to 110 C at the corner's supply, and at
-27 C at 1.62, 1.8 and 1.98 V. A thermometer in each deck and a reading of vdd check that the devices
+The core, chain, mirror and offset runs are repeated at ten temperatures from -20 to 110 C at the
+corner's supply, and at 27 C at 1.62, 1.8 and 1.98 V. A thermometer in each deck and a reading of vdd check that the devices
 ran at the temperature and supply asked for.
 
 | Run | Circuit | Characteristic |
 |---|---|---|
 | model_core | four cores (one a bank code) with P1 and P2 off, the deep-n-well junctions beside them | DT0 current against vp, bank current against vd, 0.15 to 0.65 V in 4 mV steps |
-| model_chain | R1 and R2 chains at codes 63 and 63 - 2^k | resistance against node voltage, R2 at four drops |
+| model_chain | R1 and R2 chains at codes 63 and 63 - 2^k | resistance against node voltage, R2 at three drops |
 | model_mirror | core pair and output mirror with vp, vn and vd held at the first solution's levels | P1, P2 and both copies against the gate line |
 | model_offset | amplifier and start-up as in the circuit, output servoed to the gate line | vp - vn at 0.6, 1.0 and 1.5 times the branch current |
 | model_mismatch_* | 30 instances each of the DTMOS units, the pair with both copies, the R1A, R1B and R2 chains, and the amplifier, mismatch on, at 27 C | each value on each instance |
@@ -48,15 +52,16 @@ magnitude code nearest 2.00 uA at 27 C. `agree_pct` is the largest difference be
 the whole circuit's output currents, both outputs, over the ten temperatures at those codes. The
 project's `model_tc` row holds the model's own temperature coefficient at its codes to the
 specification's 150 ppm/C, and catches the planted `wrong_r2_unit` fault, where R2's unit length is
-typed as 2.51 um. With that fault the model predicts 604.6 ppm/C at tt and 573.3 ppm/C at ss_cold
-(model bench on a copy of commit 4b7782a with the fault's patch applied).
+typed as 2.51 um. With that fault the model predicts 604.6 ppm/C at tt (model bench on a copy of
+commit f202d6a with the fault's patch applied) and 573.3 ppm/C at ss_cold (the same on 4b7782a).
 
 ## Error budget
 
 Each mismatch term enters the model as a shift (a DTMOS voltage, the amplifier offset) or a scale (a
 resistor, P2 against P1, output 1 against P1). Its sensitivity is a central difference of output 1 at
 the nominal codes and 27 C. The mismatch runs hold the nodes at the model's nominal operating point
-at 27 C, and each DTMOS unit carries its own current there.
+at 27 C, and each DTMOS unit carries its own current there. At ss_cold and ff_hot the untrimmed
+spread is therefore that of the corner's process and supply at 27 C.
 
 Terms drawn from the same instances are correlated, so they are never added as independent. On each
 instance the relative error of output 1 is the sum over the group's terms of sensitivity times that
@@ -88,7 +93,7 @@ on the supply term.
 
 ## Results
 
-Figures from the model bench at commit 4b7782a, one `signoff sim` run a corner with `--samples 0`
+Figures from the model bench at commit f202d6a, one `signoff sim` run a corner with `--samples 0`
 (the bench draws its own 30 instances). All are in % of the output current and one sigma unless
 marked.
 
@@ -102,7 +107,7 @@ marked.
 | Resistors (R1A, R1B, R2) | 0.07 | 0.07 | 0.07 |
 | Untrimmed spread, 3 sigma (95 % bounds) | 5.77 (4.60 to 7.75) | 5.88 (4.68 to 7.90) | 5.70 (4.54 to 7.66) |
 | Half the larger magnitude step, 27 C | 0.53 | 0.58 | 0.47 |
-| Supply, 1.8 V to 1.62 or 1.98 V, 27 C, model | 0.022 | 0.027 | 0.012 |
+| Supply, 1.8 V to 1.62 or 1.98 V, 27 C, model | 0.022 | 0.028 | 0.012 |
 | Supply, the same, whole circuit | 0.021 | 0.027 | 0.011 |
 | Copy mismatch (95 % bounds) | 0.186 (0.148 to 0.250) | 0.192 (0.153 to 0.259) | 0.178 (0.141 to 0.239) |
 | Noise at 27 C | 0.069 | 0.066 | 0.071 |
@@ -120,16 +125,25 @@ only.
 
 ## Design notes
 
-The first budget had three slips, and each moved the trimmed worst case. The two mirror terms were
-taken as separate sigmas from the same instances and added as independent, which overstated the
-mirror group by about half. It is now summed per instance, and the copy term is read as output 1
-against output 2 instead of half of output 1 against P1, which carried P1's own deviation. The
-trimmed terms were worked at the corner's temperature, though the trimmed-current row is at 27 C.
-The supply term came from two whole-circuit points, and R2 was characterised at a typed drop of
-55 mV, while the solution gives 57 to 89 mV. With those slips the trimmed worst case read 1.48 % at
-tt, 1.67 % at ss_cold and 1.28 % at ff_hot in the sign-off run of 293ae14, against 1.15, 1.22 and
-1.06 % now.
+The first budget had four slips. The two mirror terms were taken as separate sigmas from the same
+instances and added as independent, which overstated the mirror group by about half. It is now
+summed per instance, and the copy term is read as output 1 against output 2 instead of half of
+output 1 against P1, which carried P1's own deviation. The trimmed terms were worked at the corner's
+temperature, though the trimmed-current row is at 27 C. The supply term came from two whole-circuit
+points instead of the blocks. R2 was characterised at a typed drop of 55 mV, while the solution
+gives 57 to 89 mV, which moved the figures very little because R2 depends on its drop only through
+the switches' leak. With those slips the trimmed worst case read 1.48 % at tt, 1.67 % at ss_cold and
+1.28 % at ff_hot in the sign-off run of 293ae14.
 
 The first run after R2 was read at its drop stopped at the first operating point, because the bench
-still built R2 as a chain of one drop. The bench now characterises R2 at four drops, and the model's
-tests build it the same way.
+still built R2 as a chain of one drop. The bench now builds it from several drops, and the model's
+tests do the same.
+
+R2 read linearly in resistance between 30 and 150 mV moved the model's current at 110 C by 3e-5
+against a reading from four drops (model bench, tt, commits b639a7b and 4b7782a), because the leak
+makes the resistance follow the inverse of the drop. The current is now read instead, between three
+drops.
+
+A mismatch deck that set 27 C by reset and option temp parsed its 30 instances twice, which took
+half of the 93 s of the chain deck. A .temp line after the header's own sets the same temperature
+with one parse and gives the same draws.
