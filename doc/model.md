@@ -19,7 +19,7 @@ seven codes, because every segment is bypassed by its own switch:
 
 R2 is characterised with 30, 90 and 150 mV across it. Its current is read linearly in the drop
 between those, and its resistance follows at the drop that the solution itself gives. At the model's
-codes that drop runs from 57.1 mV at -20 C to 84.2 mV at 110 C at tt, and from 60.3 to 89.1 mV at
+codes that drop runs from 57.1 mV at -20 C to 84.3 mV at 110 C at tt, and from 60.3 to 89.1 mV at
 ss_cold (figures `r2_drop_low_mv` and `r2_drop_high_mv`, runs listed under Results). The
 switches' junctions leak a nearly fixed current, so at 110 C R2's apparent resistance moves by up to
 6e-5 of itself from 30 to 150 mV on some law codes, and by up to 1.3e-5 at 27 C (model_chain with
@@ -67,8 +67,8 @@ Terms drawn from the same instances are correlated, so they are never added as i
 instance the relative error of output 1 is the sum over the group's terms of sensitivity times that
 instance's own deviation, and the group's sigma is the sample sigma of those 30 sums. P2 and output 1
 are both read against P1 of their instance, so the two mirror terms share P1's deviation (correlation
-+0.66). Summed per instance the mirror group gives 0.71 % at tt, where a root sum square of the two
-terms would give 1.12 %. The groups are drawn apart (units, pair, chains, amplifier), so their sigmas
++0.65). Summed per instance the mirror group gives 1.06 % at tt, where a root sum square of the two
+terms would give 1.48 %. The groups are drawn apart (units, pair, chains, amplifier), so their sigmas
 and the noise add as a root sum square to the untrimmed sigma.
 
 Every sigma from 30 instances is printed with its 95 % confidence bounds from the chi-square
@@ -93,7 +93,7 @@ on the supply term.
 
 ## Results
 
-Figures from the model bench at commit f202d6a, one `signoff sim` run a corner with `--samples 0`
+Figures from the model bench at commit 2bc76a9, one `signoff sim` run a corner with `--samples 0`
 (the bench draws its own 30 instances). All are in % of the output current and one sigma unless
 marked.
 
@@ -101,18 +101,21 @@ marked.
 |---|---|---|---|
 | Codes picked (bank, magnitude) | 1, 40 | 2, 48 | 1, 27 |
 | DTMOS units (DT0 and the bank) | 0.62 | 0.61 | 0.63 |
-| Amplifier offset | 1.67 | 1.71 | 1.66 |
-| Mirror, summed per instance | 0.71 | 0.74 | 0.68 |
-| Mirror, as if independent | 1.12 | 1.16 | 1.07 |
+| Amplifier offset | 1.44 | 1.48 | 1.41 |
+| Mirror, summed per instance | 1.06 | 1.09 | 1.01 |
+| Mirror, as if independent | 1.48 | 1.53 | 1.41 |
 | Resistors (R1A, R1B, R2) | 0.07 | 0.07 | 0.07 |
-| Untrimmed spread, 3 sigma (95 % bounds) | 5.77 (4.60 to 7.75) | 5.88 (4.68 to 7.90) | 5.70 (4.54 to 7.66) |
+| Untrimmed spread, 3 sigma (95 % bounds) | 5.68 (4.53 to 7.63) | 5.82 (4.64 to 7.82) | 5.54 (4.42 to 7.45) |
 | Half the larger magnitude step, 27 C | 0.53 | 0.58 | 0.47 |
-| Supply, 1.8 V to 1.62 or 1.98 V, 27 C, model | 0.022 | 0.028 | 0.012 |
-| Supply, the same, whole circuit | 0.021 | 0.027 | 0.011 |
-| Copy mismatch (95 % bounds) | 0.186 (0.148 to 0.250) | 0.192 (0.153 to 0.259) | 0.178 (0.141 to 0.239) |
-| Noise at 27 C | 0.069 | 0.066 | 0.071 |
-| Trimmed worst case at 27 C | 1.15 | 1.22 | 1.06 |
-| Trimmed worst case, copy sigma at its upper bound | 1.33 | 1.41 | 1.23 |
+| Supply, 1.8 V to 1.62 or 1.98 V, 27 C, model | 0.024 | 0.029 | 0.014 |
+| Supply, the same, whole circuit | 0.023 | 0.028 | 0.014 |
+| Copy mismatch (95 % bounds) | 0.247 (0.197 to 0.332) | 0.256 (0.204 to 0.344) | 0.236 (0.188 to 0.317) |
+| Noise at 27 C | 0.073 | 0.070 | 0.075 |
+| Trimmed worst case at 27 C | 1.33 | 1.40 | 1.23 |
+| Trimmed worst case, copy sigma at its upper bound | 1.58 | 1.66 | 1.47 |
+
+The trimmed worst case stays under 1.5 % at every corner, but with the copy sigma at its upper
+bound it does not at tt and ss_cold, so 30 instances cannot show that margin at 95 % confidence.
 
 ## Noise
 
@@ -147,3 +150,8 @@ drops.
 A mismatch deck that set 27 C by reset and option temp parsed its 30 instances twice, which took
 half of the 93 s of the chain deck. A .temp line after the header's own sets the same temperature
 with one parse and gives the same draws.
+
+The amplifier, start-up and output stage of 2bc76a9 added devices ahead of the mismatch decks'
+instances, so the same seed gives another draw (the copy deviations of the two draws correlate by
+-0.06). On the draw of f202d6a the copy sigma read 0.186 % at tt and the trimmed worst case 1.15,
+1.22 and 1.06 % at tt, ss_cold and ff_hot. Both copy sigmas lie inside each other's 95 % bounds.
