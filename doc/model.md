@@ -148,10 +148,11 @@ makes the resistance follow the inverse of the drop. The current is now read ins
 drops.
 
 A mismatch deck that set 27 C by reset and option temp parsed its 30 instances twice, which took
-half of the 93 s of the chain deck. A .temp line after the header's own sets the same temperature
+half of the 93 s that the chains' mismatch deck took. A .temp line after the header's own sets the same temperature
 with one parse and gives the same draws.
 
-The amplifier, start-up and output stage of 2bc76a9 added devices ahead of the mismatch decks'
-instances, so the same seed gives another draw (the copy deviations of the two draws correlate by
+The amplifier and output stage of 2bc76a9 have more devices than before, so the same seed gives
+the mismatch decks another draw (the copy deviations of the two draws correlate by
 -0.06). On the draw of f202d6a the copy sigma read 0.186 % at tt and the trimmed worst case 1.15,
-1.22 and 1.06 % at tt, ss_cold and ff_hot. Both copy sigmas lie inside each other's 95 % bounds.
+1.22 and 1.06 % at tt, ss_cold and ff_hot. The new copy sigma lies inside the earlier draw's 95 %
+bounds (0.148 to 0.250 %), and the earlier one just under the new draw's (0.197 to 0.332 %).
