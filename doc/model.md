@@ -52,8 +52,8 @@ magnitude code nearest 2.00 uA at 27 C. `agree_pct` is the largest difference be
 the whole circuit's output currents, both outputs, over the ten temperatures at those codes. The
 project's `model_tc` row holds the model's own temperature coefficient at its codes to the
 specification's 150 ppm/C, and catches the planted `wrong_r2_unit` fault, where R2's unit length is
-typed as 2.51 um. With that fault the model predicts 604.6 ppm/C at tt (model bench on a copy of
-commit f202d6a with the fault's patch applied) and 573.3 ppm/C at ss_cold (the same on 4b7782a).
+typed as 2.51 um. With that fault the model predicts 605.3 ppm/C at tt (model bench on a copy of
+commit 2bc76a9 with the fault's patch applied) and 573.3 ppm/C at ss_cold (the same on 4b7782a).
 
 ## Error budget
 
