@@ -45,10 +45,10 @@ set num_threads=1
 * current sources judged for headroom, as the kit's inner device of each instance
 set pfet = msky130_fd_pr__pfet_01v8_lvt
 set nfet = msky130_fd_pr__nfet_01v8
-set sources = ( xmc.$pfet xmkc.$pfet xmb1.$nfet xmb2.$nfet xmk.$nfet xmtd.$pfet xmt.$pfet xmtn1.$nfet )
-set sources = ( $sources xmtn2.$nfet xmsa1.$nfet xmsa2.$nfet xmsa3.$nfet xmsa4.$nfet xmsb1.$nfet xmsb2.$nfet xmsb3.$nfet )
-set sources = ( $sources xmsb4.$nfet xmn1.$nfet xmn2.$nfet xmn3.$nfet xmn4.$nfet xmca.$nfet xmcb.$nfet xmla.$pfet )
-set sources = ( $sources xmlb.$pfet )
+set sources = ( xmc.$pfet xmkp.$pfet xmb1.$nfet xmb2.$nfet xmk.$nfet xmtd.$pfet xmt.$pfet xmtc1.$pfet )
+set sources = ( $sources xmtc2.$pfet xmtb.$nfet xmtn.$nfet xmsa1.$nfet xmsa2.$nfet xmsa3.$nfet xmsa4.$nfet xmsb1.$nfet )
+set sources = ( $sources xmsb2.$nfet xmsb3.$nfet xmsb4.$nfet xmn1.$nfet xmn2.$nfet xmn3.$nfet xmn4.$nfet xmca.$nfet )
+set sources = ( $sources xmcb.$nfet xmla.$pfet xmlb.$pfet )
 let headroom = 1e3
 let read = 0
 let expected = 3 * $#sources
