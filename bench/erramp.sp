@@ -49,6 +49,7 @@ set sources = ( xmc.$pfet xmkp.$pfet xmb1.$nfet xmb2.$nfet xmk.$nfet xmtd.$pfet 
 set sources = ( $sources xmtc2.$pfet xmtb.$nfet xmtn.$nfet xmsa1.$nfet xmsa2.$nfet xmsa3.$nfet xmsa4.$nfet xmsb1.$nfet )
 set sources = ( $sources xmsb2.$nfet xmsb3.$nfet xmsb4.$nfet xmn1.$nfet xmn2.$nfet xmn3.$nfet xmn4.$nfet xmca.$nfet )
 set sources = ( $sources xmcb.$nfet xmla.$pfet xmlb.$pfet )
+
 let headroom = 1e3
 let read = 0
 let expected = 3 * $#sources
