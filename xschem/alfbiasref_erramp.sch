@@ -145,13 +145,13 @@ C {lab_pin.sym} 2100 270 0 1 {name=l90 sig_type=std_logic lab=foldb}
 C {lab_pin.sym} 2100 330 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2060 300 0 0 {name=l92 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 2100 300 0 1 {name=l93 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 150 0 0 {name=MCA L=2 W=24 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 150 0 0 {name=MCA L=2 W=24 nf=6 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1320 120 0 1 {name=l94 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1320 180 0 1 {name=l95 sig_type=std_logic lab=folda}
 C {lab_pin.sym} 1280 150 0 0 {name=l96 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 1320 150 0 1 {name=l97 sig_type=std_logic lab=vss}
-T {wide cascodes lift folda} 1360 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 150 0 0 {name=MCB L=2 W=24 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+T {wide cascodes lift folda. Fingers of W 4 um keep the bin of the first cut, whose ff model passes the parameter check} 1360 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 150 0 0 {name=MCB L=2 W=24 nf=6 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1620 120 0 1 {name=l98 sig_type=std_logic lab=xd}
 C {lab_pin.sym} 1620 180 0 1 {name=l99 sig_type=std_logic lab=foldb}
 C {lab_pin.sym} 1580 150 0 0 {name=l100 sig_type=std_logic lab=ncas}
