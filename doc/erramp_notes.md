@@ -7,52 +7,122 @@ vdd at high frequency.
 
 ## Bias chain
 
-Every bias current comes from its own copy of the gate line vgc: an lvt PMOS (W 0.5 um, L 8 um)
-with 100 squares of res_high_po in its source, about 0.7 uA each. Two copies feed the tail, one the
-NMOS diode nbias (the fold sinks and the output sink), and one the cascode diode ncas. No bias node
-is fed from another bias node, so each one charges on the current it sets up.
+Every bias starts from lvt PMOS copies of the gate line vg (W 0.5 um, L 8 um, 100 squares of
+res_high_po in the source, about 0.7 uA each). They conduct once vg is about 0.6 V below vdd, well
+before the main pair does, so the amplifier is biased before the branch current flows.
 
-The lvt copies conduct once vg is about 0.6 V below vdd, well before the main pair does (about
-1.0 V below vdd), so the amplifier is biased before the branch current flows. Their degeneration
-brings gm/I down to about 2.5 /V. The loop from vg through a copy and the output sink back to vg has
-a gain of (gm/I of the copy) over (gm/I of the output device) in mid-band, which the second Tian
-break of the stability testbench measures: at most 0.14 at any corner and code in the run of
-commit ea587ec (row copy_loop_gain, limit 0.3).
+One copy (MC) feeds the NMOS diode nbias, which sets the fold sinks and the output sink. Two copies
+(MTC1, MTC2) feed a small NMOS diode (MTB), whose mirror (MTN) drives the lvt PMOS diode MTD. The
+tail MT and the cascode bias source MKP are lvt mirrors of MTD in weak inversion, so the tail needs
+only about 0.1 V to 0.2 V across it. MKP drives the cascode diode MK (W 1.5 um, L 20 um), which sets
+ncas, and the cascodes MCA and MCB are 24 um wide so that the fold nodes sit about 0.1 V above the
+sinks' Vdsat at ss_cold.
 
-| Branch | Units | Current at tt |
+The tail chain has its own copies and its own small diode because a tail fed from nbias waits for
+that node, which carries the gate area of fourteen sink units. With the tail on nbias the 1 us
+power-up at ss_cold took 21.1 to 21.4 us (see Problems met).
+
+| Branch | Devices | Current at tt, 1.8 V |
 |---|---|---|
-| tail | two copies | 1.4 uA |
-| nbias diode | one copy, two sink units | 0.7 uA |
-| ncas diode | one copy | 0.7 uA |
-| fold sinks | four sink units each | 1.4 uA each |
-| first-stage load | W 12, L 6 um lvt, one each side | 0.7 uA each |
-| output device, output sink | two W 8, L 4 um lvt units, four sink units | 1.4 uA |
+| nbias diode | MC into MB1 and MB2 | 0.68 uA |
+| tail bias | MTC1 and MTC2 into MTB | 1.36 uA |
+| tail mirror | MTN into MTD | 1.39 uA |
+| tail | MT | 1.40 uA |
+| cascode bias | MKP into MK | 1.40 uA |
+| fold sinks | MSA1 to MSA4, MSB1 to MSB4 | 1.35 uA each side |
+| first-stage load | MLA, MLB (W 12 um, L 6 um) | 0.65 uA each |
+| output device, output sink | MO (two W 8 um, L 4 um units), MN1 to MN4 | 1.36 uA |
+
+Currents are the operating point at 0.4 V input common mode of the amplifier testbench at tt, commit
+7b12b3a (`bench/erramp.sp`, nominal run of the mismatch set described under Offset).
 
 The output device has the load's W/L, so it balances the output sink when x sits at the load-diode
 level xd. The start-up holds x there while it acts, so the hand-over starts from a balanced output.
+
+The loop from vg through a copy and the output sink back to vg has a gain of at most 0.114 (ff_hot)
+in the stability testbench at commit 7b12b3a (row copy_loop_gain, limit 0.3).
+
+## Headroom
+
+The testbench reads Vds and Vdsat of every current source from ngspice's operating-point vectors
+at input common modes 0.27, 0.4 and 0.6 V and prints the smallest Vds - Vdsat as `headroom_mv`.
+The kit's lvt pfets report both with their sign removed, so magnitudes are compared. The devices
+read are MC, MTC1, MTC2, MTB, MTN, MTD, MT, MKP, MK, MB1, MB2, MSA1 to MSA4, MSB1 to MSB4, MN1 to
+MN4, MCA, MCB, MLA and MLB. A device whose vectors cannot be read leaves the count short, and the
+testbench then prints an error line instead of the figure.
+
+| Corner | Headroom at 1.62 V | Headroom at 1.98 V | Smallest margin |
+|---|---|---|---|
+| tt | 141 mV | 149 mV | MSB at 0.6 V |
+| ss_cold | 121 mV | 129 mV | MSB at 0.6 V |
+| ff_hot | 127 mV | 179 mV | MC (1.62 V), MSB at 0.6 V (1.98 V) |
+| ss_cold_low_passives | 123 mV | 131 mV | MSB at 0.6 V |
+| ff_hot_high_passives | 134 mV | 177 mV | MC (1.62 V), MSB at 0.6 V (1.98 V) |
+
+The figures come from the amplifier testbench at commit 7b12b3a, run at the three locked corners and
+at the crossing corners of `long/crossings.toml` with the supply set to 1.62 V and 1.98 V. At tt
+and 1.8 V the figure is 145 mV.
+
+In the first cut the tail was two degenerated copies of vg. At ss_cold such a copy needs a Vdsat of
+0.44 V, and with the input at 0.6 V only 0.33 V is left between the tail node and vdd, so the same
+testbench at commit 4cc9202 read -169 mV at ss_cold and 1.62 V (tail in triode), -119 mV at tt and
+-36 mV at ff_hot, and 40 mV on the fold sinks.
 
 ## Figures
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| DC gain, worst of 0.27, 0.4 and 0.6 V (dB) | 97.0 | 93.2 | 90.4 |
-| Supply current (uA) | 5.38 | 4.63 | 5.69 |
-| Systematic input offset (mV) | -0.017 | -0.046 | -0.040 |
+| DC gain, worst of 0.27, 0.4 and 0.6 V, at 1.62 V (dB) | 96.0 | 95.5 | 88.1 |
+| Amplifier supply current at 1.62 V (uA) | 8.84 | 7.63 | 9.35 |
+| Systematic input offset at 0.4 V and 1.62 V (mV) | -0.017 | -0.017 | -0.035 |
+| Whole-circuit supply current (uA) | 18.65 | 16.05 | 21.09 |
+| Phase margin, worst code (deg) | 73.5 | 71.3 | 66.1 |
+| Gain margin, worst code (dB) | 11.9 | 10.7 | 14.7 |
+| 1 us power-up to 1 % (us) | 15.1 | 18.5 | 12.3 |
+| Brown-out settling (us) | 8.2 | 10.9 | 7.1 |
+| Supply sensitivity at 1 MHz, worst code (1/V) | 0.069 | 0.114 | 0.046 |
 
-Gain, supply current and offset come from the amplifier testbench (`bench/erramp.sp`, output and x
-loaded as in the whole circuit, out servoed to the gate line's level) in the run of commit ea587ec.
-Over 30 mismatch samples at tt (`signoff sim signoff/alfbiasref.toml erramp --corner tt --samples
-30` at commit 22c3167) the input offset has a sigma of 1.98 mV.
+The first three rows come from the amplifier testbench at commit 7b12b3a. The others come from the
+function, stb, startup, brownout and psr testbenches at the same commit, each at the corner's own
+supply except the power-up, which ramps to 1.62 V.
 
 ## Offset
 
-Shifting each device group's threshold by 1 mV in that testbench moves the input offset by 0.88 mV
-for the input pair, 1.09 mV for the four fold sinks of one side, 0.79 mV for one load and under
-0.05 mV for a cascode or the output stage. With the first load of W 8, L 4 um (commit e505551) the lvt
-load was the largest term and the offset sigma was 2.57 mV. A W 16, L 8 um load, tried without a
-commit, gave 1.70 mV but took the phase margin to 59.7 degrees and the ss_cold start-up to 16.8 us. The W 12, L 6 um load (1.98 mV, phase
-margin 61.5 degrees, start-up 15.8 us at commit 4fddfed) is the compromise. Offset adds to the PTAT voltage, so it
-shows in the untrimmed spread (sigma 2.2 % at tt) and is removed by the magnitude trim.
+The kit draws mismatch only as a threshold shift of A/sqrt(W L) per device, with A = 10.89 mV um
+for pfet_01v8_lvt and 3.356 mV um for nfet_01v8. The input offset is therefore the sum of each
+device's shift times its sensitivity, which the testbench gives by shifting one device's delvto by
+1 mV. At commit 7b12b3a this sum reproduces every sample of the mismatch run to within 0.2 mV.
+
+| Group | Sensitivity (mV per mV) | Threshold sigma per device | Offset sigma |
+|---|---|---|---|
+| Loads MLA, MLB (lvt, W 12, L 6 um) | 0.748 | 1.28 mV | 1.36 mV |
+| Pair MI1, MI2 (lvt, W 24, L 8 um) | 0.880 | 0.79 mV | 0.98 mV |
+| Fold sinks, eight units (W 1, L 20 um) | 0.276 | 0.75 mV | 0.59 mV |
+| Everything else | | | under 0.01 mV |
+| Total | | | 1.77 mV |
+
+Over 30 mismatch samples at tt (row erramp_offset_mismatch in a copy of the mismatch configuration,
+commit 7b12b3a) the offset at 0.4 V has a sigma of 1.90 mV, against the 1.0 mV of design review W4.
+The row is not met.
+
+Three designs that reach the budget were simulated without a commit, and each broke another row.
+
+1. Tail of 2.1 uA, pair of W 64, L 8 um, loads of W 6, L 12 um at 0.35 uA with x held at a replica
+   of one output unit, Miller capacitor 12.8 pF with 420 squares: budget 0.76 mV, phase margin
+   65.9 deg and gain margin 11.2 dB, but the 1 us power-up took 30.8 us at ss_cold and 31.0 us at
+   ff_hot.
+2. Tail of 1.4 uA, pair of W 48, L 16 um, loads of W 4.5, L 16 um at 0.35 uA with the replica,
+   six sink units, Miller capacitor 5 pF: budget 0.81 mV and power-up 17.2 to 19.7 us, but phase
+   margin 43.8 deg (ff_hot) and gain margin 6.7 dB (ss_cold).
+3. The second design with 8.7 pF and 480 squares: phase margin 55.6 deg, gain margin 10.5 dB, and
+   the power-up 25.4 us at ss_cold and 30.7 us at ff_hot.
+
+The pair needs about 750 um2 a side, and the loads' transconductance must fall to about a quarter
+of the pair's. The pair's gate capacitance on vp and vn and the slower mirror pole then cost 20 to
+26 degrees of phase margin. A Miller capacitor large enough to restore the margins drags x
+below the start-up's hold level while vg falls (the hold switch is W 0.5, L 0.5 um), so the output
+device fights the start-up's pull-down and the power-up passes 20 us. Meeting the row needs a
+stronger hold of x in the start-up or a compensation that does not load x.
 
 ## Problems met
 
@@ -62,5 +132,23 @@ An nfet_01v8 of W 0.42 um and L 20 um has no valid bin in the ss models (a negat
 run), so no device here is that size. `make modelcheck` loads every size at every corner with the
 model check on.
 
+A single nfet_01v8 of W 24 um and L 2 um gets a negative Eta0 in the ff model, which the model
+check reported at ff_hot and its crossings. The cascodes are therefore six fingers of W 4 um, the
+bin of the first cut's cascodes, and the check is clean at every corner at commit 7b12b3a.
+
 A plain ngspice deck must load the kit's spinit (`ngbehavior=hsa`). Without it, multi-finger devices
 are read differently and the supply current moves by 5 %.
+
+ngspice cannot read operating-point vectors of an instance named with brackets (`xmt[1]`): the
+bracket is taken as a vector index. Every current source is therefore a separately named instance.
+
+The testbench's servo capacitor (1 F) sat between the input and the AC stimulus. With the larger
+devices of a trial design, ngspice kept the pivot order of the first frequency (1 mHz), and the
+gain above 100 kHz came out as nonsense that rose with frequency at ss_cold and 0.27 V. The
+capacitor now goes from the servo node to ground, with the stimulus in series, and the sweep from
+1 mHz matches one started at 1 kHz.
+
+A tail fed from nbias through a PMOS mirror, with sink units of W 2 um, gave the headroom but slowed
+the 1 us power-up at ss_cold from 18.1 to 21.3 us, because nbias then charged twice the gate area
+and the tail waited for it. Own copies for the tail chain and sink units of W 1 um brought it back
+to 18.5 us.
