@@ -40,6 +40,33 @@ before the cells were entered in xschem; the sign-off figures of the final cells
 | At commit 69f2622 the brown-out run at tt never finished: ngspice stopped advancing in the first microsecond of the dip to 0.5 V. | Trim switches of 108 and 690 um, whose finger counts differ from those before, put ngspice's transient into a loop that neither converged nor failed. With 104 and 672 um the same deck runs in 30 s. | Switch widths 104 and 672 um (0.48 % on-resistance at ff, 110 C and 1.62 V). The hang was not traced to a model cause, so a time-out of a start-up or brown-out run must be read as a simulator hang first. |
 | The model's planted fault, R2's unit length typed as 2.51 um for 5.21 um, passed model_agreement (0.078 % at tt, model bench on a patched copy of the working tree that became b063cb2). | The model takes R2 from a simulation of the same wrong netlist, so it follows the slip and still agrees with the circuit. | A project row on a model figure, model_tc (the model's own TC at the codes it picks, at most 150 ppm/C), catches it at 578 to 631 ppm/C (sign-off run of 41f729c). |
 
+## Start-up dead time
+
+After a 1 us ramp the output stayed at zero for 5 to 9 us. The main devices' gate line starts at the
+supply and no main device conducts until it is about 1 V below it (0.6 V at ss_cold), so the
+pull-down had to carry vg across that range against some 20 pF (the copies' gates through the
+bypassed filter, the 5 pF to vdd, P1/P2 and the bias copies) with 2.8 uA at ss_cold. The output then
+lagged further while vcas came down from vdd and the 1 pF on each output charged. The rows below
+come from ngspice runs of the startup bench's deck with a variant start-up cell (commit 025c3ec's
+deck and models, amplifier of cd14438), pair as drawn and skewed 3 mV each way.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| A pull-down four times as strong (pull-up L 5 um) cut the delay to 2.5 us at ss_cold, but the power-up took 26.8 us there and the start-up released twice at ff_hot. | While the start-up acts x is held at the load diode, so the output device copies the folded branch at the diode's side. Between the false point and the working point vp is above vn, which lowers that branch's current into the diode, so the output device pulls vg up, against the loop's sign. After the fade only the 0.2 uA floor pulled against it. | A floor of L 4 um units, about five times the current, which the held output stage cannot balance. |
+| With x held at vdd instead, the current overshot to 2.4 to 3 times its final value at ss_cold. The same hold through an lvt device moved the final current at ff_hot by 3 %. | The sink of the output stage keeps pulling vg down until the release, which at ss_cold comes within 10 mV of the final vp. The lvt switch leaks into x in operation. | Dropped. x stays held at the load diode. |
+| A DTMOS release replica, to release at a lower vp, moved the final current at ff_hot by 2.2 %. | The replica's body diode on the release sense node conducts at 110 C. | Dropped. |
+| Stronger pull-downs released early at ff_hot (2.2 us) and then a second time. | vf followed vg through the 0.5 um bypass switches with up to 0.4 V of lag, and when the pull-down faded the copies' gate charge lifted vg back. The brake fell, the pull-down started again, and the loop took over from a current spike. | Bypass switches of W 4 um, and the brake held once faded by ten short units (about five times the fading brake), which only a collapse of the branch current releases. |
+| The output still stayed near zero until vg was within 50 mV of its final value. | The main branches' cascodes took their bias from the output copy of the branch current, so they were off until vg had come down, and the first current charged the cascode nodes. | vcas is held at ground while the start-up acts (MCS in the output stage). |
+| A floor of L 3 or L 2 um units released early at tt and ff_hot. | The floor alone then overshoots the working point before the release. | L 4 um units. |
+
+With the pull-up at L 8 um, five brake units, the held fade, the L 4 um floor, the W 4 um bypass and
+the cascodes held on, the delay is 1.56, 0.92 and 1.12 us and the 1 us power-up 13.5, 11.0 and
+9.6 us at ss_cold, tt and ff_hot, with one release and a peak of at most 1.15 (same runs). On 30
+mismatch samples at ss_cold and ff_hot with the amplifier of cd14438 the power-up took at most
+14.56 us, with one release in each of 180 runs and a peak of at most 1.20 (`signoff sim` of
+long/mismatch.toml at commit 8d6efa9). The sign-off figures with the final amplifier are in the
+README.
+
 ## Output stage and supply edges
 
 The output copies are 32 um by 16 um in eight 4 um fingers, four times the area of P1/P2 at the
