@@ -55,7 +55,7 @@ deck and models, amplifier of cd14438), pair as drawn and skewed 3 mV each way.
 | A pull-down four times as strong (pull-up L 5 um) cut the delay to 2.5 us at ss_cold, but the power-up took 26.8 us there and the start-up released twice at ff_hot. | While the start-up acts x is held at the load diode, so the output device copies the folded branch at the diode's side. Between the false point and the working point vp is above vn, which lowers that branch's current into the diode, so the output device pulls vg up, against the loop's sign. After the fade only the 0.2 uA floor pulled against it. | A floor of L 4 um units, about five times the current, which the held output stage cannot balance. |
 | With x held at vdd instead, the current overshot to 2.4 to 3 times its final value at ss_cold. The same hold through an lvt device moved the final current at ff_hot by 3 %. | The sink of the output stage keeps pulling vg down until the release, which at ss_cold comes within 10 mV of the final vp. The lvt switch leaks into x in operation. | Dropped. x stays held at the load diode. |
 | A DTMOS release replica, to release at a lower vp, moved the final current at ff_hot by 2.2 %. | The replica's body diode on the release sense node conducts at 110 C. | Dropped. |
-| Stronger pull-downs released early at ff_hot (2.2 us) and then a second time. | vf followed vg through the 0.5 um bypass switches with up to 0.4 V of lag, and when the pull-down faded the copies' gate charge lifted vg back. The brake fell, the pull-down started again, and the loop took over from a current spike. | Bypass switches of W 4 um, and the brake held once faded by ten short units (about five times the fading brake), which only a collapse of the branch current releases. |
+| Stronger pull-downs released early at ff_hot (2.2 us) and then a second time. | vf lagged vg during the pull-down (0.3 V at 1.5 us, ff_hot, with the 0.5 um bypass switches), and when the pull-down faded the copies' gate charge lifted vg back. The brake fell, the pull-down started again, and the loop took over from a current spike. | Bypass switches of W 4 um, and the brake held once faded by ten short units (about five times the fading brake), which only a collapse of the branch current releases. |
 | The output still stayed near zero until vg was within 50 mV of its final value. | The main branches' cascodes took their bias from the output copy of the branch current, so they were off until vg had come down, and the first current charged the cascode nodes. | vcas is held at ground while the start-up acts (MCS in the output stage). |
 | A floor of L 3 or L 2 um units released early at tt and ff_hot. | The floor alone then overshoots the working point before the release. | L 4 um units. |
 
