@@ -7,7 +7,7 @@ S1 and S2. The first cut was then read and run (cases C1 to C11), and the revise
 start-up were reviewed by hand before they were built (cases A1 to A5). The model's error budget
 added M1. The signed-off design was then read and run again (cases V1 to V14), and the revision
 that answers it was reviewed by hand before it was built (cases W1 to W4); the rows below hold the
-cases that the output stage answers. The table keeps each
+cases that the output stage, the start-up, the amplifier and the model's budget answer. The table keeps each
 fault with its failing case, its fix and the run that covers it. The last column says whether that
 run met, missed or did not judge the case. Unless it names another run, "sign-off run" means
 ``signoff run`` of both configurations at commit 41f729c, with the core extracted.
@@ -253,10 +253,28 @@ run met, missed or did not judge the case. Unless it names another run, "sign-of
      - Major
      - Copies at four times the area at the same W/L (W 32, L 16 um), behind the output filter so
        vg does not carry their gate capacitance.
-     - Model bench copy_sigma_pct 0.25 to 0.34 % and trimmed_worst_pct 1.28 to 1.67 % in the
-       sign-off run of 293ae14 (no row yet; the 1.5 % row comes with the model's corrected
-       budget). ``make mismatch`` of 2119e9b: both trimmed outputs within 1.984 to 2.016 uA on 30
-       samples at tt, met.
+     - Row trimmed_budget (at most 1.5 % at every corner): 1.33, 1.40 and 1.23 % at tt, ss_cold
+       and ff_hot, model bench at 2bc76a9, copy sigma 0.236 to 0.256 %; with the copy sigma at its
+       upper 95 % bound 1.58 and 1.66 % at tt and ss_cold. ``make mismatch`` of 2119e9b: both
+       trimmed outputs within 1.984 to 2.016 uA on 30 samples at tt, met.
+   * - V3
+     - After a 1 us ramp the output stays at zero for 5 to 7.5 us before the start-up acts, and
+       one mismatch sample at ss_cold takes 21.27 us against 20 us.
+     - Major
+     - A pull-down about eight times as strong (pull-up at L 8 um, copies at L 1 um), a fade held
+       by short brake units once it has tripped, a floor of L 4 um units, the filter bypass at
+       W 4 um and the main cascodes held on while the start-up acts. The design notes keep the
+       attempts that failed.
+     - Rows startup_delay (at most 2 us) and startup_fast_margin (at most 15 us) at every corner
+       and startup_fast_mismatch on 30 samples at ss_cold and ff_hot: V3_RESULT
+   * - V4
+     - The amplifier's tail copy sits at the edge of saturation (11 mV at ss_cold and 1.62 V);
+       with the input at 0.6 V and 1.62 V it is in triode (-169 mV at ss_cold).
+     - Major
+     - Tail and cascode bias from their own vg copies through an NMOS diode and an lvt PMOS
+       mirror in weak inversion, wider cascodes.
+     - Row erramp_headroom (at least 50 mV): 121 mV at worst (ss_cold, 1.62 V) in the amplifier
+       testbench at commit 7b12b3a, 121 to 178 mV at the crossings. Met.
    * - V5
      - A 0.18 V supply step in 1 ns moves the output by +14 and -13 % at tt for about 50 ns and
        leaves a -1.3 % tail for 3 us. A 100 mV, 20 MHz aggressor shifts the average by -0.18 to
@@ -275,6 +293,19 @@ run met, missed or did not judge the case. Unless it names another run, "sign-of
      - The output filter cuts the amplifier's and core's noise above its corner. Its resistor's own
        noise is in the .noise estimate.
      - Row noise_stretch: met in the sign-off run of 293ae14.
+   * - V7
+     - The model's budget adds sigma(P2/P1) and sigma(out1/P1), drawn from the same instances
+       (correlation +0.62), as independent, works the trimmed terms at the corner's temperature
+       instead of 27 C, takes the supply term from two whole-circuit runs, and characterises R2 at
+       a typed 55 mV drop (57 to 89 mV in the solution).
+     - Minor
+     - Terms summed per instance within each group of instances, the copy term read as output 1
+       against output 2, trimmed terms at 27 C, supply from the model on block runs at 1.62, 1.8
+       and 1.98 V, R2 read at its solved drop, every 30-sample sigma with its 95 % chi-square
+       bounds.
+     - Model tests with correlated instances. Model bench at 2bc76a9: mirror group 1.06 % summed
+       per instance against 1.48 % as independent at tt; trimmed_worst_pct 1.33, 1.40 and 1.23 %
+       at tt, ss_cold and ff_hot.
    * - W1
      - A 40 kHz output filter settles in 17 to 18 us after a release at 51 % of the final current,
        which comes 3 to 6 us after the ramp starts: 20 to 24 us against 20 us.
@@ -302,3 +333,10 @@ run met, missed or did not judge the case. Unless it names another run, "sign-of
        temperature even with its own well.
      - ``tests/test_mirror_bins.py`` on the netlists, in ``make test``; row tc_trimmed at every
        corner: met in the sign-off run of 293ae14.
+   * - W4
+     - An amplifier offset of 1.7 to 2.0 mV one sigma leaves three-sigma dies past half a bank step
+       once the steps are halved.
+     - Minor
+     - Offset at most 1.0 mV one sigma.
+     - Row erramp_offset_mismatch: 1.90 mV over 30 samples at commit 7b12b3a. Missed; three
+       attempts are recorded in the amplifier notes and the row stands on the pending list.
