@@ -126,12 +126,13 @@ C {lab_pin.sym} 1820 120 0 1 {name=l71 sig_type=std_logic lab=faded}
 C {lab_pin.sym} 1780 150 0 0 {name=l72 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 1820 180 0 1 {name=l73 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 150 0 1 {name=l74 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=UF[3:0] L=4 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-C {lab_pin.sym} 2120 30 0 1 {name=l75 sig_type=std_logic lab=f[2:0],fsw}
-C {lab_pin.sym} 2080 0 0 0 {name=l76 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2120 -30 0 1 {name=l77 sig_type=std_logic lab=vdd,f[2:0]}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 0 0 0 {name=UF L=6 W=6 nf=1 model=pfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 2120 30 0 1 {name=l75 sig_type=std_logic lab=fsw}
+C {lab_pin.sym} 2080 0 0 0 {name=l76 sig_type=std_logic lab=xd}
+C {lab_pin.sym} 2120 -30 0 1 {name=l77 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 0 0 1 {name=l78 sig_type=std_logic lab=vdd}
-T {floor, L 4 um units: brings the branch from the fade to the release within a few us} 2160 -10 0 0 0.2 0.2 {}
+T {floor: half a copy of the amplifier's load diode, so it follows the amplifier's bias and not the
+supply. A floor from vdd overshot before the release at 1.98 V and the loop relaxed} 2160 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 150 0 0 {name=MFS L=0.5 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 2120 180 0 1 {name=l79 sig_type=std_logic lab=tapf}
 C {lab_pin.sym} 2080 150 0 0 {name=l80 sig_type=std_logic lab=activeb}
