@@ -262,9 +262,9 @@ run met, missed or did not judge the case. Unless it names another run, "sign-of
        one mismatch sample at ss_cold takes 21.27 us against 20 us.
      - Major
      - A pull-down about eight times as strong (pull-up at L 8 um, copies at L 1 um), a fade held
-       by short brake units once it has tripped, a floor of L 4 um units, the filter bypass at
-       W 4 um and the main cascodes held on while the start-up acts. The design notes keep the
-       attempts that failed.
+       by short brake units once it has tripped, a floor fed from the amplifier's load diode so it
+       does not grow with the supply, the filter bypass at W 4 um and the main cascodes held on
+       while the start-up acts. The design notes keep the attempts that failed.
      - Rows startup_delay (at most 2 us) and startup_fast_margin (at most 15 us) at every corner
        and startup_fast_mismatch on 30 samples at ss_cold and ff_hot: V3_RESULT
    * - V4

@@ -57,15 +57,15 @@ deck and models, amplifier of cd14438), pair as drawn and skewed 3 mV each way.
 | A DTMOS release replica, to release at a lower vp, moved the final current at ff_hot by 2.2 %. | The replica's body diode on the release sense node conducts at 110 C. | Dropped. |
 | Stronger pull-downs released early at ff_hot (2.2 us) and then a second time. | vf lagged vg during the pull-down (0.3 V at 1.5 us, ff_hot, with the 0.5 um bypass switches), and when the pull-down faded the copies' gate charge lifted vg back. The brake fell, the pull-down started again, and the loop took over from a current spike. | Bypass switches of W 4 um, and the brake held once faded by ten short units (about five times the fading brake), which only a collapse of the branch current releases. |
 | The output still stayed near zero until vg was within 50 mV of its final value. | The main branches' cascodes took their bias from the output copy of the branch current, so they were off until vg had come down, and the first current charged the cascode nodes. | vcas is held at ground while the start-up acts (MCS in the output stage). |
-| A floor of L 3 or L 2 um units released early at tt and ff_hot. | The floor alone then overshoots the working point before the release. | L 4 um units. |
+| A floor of L 3 or L 2 um units released early at tt and ff_hot. | The floor alone then overshoots the working point before the release. | L 4 um units, later replaced (next row). |
+| With the L 4 um floor the 1 us power-up to 1.98 V released 18 to 28 times at ss_cold and tt and never settled, and function_cold_high_supply read 1.06 to 3.90 uA. | A floor from vdd through pfets with their gates on vss carries about 2.5 times its 1.62 V current at 1.98 V. It took the branch past its final current while the release sense was still acting, the amplifier then pulled vg up from a deep overshoot past the false point, and the start-up armed again. An L 10 um floor settled at 1.98 V but took 15.5 us at tt and 1.62 V, and an L 8 um floor still released five times at ss_cold and 1.98 V. | The floor is one lvt pfet (W 6, L 6 um) with its gate on the amplifier's load diode xd, half a copy of the load, so it follows the amplifier's bias, which follows the branch, and not the supply. |
 
-With the pull-up at L 8 um, five brake units, the held fade, the L 4 um floor, the W 4 um bypass and
-the cascodes held on, the delay is 1.56, 0.92 and 1.12 us and the 1 us power-up 13.5, 11.0 and
-9.6 us at ss_cold, tt and ff_hot, with one release and a peak of at most 1.15 (same runs). On 30
-mismatch samples at ss_cold and ff_hot with the amplifier of cd14438 the power-up took at most
-14.56 us, with one release in each of 180 runs and a peak of at most 1.20 (`signoff sim` of
-long/mismatch.toml at commit 8d6efa9). The sign-off figures with the final amplifier are in the
-README.
+With the pull-up at L 8 um, five brake units, the held fade, the floor on xd, the W 4 um bypass and
+the cascodes held on, the startup bench at commit 56aff6b reads a delay of 1.64, 0.93 and 1.10 us and
+a 1 us power-up of 13.4, 13.9 and 12.2 us at ss_cold, tt and ff_hot, with one release and a peak of
+at most 1.002, and at 1.98 V 13.9, 12.8 and 10.1 us with a peak of at most 1.12 (`signoff sim` of
+the startup bench, pair as drawn and skewed 3 mV each way). The mismatch runs are in the long-run
+record.
 
 ## Output stage and supply edges
 
