@@ -49,7 +49,7 @@ bypassed filter, the 5 pF to vdd, P1/P2 and the bias copies) with 2.8 uA at ss_c
 lagged further while vcas came down from vdd and the 1 pF on each output charged. The rows below
 come from ngspice runs of the startup bench's deck with a variant start-up cell (commit 025c3ec's
 deck and models), pair as drawn and skewed 3 mV each way, with the amplifier of cd14438 and, for the
-rows on the floor, that of 7b12b3a.
+last row, that of 7b12b3a.
 
 | Failure | Cause | Fix |
 |---|---|---|
