@@ -322,7 +322,8 @@ run met, missed or did not judge the case. Unless it names another run, "sign-of
      - Major
      - No device on the filter node but the resistor, its bypass and the copies' gates. The
        bypass's leak moves the node by 3.8 nV at ff_hot (operating point of the psr deck of the
-       sign-off run of 293ae14).
+       sign-off run of 293ae14). The bypass switches
+       are W 4 um since commit 2c21050 (eight times that width); the leak was not read again.
      - Row tc_trimmed at ff_hot: met in the sign-off run of 293ae14.
    * - W3
      - Four-times copies drawn in 8 um fingers take another pfet_01v8 bin than P1/P2's 4 um
