@@ -124,7 +124,71 @@ below the start-up's hold level while vg falls (the hold switch is W 0.5, L 0.5 
 device fights the start-up's pull-down and the power-up passes 20 us. Meeting the row needs a
 stronger hold of x in the start-up or a compensation that does not load x.
 
+A fourth design was simulated on the rebuilt start-up, also without a commit. It leaves the
+compensation capacitor near its old size and instead lowers the loads' share of the offset with
+resistors in their sources.
+
+| Change | Value |
+|---|---|
+| Load degeneration | res_high_po of W 0.35, L 220 um (about 206 kohm) in the source of MLA and of MLB |
+| Input pair | W 72, L 8 um in 12 fingers (576 um2 a side) |
+| Miller capacitor, nulling resistor | 50 by 65 um (about 6.5 pF), 480 squares |
+| Hold level xd | a replica diode (lvt, W 14, L 4 um) on one sink unit, in place of the load diode |
+| Hold switch MHX | W 2, L 0.5 um |
+
+With degeneration the load diode no longer sits at the level where the output device balances its
+sink, so the hold needs its own level. The replica runs at a quarter of the output device's current
+density, which sets xd a little above the balance point, so the output device is weak at the
+hand-over.
+
+| Figure | Value | Where | Status |
+|---|---|---|---|
+| Offset, one sigma of 30 mismatch samples | 0.898 mV | tt | met |
+| DC gain, worst | 81.1 dB | ff_hot | met |
+| Headroom | 64.6 mV | ff_hot, MLA at 0.6 V | met |
+| Phase margin, worst code | 55.8 deg | ff_hot | met |
+| Gain margin, worst code | 11.1 dB | ss_cold | met |
+| Copy loop gain | 0.125 | ff_hot | met |
+| 1 us power-up to 1 % | 13.7 us | ss_cold | met |
+| Peak over final current | 1.29 | ss_cold | met |
+| Delay to 5 % of the final current | 2.30 us | ff_hot | missed (2 us) |
+| Current at ss_cold and 1.98 V | 1.15 to 3.52 uA | ss_cold, 1.98 V | missed (1.4 to 2.6 uA) |
+| Supply current | 21.4 uA | ff_hot | met |
+| Supply sensitivity at DC and at 1 MHz | 0.0034 and 0.111 1/V | ss_cold | met |
+
+The figures come from the erramp, stb, startup, function and psr testbenches at tt, ss_cold and
+ff_hot, run on commit 05e0942 with the fourth design's schematics in place of the committed ones.
+The offset comes from the row erramp_offset_mismatch of the mismatch configuration on the same
+schematics. At ss_cold and 1.98 V the output current swings between 1.15 and 3.52 uA, which
+points to a relaxation between the start-up and the loop around the new hold level, and the
+start-up's delay at ff_hot passes 2 us. The design was therefore not committed, and the start-up
+under mismatch was not run on it.
+
+The fourth design shows where the budget can be found without a large Miller capacitor. The larger
+pair takes its share from 0.98 to 0.57 mV by the kit's coefficient, the fold sinks keep 0.59 mV, and
+the 0.898 mV sigma then leaves about 0.37 mV to the degenerated loads, against 1.36 mV before. What is left open is a hold level that follows the output device's balance
+point without slowing the start-up or letting it relax at the highest supply.
+
 ## Problems met
+
+Degeneration costs the load's drain-source voltage. With x at the output device's balance level,
+MLA keeps only its own gate-source voltage less the resistor's drop, and at ff_hot that gate-source
+voltage is small. Load resistors of 250 and 370 kohm left MLA at 33.5 and -50.6 mV of headroom at
+ff_hot with 0.6 V input (erramp testbench, fourth design on commit 05e0942), so the resistor was cut
+to about 206 kohm, which reads 64.6 mV.
+
+The Miller capacitor does not set the crossover of this loop. Raising it from 6 to 9 pF with 600
+squares moved the crossover at ss_cold only from 404 to 384 kHz, while the nulling resistor moved
+it from 219 kHz (300 squares) to 737 kHz (1000 squares), trading gain margin for phase margin (stb
+testbench, ss_cold, fourth design on commit 05e0942). The resistor and the capacitor were therefore
+scaled together, 480 squares with 6.5 pF.
+
+A replica at the output device's own current density (one output unit on two sink units) delayed
+the 1 us power-up at ss_cold from 1.58 to 2.60 us to 5 % of the final current, even with the
+committed pair, loads and compensation, because the output device then fights the start-up's pull-down at
+low current. A wider hold switch (W 4 um) made it 4.3 us. A replica at a quarter of the density
+brought the delay to 1.53 us but let the current overshoot to 1.56 times its final value (startup
+testbench, ss_cold, on commit 05e0942).
 
 The kit's mismatch for pfet_01v8_lvt is larger than the 5.86 mV um coefficient of pfet_01v8.
 
