@@ -153,16 +153,24 @@ hand-over.
 | Peak over final current | 1.29 | ss_cold | met |
 | Delay to 5 % of the final current | 2.30 us | ff_hot | missed (2 us) |
 | Current at ss_cold and 1.98 V | 1.15 to 3.52 uA | ss_cold, 1.98 V | missed (1.4 to 2.6 uA) |
+| Releases after a brown-out | 2 | ff_hot | missed (1) |
 | Supply current | 21.4 uA | ff_hot | met |
 | Supply sensitivity at DC and at 1 MHz | 0.0034 and 0.111 1/V | ss_cold | met |
 
-The figures come from the erramp, stb, startup, function and psr testbenches at tt, ss_cold and
-ff_hot, run on commit 05e0942 with the fourth design's schematics in place of the committed ones.
+The figures come from the erramp, stb, startup, brownout, function and psr testbenches at tt,
+ss_cold and ff_hot, run on commit 05e0942 with the fourth design's schematics in place of the committed ones.
 The offset comes from the row erramp_offset_mismatch of the mismatch configuration on the same
-schematics. At ss_cold and 1.98 V the output current swings between 1.15 and 3.52 uA, which
-points to a relaxation between the start-up and the loop around the new hold level, and the
-start-up's delay at ff_hot passes 2 us. The design was therefore not committed, and the start-up
-under mismatch was not run on it.
+schematics. The start-up's delay at ff_hot passes 2 us, and after a brown-out at ff_hot the start-up
+releases twice. At ss_cold and 1.98 V the output current swings between 1.15 and 3.52 uA, but the
+committed design swings between 1.06 and 3.90 uA in the same function testbench at commit 05e0942,
+so that miss is not the fourth design's. The design was not committed, and the start-up under
+mismatch was not run on it.
+
+The delay at ff_hot comes from the larger pair and its compensation, not from the degeneration.
+With the loads degenerated but the committed pair, 5 pF and 600 squares, the delay at ff_hot is
+1.16 us, and with the larger pair, 6.5 pF and 480 squares but no degeneration it is 2.30 us
+(startup testbench, ff_hot, on commit 05e0942). A replica of W 15 um in place of W 14 um gave one
+release after the brown-out at ff_hot, with the same 2.33 us delay.
 
 The fourth design shows where the budget can be found without a large Miller capacitor. The larger
 pair takes its share from 0.98 to 0.57 mV by the kit's coefficient, the fold sinks keep 0.59 mV, and
