@@ -158,10 +158,10 @@ hand-over.
 | Supply sensitivity at DC and at 1 MHz | 0.0034 and 0.111 1/V | ss_cold | met |
 
 The figures come from the erramp, stb, startup, brownout, function and psr testbenches at tt,
-ss_cold and ff_hot, run on commit 05e0942 with the fourth design's schematics in place of the committed ones.
-The offset comes from the row erramp_offset_mismatch of the mismatch configuration on the same
-schematics. The start-up's delay at ff_hot passes 2 us, and after a brown-out at ff_hot the start-up
-releases twice. At ss_cold and 1.98 V the output current swings between 1.15 and 3.52 uA, but the
+ss_cold and ff_hot, run on commit 05e0942 with the fourth design's schematics in place of the
+committed ones. The offset comes from the row erramp_offset_mismatch of the mismatch configuration
+on the same schematics. The start-up's delay at ff_hot passes 2 us, and after a brown-out at ff_hot
+the start-up releases twice. At ss_cold and 1.98 V the output current swings between 1.15 and 3.52 uA, but the
 committed design swings between 1.06 and 3.90 uA in the same function testbench at commit 05e0942,
 so that miss is not the fourth design's. The design was not committed, and the start-up under
 mismatch was not run on it.
@@ -174,8 +174,9 @@ release after the brown-out at ff_hot, with the same 2.33 us delay.
 
 The fourth design shows where the budget can be found without a large Miller capacitor. The larger
 pair takes its share from 0.98 to 0.57 mV by the kit's coefficient, the fold sinks keep 0.59 mV, and
-the 0.898 mV sigma then leaves about 0.37 mV to the degenerated loads, against 1.36 mV before. What is left open is a hold level that follows the output device's balance
-point without slowing the start-up or letting it relax at the highest supply.
+the 0.898 mV sigma then leaves about 0.37 mV to the degenerated loads, against 1.36 mV before.
+What is left open is a pair of that size that does not slow the start-up at ff_hot, and a hold
+level that follows the output device's balance point without a second release.
 
 ## Problems met
 
