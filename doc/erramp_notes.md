@@ -161,10 +161,10 @@ The figures come from the erramp, stb, startup, brownout, function and psr testb
 ss_cold and ff_hot, run on commit 05e0942 with the fourth design's schematics in place of the
 committed ones. The offset comes from the row erramp_offset_mismatch of the mismatch configuration
 on the same schematics. The start-up's delay at ff_hot passes 2 us, and after a brown-out at ff_hot
-the start-up releases twice. At ss_cold and 1.98 V the output current swings between 1.15 and 3.52 uA, but the
-committed design swings between 1.06 and 3.90 uA in the same function testbench at commit 05e0942,
-so that miss is not the fourth design's. The design was not committed, and the start-up under
-mismatch was not run on it.
+the start-up releases twice. At ss_cold and 1.98 V the output current swings between 1.15 and 3.52
+uA, but the committed design swings between 1.06 and 3.90 uA in the same function testbench at
+commit 05e0942, so that miss is not the fourth design's. The design was not committed, and the
+start-up under mismatch was not run on it.
 
 The delay at ff_hot comes from the larger pair and its compensation, not from the degeneration.
 With the loads degenerated but the committed pair, 5 pF and 600 squares, the delay at ff_hot is
@@ -192,12 +192,12 @@ it from 219 kHz (300 squares) to 737 kHz (1000 squares), trading gain margin for
 testbench, ss_cold, fourth design on commit 05e0942). The resistor and the capacitor were therefore
 scaled together, 480 squares with 6.5 pF.
 
-A replica at the output device's own current density (one output unit on two sink units) delayed
-the 1 us power-up at ss_cold from 1.58 to 2.60 us to 5 % of the final current, even with the
-committed pair, loads and compensation, because the output device then fights the start-up's pull-down at
-low current. A wider hold switch (W 4 um) made it 4.3 us. A replica at a quarter of the density
-brought the delay to 1.53 us but let the current overshoot to 1.56 times its final value (startup
-testbench, ss_cold, on commit 05e0942).
+A replica at the output device's own current density (one output unit on two sink units) delayed the
+1 us power-up at ss_cold from 1.58 to 2.60 us to 5 % of the final current, even with the committed
+pair, loads and compensation, because the output device then fights the start-up's pull-down at low
+current. A wider hold switch (W 4 um) made it 4.3 us. A replica at a quarter of the density brought
+the delay to 1.53 us but let the current overshoot to 1.56 times its final value (startup testbench,
+ss_cold, on commit 05e0942).
 
 The kit's mismatch for pfet_01v8_lvt is larger than the 5.86 mV um coefficient of pfet_01v8.
 
