@@ -163,7 +163,9 @@ committed ones. The offset comes from the row erramp_offset_mismatch of the mism
 on the same schematics. The start-up's delay at ff_hot passes 2 us, and after a brown-out at ff_hot
 the start-up releases twice. At ss_cold and 1.98 V the output current swings between 1.15 and 3.52
 uA, but the committed design swings between 1.06 and 3.90 uA in the same function testbench at
-commit 05e0942, so that miss is not the fourth design's. The design was not committed, and the
+commit 05e0942, so that miss is not the fourth design's. The start-up's floor of commit 56aff6b, on the
+amplifier's load diode, removed that swing (1.804 uA in the same testbench); the fourth design was
+not run with it. The design was not committed, and the
 start-up under mismatch was not run on it.
 
 The delay at ff_hot comes from the larger pair and its compensation, not from the degeneration.
