@@ -9,35 +9,37 @@ that of 4fddfed.
 
 ## make crossings
 
-`make crossings` of commit 2119e9b, about 7 min with two runs at a time (beside a `make mismatch`
+`make crossings` of commit 56aff6b, about 12 min with two runs at a time (beside a `make mismatch`
 run). It runs each block's shortest bench once at the four crossing corners of `long/crossings.toml`:
 ss at -20 C and 1.98 V with high resistors and capacitors (ss_cold_high_supply), ff at 110 C and
 1.62 V with low ones (ff_hot_low_supply), ss at -20 C and 1.62 V with low ones
 (ss_cold_low_passives), and ff at 110 C and 1.98 V with high ones (ff_hot_high_passives). The
 start-up rows run at 1.62 V, as the locked rows do, and function_cold_high_supply adds a function run
-at 1.98 V at each corner. The supply-step and aggressor benches joined the list with the output
-filter. The run of 0b5993d, before the rail's clamp, gave the same figures to 0.01 us and 0.01 %.
+at 1.98 V at each corner.
 
 | Row | Limit | Worst over the four crossings | Where | Status |
 |---|---|---|---|---|
-| function_corners | 1.4 to 2.6 uA | 2.439 uA (1.694 to 2.439) | ss_cold_low_passives | met |
+| function_corners | 1.4 to 2.6 uA | 2.440 uA (1.694 to 2.440) | ss_cold_low_passives | met |
 | function_cold_high_supply | 1.4 to 2.6 uA | 2.441 uA (1.694 to 2.441) | ss_cold_low_passives at 1.98 V | met |
-| supply_current | at most 24 uA | 16.98 uA | ff_hot_low_supply | met |
-| psr_dc | at most 0.01 /V | 0.0052 /V | ss_cold_low_passives | met |
-| psr_1mhz | at most 0.3 /V | 0.170 /V | ss_cold_low_passives | met |
-| phase_margin | at least 55 deg | 67.0 deg | ff_hot_low_supply | met |
-| gain_margin | at least 10 dB | 11.3 dB | ss_cold_high_supply | met |
+| supply_current | at most 24 uA | 20.85 uA | ff_hot_low_supply | met |
+| psr_dc | at most 0.01 /V | 0.0044 /V | ss_cold_low_passives | met |
+| psr_1mhz | at most 0.3 /V | 0.174 /V | ss_cold_low_passives | met |
+| phase_margin | at least 55 deg | 65.4 deg | ff_hot_low_supply | met |
+| gain_margin | at least 10 dB | 10.07 dB | ss_cold_high_supply | met |
 | loop_crossings | exactly 1 | 1 | every crossing | met |
-| copy_loop_gain | at most 0.3 | 0.113 | ff_hot_low_supply | met |
-| startup_fast | at most 20 us | 18.25 us | ff_hot_high_passives | met |
+| copy_loop_gain | at most 0.3 | 0.109 | ff_hot_low_supply | met |
+| startup_fast | at most 20 us | 16.76 us | ff_hot_high_passives | met |
+| startup_fast_margin (a margin row of the three corners) | at most 15 us | 16.76 us | ff_hot_high_passives | over, not judged here |
+| startup_delay | at most 2 us | 1.64 us | ss_cold_high_supply | met |
 | startup_slow | at most 20 us, no stall | 0 us | every crossing | met |
-| startup_peak, startup_slow_peak | at most 1.5 | 1.003, 1.168 | ff_hot_low_supply, ss_cold_low_passives | met |
+| startup_peak, startup_slow_peak | at most 1.5 | 1.029, 1.249 | ss_cold_low_passives | met |
 | startup_releases, startup_slow_releases | exactly 1 | 1 | every crossing | met |
 | supplystep_peak | at most 5 % | 1.67 % | ss_cold_high_supply | met |
-| supplystep_settle | at most 2 us | 0.73 us | ss_cold_low_passives | met |
-| aggressor_shift | at most 0.1 % | 0.067 % | ss_cold_low_passives | met |
-| aggressor_ripple | at most 1 % | 0.69 % | ss_cold_low_passives | met |
-| erramp_gain | at least 66 dB | 88.8 dB | ff_hot_low_supply | met |
+| supplystep_settle | at most 2 us | 0.81 us | ss_cold_high_supply | met |
+| aggressor_shift | at most 0.1 % | 0.079 % | ss_cold_low_passives | met |
+| aggressor_ripple | at most 1 % | 0.72 % | ss_cold_low_passives | met |
+| erramp_gain | at least 66 dB | 88.1 dB | ff_hot_low_supply | met |
+| erramp_headroom | at least 50 mV | 123 mV | ss_cold_low_passives | met |
 | trimres_step | at most 1.36 % | 1.277 % | ss_cold_high_supply | met |
 | trimres_ron | at most 0.5 % | 0.482 % | ff_hot_low_supply | met |
 | trimres_monotonic | every step rises | monotonic | every crossing | met |
@@ -45,10 +47,12 @@ filter. The run of 0b5993d, before the rail's clamp, gave the same figures to 0.
 
 The make target exits 1 because `signoff sim` also applies function_typical, a row of the typical
 corner alone (1.7 to 2.3 uA), to the crossing corners, where the untrimmed current reads 1.694 to
-2.439 uA. The corners' own window, function_corners, holds there.
+2.440 uA, and startup_fast_margin, which the project sets for the three corners. The corners' own
+window, function_corners, holds there.
 
-The slowest power-up is now at ff with high passives (18.25 us), where the output filter's resistor
-is high. The brown-out bench is not part of the target.
+The slowest power-up is at ff with high passives (16.76 us, 18.25 us in the run of 2119e9b before the
+start-up's rework), where the output filter's resistor is high. The gain margin at ss_cold and 1.98 V
+is 10.07 dB, the thinnest margin of the run. The brown-out bench is not part of the target.
 
 ## make mismatch
 
