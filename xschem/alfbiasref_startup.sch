@@ -128,7 +128,7 @@ C {lab_pin.sym} 1820 180 0 1 {name=l73 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 150 0 1 {name=l74 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 0 0 0 {name=UF L=6 W=6 nf=1 model=pfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 2120 30 0 1 {name=l75 sig_type=std_logic lab=fsw}
-C {lab_pin.sym} 2080 0 0 0 {name=l76 sig_type=std_logic lab=xd}
+C {lab_pin.sym} 2080 0 0 0 {name=l76 sig_type=std_logic lab=fg}
 C {lab_pin.sym} 2120 -30 0 1 {name=l77 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 0 0 1 {name=l78 sig_type=std_logic lab=vdd}
 T {floor: half a copy of the amplifier's load diode, so it follows the amplifier's bias and not the
@@ -175,3 +175,15 @@ C {lab_pin.sym} 400 830 0 1 {name=l909 sig_type=std_logic lab=vss}
 C {capa.sym} 500 800 0 0 {name=CW6 value=5f m=1 device="wire load"}
 C {lab_pin.sym} 500 770 0 1 {name=l910 sig_type=std_logic lab=faded}
 C {lab_pin.sym} 500 830 0 1 {name=l911 sig_type=std_logic lab=vss}
+T {floor gate: xd while active, vdd once released, so the floor leaves the amplifier alone in operation and
+the operating point has no loop through it} 2300 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 300 0 0 {name=MFG L=0.5 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 2320 270 0 1 {name=l920 sig_type=std_logic lab=fg}
+C {lab_pin.sym} 2280 300 0 0 {name=l921 sig_type=std_logic lab=activeb}
+C {lab_pin.sym} 2320 330 0 1 {name=l922 sig_type=std_logic lab=xd}
+C {lab_pin.sym} 2320 300 0 1 {name=l923 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 450 0 0 {name=MFU L=0.5 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 2320 420 0 1 {name=l924 sig_type=std_logic lab=fg}
+C {lab_pin.sym} 2280 450 0 0 {name=l925 sig_type=std_logic lab=active}
+C {lab_pin.sym} 2320 480 0 1 {name=l926 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2320 450 0 1 {name=l927 sig_type=std_logic lab=vdd}
