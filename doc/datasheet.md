@@ -8,7 +8,7 @@ PMOS mirror gives the two outputs. The mirror's gates are fed through a 100 kHz 
 the supply's fast edges and the loop's noise above that corner reach the outputs much reduced. A two-bit bank code sets the slope and a six-bit magnitude code
 sets the current after manufacture. Both codes are static pins.
 
-Every figure below comes from `.ci/run` in a fresh clone of commit 293ae14 (`make test`, one `signoff
+Every figure below comes from `.ci/run` in a fresh clone of commit a059384 (`make test`, one `signoff
 run` of each configuration, SIGNOFF PASS on both), unless its line names another source. Each figure says where it comes from:
 
 - extracted: the whole circuit in ngspice with the core (DTMOS bank, keying switches, P1/P2 pair) as
@@ -68,29 +68,31 @@ nearest 2.00 uA at 27 C. The codes are then held.
 | Parameter | Condition | Source | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|
 | Output current, before trim | nominal codes, each output | extracted | 2.012 | 1.804 | 2.305 | uA |
-| Untrimmed spread, 3 sigma about the mean | 30 mismatch samples | extracted | 1.890 to 2.139 | | | uA |
+| Untrimmed spread about the mean | 30 mismatch samples, least to greatest | extracted | 1.863 to 2.136 | | | uA |
 | Output current after trim | 27 C | extracted | 1.991 | 2.008 | 2.006 | uA |
-| Temperature coefficient after trim | box, -20 to 110 C | extracted | 41.8 | 69.1 | 51.3 | ppm/C |
-| Temperature coefficient after trim | box, -20 to 110 C, the model's own codes | model | 47.6 | 68.9 | 51.0 | ppm/C |
-| Model against transistors | largest difference over -20 to 110 C, after trim | model, extracted | 0.076 | 0.070 | 0.075 | % |
-| Supply sensitivity at dc | codes 0 and 63, worst | extracted | 0.0016 | 0.0038 | 0.0010 | 1/V |
-| Supply sensitivity at 1 MHz | codes 0, 41 and 63, worst | extracted | 0.071 | 0.115 | 0.047 | 1/V |
-| Supply step, 0.18 V in 1 ns up and down | largest deviation of either output | extracted | 1.25 | 1.83 | 0.92 | % |
-| Supply step, 0.18 V in 1 ns up and down | from each edge to within 1 %, worst | extracted | 0.45 | 0.83 | 0 | us |
-| Aggressor, 100 mV, 20 MHz, 1 ns edges on the supply | change of the average output | extracted | 0.023 | 0.047 | 0.0001 | % |
-| Aggressor, 100 mV, 20 MHz, 1 ns edges on the supply | largest deviation from the quiet output | extracted | 0.38 | 0.65 | 0.34 | % |
-| Output noise, 1 kHz to 1 MHz | after trim, estimate from .noise | extracted | 0.069 | 0.062 | 0.080 | % rms |
-| Supply current | nominal codes, outputs included | extracted | 15.1 | | | uA |
-| Error-loop phase margin | codes 0, 41 and 63, worst | extracted | 75.3 | 74.0 | 67.2 | deg |
-| Error-loop gain margin | codes 0, 41 and 63, worst | extracted | 12.7 | 11.6 | 15.5 | dB |
-| Start-up, 1 us ramp to 1.62 V | to 1 % of the final current, pair as drawn and skewed 3 mV each way | extracted | 15.0 | 18.1 | 12.1 | us |
+| Temperature coefficient after trim | box, -20 to 110 C | extracted | 41.5 | 69.1 | 51.6 | ppm/C |
+| Temperature coefficient after trim | box, -20 to 110 C, the model's own codes | model | 47.4 | 68.9 | 51.4 | ppm/C |
+| Model against transistors | largest difference over -20 to 110 C, after trim | model, extracted | 0.079 | 0.074 | 0.076 | % |
+| Supply sensitivity at dc | codes 0 and 63, worst | extracted | 0.0017 | 0.0033 | 0.0014 | 1/V |
+| Supply sensitivity at 1 MHz | codes 0, 41 and 63, worst | extracted | 0.072 | 0.117 | 0.049 | 1/V |
+| Supply step, 0.18 V in 1 ns up and down | largest deviation of either output | extracted | 1.24 | 1.85 | 0.92 | % |
+| Supply step, 0.18 V in 1 ns up and down | from each edge to within 1 %, worst | extracted | 0.63 | 0.96 | 0 | us |
+| Aggressor, 100 mV, 20 MHz, 1 ns edges on the supply | change of the average output | extracted | 0.044 | 0.068 | 0.013 | % |
+| Aggressor, 100 mV, 20 MHz, 1 ns edges on the supply | largest deviation from the quiet output | extracted | 0.41 | 0.70 | 0.36 | % |
+| Output noise, 1 kHz to 1 MHz | after trim, estimate from .noise | extracted | 0.069 | 0.063 | 0.081 | % rms |
+| Supply current | nominal codes, outputs included | extracted | 18.6 | | | uA |
+| Error-loop phase margin | codes 0, 41 and 63, worst | extracted | 73.5 | 71.3 | 66.1 | deg |
+| Error-loop gain margin | codes 0, 41 and 63, worst | extracted | 11.9 | 10.7 | 14.7 | dB |
+| Start-up, 1 us ramp to 1.62 V | to 1 % of the final current, pair as drawn and skewed 3 mV each way | extracted | 13.9 | 14.1 | 12.2 | us |
+| Start-up delay, 1 us ramp to 1.62 V | from the supply reaching 1.62 V to 5 % of the final current | extracted | 0.93 | 1.82 | 1.10 | us |
 | Start-up, 1 ms ramp to 1.62 V | after the ramp ends | extracted | 0 | 0 | 0 | us |
-| Peak current during power-up | over the final current, worst of both ramps | extracted | 1.00 | 1.04 | 1.00 | |
-| Restart after a 10 us dip to 0.5 V | to 1 % of the final current | extracted | 5.3 | 8.1 | 6.4 | us |
+| Peak current during power-up | over the final current, worst of both ramps | extracted | 1.10 | 1.05 | 1.00 | |
+| Restart after a 10 us dip to 0.5 V | to 1 % of the final current | extracted | 7.6 | 10.2 | 6.5 | us |
 | Magnitude trim reach | above and below code 41's current | extracted | +30.29, -30.66 | +30.15, -30.56 | +30.40, -30.75 | % |
 | Largest magnitude step | adjacent codes | extracted | 1.365 | 1.360 | 1.370 | % |
-| Amplifier open-loop gain | input common mode 0.27 to 0.6 V, worst | schematic | 97.0 | 93.2 | 90.4 | dB |
-| Amplifier offset, one sigma | 30 instances at the operating point | schematic | 1.64 | 1.69 | 1.64 | mV |
+| Amplifier open-loop gain | input common mode 0.27 to 0.6 V, worst | schematic | 98.0 | 95.5 | 89.4 | dB |
+| Amplifier headroom | smallest Vds - Vdsat of its current sources, input 0.27 to 0.6 V | schematic | 145 | 121 | 179 | mV |
+| Amplifier offset, one sigma | 30 instances at the operating point (model's mismatch deck) | schematic | 1.61 | 1.69 | 1.55 | mV |
 
 At ss_cold and 1.98 V, a crossing of the ranges that the corners do not reach, the untrimmed current
 is 1.804 uA (extracted). The longer runs at the other crossings and under mismatch are in the long-run
@@ -107,32 +109,33 @@ the filter's settling, which ends within 1 % in under 1 us.
 
 ## Error budget
 
-The model sums each mismatch term as its sensitivity times the sigma of 30 instances of its block,
-at the corner's temperature and supply. All terms are in % of the output current, one sigma unless
-marked. A sigma from 30 samples is good to about 13 %.
+The model works every term at 27 C, where the trimmed-current row is judged, at the corner's process
+and supply. Mismatch terms drawn from the same instances are summed per instance before the sigma is
+taken, and the supply term comes from the model on block characteristics at 1.62, 1.8 and 1.98 V.
+All terms are in % of the output current and one sigma unless marked. Each sigma of 30 instances
+carries its 95 % chi-square bounds (0.80 to 1.34 times the estimate).
 
 | Term | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| DTMOS units (DT0 and the bank) | model | 0.59 | 0.59 | 0.54 |
-| Amplifier offset | model | 1.67 | 1.75 | 1.62 |
-| Mirror (P2 against P1, output 1 against P1) | model | 1.12 | 1.28 | 0.94 |
-| Resistors (R1A, R1B, R2) | model | 0.06 | 0.06 | 0.06 |
-| Noise, 1 kHz to 1 MHz | model | 0.07 | 0.06 | 0.08 |
-| Untrimmed spread, 3 sigma | model | 6.3 | 6.7 | 5.8 |
-| Untrimmed spread, 3 sigma, 30 samples of the whole circuit | extracted | 6.2 | | |
-| Half the larger magnitude step at the trimmed code | model | 0.53 | 0.57 | 0.48 |
-| Supply, 1.8 V to 1.62 or 1.98 V | extracted | 0.02 | 0.05 | 0.01 |
-| Copy mismatch left after trim, one sigma | model | 0.30 | 0.34 | 0.25 |
-| Trimmed, worst case (half step, supply, 3 sigma of copy mismatch and noise) | model | 1.48 | 1.67 | 1.28 |
-| Trimmed, 30 mismatch samples of the whole circuit, both outputs | extracted | 0.80 | | |
+| DTMOS units (DT0 and the bank) | model | 0.62 | 0.61 | 0.63 |
+| Amplifier offset | model | 1.65 | 1.70 | 1.60 |
+| Mirror (P2 and output 1 against P1, summed per instance) | model | 1.06 | 1.09 | 1.01 |
+| Mirror, the same two terms added as if independent | model | 1.48 | 1.53 | 1.41 |
+| Resistors (R1A, R1B, R2) | model | 0.07 | 0.07 | 0.07 |
+| Noise, 1 kHz to 1 MHz, 27 C | model | 0.069 | 0.067 | 0.071 |
+| Untrimmed spread, 3 sigma (95 % bounds) | model | 6.17 (4.91 to 8.29) | 6.35 (5.06 to 8.54) | 6.00 (4.78 to 8.07) |
+| Untrimmed spread, 3 sigma, 30 samples of the whole circuit | extracted | 6.8 | | |
+| Half the larger magnitude step at the trimmed code | model | 0.53 | 0.58 | 0.47 |
+| Supply, 1.8 V to 1.62 or 1.98 V | model | 0.024 | 0.029 | 0.014 |
+| Copy mismatch left after trim (95 % bounds) | model | 0.25 (0.20 to 0.33) | 0.26 (0.20 to 0.34) | 0.24 (0.19 to 0.32) |
+| Trimmed, worst case (half step, supply, 3 sigma of copy mismatch and noise) | model | 1.33 | 1.40 | 1.23 |
+| Trimmed, worst case with the copy sigma at its upper bound | model | 1.58 | 1.66 | 1.46 |
 
 The trim cannot remove the mismatch between the two copies, because the search trims their mean.
-With the copies at four times the pair's area that term fell from 0.35 to 0.47 % to 0.25 to 0.34 %,
-and the trimmed worst case from 1.60 to 2.09 % to 1.28 to 1.67 %. The model still adds the two
-mirror terms as if independent and works the trimmed terms at the corner's temperature, not at
-27 C, so these figures lean high. The whole-circuit line comes from `make mismatch` at commit 2119e9b
-(both outputs within 1.984 to 2.016 uA over 30 samples at tt), the untrimmed one from
-`spread_untrimmed`.
+The trimmed_budget row holds the model's trimmed worst case to 1.5 % at every corner. With the copy
+sigma at its upper bound that margin is not shown at tt and ss_cold. The whole-circuit spread comes
+from `spread_untrimmed` (1.863 to 2.136 uA about a 1.999 uA mean, 3 sigma 6.8 %); the trimmed whole-circuit
+samples are in the long-run record.
 
 ## Noise
 
@@ -174,17 +177,17 @@ antenna violation. It holds 32 logic cells on a 39.6 x 38.1 um core.
 | Part | Basis | Area (um2) |
 |---|---|---|
 | Core (DTMOS bank, keying switches, P1/P2 pair) | drawn, signoff's `alfbiasref_core.area_um2` | 8258 |
-| Error amplifier | estimate | 10284 |
-| Start-up | estimate | 3304 |
-| Output mirror and filter | estimate | 4382 |
+| Error amplifier | estimate | 10650 |
+| Start-up | estimate | 3223 |
+| Output mirror and filter | estimate | 4412 |
 | R1A and R1B chains | estimate | 17160 |
 | R2 chain | estimate | 9378 |
 | Quiet rail | estimate | 11530 |
 | Decoder pin pulls | estimate | 712 |
 | Decoder logic | routed core of the flow | 1509 |
-| Total | | 66516 |
+| Total | | 66832 |
 
-The estimates come from `doc/area_estimate.py` on the schematics of 293ae14 (after `make netlists`). Each MOS
+The estimates come from `doc/area_estimate.py` on the schematics of a059384 (after `make netlists`). Each MOS
 finger counts as (W + 0.6 um) x (L + 0.9 um), doubled for wells, taps and wiring, each poly resistor
 as (W + 1.3 um) x (L + 4 um) plus 20 %, and each MIM capacitor as its plate plus 1 um each way. The
 MIM capacitors (two 50 x 50 um plates in the amplifier, one 70 x 70 um plate in the quiet rail, two
@@ -200,10 +203,11 @@ The output current after trim over temperature, at each corner (extracted):
 ![trimmed output current against temperature](iout_vs_temperature.png)
 
 Power-up with a 1 us ramp to 1.62 V at each corner, the pair as drawn and skewed 3 mV each way
-(extracted). The current stays at zero for 5 to 10 us after the ramp, then the start-up pulls the
-gate line down while it holds the amplifier's second stage at its balance point, and hands over once
-the DTMOS units conduct. After the release the output filter's settling sets the last few
-microseconds:
+(extracted). The start-up pulls the gate line across the range where no main device conducts within
+about 1 us of the supply, so the output passes 5 % of its final current 0.9 to 1.8 us after the
+supply reaches 1.62 V. The pull-down then fades and stays off, a floor that follows the amplifier's
+bias carries the branch to the release, and after the release the output filter's settling sets the
+last few microseconds:
 
 ![power-up](startup.png)
 
