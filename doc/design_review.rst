@@ -266,7 +266,11 @@ run met, missed or did not judge the case. Unless it names another run, "sign-of
        does not grow with the supply, the filter bypass at W 4 um and the main cascodes held on
        while the start-up acts. The design notes keep the attempts that failed.
      - Rows startup_delay (at most 2 us) and startup_fast_margin (at most 15 us) at every corner
-       and startup_fast_mismatch on 30 samples at ss_cold and ff_hot: V3_RESULT
+       and startup_fast_mismatch on 30 samples at ss_cold and ff_hot. ``.ci/run`` of a059384: delay
+       0.93 to 1.82 us and power-up 12.2 to 14.1 us, met. ``make mismatch`` of a059384: power-up
+       11.2 to 18.7 us over 180 runs, one release and a peak of at most 1.08 in each, met; the delay
+       under mismatch 1.02 to 3.43 us, over 2 us in 11 of 30 samples at ss_cold, missed (pending
+       list, row startup_delay_mismatch).
    * - V4
      - The amplifier's tail copy sits at the edge of saturation (11 mV at ss_cold and 1.62 V);
        with the input at 0.6 V and 1.62 V it is in triode (-169 mV at ss_cold).
