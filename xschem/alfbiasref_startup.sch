@@ -127,7 +127,7 @@ C {lab_pin.sym} 1780 150 0 0 {name=l72 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 1820 180 0 1 {name=l73 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 150 0 1 {name=l74 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 0 0 0 {name=UF L=6 W=6 nf=1 model=pfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-C {lab_pin.sym} 2120 30 0 1 {name=l75 sig_type=std_logic lab=fsw}
+C {lab_pin.sym} 2120 30 0 1 {name=l75 sig_type=std_logic lab=fl}
 C {lab_pin.sym} 2080 0 0 0 {name=l76 sig_type=std_logic lab=fg}
 C {lab_pin.sym} 2120 -30 0 1 {name=l77 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 0 0 1 {name=l78 sig_type=std_logic lab=vdd}
@@ -187,3 +187,10 @@ C {lab_pin.sym} 2320 420 0 1 {name=l924 sig_type=std_logic lab=fg}
 C {lab_pin.sym} 2280 450 0 0 {name=l925 sig_type=std_logic lab=active}
 C {lab_pin.sym} 2320 480 0 1 {name=l926 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2320 450 0 1 {name=l927 sig_type=std_logic lab=vdd}
+T {floor limit: four L 4 um units from the supply in series, so the floor cannot hold vg at ground
+while the supply is still low. Without it the slow ramp released near 1 V and again near 1.08 V} 2500 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 450 0 0 {name=UL[3:0] L=4 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 2520 420 0 1 {name=l928 sig_type=std_logic lab=fl,fu[2:0]}
+C {lab_pin.sym} 2480 450 0 0 {name=l929 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2520 480 0 1 {name=l930 sig_type=std_logic lab=fu[2:0],fsw}
+C {lab_pin.sym} 2520 450 0 1 {name=l931 sig_type=std_logic lab=vdd}
