@@ -263,7 +263,8 @@ run met, missed or did not judge the case. Unless it names another run, "sign-of
      - Major
      - A pull-down about eight times as strong (pull-up at L 8 um, copies at L 1 um), a fade held
        by short brake units once it has tripped, a floor fed from the amplifier's load diode so it
-       does not grow with the supply, the filter bypass at W 4 um and the main cascodes held on
+       does not grow with the supply and limited from the supply, the filter bypass at W 4 um and
+       the main cascodes held on
        while the start-up acts. The design notes keep the attempts that failed.
      - Rows startup_delay (at most 2 us) and startup_fast_margin (at most 15 us) at every corner
        and startup_fast_mismatch on 30 samples at ss_cold and ff_hot. ``.ci/run`` of a059384: delay

@@ -61,13 +61,14 @@ last row, that of 7b12b3a.
 | A floor of L 3 or L 2 um units released early at tt and ff_hot. | The floor alone then overshoots the working point before the release. | L 4 um units, later replaced (next row). |
 | With the L 4 um floor the 1 us power-up to 1.98 V released 18 to 28 times at ss_cold and tt and never settled, and function_cold_high_supply read 1.06 to 3.90 uA. | A floor from vdd through pfets with their gates on vss carries about 2.5 times its 1.62 V current at 1.98 V. It took the branch past its final current while the release sense was still acting, the amplifier then pulled vg up from a deep overshoot past the false point, and the start-up armed again. An L 10 um floor settled at 1.98 V but took 15.5 us at tt and 1.62 V, and an L 8 um floor still released five times at ss_cold and 1.98 V. | The floor is one lvt pfet (W 6, L 6 um) with its gate on the amplifier's load diode xd, half a copy of the load, so it follows the amplifier's bias, which follows the branch, and not the supply. |
 | With the floor's gate tied to xd, the trim bench's operating points at tt failed to converge at magnitude codes 9 and 35 (`.ci/run` of commit 7e81ee7), while the old start-up with the same amplifier converged. | The floor device closed a loop through the amplifier's load diode in the operating-point search, and it loaded xd in operation as well. | The floor's gate is switched: to xd through MFG while active, to vdd through MFU once released. The same operating points then converge, and the loop's gain margin returns from 10.48 to 10.72 dB at ss_cold. |
+| On the 1 ms ramp at ff_hot the start-up released near 0.98 V and again near 1.08 V on 14 of 30 mismatch samples (`make mismatch` of a059384), in runs that the old start-up released once near 1.15 V. | With vg near ground the amplifier's bias, and with it the floor on xd, is at its largest while the supply is too low for the branches. The floor held vg at ground, the release sense tipped at vp of 0.08 V, and the loop lost the branch as the supply rose. | Four L 4 um units from the supply in series with the floor device, so the floor is small at low supply and the copy of xd limits it at 1.98 V. Sample 1 then released once, at 1.06 V. |
 
-With the pull-up at L 8 um, five brake units, the held fade, the switched floor on xd, the W 4 um
-bypass and the cascodes held on, the startup bench at commit a059384 reads a delay of 1.82, 0.93 and
-1.10 us and a 1 us power-up of 14.1, 13.9 and 12.2 us at ss_cold, tt and ff_hot, with one release
-and a peak of at most 1.002, and at 1.98 V 13.5, 12.6 and 9.4 us with a peak of at most 1.12
-(`signoff sim` of the startup bench, pair as drawn and skewed 3 mV each way). The delay at ss_cold
-keeps 0.18 us of margin. The mismatch runs are in the long-run record.
+With the pull-up at L 8 um, five brake units, the held fade, the switched and limited floor on xd,
+the W 4 um bypass and the cascodes held on, the startup bench at commit 70b3b1d reads a delay of
+1.88, 0.96 and 1.25 us and a 1 us power-up of 14.3, 14.3 and 11.8 us at ss_cold, tt and ff_hot, with
+one release and a peak of at most 1.002, and at 1.98 V 13.6, 12.5 and 9.6 us (`signoff sim` of the
+startup bench, pair as drawn and skewed 3 mV each way). The delay at ss_cold keeps 0.12 us of
+margin. The mismatch runs are in the long-run record.
 
 ## Output stage and supply edges
 
