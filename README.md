@@ -52,7 +52,7 @@ start-up keeps the loop away from its false operating point.
 
 ## Results
 
-The figures below come from `.ci/run` in a fresh clone of commit a059384, whose `signoff run` ended
+The figures below come from `.ci/run` in a fresh clone of commit 70b3b1d, whose `signoff run` ended
 SIGNOFF PASS on both configurations (stretch rows are printed and gate nothing). Corners are tt (1.8 V, 27 C),
 ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 110 C, low). The core is
 simulated as extracted from its layout, and every other block as its schematic, so every
@@ -72,12 +72,12 @@ by `doc/results_table.py` from the run's folder.
 | Largest current step between adjacent magnitude codes (transistors) | at most 1.4 % | 1.3695 % | ff_hot | 1.3601 to 1.3695 | 0.0305 % | met |
 | Whole circuit after power-up, nominal codes, each output (transistors) | at least 1.7, at most 2.3 uA | 2.0119 uA | tt | 2.0119 to 2.0119 | 0.2881 uA | met |
 | Whole circuit after power-up, nominal codes, each output, within the trim reach (transistors) | at least 1.4, at most 2.6 uA | 2.3053 uA | ff_hot | 1.8037 to 2.3053 | 0.2947 uA | met |
-| Untrimmed current of output 1, mean plus and minus 3 sigma under mismatch at typical (transistors, schematic) | at least 1.7, at most 2.3 uA | 1.8632 uA | tt, 3sigma of 30 samples | 1.8632 to 2.1357 | 0.1632 uA | met |
+| Untrimmed current of output 1, mean plus and minus 3 sigma under mismatch at typical (transistors, schematic) | at least 1.7, at most 2.3 uA | 1.8657 uA | tt, 3sigma of 30 samples | 1.8657 to 2.1334 | 0.1657 uA | met |
 | Total supply current at typical, outputs included, from a transient (transistors) | at most 24 uA | 18.649 uA | tt | 18.649 to 18.649 | 5.351 uA | met |
 | Supply sensitivity (dI/I)/dVDD at DC, magnitude (transistors, extracted core) | at most 0.01 1/V | 0.0032936 1/V | ss_cold | 0.00011988 to 0.0032936 | 0.006706 1/V | met |
 | Supply sensitivity (dI/I)/dVDD at 1 MHz, magnitude (transistors, extracted core) | at most 0.3 1/V | 0.11744 1/V | ss_cold | 0.037271 to 0.11744 | 0.1826 1/V | met |
 | Error-loop phase margin (transistors) | at least 55 deg | 66.109 deg | ff_hot | 66.109 to 84.771 | 11.11 deg | met |
-| Time from the start of a 1 us supply ramp to 1.62 V until the output stays within 1% of its final current (transistors) | at most 20 us | 14.136 us | ss_cold vdd=1.62 | 12.186 to 14.136 | 5.864 us | met |
+| Time from the start of a 1 us supply ramp to 1.62 V until the output stays within 1% of its final current (transistors) | at most 20 us | 14.317 us | tt vdd=1.62 | 11.808 to 14.317 | 5.683 us | met |
 | Time after a 1 ms supply ramp reaches 1.62 V until the output stays within 1% of its final current, zero if already there; no stall (transistors) | at most 20 us | 0 us | tt vdd=1.62 | 0 to 0 | 20 us | met |
 | Largest difference between the model's and the schematic's output current over -20 to 110 C (model against transistors) | at most 0.5 % | 0.07878 % | tt | 0.07878 to 0.07878 | 0.4212 % | met |
 | Integrated output current noise from 1 kHz to 1 MHz, rms, an estimate from .noise (model) | at most 0.1 % | 0.080666 % | ff_hot | 0.062856 to 0.080666 | 0.01933 % | met (stretch) |
@@ -100,21 +100,21 @@ by `doc/results_table.py` from the run's folder.
 | Magnitude code read back from the RTL with every pin open on the pull model, -1 where unknown (logic) | at least 41, at most 41 code | 41 code | tt | 41 to 41 | exact | met |
 | Inversion coefficient of one DTMOS unit at 1.5 uA, against the specific current of its channel (transistors) | at most 0.1 I/Ispec | 0.093752 I/Ispec | ss_cold | 0.072218 to 0.093752 | 0.006248 I/Ispec | met |
 | Greatest output current during a 1 us ramp to 1.62 V over the final current, pair as drawn and skewed 3 mV each way (transistors) | at most 1.5 x final | 1.0021 x final | ff_hot vdd=1.62 | 1 to 1.0021 | 0.4979 x final | met |
-| Time from the supply reaching 1.62 V on a 1 us ramp until the output first passes 5% of its final current, pair as drawn and skewed 3 mV each way (transistors) | at most 2 us | 1.8186 us | ss_cold vdd=1.62 | 0.92542 to 1.8186 | 0.1814 us | met |
-| Time from the start of a 1 us supply ramp to 1.62 V until the output stays within 1% of its final current, margin under the specification's 20 us for mismatch (transistors) | at most 15 us | 14.136 us | ss_cold vdd=1.62 | 12.186 to 14.136 | 0.864 us | met |
-| Greatest output current during a 1 ms ramp to 1.62 V over the final current, pair as drawn and skewed 3 mV each way (transistors) | at most 1.5 x final | 1.1009 x final | tt vdd=1.62 | 1 to 1.1009 | 0.3991 x final | met |
+| Time from the supply reaching 1.62 V on a 1 us ramp until the output first passes 5% of its final current, pair as drawn and skewed 3 mV each way (transistors) | at most 2 us | 1.8777 us | ss_cold vdd=1.62 | 0.95706 to 1.8777 | 0.1223 us | met |
+| Time from the start of a 1 us supply ramp to 1.62 V until the output stays within 1% of its final current, margin under the specification's 20 us for mismatch (transistors) | at most 15 us | 14.317 us | tt vdd=1.62 | 11.808 to 14.317 | 0.683 us | met |
+| Greatest output current during a 1 ms ramp to 1.62 V over the final current, pair as drawn and skewed 3 mV each way (transistors) | at most 1.5 x final | 1.0612 x final | ss_cold vdd=1.62 | 1 to 1.0612 | 0.4388 x final | met |
 | Falls of the start-up's active node through half the supply during a 1 us ramp to 1.62 V, counted above 0.8 V (transistors) | at least 1, at most 1 count | 1 count | tt vdd=1.62 | 1 to 1 | exact | met |
 | Falls of the start-up's active node through half the supply during a 1 ms ramp to 1.62 V, counted above 0.8 V (transistors) | at least 1, at most 1 count | 1 count | tt vdd=1.62 | 1 to 1 | exact | met |
-| Time from the end of a 10 us dip of the supply to 0.5 V until the output stays within 1% of its final current (transistors) | at most 20 us | 10.213 us | ss_cold | 6.4566 to 10.213 | 9.787 us | met |
+| Time from the end of a 10 us dip of the supply to 0.5 V until the output stays within 1% of its final current (transistors) | at most 20 us | 10.448 us | ss_cold | 6.4496 to 10.448 | 9.552 us | met |
 | Output current 48 us after the supply returns from a dip to 0.5 V (transistors) | at least 1.4, at most 2.6 uA | 2.3053 uA | ff_hot | 1.8037 to 2.3053 | 0.2947 uA | met |
 | Start-up releases after a 10 us dip of the supply to 0.5 V (transistors) | at least 1, at most 1 count | 1 count | tt | 1 to 1 | exact | met |
 | Error-loop gain margin at the vga/vg break, codes 0, 41 and 63 (transistors) | at least 10 dB | 10.715 dB | ss_cold | 10.715 to 16.178 | 0.715 dB | met |
 | Passes of the error-loop gain through 0 dB from 10 Hz to 1 GHz, codes 0, 41 and 63 (transistors) | at least 1, at most 1 count | 1 count | tt | 1 to 1 | exact | met |
 | Greatest loop-gain magnitude at the break between the gate line and the amplifier's bias copies, from 10 Hz to 1 GHz, codes 0, 41 and 63 (transistors) | at most 0.3 V/V | 0.11415 V/V | ff_hot | 0.066876 to 0.11415 | 0.1858 V/V | met |
-| Largest deviation of each output from its settled value after a 0.18 V supply step in 1 ns, up and back down, through the decoupling (transistors) | at most 5 % | 1.8467 % | ss_cold | 0.9082 to 1.8467 | 3.153 % | met |
+| Largest deviation of each output from its settled value after a 0.18 V supply step in 1 ns, up and back down, through the decoupling (transistors) | at most 5 % | 1.8467 % | ss_cold | 0.90811 to 1.8467 | 3.153 % | met |
 | Time from each edge of a 0.18 V supply step until each output stays within 1 % of its settled value (transistors) | at most 2 us | 0.96479 us | ss_cold | 0 to 0.96479 | 1.035 us | met |
-| Change of each output's average current under a 100 mV, 20 MHz square wave with 1 ns edges on the supply, against the quiet circuit (transistors) | at most 0.1 % | 0.067695 % | ss_cold | 0.012927 to 0.067695 | 0.03231 % | met |
-| Largest deviation of each output from its quiet current while the 100 mV, 20 MHz aggressor runs (transistors) | at most 1 % | 0.69735 % | ss_cold | 0.36056 to 0.69735 | 0.3026 % | met |
+| Change of each output's average current under a 100 mV, 20 MHz square wave with 1 ns edges on the supply, against the quiet circuit (transistors) | at most 0.1 % | 0.067695 % | ss_cold | 0.01297 to 0.067695 | 0.03231 % | met |
+| Largest deviation of each output from its quiet current while the 100 mV, 20 MHz aggressor runs (transistors) | at most 1 % | 0.69735 % | ss_cold | 0.36051 to 0.69735 | 0.3026 % | met |
 | Whole circuit after power-up at ss_cold and 1.98 V, nominal codes, each output (transistors) | at least 1.4, at most 2.6 uA | 1.8044 uA | ss_cold vdd=1.98 | 1.8044 to 1.8044 | 0.4044 uA | met |
 | Box temperature coefficient over -20 to 110 C that the model predicts at the codes it picks as the trim search does (model) | at most 150 ppm/C | 68.925 ppm/C | ss_cold | 47.435 to 68.925 | 81.08 ppm/C | met |
 | Trimmed output current at 27 C, worst case of half a magnitude step, the supply from 1.8 V to 1.62 or 1.98 V, and three sigma of copy mismatch and noise (model) | at most 1.5 % | 1.3995 % | ss_cold | 1.2276 to 1.3995 | 0.1005 % | met |
@@ -125,7 +125,7 @@ by `doc/results_table.py` from the run's folder.
 | DRC in Magic and KLayout, LVS, extraction with capacitance only | clean, match | clean, match, 544.5 fF of wiring | met |
 | Area (`alfbiasref_core.area_um2`) | | 8258 um2 (104.4 um x 79.1 um) | |
 
-The planted faults are caught: the swapped amplifier inputs by function_typical (0.79 to 1.29 uA), R2's unit
+The planted faults are caught: the swapped amplifier inputs by function_typical (0.79 to 1.30 uA), R2's unit
 length typed as 2.51 um by the model's model_tc row (573 to 635 ppm/C over the corners), two bank keys
 swapped in the decoder RTL by logic_bench (64 failed checks), and the layout slip (every keying
 switch's drain via on its source strip) by LVS.

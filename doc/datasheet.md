@@ -8,7 +8,7 @@ PMOS mirror gives the two outputs. The mirror's gates are fed through a 100 kHz 
 the supply's fast edges and the loop's noise above that corner reach the outputs much reduced. A two-bit bank code sets the slope and a six-bit magnitude code
 sets the current after manufacture. Both codes are static pins.
 
-Every figure below comes from `.ci/run` in a fresh clone of commit a059384 (`make test`, one `signoff
+Every figure below comes from `.ci/run` in a fresh clone of commit 70b3b1d (`make test`, one `signoff
 run` of each configuration, SIGNOFF PASS on both), unless its line names another source. Each figure says where it comes from:
 
 - extracted: the whole circuit in ngspice with the core (DTMOS bank, keying switches, P1/P2 pair) as
@@ -68,7 +68,7 @@ nearest 2.00 uA at 27 C. The codes are then held.
 | Parameter | Condition | Source | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|
 | Output current, before trim | nominal codes, each output | extracted | 2.012 | 1.804 | 2.305 | uA |
-| Untrimmed spread about the mean | 30 mismatch samples, least to greatest | extracted | 1.863 to 2.136 | | | uA |
+| Untrimmed spread about the mean | 30 mismatch samples, least to greatest | extracted | 1.866 to 2.133 | | | uA |
 | Output current after trim | 27 C | extracted | 1.991 | 2.008 | 2.006 | uA |
 | Temperature coefficient after trim | box, -20 to 110 C | extracted | 41.5 | 69.1 | 51.6 | ppm/C |
 | Temperature coefficient after trim | box, -20 to 110 C, the model's own codes | model | 47.4 | 68.9 | 51.4 | ppm/C |
@@ -83,11 +83,11 @@ nearest 2.00 uA at 27 C. The codes are then held.
 | Supply current | nominal codes, outputs included | extracted | 18.6 | | | uA |
 | Error-loop phase margin | codes 0, 41 and 63, worst | extracted | 73.5 | 71.3 | 66.1 | deg |
 | Error-loop gain margin | codes 0, 41 and 63, worst | extracted | 11.9 | 10.7 | 14.7 | dB |
-| Start-up, 1 us ramp to 1.62 V | to 1 % of the final current, pair as drawn and skewed 3 mV each way | extracted | 13.9 | 14.1 | 12.2 | us |
-| Start-up delay, 1 us ramp to 1.62 V | from the supply reaching 1.62 V to 5 % of the final current | extracted | 0.93 | 1.82 | 1.10 | us |
+| Start-up, 1 us ramp to 1.62 V | to 1 % of the final current, pair as drawn and skewed 3 mV each way | extracted | 14.3 | 14.3 | 11.8 | us |
+| Start-up delay, 1 us ramp to 1.62 V | from the supply reaching 1.62 V to 5 % of the final current | extracted | 0.96 | 1.88 | 1.26 | us |
 | Start-up, 1 ms ramp to 1.62 V | after the ramp ends | extracted | 0 | 0 | 0 | us |
-| Peak current during power-up | over the final current, worst of both ramps | extracted | 1.10 | 1.05 | 1.00 | |
-| Restart after a 10 us dip to 0.5 V | to 1 % of the final current | extracted | 7.6 | 10.2 | 6.5 | us |
+| Peak current during power-up | over the final current, worst of both ramps | extracted | 1.01 | 1.06 | 1.00 | |
+| Restart after a 10 us dip to 0.5 V | to 1 % of the final current | extracted | 7.6 | 10.4 | 6.4 | us |
 | Magnitude trim reach | above and below code 41's current | extracted | +30.29, -30.66 | +30.15, -30.56 | +30.40, -30.75 | % |
 | Largest magnitude step | adjacent codes | extracted | 1.365 | 1.360 | 1.370 | % |
 | Amplifier open-loop gain | input common mode 0.27 to 0.6 V, worst | schematic | 98.0 | 95.5 | 89.4 | dB |
@@ -124,7 +124,7 @@ carries its 95 % chi-square bounds (0.80 to 1.34 times the estimate).
 | Resistors (R1A, R1B, R2) | model | 0.07 | 0.07 | 0.07 |
 | Noise, 1 kHz to 1 MHz, 27 C | model | 0.069 | 0.067 | 0.071 |
 | Untrimmed spread, 3 sigma (95 % bounds) | model | 6.17 (4.91 to 8.29) | 6.35 (5.06 to 8.54) | 6.00 (4.78 to 8.07) |
-| Untrimmed spread, 3 sigma, 30 samples of the whole circuit | extracted | 6.8 | | |
+| Untrimmed spread, 3 sigma, 30 samples of the whole circuit | extracted | 6.7 | | |
 | Half the larger magnitude step at the trimmed code | model | 0.53 | 0.58 | 0.47 |
 | Supply, 1.8 V to 1.62 or 1.98 V | model | 0.024 | 0.029 | 0.014 |
 | Copy mismatch left after trim (95 % bounds) | model | 0.25 (0.20 to 0.33) | 0.26 (0.20 to 0.34) | 0.24 (0.19 to 0.32) |
@@ -134,7 +134,7 @@ carries its 95 % chi-square bounds (0.80 to 1.34 times the estimate).
 The trim cannot remove the mismatch between the two copies, because the search trims their mean.
 The trimmed_budget row holds the model's trimmed worst case to 1.5 % at every corner. With the copy
 sigma at its upper bound that margin is not shown at tt and ss_cold. The whole-circuit spread comes
-from `spread_untrimmed` (1.863 to 2.136 uA about a 1.999 uA mean, 3 sigma 6.8 %); the trimmed whole-circuit
+from `spread_untrimmed` (1.866 to 2.133 uA about a 2.000 uA mean, 3 sigma 6.7 %); the trimmed whole-circuit
 samples are in the long-run record.
 
 ## Noise
@@ -178,16 +178,16 @@ antenna violation. It holds 32 logic cells on a 39.6 x 38.1 um core.
 |---|---|---|
 | Core (DTMOS bank, keying switches, P1/P2 pair) | drawn, signoff's `alfbiasref_core.area_um2` | 8258 |
 | Error amplifier | estimate | 10650 |
-| Start-up | estimate | 3223 |
+| Start-up | estimate | 3266 |
 | Output mirror and filter | estimate | 4412 |
 | R1A and R1B chains | estimate | 17160 |
 | R2 chain | estimate | 9378 |
 | Quiet rail | estimate | 11530 |
 | Decoder pin pulls | estimate | 712 |
 | Decoder logic | routed core of the flow | 1509 |
-| Total | | 66832 |
+| Total | | 66875 |
 
-The estimates come from `doc/area_estimate.py` on the schematics of a059384 (after `make netlists`). Each MOS
+The estimates come from `doc/area_estimate.py` on the schematics of 70b3b1d (after `make netlists`). Each MOS
 finger counts as (W + 0.6 um) x (L + 0.9 um), doubled for wells, taps and wiring, each poly resistor
 as (W + 1.3 um) x (L + 4 um) plus 20 %, and each MIM capacitor as its plate plus 1 um each way. The
 MIM capacitors (two 50 x 50 um plates in the amplifier, one 70 x 70 um plate in the quiet rail, two
@@ -204,7 +204,7 @@ The output current after trim over temperature, at each corner (extracted):
 
 Power-up with a 1 us ramp to 1.62 V at each corner, the pair as drawn and skewed 3 mV each way
 (extracted). The start-up pulls the gate line across the range where no main device conducts within
-about 1 us of the supply, so the output passes 5 % of its final current 0.9 to 1.8 us after the
+about 1 us of the supply, so the output passes 5 % of its final current 1.0 to 1.9 us after the
 supply reaches 1.62 V. The pull-down then fades and stays off, a floor that follows the amplifier's
 bias carries the branch to the release, and after the release the output filter's settling sets the
 last few microseconds:
