@@ -267,10 +267,10 @@ run met, missed or did not judge the case. Unless it names another run, "sign-of
        the main cascodes held on
        while the start-up acts. The design notes keep the attempts that failed.
      - Rows startup_delay (at most 2 us) and startup_fast_margin (at most 15 us) at every corner
-       and startup_fast_mismatch on 30 samples at ss_cold and ff_hot. ``.ci/run`` of a059384: delay
-       0.93 to 1.82 us and power-up 12.2 to 14.1 us, met. ``make mismatch`` of a059384: power-up
-       11.2 to 18.7 us over 180 runs, one release and a peak of at most 1.08 in each, met; the delay
-       under mismatch 1.02 to 3.43 us, over 2 us in 11 of 30 samples at ss_cold, missed (pending
+       and startup_fast_mismatch on 30 samples at ss_cold and ff_hot. ``.ci/run`` of 70b3b1d: delay
+       0.96 to 1.88 us and power-up 11.8 to 14.3 us, met. ``make mismatch`` of 70b3b1d: power-up
+       11.3 to 18.8 us over 180 runs, one release and a peak of at most 1.05 in each, met; the delay
+       under mismatch 1.14 to 3.40 us, over 2 us in 15 of 30 samples at ss_cold, missed (pending
        list, row startup_delay_mismatch).
    * - V4
      - The amplifier's tail copy sits at the edge of saturation (11 mV at ss_cold and 1.62 V);
