@@ -52,91 +52,104 @@ window, function_corners, holds there.
 
 The slowest power-up is at ff with high passives (16.76 us, 18.25 us in the run of 2119e9b before the
 start-up's rework), where the output filter's resistor is high. The gain margin at ss_cold and 1.98 V
-is 10.07 dB, the thinnest margin of the run. The brown-out bench is not part of the target.
+is 10.07 dB, the thinnest margin of the run. The brown-out bench is not part of the target. The
+floor's switched gate (a059384) and its limit from the supply (70b3b1d) came after this run, and
+`make crossings` was not run again on them.
 
 ## make mismatch
 
-`make mismatch` of commit 2119e9b (the target's command run with five runs at a time instead of four),
-about 40 min beside a `make crossings` run. The start-up benches run at ss_cold and ff_hot on 30
-mismatch samples, each sample from a power-up transient, three times: with the input pair as drawn
-and skewed 3 mV each way. The trim chain bench and the whole trim search run at tt on 30 samples.
-The rows without a sample count run once at each corner as in CI, and all of them are met.
+`make mismatch` of commit 70b3b1d, about 50 min beside a `.ci/run`. The start-up benches run at
+ss_cold and ff_hot on 30 mismatch samples, each sample from a power-up transient, three times: with
+the input pair as drawn and skewed 3 mV each way. The trim chain bench runs at tt on 30 samples, the
+whole trim search on 30 samples at tt and on 16 at each of ss_cold and ff_hot, and the amplifier bench
+on 30 samples at tt. The rows without a sample count run once at each corner as in CI, and all of
+them are met.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| startup_fast_mismatch, 1 us ramp to 1.62 V | at most 20 us | 11.59 to 18.77 us over 180 runs; ss_cold 16.61 to 18.77, ff_hot 11.59 to 12.48 | met |
-| startup_peak_mismatch | at most 1.5 | 1.000 to 1.004 | met |
+| startup_fast_mismatch, 1 us ramp to 1.62 V | at most 20 us | 11.27 to 18.84 us over 180 runs; ss_cold 13.09 to 18.84, ff_hot 11.27 to 13.08 | met |
+| startup_delay_mismatch, supply at 1.62 V to 5 % of the final current | at most 2 us | ss_cold 1.58 to 3.40 us (15 of 30 samples over 2 us in at least one run, median 1.97 us), ff_hot 1.14 to 1.46 us | missed |
+| startup_peak_mismatch | at most 1.5 | 1.000 to 1.050 | met |
 | startup_releases_mismatch | exactly 1 | 1 in every run | met |
 | startup_slow_mismatch, 1 ms ramp to 1.62 V | at most 20 us, no stall | 0 us in every run, no stall | met |
-| startup_slow_peak_mismatch | at most 1.5 | 1.00 to 1.34 | met |
+| startup_slow_peak_mismatch | at most 1.5 | 1.00 to 1.35 | met |
 | startup_slow_releases_mismatch | exactly 1 | 1 in every run | met |
 | trimres_step_mismatch, largest conductance step of one chain | at most 1.4 % | 1.263 to 1.299 % | met |
 | trimres_monotonic_mismatch | every code step raises the conductance | monotonic in all 30 samples | met |
-| iout_trimmed_mismatch, both outputs | 1.96 to 2.04 uA | 1.984 to 2.016 uA | met |
-| tc_trimmed_mismatch | at most 150 ppm/C | 38.6 to 74.5 ppm/C | met |
-| trim_step_mismatch, largest step of output 1's current | at most 1.4 % | 1.351 to 1.390 % | met |
-| trim_powerup_unsettled_mismatch | 0 | no sample needed a rerun | met |
+| iout_trimmed_mismatch, both outputs, tt | 1.96 to 2.04 uA | 1.986 to 2.015 uA | met |
+| tc_trimmed_mismatch, tt | at most 150 ppm/C | 40.1 to 74.9 ppm/C on 29 samples; sample 15 3222 ppm/C | missed |
+| trim_step_mismatch, tt | at most 1.4 % | 1.349 to 1.385 % | met |
+| trim_powerup_unsettled_mismatch, tt | 0 | no sample needed a rerun | met |
+| iout_trimmed_mismatch_corners, both outputs | 1.96 to 2.04 uA | ss_cold 1.984 to 2.015 uA on 15 samples, ff_hot 1.991 to 2.014 uA on 16 | not measured (ss_cold sample 2) |
+| tc_trimmed_mismatch_corners | at most 150 ppm/C | ss_cold 45.3 to 72.9, ff_hot 33.7 to 78.6 ppm/C | not measured (ss_cold sample 2) |
+| trim_step_mismatch_corners | at most 1.4 % | ss_cold 1.346 to 1.381 %, ff_hot 1.355 to 1.390 % | not measured (ss_cold sample 2) |
+| trim_powerup_unsettled_mismatch_corners | 0 | no sample needed a rerun | not measured (ss_cold sample 2) |
+| erramp_offset_mismatch, one sigma at 0.4 V | at most 1.0 mV | 1.90 mV (samples from -3.17 to 4.38 mV) | missed |
 
-The clamp that commit 2119e9b added to the quiet rail is the only netlist change from the run of
-0b5993d, yet the same seeds gave other samples (sample 16 picked bank 2, magnitude 33 in one run and
-bank 1, magnitude 44 in the other), so the added device moves the draws of the others. The run of
-0b5993d, on a circuit whose power-up and trim never turn the clamp on, missed two limits, and both
-stand on the pending list because the margin they show is real:
+Three rows are missed or not measured, and each stands on the pending list:
 
-| Row | Run of 0b5993d | Run of 2119e9b |
-|---|---|---|
-| startup_fast_mismatch | 11.65 to 20.003 us; 1 of 180 runs over 20 us (ss_cold, sample 25, pair skewed -3 mV) | 11.59 to 18.77 us |
-| magnitude reach up, from each sample's nominal code (no row) | 29.94 to 30.54 %; samples 16 and 20 under 30 % | 30.01 to 30.61 % |
-| iout_trimmed_mismatch, both outputs | 1.985 to 2.016 uA | 1.984 to 2.016 uA |
-| tc_trimmed_mismatch | 35.1 to 70.5 ppm/C | 38.6 to 74.5 ppm/C |
-| trim_step_mismatch | 1.349 to 1.387 % | 1.351 to 1.390 % |
+- The start-up delay keeps 0.12 us of margin at ss_cold without mismatch, and half the samples there
+  pass 2 us. The power-up itself meets its 20 us row on every run with 1.2 us to spare, and the
+  1 ms ramp releases once on every run.
+- The trim search of sample 15 at tt held its code (bank 2, magnitude 37) over temperature by plain
+  operating points, and at -20 C the operating point solved to 1.197 uA with the start-up
+  released, against 1.986 to 1.998 uA at every other temperature, hence 3222 ppm/C. A 1 us power-up
+  of the same sample, code and temperature (an ngspice run of the bench's own deck with a supply
+  ramp) settles at 1.981 uA. The bench reruns from a power-up only the points that read near zero,
+  so this point at 60 % of the current is judged as the operating point found it. Whether it is a
+  stable state of the circuit was not settled.
+- The trim search of sample 2 at ss_cold stopped when the operating point at 70 C, held code, did
+  not converge, so the four corner rows have no value from that sample. The run of commit 7e81ee7
+  met the same failure at tt (magnitude codes 9 and 35), which the floor's switched gate removed.
+- The amplifier's offset is the figure of the amplifier notes; four attempts at 1.0 mV are recorded
+  there and on the pending list.
 
-The output filter adds its settling to the 1 us power-up: at ss_cold the runs take 16.6 to 20.0 us
-over both draws, against 14.2 to 21.3 us before it (4fddfed). The current still stays at zero for
-about 7 us after the ramp before the start-up acts, and that dead time leaves the margin.
+The magnitude reach is not a row of this run. Measured from each sample's nominal code it was 30.00
+to 30.67 % up and 30.49 to 30.91 % down at tt, 29.89 to 30.56 % up at ss_cold and 30.12 to 30.81 %
+up at ff_hot. The two trimmed outputs of one sample differ by at most 0.020 uA (1.0 %).
 
-With the copies at four times the area the two trimmed outputs of one sample differ by at most
-0.021 uA (1.1 %), against 0.033 uA in the run of 4fddfed.
-
-The magnitude reach is not a row of this run. Measured from each sample's nominal code it was 30.01
-to 30.61 % up and 30.47 to 30.86 % down.
-
-Each sample runs the whole trim search on its own mismatch draw, on the mean of both outputs:
+Each sample at tt runs the whole trim search on its own mismatch draw, on the mean of both outputs:
 
 | Sample | Bank, magnitude | Output 1 (uA) | Output 2 (uA) | Box TC (ppm/C) | Largest step (%) | Reach up, down (%) |
 |---|---|---|---|---|---|---|
-| 1 | 1, 41 | 2.0007 | 1.9994 | 38.6 | 1.3754 | 30.33, 30.70 |
-| 2 | 1, 42 | 2.0005 | 2.0062 | 46.8 | 1.3642 | 30.28, 30.72 |
-| 3 | 2, 37 | 1.9950 | 1.9974 | 69.0 | 1.3703 | 30.21, 30.55 |
-| 4 | 1, 41 | 2.0047 | 2.0123 | 45.3 | 1.3690 | 30.29, 30.69 |
-| 5 | 1, 39 | 1.9912 | 1.9952 | 48.9 | 1.3622 | 30.29, 30.65 |
-| 6 | 1, 39 | 1.9964 | 1.9844 | 49.4 | 1.3583 | 30.01, 30.48 |
-| 7 | 1, 41 | 1.9999 | 1.9987 | 51.6 | 1.3656 | 30.40, 30.74 |
-| 8 | 1, 40 | 1.9952 | 1.9888 | 61.6 | 1.3704 | 30.52, 30.76 |
-| 9 | 2, 35 | 1.9931 | 1.9941 | 67.0 | 1.3585 | 30.23, 30.56 |
-| 10 | 1, 40 | 1.9931 | 2.0061 | 40.8 | 1.3650 | 30.36, 30.72 |
-| 11 | 1, 43 | 1.9893 | 1.9991 | 61.2 | 1.3647 | 30.44, 30.77 |
-| 12 | 1, 38 | 1.9977 | 1.9936 | 47.9 | 1.3677 | 30.33, 30.69 |
-| 13 | 1, 38 | 1.9892 | 1.9939 | 48.5 | 1.3691 | 30.31, 30.65 |
-| 14 | 2, 34 | 1.9892 | 2.0106 | 66.5 | 1.3658 | 30.16, 30.62 |
-| 15 | 2, 36 | 1.9973 | 1.9919 | 62.3 | 1.3590 | 30.16, 30.53 |
-| 16 | 1, 44 | 2.0017 | 1.9911 | 70.9 | 1.3897 | 30.61, 30.85 |
-| 17 | 1, 42 | 2.0001 | 2.0084 | 55.2 | 1.3651 | 30.36, 30.78 |
-| 18 | 1, 42 | 1.9957 | 1.9902 | 45.0 | 1.3788 | 30.27, 30.69 |
-| 19 | 1, 40 | 1.9983 | 2.0109 | 54.2 | 1.3668 | 30.43, 30.75 |
-| 20 | 1, 40 | 1.9936 | 1.9987 | 55.9 | 1.3698 | 30.37, 30.74 |
-| 21 | 2, 34 | 2.0099 | 2.0088 | 57.7 | 1.3513 | 30.10, 30.47 |
-| 22 | 1, 44 | 1.9947 | 2.0046 | 74.5 | 1.3707 | 30.54, 30.86 |
-| 23 | 1, 42 | 2.0081 | 2.0106 | 63.5 | 1.3764 | 30.40, 30.80 |
-| 24 | 1, 41 | 2.0064 | 1.9987 | 53.6 | 1.3636 | 30.43, 30.73 |
-| 25 | 1, 42 | 2.0051 | 2.0159 | 40.5 | 1.3690 | 30.32, 30.67 |
-| 26 | 2, 34 | 1.9943 | 2.0035 | 59.9 | 1.3572 | 30.14, 30.52 |
-| 27 | 1, 40 | 1.9984 | 2.0037 | 45.7 | 1.3706 | 30.25, 30.67 |
-| 28 | 1, 41 | 1.9878 | 2.0030 | 59.1 | 1.3696 | 30.52, 30.80 |
-| 29 | 1, 40 | 1.9928 | 2.0004 | 44.2 | 1.3687 | 30.19, 30.67 |
-| 30 | 1, 40 | 2.0101 | 2.0054 | 48.5 | 1.3510 | 30.19, 30.59 |
+| 1 | 1, 42 | 1.9904 | 2.0008 | 52.2 | 1.3733 | 30.38, 30.64 |
+| 2 | 1, 39 | 1.9969 | 2.0035 | 40.1 | 1.3540 | 30.25, 30.63 |
+| 3 | 2, 36 | 2.0109 | 2.0060 | 63.4 | 1.3698 | 30.05, 30.49 |
+| 4 | 1, 39 | 1.9901 | 2.0009 | 48.9 | 1.3618 | 30.23, 30.57 |
+| 5 | 1, 39 | 1.9946 | 2.0014 | 44.9 | 1.3779 | 30.35, 30.64 |
+| 6 | 2, 33 | 2.0045 | 2.0041 | 49.8 | 1.3506 | 30.00, 30.49 |
+| 7 | 1, 42 | 2.0080 | 2.0096 | 57.0 | 1.3741 | 30.50, 30.80 |
+| 8 | 1, 43 | 1.9983 | 1.9977 | 68.3 | 1.3848 | 30.67, 30.91 |
+| 9 | 1, 42 | 2.0080 | 1.9991 | 45.4 | 1.3678 | 30.17, 30.62 |
+| 10 | 1, 40 | 1.9996 | 2.0041 | 45.1 | 1.3799 | 30.33, 30.69 |
+| 11 | 1, 42 | 1.9976 | 1.9969 | 45.8 | 1.3645 | 30.39, 30.70 |
+| 12 | 1, 44 | 1.9928 | 1.9985 | 66.7 | 1.3728 | 30.46, 30.81 |
+| 13 | 1, 43 | 2.0067 | 2.0145 | 55.9 | 1.3703 | 30.40, 30.77 |
+| 14 | 1, 41 | 2.0046 | 2.0053 | 41.0 | 1.3641 | 30.26, 30.62 |
+| 15 | 2, 37 | 1.9939 | 1.9962 | 3222.2 | 1.3663 | 30.21, 30.56 |
+| 16 | 1, 43 | 2.0081 | 2.0083 | 65.9 | 1.3717 | 30.43, 30.77 |
+| 17 | 1, 42 | 1.9954 | 1.9970 | 60.6 | 1.3608 | 30.34, 30.76 |
+| 18 | 2, 34 | 1.9975 | 2.0138 | 74.6 | 1.3636 | 30.14, 30.61 |
+| 19 | 1, 39 | 1.9893 | 1.9930 | 49.6 | 1.3603 | 30.42, 30.72 |
+| 20 | 1, 44 | 1.9977 | 1.9979 | 74.9 | 1.3779 | 30.52, 30.79 |
+| 21 | 1, 41 | 2.0001 | 1.9965 | 42.5 | 1.3490 | 30.17, 30.60 |
+| 22 | 1, 41 | 1.9892 | 2.0001 | 58.2 | 1.3816 | 30.55, 30.80 |
+| 23 | 1, 43 | 1.9922 | 1.9881 | 60.0 | 1.3770 | 30.51, 30.81 |
+| 24 | 1, 41 | 1.9990 | 2.0052 | 52.4 | 1.3778 | 30.38, 30.79 |
+| 25 | 1, 41 | 1.9960 | 1.9981 | 41.4 | 1.3807 | 30.30, 30.63 |
+| 26 | 1, 41 | 2.0056 | 2.0130 | 45.0 | 1.3548 | 30.20, 30.58 |
+| 27 | 1, 40 | 2.0083 | 1.9887 | 45.1 | 1.3686 | 30.27, 30.68 |
+| 28 | 1, 44 | 2.0003 | 1.9993 | 72.5 | 1.3741 | 30.49, 30.85 |
+| 29 | 1, 40 | 1.9952 | 1.9858 | 43.3 | 1.3679 | 30.25, 30.57 |
+| 30 | 1, 43 | 2.0089 | 2.0072 | 42.9 | 1.3668 | 30.29, 30.72 |
 
 ## Earlier records
+
+`make mismatch` of commit 2119e9b, before the start-up's rework and the amplifier's new bias: the 1 us
+power-up took 11.59 to 18.77 us over 180 runs, every start-up row was met, and the trim search on 30
+samples at tt kept both outputs within 1.984 to 2.016 uA, tc 38.6 to 74.5 ppm/C and the step at 1.351
+to 1.390 %; the upward reach read 30.01 % at worst. The draw of 0b5993d missed the power-up once
+(20.003 us at ss_cold, sample 25) and read an upward reach of 29.94 and 29.97 % on samples 16 and 20.
 
 `make mismatch` of commit 4fddfed, before the output filter and the larger copies: the 1 us
 power-up took 9.64 to 21.27 us over 180 runs (ss_cold, sample 16, missed 20 us), every other start-up
