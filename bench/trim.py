@@ -20,6 +20,10 @@ PINS = ("bank0", "bank1", "mag0", "mag1", "mag2", "mag3", "mag4", "mag5")
 # below this the reference sits in its zero-current state
 FLOOR_CURRENT = 0.2e-6
 
+# an operating point with the start-up's active node between these fractions of the supply is the
+# latch's unstable middle, which a transient leaves; such points are rerun from a power-up too
+UNDECIDED = (0.1, 0.9)
+
 # power-up rerun, judged over its last 10 us
 RAMP = "1u"
 POWERUP_SPAN = "60u"
@@ -45,7 +49,7 @@ TROUBLE = re.compile(r"error|abort|timestep too small|not available|no such|cann
 # stepping and takes every point from the transient
 NO_TRANSIENT_OP = "optran 1 1 1 0 10u 0"
 
-OP_NAMES = ("current1", "current2")
+OP_NAMES = ("current1", "current2", "active")
 WINDOW_NAMES = ("current1", "current2", "low1", "high1", "low2", "high2")
 
 # a point measured in two sessions must agree, which also shows that they drew one mismatch
@@ -152,6 +156,8 @@ def control(points, powerup):
             f"let supply = v(src){last}",
             f"let thermometer = v(nthermometer){last}",
         ]
+        if not powerup:
+            lines.append("let active = v(xdut.xopen.active)")
         lines.extend(f"let level_{pin} = v(l{pin}){last}" for pin in PINS)
         names = OP_NAMES
         if powerup:
@@ -236,8 +242,14 @@ def run_session(name, title, points, powerup):
         raise SimulationError(f"{name}: {error}") from None
 
 
+def undecided(active, supply):
+    """True where the start-up's active node sits in the middle of the supply."""
+    return active is not None and UNDECIDED[0] * supply < active < UNDECIDED[1] * supply
+
+
 class Bench:
-    """Output currents of every point, rerunning zero-current points from a supply ramp."""
+    """Output currents of every point, rerunning from a supply ramp the points at zero current and
+    those whose start-up sits between acting and released."""
 
     def __init__(self, session=run_session):
         self.session = session
@@ -247,7 +259,8 @@ class Bench:
     def __call__(self, name, title, points):
         values = self.session(name, title, points, powerup=False)
         results = [(value["current1"], value["current2"]) for value in values]
-        low = [index for index, currents in enumerate(results) if min(currents) < FLOOR_CURRENT]
+        low = [index for index, (currents, value, point) in enumerate(zip(results, values, points))
+               if min(currents) < FLOOR_CURRENT or undecided(value.get("active"), point.supply)]
         if low:
             reruns = self.session(f"{name}_powerup", f"{title}, power-up reruns",
                                   [points[index] for index in low], powerup=True)

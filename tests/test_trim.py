@@ -24,6 +24,8 @@ def point_output(index, point, skip=None, thermometer=None, window=False):
     values = {"current1": 2.0e-6, "current2": 2.01e-6}
     if window:
         values.update(WINDOW)
+    else:
+        values["active"] = 0.003
     values.update({"supply": point.supply, "thermometer": thermometer or 1 + 0.01 * (point.temp - 27)})
     values.update((f"level_{pin}", level) for pin, level in trim.pin_levels(point).items())
     lines = [f"@point {index}", "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]
@@ -39,7 +41,7 @@ def session_output(window=False, **changes):
 
 
 def test_parse_good():
-    assert trim.parse(session_output(), POINTS) == [{"current1": 2.0e-6, "current2": 2.01e-6}] * 2
+    assert trim.parse(session_output(), POINTS) == [{"current1": 2.0e-6, "current2": 2.01e-6, "active": 0.003}] * 2
 
 
 def test_parse_window():
@@ -54,6 +56,7 @@ def test_pin_levels_encode_codes():
 
 @pytest.mark.parametrize("output", [
     session_output(skip="current1"),
+    session_output(skip="active"),
     session_output(thermometer=0.53),
     session_output().replace("@done", ""),
     session_output().replace("current2 = 2.0100000000e-06", "current2 = 2.0l00000000e-06", 1),
@@ -164,6 +167,26 @@ def test_bench_counts_unsettled_reruns(bad):
     assert results[1] == (2.0e-6, 2.01e-6)
     assert [(name, powerup, len(asked)) for name, powerup, asked in calls] == [
         ("trim_held", False, 4), ("trim_held_powerup", True, 2)]
+
+
+def test_bench_reruns_undecided_start_up():
+    points = [trim.Point(1, NOMINAL, -20.0, 1.8), trim.Point(1, NOMINAL, 27.0, 1.8), trim.Point(1, NOMINAL, 85.0, 1.8)]
+    calls = []
+
+    def session(name, title, asked, powerup):
+        calls.append((name, powerup, list(asked)))
+        if not powerup:
+            return [{"current1": 1.2e-6, "current2": 1.2e-6, "active": 0.69},
+                    {"current1": TARGET, "current2": TARGET, "active": 0.003},
+                    {"current1": TARGET, "current2": TARGET, "active": 1.75}]
+        return [rerun(1.98e-6, 1.98e-6)] * len(asked)
+
+    bench = trim.Bench(session)
+    results = bench("trim_held", "test", points)
+    assert results[0] == (1.98e-6, 1.98e-6)
+    assert results[1:] == [(TARGET, TARGET)] * 2
+    assert bench.reruns == 1
+    assert calls[1][2] == [points[0]]
 
 
 def test_bench_without_reruns():

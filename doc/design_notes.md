@@ -62,6 +62,7 @@ last row, that of 7b12b3a.
 | With the L 4 um floor the 1 us power-up to 1.98 V released 18 to 28 times at ss_cold and tt and never settled, and function_cold_high_supply read 1.06 to 3.90 uA. | A floor from vdd through pfets with their gates on vss carries about 2.5 times its 1.62 V current at 1.98 V. It took the branch past its final current while the release sense was still acting, the amplifier then pulled vg up from a deep overshoot past the false point, and the start-up armed again. An L 10 um floor settled at 1.98 V but took 15.5 us at tt and 1.62 V, and an L 8 um floor still released five times at ss_cold and 1.98 V. | The floor is one lvt pfet (W 6, L 6 um) with its gate on the amplifier's load diode xd, half a copy of the load, so it follows the amplifier's bias, which follows the branch, and not the supply. |
 | With the floor's gate tied to xd, the trim bench's operating points at tt failed to converge at magnitude codes 9 and 35 (`.ci/run` of commit 7e81ee7), while the old start-up with the same amplifier converged. | The floor device closed a loop through the amplifier's load diode in the operating-point search, and it loaded xd in operation as well. | The floor's gate is switched: to xd through MFG while active, to vdd through MFU once released. The same operating points then converge, and the loop's gain margin returns from 10.48 to 10.72 dB at ss_cold. |
 | On the 1 ms ramp at ff_hot the start-up released near 0.98 V and again near 1.08 V on 14 of 30 mismatch samples (`make mismatch` of a059384), in runs that the old start-up released once near 1.15 V. | With vg near ground the amplifier's bias, and with it the floor on xd, is at its largest while the supply is too low for the branches. The floor held vg at ground, the release sense tipped at vp of 0.08 V, and the loop lost the branch as the supply rose. | Four L 4 um units from the supply in series with the floor device, so the floor is small at low supply and the copy of xd limits it at 1.98 V. Sample 1 then released once, at 1.06 V. |
+| In `make mismatch` of 70b3b1d the trim search of sample 15 at tt read 3222 ppm/C: its held-code operating point at -20 C solved to 1.197 uA. | That operating point has the start-up's active node at 0.69 V, the unstable middle of its latch. A transient started from it reaches 1.981 uA within 50 us, as does a power-up (ngspice runs of the bench's deck). The bench reran from a power-up only the points near zero current. | The trim bench also reruns from a power-up every operating point whose active node lies between 10 and 90 % of the supply. |
 
 With the pull-up at L 8 um, five brake units, the held fade, the switched and limited floor on xd,
 the W 4 um bypass and the cascodes held on, the startup bench at commit 70b3b1d reads a delay of
