@@ -98,11 +98,12 @@ At ss_cold and 1.98 V, a crossing of the ranges that the corners do not reach, t
 is 1.804 uA (extracted). The longer runs at the other crossings and under mismatch are in the long-run
 record. In `make mismatch` of commit 70b3b1d the 1 us power-up met its 20 us row on all 180 runs
 (at most 18.84 us) with one release in each, and the trim search held both outputs within 1.984 to
-2.015 uA on every sample that it finished. It missed four things, which stand on the pending list:
-the start-up delay passes 2 us on half the samples at ss_cold (at most 3.40 us), one sample at tt
-read 3222 ppm/C because its held-code operating point at -20 C solved to a state at 60 % of the
-current that a power-up does not reach, one sample at ss_cold stopped on an operating point that did
-not converge, and the amplifier's offset has a sigma of 1.90 mV against 1.0 mV.
+2.015 uA on every sample that it finished. It missed three things, which stand on the pending list:
+the start-up delay passes 2 us on half the samples at ss_cold (at most 3.40 us), one sample at
+ss_cold stopped on an operating point that did not converge, and the amplifier's offset has a sigma
+of 1.90 mV against 1.0 mV. A fourth, one sample at tt reading 3222 ppm/C from an operating point in
+the start-up latch's unstable middle, is met since the trim bench reruns such points from a
+power-up (40.1 to 74.9 ppm/C over the 30 samples at tt).
 
 The supply sensitivity is held to 0.3/V at 1 MHz by the specification. With the output filter it
 stays under 0.14/V from 1 MHz to 1 GHz at every corner, measured at the source ahead of the 10 ohm

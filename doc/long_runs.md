@@ -77,7 +77,7 @@ them are met.
 | trimres_step_mismatch, largest conductance step of one chain | at most 1.4 % | 1.263 to 1.299 % | met |
 | trimres_monotonic_mismatch | every code step raises the conductance | monotonic in all 30 samples | met |
 | iout_trimmed_mismatch, both outputs, tt | 1.96 to 2.04 uA | 1.986 to 2.015 uA | met |
-| tc_trimmed_mismatch, tt | at most 150 ppm/C | 40.1 to 74.9 ppm/C on 29 samples; sample 15 3222 ppm/C | missed |
+| tc_trimmed_mismatch, tt | at most 150 ppm/C | 40.1 to 74.9 ppm/C on 29 samples; sample 15 3222 ppm/C (68.0 ppm/C with the revised bench, below) | missed, then met |
 | trim_step_mismatch, tt | at most 1.4 % | 1.349 to 1.385 % | met |
 | trim_powerup_unsettled_mismatch, tt | 0 | no sample needed a rerun | met |
 | iout_trimmed_mismatch_corners, both outputs | 1.96 to 2.04 uA | ss_cold 1.984 to 2.015 uA on 15 samples, ff_hot 1.991 to 2.014 uA on 16 | not measured (ss_cold sample 2) |
@@ -86,7 +86,7 @@ them are met.
 | trim_powerup_unsettled_mismatch_corners | 0 | no sample needed a rerun | not measured (ss_cold sample 2) |
 | erramp_offset_mismatch, one sigma at 0.4 V | at most 1.0 mV | 1.90 mV (samples from -3.17 to 4.38 mV) | missed |
 
-Three rows are missed or not measured, and each stands on the pending list:
+Four things were missed or not measured; three stand on the pending list:
 
 - The start-up delay keeps 0.12 us of margin at ss_cold without mismatch, and half the samples there
   pass 2 us. The power-up itself meets its 20 us row on every run with 1.2 us to spare, and the
@@ -96,8 +96,12 @@ Three rows are missed or not measured, and each stands on the pending list:
   released, against 1.986 to 1.998 uA at every other temperature, hence 3222 ppm/C. A 1 us power-up
   of the same sample, code and temperature (an ngspice run of the bench's own deck with a supply
   ramp) settles at 1.981 uA. The bench reruns from a power-up only the points that read near zero,
-  so this point at 60 % of the current is judged as the operating point found it. Whether it is a
-  stable state of the circuit was not settled.
+  so this point at 60 % of the current is judged as the operating point found it. That operating
+  point has the start-up's active node at 0.69 V, the unstable middle of its latch, and a transient
+  started from it reaches 1.981 uA within 50 us. The trim bench of commit 31a99e7 also reruns such points
+  from a power-up. `signoff sim long/mismatch.toml trim --corner tt` at 31a99e7 (the same 30 samples at
+  tt, about 20 min) read 40.1 to 74.9 ppm/C with sample 15 at 68.0 ppm/C after one rerun, both
+  outputs within 1.986 to 2.015 uA and the step at 1.349 to 1.385 %, and met every row at tt.
 - The trim search of sample 2 at ss_cold stopped when the operating point at 70 C, held code, did
   not converge, so the four corner rows have no value from that sample. The run of commit 7e81ee7
   met the same failure at tt (magnitude codes 9 and 35), which the floor's switched gate removed.
