@@ -244,7 +244,7 @@ def run_session(name, title, points, powerup):
 
 def undecided(active, supply):
     """True where the start-up's active node sits in the middle of the supply."""
-    return active is not None and UNDECIDED[0] * supply < active < UNDECIDED[1] * supply
+    return UNDECIDED[0] * supply < active < UNDECIDED[1] * supply
 
 
 class Bench:
@@ -260,7 +260,7 @@ class Bench:
         values = self.session(name, title, points, powerup=False)
         results = [(value["current1"], value["current2"]) for value in values]
         low = [index for index, (currents, value, point) in enumerate(zip(results, values, points))
-               if min(currents) < FLOOR_CURRENT or undecided(value.get("active"), point.supply)]
+               if min(currents) < FLOOR_CURRENT or undecided(value["active"], point.supply)]
         if low:
             reruns = self.session(f"{name}_powerup", f"{title}, power-up reruns",
                                   [points[index] for index in low], powerup=True)

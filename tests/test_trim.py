@@ -139,8 +139,8 @@ def fake_session(stuck, reruns):
     def session(name, title, points, powerup):
         calls.append((name, powerup, list(points)))
         if not powerup:
-            return [{"current1": 0.0 if index in stuck else TARGET, "current2": 0.0 if index in stuck else TARGET}
-                    for index in range(len(points))]
+            return [{"current1": 0.0 if index in stuck else TARGET, "current2": 0.0 if index in stuck else TARGET,
+                     "active": 0.003} for index in range(len(points))]
         return [reruns[index] for index in sorted(stuck)]
     return session, calls
 
