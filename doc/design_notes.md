@@ -71,6 +71,11 @@ one release and a peak of at most 1.002, and at 1.98 V 13.6, 12.5 and 9.6 us (`s
 startup bench, pair as drawn and skewed 3 mV each way). The delay at ss_cold keeps 0.12 us of
 margin. The mismatch runs are in the long-run record.
 
+The power-up is still a staircase (waveforms of the startup bench in `.ci/run` of 6c1dc61). At
+ss_cold the output holds 6 % of its final current from 3 to 4 us and 54 % from 5 to 6 us, and at tt
+it rises to 0.56 uA, falls back to 13 % and holds there to 4 us. The 6 % shelf is what meets the delay
+row at ss_cold. The row on the shape stands on the pending list.
+
 ## Output stage and supply edges
 
 The output copies are 32 um by 16 um in eight 4 um fingers, four times the area of P1/P2 at the
