@@ -12,7 +12,7 @@ vmeas2 iout2 load2 dc 0
 xload2 load2 0 load_mirror
 
 * pins open: only the pulls inside the IP set the code
-xdut vdd 0 iout1 iout2 bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5 alfbiasref
+xdut vdd 0 iout1 iout2 bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5 pd alfbiasref
 
 * gear: trapezoidal integration rings in the source currents of this quiet circuit
 .options method=gear

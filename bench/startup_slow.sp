@@ -17,13 +17,14 @@ xpm2 low mag2 pin_drive
 xpm3 high mag3 pin_drive
 xpm4 low mag4 pin_drive
 xpm5 high mag5 pin_drive
+xpd low pd pin_drive
 
 vmeas1 iout1 load1 dc 0
 xload1 load1 0 load_mirror
 vmeas2 iout2 load2 dc 0
 xload2 load2 0 load_mirror
 
-xdut vdd 0 iout1 iout2 bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5 alfbiasref
+xdut vdd 0 iout1 iout2 bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5 pd alfbiasref
 
 * gear: trapezoidal integration rings in the source currents of this quiet circuit
 .options method=gear

@@ -24,11 +24,12 @@ xpm2 lm2 mag2 pin_drive
 xpm3 lm3 mag3 pin_drive
 xpm4 lm4 mag4 pin_drive
 xpm5 lm5 mag5 pin_drive
+xpd 0 pd pin_drive
 xload1 iout1 0 load_mirror
 xload2 iout2 0 load_mirror
 vprobe vga vg dc 0 ac 1
 iprobe 0 vga dc 0 ac 0
-xdut vdd 0 iout1 iout2 bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5 vga vg vg alfbiasref_open
+xdut vdd 0 iout1 iout2 bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5 pd vga vg vg alfbiasref_open
 
 * copy loop: probe between the joined gate line and the amplifier's own bias copies
 xcsupply src cvdd supply_rc
@@ -40,11 +41,12 @@ xcpm2 lm2 cmag2 pin_drive
 xcpm3 lm3 cmag3 pin_drive
 xcpm4 lm4 cmag4 pin_drive
 xcpm5 lm5 cmag5 pin_drive
+xcpd 0 cpd pin_drive
 xcload1 ciout1 0 load_mirror
 xcload2 ciout2 0 load_mirror
 vcprobe cvg cvgc dc 0 ac 1
 icprobe 0 cvg dc 0 ac 0
-xcopy cvdd 0 ciout1 ciout2 cbank0 cbank1 cmag0 cmag1 cmag2 cmag3 cmag4 cmag5 cvg cvg cvgc alfbiasref_open
+xcopy cvdd 0 ciout1 ciout2 cbank0 cbank1 cmag0 cmag1 cmag2 cmag3 cmag4 cmag5 cpd cvg cvg cvgc alfbiasref_open
 
 .control
 set num_threads=1

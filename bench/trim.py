@@ -107,6 +107,7 @@ def testbench(title, powerup):
         lines.extend(f"v{pin} l{pin} 0 dc 0" for pin in PINS)
     lines.append("xsupply src vdd supply_rc")
     lines.extend(f"xp{pin} l{pin} {pin} pin_drive" for pin in PINS)
+    lines.append("xppd 0 pd pin_drive")
 
     # loads
     lines += [
@@ -123,7 +124,7 @@ def testbench(title, powerup):
         "ithermometer 0 nthermometer dc 1m",
         "rthermometer nthermometer 0 1k thermometer_res",
         "",
-        "xdut vdd 0 iout1 iout2 " + " ".join(PINS) + " alfbiasref",
+        "xdut vdd 0 iout1 iout2 " + " ".join(PINS) + " pd alfbiasref",
         "",
     ]
     return lines

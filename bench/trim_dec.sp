@@ -5,7 +5,7 @@ trim decoder truth table, open-pin code and idle current
 
 * driven decoder, pins through 1k, R2 gate rail on the supply
 vdrive sup 0 {vdd}
-xdriven sup 0 b0 b1 m0 m1 m2 m3 m4 m5 k0 k1 k2 q0 q1 q2 q3 q4 q5 r0 r1 r2 r3 r4 r5 sup alfbiasref_trim_dec
+xdriven sup 0 b0 b1 m0 m1 m2 m3 m4 m5 k0 k1 k2 q0 q1 q2 q3 q4 q5 r0 r1 r2 r3 r4 r5 sup p0 px pxb alfbiasref_trim_dec
 vb0 gb0 0 0
 vb1 gb1 0 0
 vm0 gm0 0 0
@@ -22,10 +22,12 @@ rm2 gm2 m2 1k
 rm3 gm3 m3 1k
 rm4 gm4 m4 1k
 rm5 gm5 m5 1k
+vp0 gp0 0 0
+rp0 gp0 p0 1k
 
 * decoder with every input left open
 vopen supopen 0 {vdd}
-xopen supopen 0 ob0 ob1 om0 om1 om2 om3 om4 om5 ok0 ok1 ok2 oq0 oq1 oq2 oq3 oq4 oq5 or0 or1 or2 or3 or4 or5 supopen alfbiasref_trim_dec
+xopen supopen 0 ob0 ob1 om0 om1 om2 om3 om4 om5 ok0 ok1 ok2 oq0 oq1 oq2 oq3 oq4 oq5 or0 or1 or2 or3 or4 or5 supopen op opx opxb alfbiasref_trim_dec
 
 .control
 set num_threads=1

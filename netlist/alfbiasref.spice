@@ -10,11 +10,11 @@
 .param r1_w=1.41 r1_l=13.73 r1_wsw=104
 .param r2_w=2.85 r2_l=5.21 r2_wsw=672
 
-.subckt alfbiasref_open vdd vss iout1 iout2 bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5 vga vg vgc
+.subckt alfbiasref_open vdd vss iout1 iout2 bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5 pd vga vg vgc
 
 * trim decode and pin pulls
 xdec vdd vss bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5 key0 key1 key2
-+ magb0 magb1 magb2 magb3 magb4 magb5 magq0 magq1 magq2 magq3 magq4 magq5 vddq alfbiasref_trim_dec
++ magb0 magb1 magb2 magb3 magb4 magb5 magq0 magq1 magq2 magq3 magq4 magq5 vddq pd pdx pdxb alfbiasref_trim_dec
 xrail vdd vss vddq activeb alfbiasref_quietrail
 
 * blocks
@@ -45,6 +45,6 @@ xps10 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=114.3 perim=43
 
 .ends alfbiasref_open
 
-.subckt alfbiasref vdd vss iout1 iout2 bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5
-xopen vdd vss iout1 iout2 bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5 vg vg vg alfbiasref_open
+.subckt alfbiasref vdd vss iout1 iout2 bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5 pd
+xopen vdd vss iout1 iout2 bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5 pd vg vg vg alfbiasref_open
 .ends alfbiasref

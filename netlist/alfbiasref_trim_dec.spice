@@ -1,5 +1,5 @@
 .subckt alfbiasref_trim_dec vdd vss bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5 key0 key1 key2 magb0 magb1 magb2 magb3 magb4 magb5
-+ magq0 magq1 magq2 magq3 magq4 magq5 vddq
++ magq0 magq1 magq2 magq3 magq4 magq5 vddq pd pdx pdxb
 
 * bank thermometer
 xkey0 bank0 bank1 vss vss vdd vdd key0 sky130_fd_sc_hd__or2_2
@@ -22,7 +22,11 @@ xmagq3 mag3 vss vss vddq vddq magq3 sky130_fd_sc_hd__buf_4
 xmagq4 mag4 vss vss vddq vddq magq4 sky130_fd_sc_hd__buf_4
 xmagq5 mag5 vss vss vddq vddq magq5 sky130_fd_sc_hd__buf_4
 
-* pin pulls for the open-pin code bank 1, mag 41
+* power-down, asserted high
+xpdx pd vss vss vdd vdd pdx sky130_fd_sc_hd__buf_2
+xpdxb pd vss vss vdd vdd pdxb sky130_fd_sc_hd__inv_2
+
+* pin pulls for the open-pin code bank 1, mag 41, and pd released
 * l is kept at 10 um per device and stacked, because the ss model fails its parameter check at -20 C with l = 20 um
 xpull_bank0_0 bank0_up1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpull_bank0_1 bank0 vss bank0_up1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -56,4 +60,10 @@ xpull_mag4_4 mag4_down4 vdd mag4_down5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 n
 xpull_mag4_5 mag4_down5 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpull_mag5_0 mag5_up1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpull_mag5_1 mag5 vss mag5_up1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull_pd_0 pd vdd pd_down1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull_pd_1 pd_down1 vdd pd_down2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull_pd_2 pd_down2 vdd pd_down3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull_pd_3 pd_down3 vdd pd_down4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull_pd_4 pd_down4 vdd pd_down5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull_pd_5 pd_down5 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends

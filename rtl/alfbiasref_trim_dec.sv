@@ -1,9 +1,12 @@
 module alfbiasref_trim_dec (
     input  logic [1:0] bank,
     input  logic [5:0] mag,
+    input  logic       pd,
     output logic [2:0] key,
     output logic [5:0] magb,
-    output logic [5:0] magq
+    output logic [5:0] magq,
+    output logic       pdx,
+    output logic       pdxb
 );
 
     // bank thermometer: K = 7 plus the number of keys on
@@ -14,5 +17,9 @@ module alfbiasref_trim_dec (
     // magnitude gates, R1 chains and the quiet-rail R2 chain
     assign magb = mag;
     assign magq = mag;
+
+    // power-down, both senses for the analog blocks
+    assign pdx = pd;
+    assign pdxb = ~pd;
 
 endmodule

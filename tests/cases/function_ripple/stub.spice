@@ -13,7 +13,7 @@ rsource level pin 1k
 rload in vss 450k
 .ends load_mirror
 
-.subckt alfbiasref vdd vss iout1 iout2 bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5
+.subckt alfbiasref vdd vss iout1 iout2 bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5 pd
 vclock clock 0 pulse(0 1 0 1n 1n 0.5u 1u)
 bout1 vdd iout1 i = 1e-6 * (low_ua + (high_ua - low_ua) * (v(clock) > 0.5))
 bout2 vdd iout2 i = 1e-6 * steady_ua
