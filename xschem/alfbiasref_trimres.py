@@ -38,8 +38,12 @@ def rarray(x, y, name, count, top, bottom, inner):
 texts(-200, -700, 'written by xschem/alfbiasref_trimres.py, do not edit')
 
 x0 = 0
-rarray(x0, -300, 'RF', 78, 'a', 's5', 'f')
-texts(x0 + 30, -330, 'fixed part, 78 units in series: R(code) = (141 - code) units')
+rarray(x0, -300, 'RF', 77, 'a', 'h', 'f')
+out.append('C {sky130_fd_pr/res_high_po.sym} %d %d 0 0 {name=RH[3:0]\nW=w\nL=l\nmodel=res_high_po\nspiceprefix=X\nmult=1}' % (x0 + 150, -300))
+lab(x0 + 150, -330, 'h*4')
+lab(x0 + 150, -270, 's5*4')
+lab(x0 + 130, -300, 'vss')
+texts(x0 + 30, -360, 'fixed part, 77 units and four in parallel: R(code) = (140.25 - code) units')
 texts(x0 + 30, -250, 'one unit throughout so segment ratios hold')
 
 # binary segments and bypass switches
@@ -47,7 +51,13 @@ nets = ['s5', 's4', 's3', 's2', 's1', 's0', 'b']
 for k, bit in enumerate(range(5, -1, -1)):
     count = 2 ** bit
     x = 300 + 300 * k
-    rarray(x, -300, 'R%d' % bit, count, nets[k], nets[k + 1], 't%d' % bit)
+    if bit < 2:
+        # lsb segments from two parallel strings of twice the units: four times the area
+        # halves the spread of the top current steps, which sit next to the 1.4 % limit
+        rarray(x, -300, 'R%dX' % bit, 2 * count, nets[k], nets[k + 1], 'u%d' % bit)
+        rarray(x + 60, -300, 'R%dY' % bit, 2 * count, nets[k], nets[k + 1], 'v%d' % bit)
+    else:
+        rarray(x, -300, 'R%d' % bit, count, nets[k], nets[k + 1], 't%d' % bit)
     div = 2 ** bit
     width = 'wsw/%d' % div if div > 1 else 'wsw'
     fingers = 'n%d' % bit
