@@ -12,7 +12,7 @@ BENCHES = {
     ),
     "reset_tb": (
         ["rtl/alfbiasref_trim_dec.sv", "rtl/alfbiasref_trim_pulls.sv", "tb/alfbiasref_trim_dec_reset_tb.sv"],
-        ["unknown_outputs", "open_bank_code", "open_mag_code"],
+        ["unknown_outputs", "open_bank_code", "open_mag_code", "open_pd_level"],
     ),
 }
 

@@ -8,7 +8,7 @@ import sys
 SPICEINIT = ["set num_threads=1", "set ngbehavior=hsa", "set numdgt=10"]
 
 PINS = {"bank0": "high", "bank1": "low", "mag0": "low", "mag1": "low", "mag2": "low",
-        "mag3": "high", "mag4": "low", "mag5": "high"}
+        "mag3": "high", "mag4": "low", "mag5": "high", "pd": "low"}
 
 
 def testbench(header, netlist, root, supply):
@@ -109,10 +109,14 @@ def main():
         print(f"modelcheck: {error}", file=sys.stderr)
         sys.exit(1)
 
-    # the decoder's sky130_fd_sc_hd cells keep the kit's own transistor sizes, so their messages are
-    # printed and counted apart, not judged
-    with open(os.path.join(os.getcwd(), "netlist", "alfbiasref_trim_dec.spice")) as handle:
-        own, kit = split_kit(found, kit_cells(handle.read()))
+    # the sky130_fd_sc_hd cells of the decoder and of the quiet rail keep the kit's own transistor
+    # sizes, so their messages are printed and counted apart, not judged
+    cells = set()
+    for path in (os.path.join("netlist", "alfbiasref_trim_dec.spice"),
+                 os.path.join("build", "netlist", "alfbiasref_quietrail.spice")):
+        with open(os.path.join(os.getcwd(), path)) as handle:
+            cells |= kit_cells(handle.read())
+    own, kit = split_kit(found, cells)
     for text in own:
         print(f"modelcheck: {text}", file=sys.stderr)
     for text in kit:

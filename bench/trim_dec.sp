@@ -3,9 +3,11 @@ trim decoder truth table, open-pin code and idle current
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include netlist/alfbiasref_trim_dec.spice
 
-* driven decoder, pins through 1k, R2 gate rail on the supply
+* driven decoder, pins through 1k, and the quiet rail's R2 buffers with the rail's switch closed
 vdrive sup 0 {vdd}
-xdriven sup 0 b0 b1 m0 m1 m2 m3 m4 m5 k0 k1 k2 q0 q1 q2 q3 q4 q5 r0 r1 r2 r3 r4 r5 sup p0 px pxb alfbiasref_trim_dec
+xdriven sup 0 b0 b1 m0 m1 m2 m3 m4 m5 k0 k1 k2 q0 q1 q2 q3 q4 q5 p0 px pxb alfbiasref_trim_dec
+vrail suprail 0 {vdd}
+xrail suprail 0 supq 0 q0 q1 q2 q3 q4 q5 r0 r1 r2 r3 r4 r5 alfbiasref_quietrail
 vb0 gb0 0 0
 vb1 gb1 0 0
 vm0 gm0 0 0
@@ -27,7 +29,7 @@ rp0 gp0 p0 1k
 
 * decoder with every input left open
 vopen supopen 0 {vdd}
-xopen supopen 0 ob0 ob1 om0 om1 om2 om3 om4 om5 ok0 ok1 ok2 oq0 oq1 oq2 oq3 oq4 oq5 or0 or1 or2 or3 or4 or5 supopen op opx opxb alfbiasref_trim_dec
+xopen supopen 0 ob0 ob1 om0 om1 om2 om3 om4 om5 ok0 ok1 ok2 oq0 oq1 oq2 oq3 oq4 oq5 op opx opxb alfbiasref_trim_dec
 
 .control
 set num_threads=1
@@ -43,9 +45,14 @@ while bit < 6
   let magopen = magopen + (v(oq$&bit) gt supply / 2) * 2 ^ bit
   let bit = bit + 1
 end
+* pd level, -1 where pdx and pdxb do not disagree
+let pdopen = v(opx) gt supply / 2
+let pdbopen = v(opxb) gt supply / 2
+let pdlevel = (pdopen ne pdbopen) * pdopen - (pdopen eq pdbopen)
 let idd = -i(vopen) * 1e6
 echo open_bank_code = $&bankopen
 echo open_mag_code = $&magopen
+echo open_pd_level = $&pdlevel
 echo dec_idd_ua = $&idd
 
 * loop state lives in the const plot, since every op makes a new current plot
@@ -77,12 +84,17 @@ while bank < 4
   alter vb0 dc = $&level
   let level = high * bank1
   alter vb1 dc = $&level
-  let expect = vector(15)
+  let expect = vector(17)
   let expect[0] = (bank0 + bank1) gt 0
   let expect[1] = bank1
   let expect[2] = bank0 * bank1
   let index = 0
   while index < 14
+    let pdlevel = index - 2 * floor(index / 2)
+    let level = high * pdlevel
+    alter vp0 dc = $&level
+    let expect[15] = pdlevel
+    let expect[16] = 1 - pdlevel
     let rest = codes[index]
     let bit = 0
     while bit < 6
@@ -94,7 +106,7 @@ while bank < 4
       let bit = bit + 1
     end
     op
-    let out = vector(15)
+    let out = vector(17)
     let out[0] = v(k0)
     let out[1] = v(k1)
     let out[2] = v(k2)
@@ -110,8 +122,10 @@ while bank < 4
     let out[12] = v(r3)
     let out[13] = v(r4)
     let out[14] = v(r5)
+    let out[15] = v(px)
+    let out[16] = v(pxb)
     let miss = abs(out / const.high - expect)
-    let failed = mean(miss gt 0.1) * 15
+    let failed = mean(miss gt 0.1) * 17
     set failed = $&failed
     setplot const
     let errors = errors + $failed
@@ -124,6 +138,7 @@ echo dec_errors = $&errors
 * every pin driven against its pull
 alter vb0 dc = 0
 alter vb1 dc = $&high
+alter vp0 dc = $&high
 let rest = 23
 let bit = 0
 while bit < 6
@@ -133,7 +148,7 @@ while bit < 6
   let bit = bit + 1
 end
 op
-let pins = abs(vector(8))
+let pins = abs(vector(9))
 let pins[0] = i(vb0)
 let pins[1] = i(vb1)
 let pins[2] = i(vm0)
@@ -142,6 +157,7 @@ let pins[4] = i(vm2)
 let pins[5] = i(vm3)
 let pins[6] = i(vm4)
 let pins[7] = i(vm5)
+let pins[8] = i(vp0)
 let pullmax = vecmax(abs(pins)) * 1e6
 let against = -i(vdrive) * 1e6
 echo pull_max_ua = $&pullmax

@@ -5,9 +5,28 @@ set clk_period 10.0
 set io_fraction 0.3
 create_clock -name trim_clock -period $clk_period
 
-# drive and load
+# drive
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
-set_load 0.02 [all_outputs]
+
+# switch gate capacitance per um of width with the channel on, from an ngspice ac run at tt
+# (nfet_01v8, 1 MHz, gate at 1.8 V), in pF
+set gate_pf_per_um(0.2) 0.001906
+set gate_pf_per_um(0.5) 0.004251
+
+# each key drives one keying switch of the core, W 2 L 0.5
+set_load [expr {2.0 * $gate_pf_per_um(0.5)}] [get_ports {key[*]}]
+
+# each magb bit drives its switch in R1A and in R1B, W 104 / 2^bit L 0.2, and one quiet-rail
+# buffer (buf_4 pin A)
+set r1_switch_um 104.0
+set quiet_buffer_pf 0.002414
+for {set bit 0} {$bit < 6} {incr bit} {
+  set width [expr {$r1_switch_um / (1 << $bit)}]
+  set_load [expr {2.0 * $width * $gate_pf_per_um(0.2) + $quiet_buffer_pf}] [get_ports "magb\[$bit\]"]
+}
+
+# the power-down switches are not placed yet, so pdx and pdxb keep a nominal load
+set_load 0.02 [get_ports {pdx pdxb}]
 
 # port budgets
 set io_delay [expr {$clk_period * $io_fraction}]

@@ -16,7 +16,7 @@ export FAST_LIB_FILES = $(SKY130_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
-# fixed floorplan, a few dozen cells and 23 pins
+# fixed floorplan, a few dozen cells and 20 pins
 export DIE_AREA = 0 0 60 60
 export CORE_AREA = 10 10 50 50
 export PLACE_DENSITY = 0.4

@@ -14,8 +14,8 @@
 
 * trim decode and pin pulls
 xdec vdd vss bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5 key0 key1 key2
-+ magb0 magb1 magb2 magb3 magb4 magb5 magq0 magq1 magq2 magq3 magq4 magq5 vddq pd pdx pdxb alfbiasref_trim_dec
-xrail vdd vss vddq activeb alfbiasref_quietrail
++ magb0 magb1 magb2 magb3 magb4 magb5 pd pdx pdxb alfbiasref_trim_dec
+xrail vdd vss vddq activeb magb0 magb1 magb2 magb3 magb4 magb5 magq0 magq1 magq2 magq3 magq4 magq5 alfbiasref_quietrail
 
 * blocks
 xcore vdd vss vg vcas vp vn vd key0 key1 key2 alfbiasref_core

@@ -1,26 +1,18 @@
 .subckt alfbiasref_trim_dec vdd vss bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5 key0 key1 key2 magb0 magb1 magb2 magb3 magb4 magb5
-+ magq0 magq1 magq2 magq3 magq4 magq5 vddq pd pdx pdxb
++ pd pdx pdxb
 
 * bank thermometer
 xkey0 bank0 bank1 vss vss vdd vdd key0 sky130_fd_sc_hd__or2_2
 xkey1 bank1 vss vss vdd vdd key1 sky130_fd_sc_hd__buf_2
 xkey2 bank0 bank1 vss vss vdd vdd key2 sky130_fd_sc_hd__and2_2
 
-* magnitude buffers, each loads up to about 1 pF of switch gates
+* magnitude buffers to the R1 switch gates and the quiet rail's R2 buffers
 xmagb0 mag0 vss vss vdd vdd magb0 sky130_fd_sc_hd__buf_4
 xmagb1 mag1 vss vss vdd vdd magb1 sky130_fd_sc_hd__buf_4
 xmagb2 mag2 vss vss vdd vdd magb2 sky130_fd_sc_hd__buf_4
 xmagb3 mag3 vss vss vdd vdd magb3 sky130_fd_sc_hd__buf_4
 xmagb4 mag4 vss vss vdd vdd magb4 sky130_fd_sc_hd__buf_4
 xmagb5 mag5 vss vss vdd vdd magb5 sky130_fd_sc_hd__buf_4
-
-* R2 switch gates from the quiet rail, which is its own analog cell
-xmagq0 mag0 vss vss vddq vddq magq0 sky130_fd_sc_hd__buf_4
-xmagq1 mag1 vss vss vddq vddq magq1 sky130_fd_sc_hd__buf_4
-xmagq2 mag2 vss vss vddq vddq magq2 sky130_fd_sc_hd__buf_4
-xmagq3 mag3 vss vss vddq vddq magq3 sky130_fd_sc_hd__buf_4
-xmagq4 mag4 vss vss vddq vddq magq4 sky130_fd_sc_hd__buf_4
-xmagq5 mag5 vss vss vddq vddq magq5 sky130_fd_sc_hd__buf_4
 
 * power-down, asserted high
 xpdx pd vss vss vdd vdd pdx sky130_fd_sc_hd__buf_2

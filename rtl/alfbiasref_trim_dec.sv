@@ -4,7 +4,6 @@ module alfbiasref_trim_dec (
     input  logic       pd,
     output logic [2:0] key,
     output logic [5:0] magb,
-    output logic [5:0] magq,
     output logic       pdx,
     output logic       pdxb
 );
@@ -14,9 +13,8 @@ module alfbiasref_trim_dec (
     assign key[1] = bank[1];
     assign key[2] = bank[0] & bank[1];
 
-    // magnitude gates, R1 chains and the quiet-rail R2 chain
+    // magnitude gates of the R1 chains, which the quiet rail also buffers onto the R2 chain
     assign magb = mag;
-    assign magq = mag;
 
     // power-down, both senses for the analog blocks
     assign pdx = pd;

@@ -4,9 +4,11 @@ module alfbiasref_trim_dec_tb;
 
     logic [1:0] bank;
     logic [5:0] mag;
+    logic       pd;
     logic [2:0] key;
     logic [5:0] magb;
-    logic [5:0] magq;
+    logic       pdx;
+    logic       pdxb;
 
     int failures = 0;
     int checks = 0;
@@ -14,9 +16,11 @@ module alfbiasref_trim_dec_tb;
     alfbiasref_trim_dec dut (
         .bank(bank),
         .mag(mag),
+        .pd(pd),
         .key(key),
         .magb(magb),
-        .magq(magq)
+        .pdx(pdx),
+        .pdxb(pdxb)
     );
 
     // reference: the bank code counts the keys that are on (K = 7 + code),
@@ -32,25 +36,29 @@ module alfbiasref_trim_dec_tb;
         checks++;
         if (actual !== expected) begin
             failures++;
-            $display("mismatch bank=%0d mag=%0d %s: got %b, expected %b", bank, mag, name, actual, expected);
+            $display("mismatch bank=%0d mag=%0d pd=%b %s: got %b, expected %b", bank, mag, pd, name, actual,
+                     expected);
         end
     endtask
 
     initial begin
-        for (int bank_code = 0; bank_code < 4; bank_code++) begin
-            for (int mag_code = 0; mag_code < 64; mag_code++) begin
-                bank = bank_code[1:0];
-                mag = mag_code[5:0];
-                #10;
-                compare("key", {3'b000, key}, {3'b000, expected_key(bank)});
-                compare("magb", magb, mag);
-                compare("magq", magq, mag);
+        for (int pd_level = 0; pd_level < 2; pd_level++) begin
+            for (int bank_code = 0; bank_code < 4; bank_code++) begin
+                for (int mag_code = 0; mag_code < 64; mag_code++) begin
+                    pd = pd_level[0];
+                    bank = bank_code[1:0];
+                    mag = mag_code[5:0];
+                    #10;
+                    compare("key", {3'b000, key}, {3'b000, expected_key(bank)});
+                    compare("magb", magb, mag);
+                    compare("pd", {4'b0000, pdx, pdxb}, {4'b0000, pd, !pd});
+                end
             end
         end
 
         // a bench that checked too little must not pass
-        if (checks != 4 * 64 * 3) begin
-            $display("expected %0d checks, made %0d", 4 * 64 * 3, checks);
+        if (checks != 2 * 4 * 64 * 3) begin
+            $display("expected %0d checks, made %0d", 2 * 4 * 64 * 3, checks);
             failures++;
         end
         $display("checks = %0d", checks);

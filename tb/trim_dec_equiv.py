@@ -12,13 +12,17 @@ KIT_VERILOG = os.path.join(KIT, "verilog/sky130_fd_sc_hd.v")
 
 LOGIC_PREFIX = "sky130_fd_sc_hd__"
 POWER_PINS = {"VPWR": "power", "VPB": "power", "VGND": "ground", "VNB": "ground"}
-SUPPLIES = {"vdd": "power", "vddq": "power", "vss": "ground"}
+# the decoder has one supply: a cell on any other rail (the quiet rail's vddq) is an error
+SUPPLIES = {"vdd": "power", "vss": "ground"}
 TOP_SUPPLIES = ("vdd", "vss")
 
 # analog parts of the decoder cell that stay out of the logic netlist, by instance name and model
 SKIPPED = [
     ("xpull_", {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"}),
 ]
+
+# the decoder as the OpenROAD flow routed it (make flow)
+ROUTED = os.path.join(ROOT, "build", "flow", "results", "sky130hd", "alfbiasref_trim_dec", "base", "6_final.v")
 
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
@@ -245,23 +249,25 @@ def yosys_script(rtl, structural, top):
     ])
 
 
-def prove(rtl, structural, top, folder):
-    script = os.path.join(folder, "equiv.ys")
+def prove(rtl, structural, top, folder, name="equiv"):
+    script = os.path.join(folder, f"{name}.ys")
+    log_path = os.path.join(folder, f"{name}.log")
     with open(script, "w") as handle:
         handle.write(yosys_script(rtl, structural, top))
     environment = dict(os.environ, TMPDIR="/tmp")
-    result = subprocess.run(["yosys", "-q", "-l", os.path.join(folder, "equiv.log"), "-s", script],
+    result = subprocess.run(["yosys", "-q", "-l", log_path, "-s", script],
                             capture_output=True, text=True, env=environment)
-    with open(os.path.join(folder, "equiv.log")) as handle:
+    with open(log_path) as handle:
         log = handle.read()
     return result.returncode == 0 and "SAT proof finished - no model found: SUCCESS!" in log
 
 
 def main(argv):
-    if len(argv) != 4:
-        print("usage: trim_dec_equiv.py NETLIST RTL FOLDER", file=sys.stderr)
+    if len(argv) not in (4, 5):
+        print("usage: trim_dec_equiv.py NETLIST RTL FOLDER [ROUTED]", file=sys.stderr)
         return 2
-    netlist, rtl, folder = argv[1:]
+    netlist, rtl, folder = argv[1:4]
+    routed = argv[4] if len(argv) == 5 else ROUTED
     os.makedirs(folder, exist_ok=True)
     try:
         with open(netlist) as handle:
@@ -282,6 +288,15 @@ def main(argv):
         print(f"equiv: {netlist} is not proven equivalent to {rtl}, see {folder}/equiv.log", file=sys.stderr)
         return 1
     print(f"equiv: {netlist} ({len(design.instances)} logic cells) is equivalent to {rtl}")
+
+    # the routed netlist is proven as well, so the cells that the flow timed do what the benches simulate
+    if not os.path.isfile(routed):
+        print(f"equiv: no routed netlist {routed}, run make flow first", file=sys.stderr)
+        return 1
+    if not prove(os.path.abspath(rtl), os.path.abspath(routed), design.name, os.path.abspath(folder), "equiv_routed"):
+        print(f"equiv: {routed} is not proven equivalent to {rtl}, see {folder}/equiv_routed.log", file=sys.stderr)
+        return 1
+    print(f"equiv: {routed} is equivalent to {rtl}")
     return 0
 
 

@@ -33,7 +33,7 @@ def test_benches_run(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert logic.main() == 0
     lines = capsys.readouterr().out.splitlines()
-    assert lines == ["failures = 0", "unknown_outputs = 0", "open_bank_code = 1", "open_mag_code = 41"]
+    assert lines == ["failures = 0", "unknown_outputs = 0", "open_bank_code = 1", "open_mag_code = 41", "open_pd_level = 0"]
 
 
 def test_wrong_decoder_fails_checks(tmp_path, monkeypatch, capsys):
@@ -46,7 +46,20 @@ def test_wrong_decoder_fails_checks(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(logic, "BENCHES", {"logic_tb": ([str(tmp_path / "dec.sv")] + sources[1:], names)})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert logic.main() == 0
-    assert capsys.readouterr().out.splitlines() == ["failures = 64"]
+    assert capsys.readouterr().out.splitlines() == ["failures = 128"]
+
+
+def test_wrong_pull_default_fails_reset(tmp_path, monkeypatch, capsys):
+    source = open(os.path.join(ROOT, "rtl", "alfbiasref_trim_pulls.sv")).read()
+    wrong = source.replace("OPEN_MAG = 6'd41", "OPEN_MAG = 6'd43")
+    assert wrong != source
+    (tmp_path / "pulls.sv").write_text(wrong)
+    sources, names = logic.BENCHES["reset_tb"]
+    sources = [str(tmp_path / "pulls.sv") if "pulls" in name else name for name in sources]
+    monkeypatch.setattr(logic, "BENCHES", {"reset_tb": (sources, names)})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert logic.main() == 0
+    assert "open_mag_code = 43" in capsys.readouterr().out.splitlines()
 
 
 def test_missing_source_fails(tmp_path, monkeypatch):

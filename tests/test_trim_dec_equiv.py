@@ -64,6 +64,7 @@ def test_pin_order_comes_from_the_kit(kit):
     ("swapped_pins.spice", "driven by"),
     ("unknown_line.spice", "not understood"),
     ("unknown_part.spice", "neither a logic cell"),
+    ("other_rail.spice", "not a power net"),
 ])
 def test_bad_netlist_fails(kit, name, message):
     with pytest.raises(equiv.NetlistError, match=message):
@@ -83,11 +84,35 @@ def test_unterminated_subckt_fails(kit):
 
 # proof
 
+ROUTED = os.path.join(CASES, "routed.v")
+
+
 def test_decoder_is_equivalent(tmp_path):
-    assert equiv.main(["equiv", NETLIST, RTL, str(tmp_path)]) == 0
+    assert equiv.main(["equiv", NETLIST, RTL, str(tmp_path), ROUTED]) == 0
+    assert "SUCCESS" in text(tmp_path / "equiv_routed.log")
 
 
-@pytest.mark.parametrize("name", ["wrong_magq4.spice", "swapped_key_gates.spice"])
+@pytest.mark.parametrize("name", ["swapped_magb.spice", "swapped_key_gates.spice", "wrong_pdxb.spice"])
 def test_wrong_copy_is_caught(tmp_path, name):
-    assert equiv.main(["equiv", os.path.join(CASES, name), RTL, str(tmp_path)]) == 1
+    assert equiv.main(["equiv", os.path.join(CASES, name), RTL, str(tmp_path), ROUTED]) == 1
     assert "proof did fail" in text(tmp_path / "equiv.log")
+
+
+def test_missing_routed_netlist_fails(tmp_path, capsys):
+    assert equiv.main(["equiv", NETLIST, RTL, str(tmp_path), str(tmp_path / "6_final.v")]) == 1
+    assert "no routed netlist" in capsys.readouterr().err
+
+
+def test_routed_netlist_is_the_default(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(equiv, "ROUTED", str(tmp_path / "absent" / "6_final.v"))
+    assert equiv.main(["equiv", NETLIST, RTL, str(tmp_path)]) == 1
+    assert "absent" in capsys.readouterr().err
+
+
+def test_wrong_routed_netlist_is_caught(tmp_path):
+    routed = text(ROUTED)
+    swapped = routed.replace("sky130_fd_sc_hd__inv_", "sky130_fd_sc_hd__clkbuf_", 1)
+    assert swapped != routed
+    (tmp_path / "routed.v").write_text(swapped)
+    assert equiv.main(["equiv", NETLIST, RTL, str(tmp_path), str(tmp_path / "routed.v")]) == 1
+    assert "proof did fail" in text(tmp_path / "equiv_routed.log")

@@ -1,9 +1,9 @@
 .subckt small vdd vss a0 a1 y0 y1
-+ z vddq
++ z
 
 * gates
 xor a0 a1 vss vss vdd vdd y0 sky130_fd_sc_hd__or2_2
-xbuf a1 vddq vss vss vddq mid sky130_fd_sc_hd__buf_4
+xbuf a1 vdd vss vss vdd mid sky130_fd_sc_hd__buf_4
 xand mid vdd vss vss vdd vdd y1 sky130_fd_sc_hd__and2_2
 xlast mid vss vss vdd vdd z sky130_fd_sc_hd__buf_2
 
