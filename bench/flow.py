@@ -11,12 +11,19 @@ SDC = ROOT / "flow" / "alfbiasref_trim_dec.sdc"
 DESIGN = "alfbiasref_trim_dec"
 CORNERS = ("slow", "fast")
 
+# the Liberty library that each corner must be timed with, whatever the flow's configuration says
+LIBRARIES = {"slow": "sky130_fd_sc_hd__ss_100C_1v60", "fast": "sky130_fd_sc_hd__ff_n40C_1v95"}
+
+# on-chip variation of the SDC, late and early, read back from each path's delay with and without it
+DERATE = {"late": 1.05, "early": 0.95}
+DERATE_TOLERANCE = 1e-3
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # slacks beyond this are the timer's "no path" value, never a real figure
 SLACK_BOUND_NS = 1000.0
 
-TIMING_KEYS = ("corner", "liberty", "time_unit", "outputs", "worst_setup", "worst_hold",
+TIMING_KEYS = ("corner", "liberty", "library", "time_unit", "outputs", "worst_setup", "worst_hold",
                "unannotated_drivers", "partially_unannotated_drivers", "check_setup_lines",
                "antenna_violations")
 
@@ -59,13 +66,22 @@ def slack(text, what):
 def read_timing(text, corner):
     fields = {}
     endpoints = {}
+    delays = {}
     lines = [line.strip() for line in text.splitlines() if line.strip()]
     if not lines or lines[-1] != "end":
         raise ReportError(f"{corner}: report is cut short (no end line)")
 
     for line in lines[:-1]:
         key, _, rest = line.partition(" ")
-        if key == "endpoint":
+        if key == "delay":
+            parts = rest.split()
+            if len(parts) != 5:
+                raise ReportError(f"{corner}: garbled delay line: {line!r}")
+            name = parts[0]
+            if name in delays:
+                raise ReportError(f"{corner}: delay of {name} twice")
+            delays[name] = [number(value, f"{corner} {name} delay") for value in parts[1:]]
+        elif key == "endpoint":
             parts = rest.split()
             if len(parts) != 3:
                 raise ReportError(f"{corner}: garbled endpoint line: {line!r}")
@@ -86,6 +102,8 @@ def read_timing(text, corner):
     if fields["corner"] != corner:
         raise ReportError(f"report is for corner {fields['corner']!r}, not {corner!r}")
 
+    check_library(fields["liberty"], fields["library"], corner)
+
     unit = number(fields["time_unit"], f"{corner} time_unit")
     if not math.isclose(unit, 1e-9, rel_tol=1e-6):
         raise ReportError(f"{corner}: time unit {unit} s, not 1 ns")
@@ -99,6 +117,8 @@ def read_timing(text, corner):
             raise ReportError(f"{corner}: {fields[key]} {key.replace('_', ' ')}, parasitics incomplete")
     if count(fields["check_setup_lines"], f"{corner} check_setup_lines"):
         raise ReportError(f"{corner}: check_setup reports unconstrained or unclocked paths")
+
+    check_derate(delays, endpoints, corner)
 
     setup = slack(fields["worst_setup"], f"{corner} worst_setup")
     hold = slack(fields["worst_hold"], f"{corner} worst_hold")
@@ -116,6 +136,31 @@ def read_timing(text, corner):
         "antenna_violations": count(fields["antenna_violations"], f"{corner} antenna_violations"),
         "liberty": fields["liberty"],
     }
+
+
+def check_library(liberty, library, corner):
+    """The file named for the corner, and the library that the timer read from it, are the corner's own."""
+    expected = LIBRARIES[corner]
+    parts = library.split()
+    if len(parts) != 2:
+        raise ReportError(f"{corner}: garbled library line: {library!r}")
+    name, filename = parts
+    if Path(liberty).name != f"{expected}.lib":
+        raise ReportError(f"{corner}: timed with Liberty file {Path(liberty).name}, not {expected}.lib")
+    if name != expected or filename != liberty:
+        raise ReportError(f"{corner}: the timer read library {name} from {filename}, not {expected} from {liberty}")
+
+
+def check_derate(delays, endpoints, corner):
+    """Every endpoint's late and early path delay over the same delay without the derate."""
+    if set(delays) != set(endpoints):
+        raise ReportError(f"{corner}: path delays for {sorted(delays)}, endpoints {sorted(endpoints)}")
+    for name, (late, late_plain, early, early_plain) in delays.items():
+        if min(late_plain, early_plain) <= 0:
+            raise ReportError(f"{corner}: {name} has no path delay to derate")
+        for kind, ratio in (("late", late / late_plain), ("early", early / early_plain)):
+            if abs(ratio - DERATE[kind]) > DERATE_TOLERANCE:
+                raise ReportError(f"{corner}: {name} {kind} delay derated by {ratio:.4f}, not {DERATE[kind]}")
 
 
 # detailed router's marker file: type, sources, an optional comment and the box
