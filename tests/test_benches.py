@@ -30,7 +30,7 @@ RAMP = np.minimum(TIMES / 1e-6, 1.0) * 1.62
 
 # final current window
 
-@pytest.mark.parametrize("level", [0.6e-6, 2.7e-6])
+@pytest.mark.parametrize("level", [0.6e-6, 1.0e-6, 1.38e-6, 2.7e-6])
 def test_settle_plateau_outside_window_stalls(level):
     log = f"i_final_op = {level:e}\nt_start = 0\n"
     data = table(TIMES, np.full_like(TIMES, level))
@@ -128,6 +128,10 @@ def test_read_table_with_header():
     "1e-6 1.8 0\n0 1.8 0\n",
     "time vdd active\n",
     "",
+    "0 1.8 0\n",
+    "time vdd active\n0 1.8 0\n",
+    "0 1.8 0\n1e-6 1e999 0\n",
+    "0 1.8 0\n1e-6 1.8 -1e999\n",
 ])
 def test_read_table_rejects(text):
     with pytest.raises(ValueError):
@@ -338,6 +342,24 @@ def test_loop_script(tmp_path):
     lines = completed.stdout.splitlines()
     assert lines.count("crossings = 1") == 2
     assert len([line for line in lines if line.startswith("gm_db = ")]) == 2
+
+
+def test_loop_script_prints_known_margins(tmp_path):
+    # three equal poles at 10 kHz and a dc gain of 4: the phase reaches -180 degrees at
+    # sqrt(3) times the pole, where the gain is 4 / 8, and the gain is 1 at sqrt(4^(2/3) - 1) times it
+    pole = 1e4
+    frequencies = np.logspace(1, 9, 801)
+    gain_db, phase = bode(response((pole, pole, pole), 4.0, frequencies=frequencies))
+    (tmp_path / "loop_41.dat").write_text(table(frequencies, gain_db, phase, np.full_like(frequencies, 0.05)))
+    completed = run_loop(tmp_path, "41")
+    assert completed.returncode == 0, completed.stderr
+    printed = dict(line.split(" = ") for line in completed.stdout.splitlines())
+    crossover = math.sqrt(4 ** (2 / 3) - 1)
+    assert float(printed["crossover_khz"]) == pytest.approx(crossover * pole / 1e3, rel=2e-3)
+    assert float(printed["pm_deg"]) == pytest.approx(180 - 3 * math.degrees(math.atan(crossover)), abs=0.05)
+    assert float(printed["gm_db"]) == pytest.approx(20 * math.log10(2), abs=0.01)
+    assert float(printed["crossings"]) == 1
+    assert float(printed["copy_gain"]) == pytest.approx(0.05)
 
 
 # model check log

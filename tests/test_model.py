@@ -369,7 +369,8 @@ def test_read_table(monkeypatch):
 
 
 @pytest.mark.parametrize("name", ["table_renamed.dat", "table_missing.dat", "table_ragged.dat", "table_text.dat",
-                                  "table_nan.dat", "table_empty.dat", "table_absent.dat"])
+                                  "table_nan.dat", "table_empty.dat", "table_absent.dat", "table_one_row.dat",
+                                  "table_overflow.dat"])
 def test_read_table_fails(monkeypatch, name):
     monkeypatch.setenv("SIGNOFF_DIR", CASES)
     with pytest.raises(bench.SimulationError):
