@@ -21,8 +21,8 @@ export DIE_AREA = 0 0 60 60
 export CORE_AREA = 10 10 50 50
 export PLACE_DENSITY = 0.4
 
-# the timing-driven placer removes the synthesis buffers first, which joins each
-# magb and magq pair onto one net and leaves the magnitude pins unbuffered
+# the timing-driven placer removes the synthesis buffers first, which leaves magb[2] a
+# wire from its pin, so the pin would carry 0.1 pF of R1 switch gate unbuffered
 export GPL_TIMING_DRIVEN = 0
 
 export OR_SEED = 1
