@@ -8,8 +8,7 @@ create_clock -name trim_clock -period $clk_period
 # drive
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 
-# switch gate capacitance per um of width with the channel on, from an ngspice ac run at tt
-# (nfet_01v8, 1 MHz, gate at 1.8 V), in pF
+# switch gate capacitance per um of width with the channel on, in pF, from flow/gate_cap.sp at tt
 set gate_pf_per_um(0.2) 0.001906
 set gate_pf_per_um(0.5) 0.004251
 

@@ -10,7 +10,8 @@ empty work folder, and nothing of ORFS is copied into the repository.
 | flow/config.mk | ORFS design configuration |
 | flow/alfbiasref_trim_dec.sdc | constraints, read by the flow and by the bench |
 | flow/run.sh | runs ORFS through to 6_final.odb in the folder it is given |
-| flow/sta.tcl | times the routed design at one Liberty corner |
+| flow/sta.tcl | times the routed design at one Liberty corner, with and without the derate |
+| flow/gate_cap.sp | switch gate capacitance per um, for the output loads of the SDC |
 | bench/flow.py | the `flow` bench: runs the flow, times it at both corners and prints the figures |
 
 `make flow` runs the flow alone into build/flow. The bench runs it again in its own folder under
@@ -31,7 +32,7 @@ the design has no clock port.
 | output delay, max | 30% of the period (3 ns) |
 | input and output delay, min | 0 ns |
 | input driver | sky130_fd_sc_hd__buf_2 |
-| output load | 20 fF |
+| output load | the switch gates each output drives, see below |
 | derate | 0.95 early, 1.05 late, on cell and net delays |
 
 A 10 ns period is a plain register-bank clock on a processor die. The 3 ns at the inputs covers the
@@ -41,6 +42,20 @@ check asks only that no path is faster than the external hold time, which is tak
 codes are static, a setup or hold miss would only delay a code change by a cycle, but the constraints
 still bound every path so that the timing figures mean something.
 
+Each output is loaded with the gate capacitance that it drives in the circuit. The gate capacitance per
+um of switch width comes from `flow/gate_cap.sp` (nfet_01v8 at tt, 1 MHz, channel on with the gate at
+1.8 V, run with plain ngspice at commit aa0e69a): 1.906 fF/um at L 0.2 um and 4.251 fF/um at L 0.5 um,
+against 0.969 and 1.594 fF/um with the channel off. The quiet rail's buffer input is the Liberty pin
+capacitance of buf_4 (2.414 fF).
+
+| Output | Drives | Load |
+|---|---|---|
+| key[2:0] | one keying switch of the core (W 2, L 0.5 um) | 8.5 fF |
+| magb[bit] | the bit's switch in R1A and in R1B (W 104 / 2^bit, L 0.2 um) and one quiet-rail buffer | 399 fF (bit 0) to 14.8 fF (bit 5) |
+| pdx, pdxb | the power-down devices, not yet placed | 20 fF |
+
+R2's switches (W 672 / 2^bit) are driven by the quiet rail's own buffers, so they are not the flow's load.
+
 ## Flow settings
 
 | Setting | Value | Reason |
@@ -49,7 +64,7 @@ still bound every path so that the timing figures mean something.
 | SLOW_LIB_FILES | sky130_fd_sc_hd__ss_100C_1v60 | slowest kit corner near 1.62 V and 110 C |
 | FAST_LIB_FILES | sky130_fd_sc_hd__ff_n40C_1v95 | fastest kit corner near 1.98 V and -20 C |
 | HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.1 ns | repair target above the derated checks |
-| DIE_AREA, CORE_AREA | 60 x 60 um, core 10 to 50 um | room for the 23 pins and for one supply and one ground stripe on met4 and met5 |
+| DIE_AREA, CORE_AREA | 60 x 60 um, core 10 to 50 um | room for the 20 pins and for one supply and one ground stripe on met4 and met5 |
 | PLACE_DENSITY | 0.4 | |
 | GPL_TIMING_DRIVEN | 0 | see below |
 | OR_SEED | 1 | fixed detailed-route seed |
@@ -58,10 +73,9 @@ still bound every path so that the timing figures mean something.
 The kit has no Liberty corner at exactly the specification's supply ends (1.62 and 1.98 V), so the
 nearest ones outside the range are used.
 
-The timing-driven placer removes every synthesis buffer before it places. For this design that joins
-each magb and magq pair onto one net, drives two output pins from one node and leaves the magnitude
-inputs unbuffered, so it is switched off. The R1 chains (magb) and the quiet-rail R2 chain (magq) then
-keep their own buffers.
+The timing-driven placer removes every synthesis buffer before it places. For this design that leaves
+magb[2] a wire from its input pin, so the pin would carry about 0.1 pF of switch gate unbuffered (a run
+with GPL_TIMING_DRIVEN = 1 at commit 976d170), and it is switched off.
 
 Yosys runs with TMPDIR=/tmp, because its abc step hangs where TMPDIR is long.
 
@@ -73,6 +87,14 @@ from the routed design with the platform's RC rules. A session fails unless ever
 check_setup is clean and every output port has a finite setup and hold slack. The slack at a corner is
 the worst of setup and hold.
 
+Each session also proves that it timed the right corner and the derate. The report names the Liberty
+file and the library that the timer read from it, and both must be the corner's own
+(sky130_fd_sc_hd__ss_100C_1v60 for slow, sky130_fd_sc_hd__ff_n40C_1v95 for fast), whatever the flow's
+configuration says. After the derated figures are taken, the session removes the derate and times every
+endpoint's worst path again, and each path's late delay must be 1.05 times, and its early delay 0.95
+times, the delay without it. A slow session timed with the fast Liberty file, or an SDC without its
+derate, therefore fails the bench.
+
 The violation count is the sum of:
 
 - detailed-route DRC markers in 5_route_drc.rpt, which must agree with the route log's last count,
@@ -82,29 +104,29 @@ The violation count is the sum of:
 The fanout count is taken from the flow's report because sta::max_fanout_violation_count crashes a
 standalone OpenROAD session on this design (signal 11 in CheckFanouts).
 
-Results of commit 122bda4, `signoff sim` as above (about 45 s). Commit d747b06 gave the same figures.
+Results of commit aa0e69a, `signoff sim signoff/alfbiasref.toml flow --corner tt --samples 0` (about 3 min).
 
 | Figure | Value | Limit | Worst path |
 |---|---|---|---|
-| slack_slow_ns | 0.6928 ns (hold), setup 2.537 ns | at least 0 | hold mag[1] to magq[1], setup bank to key[0] |
-| slack_fast_ns | 0.2617 ns (hold), setup 3.525 ns | at least 0 | hold mag[1] to magq[1], setup bank to key[0] |
+| slack_slow_ns | 0.6178 ns (hold), setup 2.645 ns | at least 0 | hold mag[5] to magb[5], setup bank[1] to key[0] |
+| slack_fast_ns | 0.2328 ns (hold), setup 3.446 ns | at least 0 | hold mag[5] to magb[5], setup mag[0] to magb[0] |
 | violations | 0 | at most 0 | |
 
-The flow's own two-corner report gave a worst setup slack of 2.54 ns, the same as the bench's slow
-session.
-
 ## Routed decoder
+
+From the flow's final report in the same run.
 
 | Cells | Count | Area (um2) |
 |---|---|---|
 | sky130_fd_sc_hd__or2_1, sky130_fd_sc_hd__and2_2 | 2 | 13.8 |
-| sky130_fd_sc_hd__buf_4 (synthesis buffers) | 13 | 97.6 |
-| sky130_fd_sc_hd__clkdlybuf4s15_1 (port buffers) | 17 | 170.2 |
+| sky130_fd_sc_hd__inv_1 | 1 | 3.8 |
+| buffers (buf_2, buf_4, buf_6) | 8 | 60.1 |
+| timing repair buffers (clkdlybuf4s15_1, buf_4) | 14 | 133.9 |
 | tap cells | 16 | 20.0 |
-| Total without fill | 48 | 301.6 |
+| Total without fill | 41 | 231.5 |
 
-The die is 60 x 60 um (3600 um2), and the standard cells fill 20% of its 39.6 x 38.1 um core (14 rows). Fill cells
-(170, 1205 um2) take the rest of the rows.
+The die is 60 x 60 um (3600 um2), and the standard cells fill 15% of its core. Fill cells (173, 1275 um2)
+take the rest of the rows. `make equiv` proves this netlist equal to the RTL (see the logic notes).
 
 ## Tools
 
