@@ -44,7 +44,7 @@ still bound every path so that the timing figures mean something.
 
 Each output is loaded with the gate capacitance that it drives in the circuit. The gate capacitance per
 um of switch width comes from `flow/gate_cap.sp` (nfet_01v8 at tt, 1 MHz, channel on with the gate at
-1.8 V, run with plain ngspice at commit aa0e69a): 1.906 fF/um at L 0.2 um and 4.251 fF/um at L 0.5 um,
+1.8 V, run with plain ngspice at commit 7f4278f): 1.906 fF/um at L 0.2 um and 4.251 fF/um at L 0.5 um,
 against 0.969 and 1.594 fF/um with the channel off. The quiet rail's buffer input is the Liberty pin
 capacitance of buf_4 (2.414 fF).
 
@@ -104,7 +104,7 @@ The violation count is the sum of:
 The fanout count is taken from the flow's report because sta::max_fanout_violation_count crashes a
 standalone OpenROAD session on this design (signal 11 in CheckFanouts).
 
-Results of commit aa0e69a, `signoff sim signoff/alfbiasref.toml flow --corner tt --samples 0` (about 3 min).
+Results of commit 680bf81, `signoff sim signoff/alfbiasref.toml flow --corner tt --samples 0` (about 3 min).
 
 | Figure | Value | Limit | Worst path |
 |---|---|---|---|

@@ -77,7 +77,7 @@ The routed netlist has other cells than the simulated one (port buffers, clkdlyb
 
 Pin order comes from each cell's subckt line in the PDK's SPICE library, and pin direction from its Verilog model. Power pins must sit on vdd (VPWR, VPB) and on vss (VGND, VNB), so a cell on vddq or any other rail stops the script. Only the pull transistors (xpull_*) are skipped, and any other line, a net with two drivers or a port that reaches no cell stops the script. The miter must contain no unflattened cell, and anything but a successful proof fails.
 
-At commit aa0e69a, `make equiv` after `make flow` proved both netlists (11 logic cells in the SPICE netlist, 25 in the routed one).
+At commit 680bf81, `make equiv` after `make flow` proved both netlists (11 logic cells in the SPICE netlist, 25 in the routed one).
 
 ## Running
 
