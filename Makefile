@@ -58,10 +58,16 @@ test: netlists layout unit modelcheck equiv signoff
 clean:
 	rm -rf build
 
-# the decoder netlist that the circuit benches simulate, proven equal to its RTL
+# the decoder netlist that the circuit benches simulate, and the flow's routed netlist, proven equal to the RTL
+ROUTED := build/flow/results/sky130hd/alfbiasref_trim_dec/base/6_final.v
+
+$(ROUTED): rtl/alfbiasref_trim_dec.sv flow/config.mk flow/alfbiasref_trim_dec.sdc flow/run.sh
+	PDK_ROOT=$(PDK_ROOT) flow/run.sh build/flow
+	@test -s $@ || { echo "no routed netlist from the flow"; exit 1; }
+
 .PHONY: equiv
-equiv:
-	PDK_ROOT=$(PDK_ROOT) $(PYTHON) tb/trim_dec_equiv.py netlist/alfbiasref_trim_dec.spice rtl/alfbiasref_trim_dec.sv build/equiv
+equiv: $(ROUTED)
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) tb/trim_dec_equiv.py netlist/alfbiasref_trim_dec.spice rtl/alfbiasref_trim_dec.sv build/equiv $(ROUTED)
 
 # longer than CI: start-up, trim chain, trim search and amplifier offset on mismatch samples, results in doc/long_runs.md
 .PHONY: mismatch
