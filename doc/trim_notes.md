@@ -21,11 +21,9 @@ The magnitude candidates start at the estimate and two codes each way. While the
 
 ## Magnitude chain
 
-All three chains share one code, and each is R(code) = (141 - code) units: 78 units in series as the fixed part, then six binary segments of 32 to 1 units, each bypassed by a switch sized with its segment. Open pins read code 41. The output current goes as the chain conductance to the power x = 1.070 at tt. This exponent is the ratio of the logarithms of the current reach (trim bench) and the conductance reach (trimres bench), and it agrees for both reaches and for the top step.
+All three chains share one code, and each is R(code) = (140.25 - code) units. The fixed part is 77 units in series with four more in parallel, and the six binary segments of 32 to 1 units are each bypassed by a switch sized with its segment. The two lsb segments are built from two parallel strings of twice the units, so they hold four times the resistor area of the others. Open pins read code 41. The output current goes as the chain conductance to the power x, which is near 1.07 and is read from each trim run as x = ln(1 + reach up) / ln((a + 22) / a). Here a is the resistance at code 63 in units, the fixed part plus the on switches (0.46 units), and 22 is the count of codes above the nominal one.
 
-### Step against reach
-
-With a the resistance at code 63 in units (the fixed part plus the on-switches, 0.46 units more than the fixed part) and N the nominal code, the figures that the rows judge are
+### Ratio budget
 
 | Figure | Expression |
 |---|---|
@@ -33,9 +31,26 @@ With a the resistance at code 63 in units (the fixed part plus the on-switches, 
 | reach up | ((a + 63 - N) / a)^x - 1 |
 | reach down | 1 - ((a + 63 - N) / (a + 63))^x |
 
-A larger a lowers the top step but costs down reach, and a larger N costs up reach. Both reaches reach 30 % together at a = 80.4 and N = 40.65, where the top step is 1.331 %, so no series chain with 64 codes does better than that. With N held at 40 the down reach caps a at 78.1, which leaves a top step of at least 1.377 %. That is why the first chain (a = 76.71, N = 40) sat at 1.395 % with its down reach 0.3 % above the limit. With N = 41 the up reach caps a at 79.2 instead. The chain now has a = 78.46 and N = 41: top step 1.364 %, reach +30.26 % and -30.66 % by the expressions, and 1.3637 %, +30.25 % and -30.64 % in the trim run below.
+With N the nominal code, the ratio of the highest to the lowest current is ((a + 63) / a)^x. A top step of exactly 1.4 % at x = 1.072 needs a = 76.9 and then gives a ratio of 1.90, against 1.3 / 0.7 = 1.857 for exactly 30 % each way. The spare is 2.3 % of ratio, or 0.023 in its logarithm, and three things share it.
+
+The largest share is the spread of x itself. Taken from the up reach of each of the 30 trimmed samples at tt in `make mismatch` of 70b3b1d, x has a mean of 1.0717 and a sigma of 0.0047. The down reach of the same samples gives x within 0.003 of it, so the spread is in the circuit's exponent and not in the chain. A die's x follows its bank and its current at the nominal code: the three samples that picked bank 2 read 1.0615 to 1.0658, and those that picked magnitude 43 or 44 read 1.070 to 1.082. The corners move x by about -0.004 (ss_cold) and +0.004 (ff_hot). The die with the lowest x sets the reach and the one with the highest sets the step, so over 1.0575 to 1.0865 the logarithm of the ratio that the rows need grows by 2.7 %, which is 0.017.
+
+The chain's own mismatch takes the rest. After the x of each sample is taken out, the largest step still spreads by 0.0068 % one sigma, and three sigma of that is 1.5 % of a, or 0.007 in the logarithm of the ratio. The reach's own part is near 0.04 %, from the unit sigmas (0.56 % for R1 and 0.74 % for R2) and the current's sensitivities to each chain given below. The sum, 0.024, is more than the spare, so no fixed part and nominal code meet the reach and step rows with three sigma of margin on every die. Six linear binary segments cannot do better, because a chain with more ratio under the same top step needs segments that are not binary-weighted.
+
+The nominal code stays at 41, the open-pin code, which leaves 22 codes above it. The reach of the lowest-x die then bounds a from above and the step of the highest-x die bounds it from below. At a = 78.46 the worst samples of `make mismatch` of 70b3b1d read an up reach of 29.89 % at ss_cold and a step of 1.390 % at ff_hot. The up reach moves by -0.39 % and the step by -0.018 % for each unit of a, which leaves a window from 77.9 to 78.2 on that draw with no margin at either end. Two changes widen it and move the chain into it. The lsb segments at four times the area halve the spread of the steps they set, and the fixed part comes down by 0.75 units to a = 77.71.
+
+| Run (commit b1d27ae) | Figure | a = 78.46 | a = 77.71, lsb at four times the area |
+|---|---|---|---|
+| `signoff sim long/mismatch.toml trimres --corner tt`, 30 samples | largest conductance step | 1.262 to 1.298 % about 1.2746 % | 1.2795 to 1.3032 % about 1.2880 % |
+| `signoff sim signoff/alfbiasref.toml trim --corner ss_cold` | reach up, reach down, step | 30.15, 30.56, 1.3601 % | 30.45, 30.72, 1.3733 % |
+| `signoff sim signoff/alfbiasref.toml trim --corner ff_hot` | reach up, reach down, step | 30.40, 30.75, 1.3695 % | 30.69, 30.91, 1.3828 % |
+| `signoff sim long/mismatch.toml trim --corner ff_hot --samples 8` | step, reach up | 1.355 to 1.390 %, 30.12 % at worst (16 samples, 70b3b1d) | 1.3751 to 1.3899 %, 30.61 % at worst |
+
+The a = 78.46 column of the first three rows is from the sign-off run of 8498040 and the trimres run in `make mismatch` of 70b3b1d. A fixed part of 77.5 units (a = 77.96, not kept) read 30.35 % up at ss_cold and a step of 1.3783 % at ff_hot with the one-unit lsb segments.
 
 ### Step under mismatch
+
+This subsection and the next two are of the chain before the present one, with a fixed part of 78 units and one-unit lsb segments.
 
 A step between codes c and c + 1 that carries into bit k swaps 2^(k+1) - 1 units, so its spread grows with the square root of that count. res_high_po mismatch is 2.06 % um over the square root of W x L for the body and 6.3 % um^0.5 over the square root of W for the contact head (about 346 ohm um over the width), which is as large as the body term for a 0.69 um unit. The output current does not average the three chains. An operating point at bank 1, code 40 with each chain's unit body 1 % longer in turn (trim deck of commit b833452, tt, edited by hand and not kept) gave current sensitivities to the chain conductances of -0.379 (R1A), +0.938 (R1B) and +0.519 (R2).
 
