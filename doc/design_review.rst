@@ -257,6 +257,19 @@ run met, missed or did not judge the case. Unless it names another run, "sign-of
        and ff_hot, model bench at 2bc76a9, copy sigma 0.236 to 0.256 %; with the copy sigma at its
        upper 95 % bound 1.58 and 1.66 % at tt and ss_cold. ``make mismatch`` of 2119e9b: both
        trimmed outputs within 1.984 to 2.016 uA on 30 samples at tt, met.
+   * - V2
+     - The magnitude reach has no margin. The up reach is 30.155 % at ss_cold, and over 30 samples
+       at tt it reads 30.27 % with a sigma of 0.161 %, so a few dies in a hundred at tt and more at
+       ss_cold fall under 30 %.
+     - Major
+     - The trim notes (Magnitude chain, Ratio budget) work the budget of six linear binary
+       segments. The spread of the circuit's exponent between dies and corners and the chain's own
+       step mismatch take about 0.024 of the 0.023 spare in the logarithm of the ratio, so three
+       sigma on every die is out of reach. The fixed part is placed in the window that the worst
+       samples leave (77.25 units, a = 77.71), and the two lsb segments are built at four times the
+       area, which halves the spread of the top steps.
+     - Rows trim_range_up_mismatch, trim_range_down_mismatch and trim_step_mismatch at tt (30
+       samples) and at ss_cold and ff_hot (16 samples each) in ``make mismatch`` (Long runs).
    * - V3
      - After a 1 us ramp the output stays at zero for 5 to 7.5 us before the start-up acts, and
        one mismatch sample at ss_cold takes 21.27 us against 20 us.
@@ -311,6 +324,47 @@ run met, missed or did not judge the case. Unless it names another run, "sign-of
      - Model tests with correlated instances. Model bench at 2bc76a9: mirror group 1.06 % summed
        per instance against 1.48 % as independent at tt; trimmed_worst_pct 1.33, 1.40 and 1.23 %
        at tt, ss_cold and ff_hot.
+   * - V8
+     - The flow bench took each corner's Liberty file from the flow's configuration, so with the
+       slow and fast files swapped it passed and printed the fast slack as slow. The derate was not
+       checked.
+     - Major
+     - Each timing session reports the library that the timer read, which must be the corner's own
+       (ss_100C_1v60 slow, ff_n40C_1v95 fast), and times every endpoint's worst path again without
+       the derate. Late delays must be 1.05 times and early delays 0.95 times those.
+     - Unit tests with a slow report timed on the fast Liberty file and with one without the
+       derate, both failing for that reason. Flow bench at 680bf81: slack_slow 0.6178 ns,
+       slack_fast 0.2328 ns, no violations. Met.
+   * - V9
+     - The routed decoder had other cells than the simulated one, no quiet rail and a 0.02 pF
+       load, while the simulated netlist drove R2's gates from vddq inside the decoder.
+     - Major
+     - R2's six gate buffers are in the quiet rail leaf (magb in, magq out), so the decoder has one
+       supply and vddq is no supply of the decoder in the proof. Each output is loaded in the SDC
+       with the gates it drives (keys 8.5 fF, magb 399 to 14.8 fF, from flow/gate_cap.sp). make
+       equiv proves the routed netlist equal to the RTL as well, and fails when it is missing.
+     - make equiv at 41d984a: both netlists proven. function at tt (2.0119 uA), supplystep at
+       ff_hot (peak 0.953 %, settle 0 us) and brownout at ss_cold (10.43 us, one release) at
+       409e4b3. Met.
+   * - V10
+     - The reset testbench passed its own open codes into the pull model, so a wrong default in the
+       model still read 41.
+     - Minor
+     - The pull model is instanced with its own defaults, and the open code and the pd level are
+       read from the outputs with no code held by the testbench.
+     - Planted fault wrong_open_mag_pull: logic_open_mag missed at 43 on a patched copy. Logic bench
+       at 976d170: codes 1 and 41 and pd 0. Met.
+   * - V11
+     - loop.py's printed margins, the swapped-corner flow test, settle.py's lower window bound,
+       read_table and the plot test could not fail for their stated reason.
+     - Minor
+     - Known-answer tests: a three-pole loop with a closed-form crossover, phase margin and
+       6.02 dB gain margin read from loop.py's printed output, the swapped-corner test with every
+       other report present and matched on its message, a 1.0 uA plateau that must stall,
+       one-row and 1e999 tables rejected by both readers, and plot tests that compare each drawn
+       line with its file.
+     - make unit at 41d984a: 468 passed. Doubling, negating or halving each printed margin,
+       halving the window bound and each plot mutation fail a test.
    * - W1
      - A 40 kHz output filter settles in 17 to 18 us after a release at 51 % of the final current,
        which comes 3 to 6 us after the ramp starts: 20 to 24 us against 20 us.
