@@ -27,7 +27,7 @@ start-up keeps the loop away from its false operating point.
            └────────────┘vp   │vn       │vp │vn │vd
                               └─────────────────┘
    R1A: vp to vss    R1B: vn to vss    R2: vn to vd    (alfbiasref_trimres, one shared code)
-   trim_dec: bank[1:0] -> key[2:0];  mag[5:0] -> R1 switch gates, and R2 gates on a quiet rail
+   trim_dec: bank[1:0] -> key[2:0];  mag[5:0] -> magb (R1 switch gates) -> quiet-rail buffers -> magq (R2);  pd -> pdx, pdxb
 ```
 
 | Cell | Kind | Contents |
@@ -37,8 +37,8 @@ start-up keeps the loop away from its false operating point.
 | `alfbiasref_startup` | xschem | lvt replica on vp (gate through 0.93 Mohm) against a hysteretic pull-up; while it acts it holds x at the load-diode level, pulls vg down through a mirror that fades as the branch current comes up and stays off once faded, and keeps a floor that follows the amplifier's load diode |
 | `alfbiasref_trimres` | xschem (typed out by `xschem/alfbiasref_trimres.py`) | a fixed part of 78 res_high_po units and binary segments of 32 to 1 units, each bypassed by a switch sized with its segment |
 | `alfbiasref_outmirror` | xschem | two cascoded copies at four times the P1/P2 area in the same model bin, fed from vg through a 100 kHz gate filter that a switch bypasses while the start-up acts, 1 pF on each output, and the vcas bias, held at ground while the start-up acts |
-| `alfbiasref_quietrail` | xschem | supply of R2's gate buffers: 3 Mohm of res_high_po and 10 pF of MIM (30 us), charged through a switch while the start-up acts |
-| `alfbiasref_trim_dec` | SPICE, sky130_fd_sc_hd, and SystemVerilog | thermometer bank decode, magnitude buffers (R2's on the quiet rail), weak pulls to the nominal code; `rtl/alfbiasref_trim_dec.sv` describes the logic, `make equiv` proves the cells equal to it, and `flow/` takes it through the OpenROAD flow (see `doc/logic.md` and `doc/flow.md`) |
+| `alfbiasref_quietrail` | xschem | R2's six gate buffers (buf_4 from magb to magq) and their supply: 3 Mohm of res_high_po and 10 pF of MIM (30 us), charged through a switch while the start-up acts |
+| `alfbiasref_trim_dec` | SPICE, sky130_fd_sc_hd, and SystemVerilog | thermometer bank decode, magnitude buffers for R1 and the quiet rail, pd buffers, weak pulls to the nominal code and to pd low; `rtl/alfbiasref_trim_dec.sv` describes the logic, `make equiv` proves the cells and the flow's routed netlist equal to it, and `flow/` takes it through the OpenROAD flow (see `doc/logic.md` and `doc/flow.md`) |
 | `alfbiasref_open`, `alfbiasref` | SPICE | the top with the amplifier output (vga), the gate line (vg) and the amplifier's copy line (vgc) as ports, and the top that joins them; deep-n-well junctions |
 
 ## Ports
@@ -49,6 +49,7 @@ start-up keeps the loop away from its false operating point.
 | iout1, iout2 | output | 2.00 uA each, sourced into a load near 0.9 V |
 | bank0, bank1 | input | slope code, static CMOS; open reads 1 |
 | mag0 to mag5 | input | magnitude code, static CMOS; open reads 41; a higher code gives more current |
+| pd | input | power-down, asserted high, static CMOS; open reads 0 (running) |
 
 ## Results
 
@@ -127,7 +128,7 @@ by `doc/results_table.py` from the run's folder.
 
 The planted faults are caught: the swapped amplifier inputs by function_typical (0.79 to 1.30 uA), R2's unit
 length typed as 2.51 um by the model's model_tc row (573 to 635 ppm/C over the corners), two bank keys
-swapped in the decoder RTL by logic_bench (64 failed checks), and the layout slip (every keying
+swapped in the decoder RTL by logic_bench (128 failed checks), a wrong open magnitude in the pull model by logic_open_mag (43 instead of 41), and the layout slip (every keying
 switch's drain via on its source strip) by LVS.
 
 The model (`model/`, run by the `model` bench, see `doc/model.md`) solves the branch equations on
@@ -163,7 +164,7 @@ CI (`.ci/run`) runs the set-up, the main job and the test command in a fresh clo
 builds the netlists and the core's layout before it simulates. The test command builds every
 netlist and the core's layout from source, runs the tests of the project's own
 measurement code and the model, runs ngspice's model parameter check at every corner and crossing
-(`make modelcheck`), proves the decoder's cell netlist equivalent to its RTL (`make equiv`), and then
+(`make modelcheck`), proves the decoder's cell netlist and the flow's routed netlist equivalent to its RTL (`make equiv`, which runs the flow first), and then
 `signoff run` on every configuration in `signoff/`.
 
 | Target | Runs | Record |
