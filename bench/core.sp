@@ -25,7 +25,8 @@ xpin2 level2 key2 pin_drive
 * vd tied to vn: DT0 carries P1's current, the keyed bank P2's
 xcore vdd 0 vg vcas vp vn vn key0 key1 key2 alfbiasref_core
 
-* deep n-well junctions of the drawn units (11.91 um x 9.6 um each), kept out of the core
+* deep n-well junctions of the drawn units, kept out of the core: 11.91 um x 9.6 um for DT0
+* and the full units, 8.04 um x 9.6 um for the keyed half units
 xps0 0 vp sky130_fd_pr__model__parasitic__diode_ps2dn area=114.3 perim=43.0
 xps1 0 vn sky130_fd_pr__model__parasitic__diode_ps2dn area=114.3 perim=43.0
 xps2 0 vn sky130_fd_pr__model__parasitic__diode_ps2dn area=114.3 perim=43.0
@@ -35,8 +36,9 @@ xps5 0 vn sky130_fd_pr__model__parasitic__diode_ps2dn area=114.3 perim=43.0
 xps6 0 vn sky130_fd_pr__model__parasitic__diode_ps2dn area=114.3 perim=43.0
 xps7 0 vn sky130_fd_pr__model__parasitic__diode_ps2dn area=114.3 perim=43.0
 xps8 0 vn sky130_fd_pr__model__parasitic__diode_ps2dn area=114.3 perim=43.0
-xps9 0 vn sky130_fd_pr__model__parasitic__diode_ps2dn area=114.3 perim=43.0
-xps10 0 vn sky130_fd_pr__model__parasitic__diode_ps2dn area=114.3 perim=43.0
+xps9 0 vn sky130_fd_pr__model__parasitic__diode_ps2dn area=77.2 perim=35.3
+xps10 0 vn sky130_fd_pr__model__parasitic__diode_ps2dn area=77.2 perim=35.3
+xps11 0 vn sky130_fd_pr__model__parasitic__diode_ps2dn area=77.2 perim=35.3
 
 * thermometer: 1 mA into 1 kohm at 1 %/C reads 1 V at 27 C
 .model thermometer_res r (tc1=0.01 tnom=27)
@@ -45,14 +47,14 @@ rthermometer nthermometer 0 1k thermometer_res
 
 .control
 set num_threads=1
-foreach count 7 8 9 10
-  if $count = 8
+foreach count 8 8.5 9 9.5
+  if $count = 8.5
     alterparam key0 = 1
   end
   if $count = 9
     alterparam key1 = 1
   end
-  if $count = 10
+  if $count = 9.5
     alterparam key2 = 1
   end
   reset

@@ -65,7 +65,9 @@ proc place {def x y} {
 # strip and contact offsets used below are those of these generated cells; a cell
 # without its bottom gate contacts (botc 0) is shifted down by 0.16 um
 set dtmos [device sky130_fd_pr__nfet_01v8 w 5 l 1 nf 6 guard 1 viagt 100]
+set half [device sky130_fd_pr__nfet_01v8 w 5 l 1 nf 3 guard 1 viagt 100]
 set switch [device sky130_fd_pr__nfet_01v8 w 2 l 0.5 nf 1 guard 1 botc 0 viagb 100]
+set half_switch [device sky130_fd_pr__nfet_01v8 w 1 l 0.5 nf 1 guard 1 botc 0 viagb 100]
 set pair [device sky130_fd_pr__pfet_01v8 w 4 l 8 nf 10 guard 1 botc 0 viagb 100]
 set cascode2 [device sky130_fd_pr__pfet_01v8 w 4 l 1 nf 2 guard 0 botc 0]
 set cascode4 [device sky130_fd_pr__pfet_01v8 w 4 l 1 nf 4 guard 0 botc 0]
@@ -75,19 +77,22 @@ set cascode4 [device sky130_fd_pr__pfet_01v8 w 4 l 1 nf 4 guard 0 botc 0]
 # its deep n-well edge by 0.4 um outside and 1.03 um inside
 set pitch_x 19.0
 set pitch_y 16.5
-set hole_x 4.925
 set hole_y 3.77
 set ring_width 1.43
-set tap_x [expr {$hole_x + $ring_width / 2.0}]
 set tap_y [expr {$hole_y + $ring_width / 2.0}]
 
-# unit name, column, row: DT0 at the centre, fixed pairs about it, each keyed unit
-# paired with the odd one before it so every bank count keeps its centroid on DT0
+# strips of the two unit cells: hole half width, sources, drains, gate bar ends
+set shape(full) {4.925 {-3.87 -1.29 1.29 3.87} {-2.58 0 2.58} -3.705 3.705}
+set shape(half) {2.99 {-1.935 0.645} {-0.645 1.935} -1.77 2.05}
+
+# unit name, column, row, cell: DT0 at the centre, the fixed units in pairs about it,
+# key0 and key1 on either side of DT0 and key2 in a corner
 set units {
-    dt0 2 1
-    b0 1 0  b1 3 2  b2 3 0  b3 1 2  b4 0 1  b5 4 1
-    b6 2 2  b7 2 0  b8 3 1  b9 1 1
-    dummy 0 0  dummy 4 0  dummy 0 2  dummy 4 2
+    dt0 2 1 full
+    f0 1 0 full  f1 3 2 full  f2 3 0 full  f3 1 2 full
+    f4 2 0 full  f5 2 2 full  f6 0 1 full  f7 4 1 full
+    k0 1 1 half  k1 3 1 half  k2 0 0 half
+    dummy 4 0 full  dummy 0 2 full  dummy 4 2 full
 }
 set track_offset {-8.3 -9.5 -10.7}
 
@@ -95,10 +100,12 @@ proc unit_x {column} { global pitch_x; return [expr {$column * $pitch_x}] }
 proc unit_y {row} { global pitch_y; return [expr {$row * $pitch_y}] }
 
 set tracks {}
-foreach {name column row} $units {
+foreach {name column row cell} $units {
     set x [unit_x $column]
     set y [unit_y $row]
-    place $dtmos $x $y
+    lassign $shape($cell) hole_x sources drains bar_left bar_right
+    set tap_x [expr {$hole_x + $ring_width / 2.0}]
+    if {$cell eq "full"} { place $dtmos $x $y } else { place $half $x $y }
 
     # isolated p-well: deep n-well with its n-well ring and tap
     set dnw_x [expr {$hole_x + 1.03}]
@@ -126,36 +133,38 @@ foreach {name column row} $units {
     }
 
     # gate bar on the top contacts, drains up into it, then up to the p-well tap and the ring
-    rect metal1 [expr {$x - 3.705}] [expr {$y + 2.66}] [expr {$x + 3.705}] [expr {$y + 2.89}]
-    foreach strip {-2.58 0 2.58} {
+    rect metal1 [expr {$x + $bar_left}] [expr {$y + 2.66}] [expr {$x + $bar_right}] [expr {$y + 2.89}]
+    foreach strip $drains {
         vbar metal1 [expr {$x + $strip}] [expr {$y + 2.4}] [expr {$y + 2.75}] 0.23
     }
     rect metal1 [expr {$x - 0.3}] [expr {$y + 2.66}] [expr {$x + 0.3}] [expr {$y + $tap_y + 0.2}]
 
     # source strips joined on metal2
-    foreach strip {-3.87 -1.29 1.29 3.87} {
+    foreach strip $sources {
         via1 [expr {$x + $strip}] $y
     }
+    set source_end [expr {$x + [lindex $sources end] + 0.16}]
     if {$name eq "dummy"} {
-        hbar metal2 [expr {$x - $tap_x - 0.16}] [expr {$x + 4.03}] $y 0.26
+        hbar metal2 [expr {$x - $tap_x - 0.16}] $source_end $y 0.26
         via1 [expr {$x - $tap_x}] $y
         continue
     }
     set track [expr {$x + [lindex $track_offset $row]}]
-    hbar metal2 [expr {$track - 0.16}] [expr {$x + 4.03}] $y 0.26
+    hbar metal2 [expr {$track - 0.16}] $source_end $y 0.26
     via2 $track $y
     if {$name eq "dt0"} { set name s0 }
     dict set tracks $name [list $track $y]
 }
+set dummy_tap [expr {[lindex $shape(full) 0] + $ring_width / 2.0}]
 
 # dummies to vss trunks at both sides
 set vss_left -15.0
 set vss_right [expr {[unit_x 4] + 13.0}]
-foreach {column row} {0 0 0 2} {
-    hbar metal1 [expr {$vss_left - 0.2}] [expr {[unit_x $column] - $tap_x}] [unit_y $row] 0.4
+foreach {column row} {0 2} {
+    hbar metal1 [expr {$vss_left - 0.2}] [expr {[unit_x $column] - $dummy_tap}] [unit_y $row] 0.4
 }
 foreach {column row} {4 0 4 2} {
-    hbar metal1 [expr {[unit_x $column] + $tap_x}] [expr {$vss_right + 0.2}] [unit_y $row] 0.4
+    hbar metal1 [expr {[unit_x $column] + $dummy_tap}] [expr {$vss_right + 0.2}] [unit_y $row] 0.4
 }
 
 # vd: a metal2 line in the channel above each row, joined at the right
@@ -163,8 +172,8 @@ set vd_x [expr {[unit_x 4] + 9.5}]
 foreach row {0 1 2} {
     set line_y [expr {[unit_y $row] + $pitch_y / 2.0}]
     set first 99
-    foreach {name column unit_row} $units {
-        if {$unit_row != $row || ![string match b* $name]} continue
+    foreach {name column unit_row cell} $units {
+        if {$unit_row != $row || $name in {dt0 dummy}} continue
         set x [expr {[unit_x $column] + 1.5}]
         set ring_y [expr {[unit_y $row] + $tap_y}]
         via1 $x $ring_y
@@ -175,27 +184,35 @@ foreach row {0 1 2} {
 }
 vbar metal2 $vd_x [expr {[unit_y 0] + $pitch_y / 2.0 - 0.15}] [expr {[unit_y 2] + $pitch_y / 2.0 + 0.15}] 0.3
 
-# keying switches below the array
+# keying switches below the array, the keyed ones last so the vdd gate bus stops short of them
 set switch_y [expr {[unit_y 0] - 19.0}]
 set slots {
-    b4 0 0
-    b0 1 0  b3 1 1  s0 1 2  s0 1 3  s0 1 4
-    b6 2 0  s0 2 1  s0 2 2  s0 2 3  s0 2 4
-    b2 3 0  b1 3 1
-    b5 4 0  b7 4 1  b8 4 2  b9 4 3
+    f6 0 0
+    f0 1 0  f3 1 1  s0 1 2  s0 1 3  s0 1 4
+    f4 2 0  s0 2 1  s0 2 2  s0 2 3  s0 2 4
+    f2 3 0  f1 3 1  s0 3 2  s0 3 3
+    f7 4 0  f5 4 1  k0 4 2  k1 4 3  k2 4 4
 }
 set drops {}
 foreach {name column slot} $slots {
     set x [expr {[unit_x $column] - 5.2 + 2.6 * $slot}]
-    place $switch $x $switch_y
+
+    # the half-width switch has its strips, gate contact and ring 0.5 um nearer its centre
+    if {[string match k* $name]} {
+        place $half_switch $x $switch_y
+        set inset 0.5
+    } else {
+        place $switch $x $switch_y
+        set inset 0.0
+    }
     set drain [expr {$x - 0.395}]
     stack $drain [expr {$switch_y - 0.2}]
     dict lappend drops $name $drain
 
     # source strip to the tap ring, ring to the vss bus
-    vbar metal1 [expr {$x + 0.395}] [expr {$switch_y - 1.7}] [expr {$switch_y - 1.0}] 0.23
-    rect metal1 [expr {$x - 0.5}] [expr {$switch_y - 2.4}] [expr {$x + 0.5}] [expr {$switch_y - 1.5}]
-    vbar metal1 $x [expr {$switch_y + 1.05}] [expr {$switch_y + 2.6}] 0.3
+    vbar metal1 [expr {$x + 0.395}] [expr {$switch_y - 1.7}] [expr {$switch_y - 1.0 + $inset}] 0.23
+    rect metal1 [expr {$x - 0.5}] [expr {$switch_y - 2.4}] [expr {$x + 0.5}] [expr {$switch_y - 1.5 + $inset}]
+    vbar metal1 $x [expr {$switch_y + 1.05 - $inset}] [expr {$switch_y + 2.6}] 0.3
     set gate($name) $x
 }
 set vss_y [expr {$switch_y - 2.6}]
@@ -206,11 +223,11 @@ vbar metal1 $vss_right $vss_y [expr {[unit_y 2] + 0.2}] 0.4
 # switch gates: vdd bus, keys on their own stubs
 set gate_y [expr {$switch_y + 2.45}]
 set vdd_x -13.0
-hbar metal1 [expr {$vdd_x - 0.2}] [expr {$gate(b5) + 0.15}] $gate_y 0.3
+hbar metal1 [expr {$vdd_x - 0.2}] [expr {$gate(f5) + 0.15}] $gate_y 0.3
 
 # fan-out: metal3 down from each track, metal2 across, metal3 down to the drains
 set level [expr {[unit_y 0] - 7.0}]
-foreach name {s0 b0 b1 b2 b3 b4 b5 b6 b7 b8 b9} {
+foreach name {s0 f0 f1 f2 f3 f4 f5 f6 f7 k0 k1 k2} {
     lassign [dict get $tracks $name] track unit_y
     vbar metal3 $track $level $unit_y 0.4
     via2 $track $level
@@ -315,7 +332,7 @@ pin vp metal3 [expr {$vp_x - 0.2}] [expr {$port_y - 0.3}] [expr {$vp_x + 0.2}] [
 pin vn metal3 [expr {$vn_x - 0.2}] [expr {$port_y - 0.3}] [expr {$vn_x + 0.2}] [expr {$port_y + 0.5}]
 pin vd metal2 [expr {$vd_x - 0.15}] [unit_y 1] [expr {$vd_x + 0.15}] [expr {[unit_y 1] + 1.0}]
 set key_top [expr {$switch_y + 4.0}]
-foreach name {b7 b8 b9} key {key0 key1 key2} {
+foreach name {k0 k1 k2} key {key0 key1 key2} {
     vbar metal1 $gate($name) [expr {$switch_y + 2.5}] $key_top 0.3
     pin $key metal1 [expr {$gate($name) - 0.15}] [expr {$key_top - 0.6}] [expr {$gate($name) + 0.15}] $key_top
 }

@@ -53,14 +53,20 @@ C {lab_pin.sym} 320 -90 0 1 {name=l61 lab=vp}
 C {lab_pin.sym} 280 -60 0 0 {name=l62 lab=vp}
 C {lab_pin.sym} 320 -30 0 1 {name=l63 lab=s0}
 C {lab_pin.sym} 320 -60 0 1 {name=l64 lab=vp}
-T {bank, K = 7 + keyed count} 500 -160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -60 0 0 {name=MDT[9:0] L=1 W=30 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+T {bank, K = 8 + keyed count / 2} 500 -160 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -60 0 0 {name=MDT[7:0] L=1 W=30 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -90 0 1 {name=l71 lab=vd}
 C {lab_pin.sym} 480 -60 0 0 {name=l72 lab=vd}
-C {lab_pin.sym} 520 -30 0 1 {name=l73 lab=sb[9:0]}
+C {lab_pin.sym} 520 -30 0 1 {name=l73 lab=sb[7:0]}
 C {lab_pin.sym} 520 -60 0 1 {name=l74 lab=vd}
+T {keyed half units, three of the six fingers} 900 -160 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -60 0 0 {name=MDK[2:0] L=1 W=15 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -90 0 1 {name=l75 lab=vd}
+C {lab_pin.sym} 880 -60 0 0 {name=l76 lab=vd}
+C {lab_pin.sym} 920 -30 0 1 {name=l77 lab=sk[2:0]}
+C {lab_pin.sym} 920 -60 0 1 {name=l78 lab=vd}
 T {array dummies} 700 -160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -60 0 0 {name=MDD[3:0] L=1 W=30 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -60 0 0 {name=MDD[2:0] L=1 W=30 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -90 0 1 {name=l81 lab=vss}
 C {lab_pin.sym} 680 -60 0 0 {name=l82 lab=vss}
 C {lab_pin.sym} 720 -30 0 1 {name=l83 lab=vss}
@@ -68,13 +74,19 @@ C {lab_pin.sym} 720 -60 0 1 {name=l84 lab=vss}
 
 T {keying switches: 0.1 mV drop at a bank unit's 0.15 uA; L 0.5 keeps
 an open unit's leakage low at ff_hot} 200 40 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 140 0 0 {name=MS[9:0] L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 110 0 1 {name=l91 lab=sb[9:0]}
-C {lab_pin.sym} 480 140 0 0 {name=l92 lab=key2,key1,key0,vdd*7}
+C {sky130_fd_pr/nfet_01v8.sym} 500 140 0 0 {name=MS[7:0] L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 110 0 1 {name=l91 lab=sb[7:0]}
+C {lab_pin.sym} 480 140 0 0 {name=l92 lab=vdd}
 C {lab_pin.sym} 520 170 0 1 {name=l93 lab=vss}
 C {lab_pin.sym} 520 140 0 1 {name=l94 lab=vss}
-T {seven bank switches in parallel, so DT0 drops what a bank unit drops} 200 200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 140 0 0 {name=MS0[6:0] L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {half width for a half unit} 900 40 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 140 0 0 {name=MSK[2:0] L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 110 0 1 {name=l95 lab=sk[2:0]}
+C {lab_pin.sym} 880 140 0 0 {name=l96 lab=key2,key1,key0}
+C {lab_pin.sym} 920 170 0 1 {name=l97 lab=vss}
+C {lab_pin.sym} 920 140 0 1 {name=l98 lab=vss}
+T {nine bank switches in parallel, near the mean K of 8.75, so DT0 drops what a bank unit drops} 200 200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 140 0 0 {name=MS0[8:0] L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 110 0 1 {name=l101 lab=s0}
 C {lab_pin.sym} 280 140 0 0 {name=l102 lab=vdd}
 C {lab_pin.sym} 320 170 0 1 {name=l103 lab=vss}
