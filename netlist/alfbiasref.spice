@@ -1,12 +1,12 @@
 * alfbiasref top level
 
-* trim chain units, shared with the trimres testbench. units of 3.44 kohm (R1) and 738 ohm (R2):
-* R1/R2 = 4.67 centres the four bank codes on zero slope, and wsw holds every switch under 0.5 %
+* trim chain units, shared with the trimres testbench. units of 3.44 kohm (R1) and 756 ohm (R2):
+* R1/R2 = 4.56 puts the zero-slope bank of ss_cold and ff_hot on the inner codes, and wsw holds every switch under 0.5 %
 * of its segment at L 0.2 um (0.48 % at ff, 110 C and 1.62 V), the shortest switch length whose models pass the parameter check at
 * ff and 110 C. the R1 unit is 1.41 um wide, four times the area of a 0.69 um unit, because
 * R1's mismatch sets the spread of the top current steps. its contact head, which has no
-* temperature coefficient, is then a smaller share of the unit, so R2 is 1 % shorter to keep
-* the bank chords where they were
+* temperature coefficient, is then a smaller share of the unit, which moves the bank chords
+* and is taken up in R2's length
 .param r1_w=1.41 r1_l=13.73 r1_wsw=104
 .param r2_w=2.85 r2_l=5.36 r2_wsw=672
 
