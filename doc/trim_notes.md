@@ -85,3 +85,60 @@ Each R1 chain now holds about 2700 um^2 of resistor body against 600, and about 
 Over those 30 trim samples the steps spread by 0.0112 % (62 to 63), 0.0182 % (61 to 62), 0.0225 % (59 to 60) and 0.0308 % (55 to 56), which is 0.63 to 0.82 % of a one-unit step against the 0.64 % above. The 30 trimres samples give 0.60 % for one R1 unit and 0.73 % for one R2 unit, as the kit's coefficients predict. The worst sample (21) reached 1.394 % on the carry from 61 to 62, 2.5 measured sigmas above the mean of that step.
 
 The first chain's figures come from the trim command on b833452, from the signoff run of 7332bbf (trimres step and on-resistance over the corners) and from the nominal tt run inside the 30-sample trimres run on b833452 (conductance reach).
+
+## Bank steps
+
+The bank holds eight fixed units and three keyed half units, so bank codes 0 to 3 give K = 8, 8.5, 9 and 9.5. A half unit is three of the six 5 um fingers of a full unit, which keeps it in the full unit's model bin, and sits in its own deep n-well. Its keying switch is half as wide (W 1 um, L 0.5 um), so it drops what a full unit's switch drops. DT0 has nine parallel switches, the nearest whole count to the mean K of 8.75.
+
+### Span that four codes must cover
+
+The chords of the sign-off run of commit 8498040 (extracted core, K = 7 to 10) put ff_hot 50.0 to 53.0 ppm/C above ss_cold at every code, so the corners' spread is taken as 52 ppm/C. The chord moves by about 570 ppm/C per unit of ln K at R1/R2 = 4.67. The slope's mismatch was estimated from the kit's coefficients as follows.
+
+| Source | One sigma | Slope, one sigma |
+|---|---|---|
+| Amplifier offset | 1.90 mV (make mismatch of 70b3b1d) | 15.2 ppm/C at 8 ppm/C per mV |
+| DT0 against the bank | 0.65 mV (3.36 mV um over the square root of 30 um2, times the square root of 1 + 1/8.75) | 5.2 ppm/C |
+| P1 against P2 | 0.73 % of the current (0.73 mV at a gm/I near 10 /V), twice that in ln K because the units carry about half of each branch | 8.3 ppm/C |
+| Sum in quadrature | | 18.1 ppm/C |
+
+Both sides covered to three sigma need 52 + 2 x 54 = 160 ppm/C, or 40 ppm/C a step. With the amplifier offset at 1.0 mV the sum is 12.6 ppm/C and the span 128 ppm/C, 32 ppm/C a step.
+
+The two sides are not alike, because the trimmed current is concave over temperature. A parabola fitted to the chord and box coefficient of each trimmed run (the sign-off run of 8498040 and the trim runs of ab54feb below) gives
+
+| Corner | Curvature (ppm/C2) | Chord of the least box coefficient (ppm/C) | Least box coefficient (ppm/C) | Chords that keep the box coefficient within 60 ppm/C |
+|---|---|---|---|---|
+| tt | -1.15 | -25 | 37 | -65 to +15 |
+| ss_cold | -1.25 | -27 | 41 | -63 to +8 |
+| ff_hot | -1.07 | -24 | 35 | -67 to +20 |
+
+A die whose slope lies below the top code is left with a negative chord, which the box coefficient tolerates down to about -63 ppm/C, 46 ppm/C past half a step. Only the ff_hot side then needs the full three sigma, 52 + 54 + (54 - 46) = 114 ppm/C, which four half steps (about 130 ppm/C) cover. Steps of two thirds of a unit (about 170 ppm/C) would cover both sides but raise the worst positive residual from about 17 to 21 ppm/C, against the +8 ppm/C window at ss_cold. Half steps are therefore used.
+
+### Centring
+
+The chords of the run of 8498040 were fitted as a quadratic in M = (R1/R2) ln K at each corner. With the half-unit bank that fit puts ss_cold on code 2 and ff_hot on code 1 for R1/R2 from 4.54 to 4.58, so R2's unit is 5.36 um long (756 ohm, R1/R2 = 4.56) instead of 5.21 um. The fit predicted chords of -13.2 (tt, code 1), -8.6 (ss_cold, code 2) and +10.9 ppm/C (ff_hot, code 1), and the runs below read -13.8, -8.8 and +10.3 ppm/C.
+
+| Run (commit ab54feb, extracted core) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Chords of codes 0 to 3 (ppm/C) | -47.9, -13.8, +18.6, +48.5 | -76.1, -40.9, -8.8, +20.7 | -24.5, +10.3, +43.1, +72.2 |
+| Bank, magnitude code | 1, 40 | 2, 49 | 1, 26 |
+| Output current after trim (uA) | 1.9951 | 2.0065 | 1.9919 |
+| Box coefficient after trim (ppm/C) | 42.8 | 50.2 | 53.8 |
+
+Each row comes from `signoff sim signoff/alfbiasref.toml trim --corner CORNER --samples 0`. The steps between codes are 29.1 to 35.2 ppm/C.
+
+### Under mismatch
+
+`signoff sim long/mismatch.toml trim --corner ss_cold --samples 8 -j 2` on ab54feb read a box coefficient of 49.6 to 68.6 ppm/C. Sample 3 misses 60 ppm/C by 8.6 ppm/C: its code 2 has a chord of +12.3 ppm/C, which the search prefers to code 1 at -20.4 ppm/C because it aims at a chord of zero. That is a residual of the step, not curvature, since code 1 lies near this sample's box optimum. Sample 4 picked +13.3 ppm/C and still read 58.9 ppm/C, so the curvature also differs from sample to sample.
+
+| Sample | Chords of codes 0 to 3 (ppm/C) | Bank | Box coefficient (ppm/C) |
+|---|---|---|---|
+| 1 | -59.8, -25.1, +6.6, +36.5 | 2 | 58.6 |
+| 2 | -127.1, -92.1, -59.9, -30.7 | 3 | 52.5 |
+| 3 | -53.5, -20.4, +12.3, +41.7 | 2 | 68.6 |
+| 4 | -56.1, -19.7, +13.3, +43.9 | 2 | 58.9 |
+| 5 | -68.3, -33.8, -2.0, +27.2 | 2 | 54.6 |
+| 6 | -99.5, -66.0, -34.1, -5.9 | 3 | 57.2 |
+| 7 | -46.6, -10.9, +21.5, +50.6 | 1 | 51.0 |
+| 8 | -107.9, -73.4, -42.2, -13.1 | 3 | 49.6 |
+
+The code 1 chord of these samples spreads by 30 ppm/C one sigma about the corner's own, well above the 18 ppm/C estimated above, so a four-code span of 130 ppm/C covers the corners' spread and only about 1.3 sigma each way. Samples 2, 6 and 8 fell past the top code and kept their box coefficient under 60 ppm/C with negative chords, as the fit predicts.
