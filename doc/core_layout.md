@@ -42,3 +42,22 @@ The P1/P2 pair is one row of ten fingers (W 4 um, L 8 um each) above the array. 
 ## Notes
 
 Magic extracts no deep n-well junction, so the ps2dn diodes stay in the top netlist and in the core testbench. Magic does extract the deep n-well's area capacitance to the substrate (0.120 fF/um2), which the ps2dn model's junction capacitance (0.118 fF/um2) also carries, so that capacitance is counted twice in whole-circuit runs. The junctions in the top netlist take the drawn deep n-well sizes, 114.3 um2 and 43.0 um for DT0 and the full units, and 77.2 um2 and 35.3 um for the half units.
+
+## Results
+
+`signoff run signoff/alfbiasref_core.toml` on commit ab54feb ended SIGNOFF PASS.
+
+| Check | Result |
+|---|---|
+| DRC, Magic and KLayout | clean |
+| LVS | match |
+| Extraction, capacitance only | 563.2 fF of wiring |
+| core_ptat, four codes at three corners | 1.217 to 1.272 (worst 1.272 at ss_cold) |
+| Layout fault (switch_drain_on_source) | caught by LVS |
+| Area | 8258 um2, as before, because the half units fit inside the old array |
+
+## Design problems met
+
+| Problem | Cause | Fix |
+|---|---|---|
+| The layout fault's patch no longer applied (`patch` exited with 1) | The switch loop now places the full-width or the half-width switch cell, so the drain line moved and its context changed. | The patch was regenerated against the new drain line. |
