@@ -128,17 +128,19 @@ Each row comes from `signoff sim signoff/alfbiasref.toml trim --corner CORNER --
 
 ### Under mismatch
 
-`signoff sim long/mismatch.toml trim --corner ss_cold --samples 8 -j 2` on ab54feb read a box coefficient of 49.6 to 68.6 ppm/C. Sample 3 misses 60 ppm/C by 8.6 ppm/C: its code 2 has a chord of +12.3 ppm/C, which the search prefers to code 1 at -20.4 ppm/C because it aims at a chord of zero. That is a residual of the step, not curvature, since code 1 lies near this sample's box optimum. Sample 4 picked +13.3 ppm/C and still read 58.9 ppm/C, so the curvature also differs from sample to sample.
+`signoff sim long/mismatch.toml trim --corner ss_cold --samples 8 -j 2` on ab54feb read a box coefficient of 49.6 to 68.6 ppm/C, and the same command at ff_hot read 39.7 to 54.5 ppm/C, so 15 of the 16 trimmed samples meet 60 ppm/C. Sample 3 misses 60 ppm/C by 8.6 ppm/C: its code 2 has a chord of +12.3 ppm/C, which the search prefers to code 1 at -20.4 ppm/C because it aims at a chord of zero. That is a residual of the step, not curvature, since code 1 lies near this sample's box optimum. Sample 4 picked +13.3 ppm/C and still read 58.9 ppm/C, so the curvature also differs from sample to sample.
 
-| Sample | Chords of codes 0 to 3 (ppm/C) | Bank | Box coefficient (ppm/C) |
-|---|---|---|---|
-| 1 | -59.8, -25.1, +6.6, +36.5 | 2 | 58.6 |
-| 2 | -127.1, -92.1, -59.9, -30.7 | 3 | 52.5 |
-| 3 | -53.5, -20.4, +12.3, +41.7 | 2 | 68.6 |
-| 4 | -56.1, -19.7, +13.3, +43.9 | 2 | 58.9 |
-| 5 | -68.3, -33.8, -2.0, +27.2 | 2 | 54.6 |
-| 6 | -99.5, -66.0, -34.1, -5.9 | 3 | 57.2 |
-| 7 | -46.6, -10.9, +21.5, +50.6 | 1 | 51.0 |
-| 8 | -107.9, -73.4, -42.2, -13.1 | 3 | 49.6 |
+| Sample | ss_cold chords, codes 0 to 3 (ppm/C) | Bank | Box (ppm/C) | ff_hot chords, codes 0 to 3 (ppm/C) | Bank | Box (ppm/C) |
+|---|---|---|---|---|---|---|
+| 1 | -59.8, -25.1, +6.6, +36.5 | 2 | 58.6 | -7.9, +26.8, +59.5, +88.8 | 0 | 42.9 |
+| 2 | -127.1, -92.1, -59.9, -30.7 | 3 | 52.5 | -70.7, -34.2, -2.9, +27.3 | 2 | 39.7 |
+| 3 | -53.5, -20.4, +12.3, +41.7 | 2 | 68.6 | -5.3, +28.9, +62.1, +91.3 | 0 | 50.4 |
+| 4 | -56.1, -19.7, +13.3, +43.9 | 2 | 58.9 | -11.2, +24.8, +58.7, +88.8 | 0 | 43.9 |
+| 5 | -68.3, -33.8, -2.0, +27.2 | 2 | 54.6 | -11.5, +22.5, +54.9, +84.7 | 0 | 42.3 |
+| 6 | -99.5, -66.0, -34.1, -5.9 | 3 | 57.2 | -48.1, -13.9, +18.6, +48.5 | 1 | 44.0 |
+| 7 | -46.6, -10.9, +21.5, +50.6 | 1 | 51.0 | +1.5, +37.0, +70.3, +99.4 | 0 | 51.2 |
+| 8 | -107.9, -73.4, -42.2, -13.1 | 3 | 49.6 | -55.1, -19.9, +11.1, +40.3 | 2 | 54.5 |
 
-The code 1 chord of these samples spreads by 30 ppm/C one sigma about the corner's own, well above the 18 ppm/C estimated above, so a four-code span of 130 ppm/C covers the corners' spread and only about 1.3 sigma each way. Samples 2, 6 and 8 fell past the top code and kept their box coefficient under 60 ppm/C with negative chords, as the fit predicts.
+Both corners draw the same mismatch, and each sample moves its chords by nearly the same amount at both. The code 1 chord spreads by 30 ppm/C (ss_cold) and 27 ppm/C (ff_hot) one sigma about the corner's own, well above the 18 ppm/C estimated above, so a four-code span of 130 ppm/C covers the corners' spread and only about 1.3 sigma each way. At ss_cold, samples 2, 6 and 8 fell past the top code and kept their box coefficient under 60 ppm/C with negative chords, as the fit predicts. At ff_hot, five samples took code 0 with chords from -11.5 to +1.5 ppm/C. A sample whose chords sit about 44 ppm/C above the corner's own would leave code 0 above +20 ppm/C, the edge of the ff_hot window.
+
+The remaining miss comes from aiming the bank choice at a chord of zero while the box optimum lies near -25 ppm/C. Any die then keeps a positive residual of up to half a step (about 16 ppm/C), and at ss_cold everything above +8 ppm/C can miss. Aiming at the box optimum (the trim bench's `--chord-target`, about -25 ppm/C) would keep every die within half a step of its optimum, where the fit gives at most 50 ppm/C at ss_cold, and would then need R1/R2 back near 4.66 (R2's unit near 5.22 um) so that the corners keep the inner codes. It was not run.
