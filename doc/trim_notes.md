@@ -143,4 +143,4 @@ Each row comes from `signoff sim signoff/alfbiasref.toml trim --corner CORNER --
 
 Both corners draw the same mismatch, and each sample moves its chords by nearly the same amount at both. The code 1 chord spreads by 30 ppm/C (ss_cold) and 27 ppm/C (ff_hot) one sigma about the corner's own, well above the 18 ppm/C estimated above, so a four-code span of 130 ppm/C covers the corners' spread and only about 1.3 sigma each way. At ss_cold, samples 2, 6 and 8 fell past the top code and kept their box coefficient under 60 ppm/C with negative chords, as the fit predicts. At ff_hot, five samples took code 0 with chords from -11.5 to +1.5 ppm/C. A sample whose chords sit about 44 ppm/C above the corner's own would leave code 0 above +20 ppm/C, the edge of the ff_hot window.
 
-The remaining miss comes from aiming the bank choice at a chord of zero while the box optimum lies near -25 ppm/C. Any die then keeps a positive residual of up to half a step (about 16 ppm/C), and at ss_cold everything above +8 ppm/C can miss. Aiming at the box optimum (the trim bench's `--chord-target`, about -25 ppm/C) would keep every die within half a step of its optimum, where the fit gives at most 50 ppm/C at ss_cold, and would then need R1/R2 back near 4.66 (R2's unit near 5.22 um) so that the corners keep the inner codes. It was not run.
+The remaining miss comes from aiming the bank choice at a chord of zero while the box optimum lies near -25 ppm/C. Any die then keeps a positive residual of up to half a step (about 16 ppm/C), and at ss_cold everything above +8 ppm/C can miss. Aiming at the box optimum (the trim bench's `--chord-target`, about -25 ppm/C) would keep every die within half a step of its optimum, where the fit gives at most 50 ppm/C at ss_cold, and would then need R1/R2 near 4.47 (R2's unit near 5.48 um) so that the corners keep the inner codes.
