@@ -103,15 +103,15 @@ The chords of the sign-off run of commit 8498040 (extracted core, K = 7 to 10) p
 
 Both sides covered to three sigma need 52 + 2 x 54 = 160 ppm/C, or 40 ppm/C a step. With the amplifier offset at 1.0 mV the sum is 12.6 ppm/C and the span 128 ppm/C, 32 ppm/C a step.
 
-The two sides are not alike, because the trimmed current is concave over temperature. A parabola fitted to the chord and box coefficient of each trimmed run (the sign-off run of 8498040 and the trim runs of ab54feb below) gives
+The two sides are not alike, because the trimmed current is concave over temperature and falls faster above its peak than below it. Tilting each trimmed curve of the runs below by a constant slope gives the chords for which the box coefficient stays within 60 ppm/C.
 
-| Corner | Curvature (ppm/C2) | Chord of the least box coefficient (ppm/C) | Least box coefficient (ppm/C) | Chords that keep the box coefficient within 60 ppm/C |
-|---|---|---|---|---|
-| tt | -1.15 | -25 | 37 | -65 to +15 |
-| ss_cold | -1.25 | -27 | 41 | -63 to +8 |
-| ff_hot | -1.07 | -24 | 35 | -67 to +20 |
+| Corner | Chord of the least box coefficient (ppm/C) | Least box coefficient (ppm/C) | Chords that keep the box coefficient within 60 ppm/C |
+|---|---|---|---|
+| tt | -17 | 41 | -55 to +16 |
+| ss_cold | -15 | 47 | -44 to +8 |
+| ff_hot | -19 | 37 | -62 to +20 |
 
-A die whose slope lies below the top code is left with a negative chord, which the box coefficient tolerates down to about -63 ppm/C, 46 ppm/C past half a step. Only the ff_hot side then needs the full three sigma, 52 + 54 + (54 - 46) = 114 ppm/C, which four half steps (about 130 ppm/C) cover. Steps of two thirds of a unit (about 170 ppm/C) would cover both sides but raise the worst positive residual from about 17 to 21 ppm/C, against the +8 ppm/C window at ss_cold. Half steps are therefore used.
+A die whose slope lies below the top code is left with a negative chord, which the box coefficient tolerates at ss_cold down to about -44 ppm/C, 28 ppm/C past half a step. Only the ff_hot side then needs the full three sigma, 52 + 54 + (54 - 28) = 132 ppm/C, about what four half steps (130 ppm/C) cover. Steps of two thirds of a unit (about 170 ppm/C) would cover both sides but raise the worst positive residual from about 17 to 21 ppm/C, against the +8 ppm/C window at ss_cold. Half steps are therefore used.
 
 ### Centring
 
@@ -141,6 +141,6 @@ Each row comes from `signoff sim signoff/alfbiasref.toml trim --corner CORNER --
 | 7 | -46.6, -10.9, +21.5, +50.6 | 1 | 51.0 | +1.5, +37.0, +70.3, +99.4 | 0 | 51.2 |
 | 8 | -107.9, -73.4, -42.2, -13.1 | 3 | 49.6 | -55.1, -19.9, +11.1, +40.3 | 2 | 54.5 |
 
-Both corners draw the same mismatch, and each sample moves its chords by nearly the same amount at both. The code 1 chord spreads by 30 ppm/C (ss_cold) and 27 ppm/C (ff_hot) one sigma about the corner's own, well above the 18 ppm/C estimated above, so a four-code span of 130 ppm/C covers the corners' spread and only about 1.3 sigma each way. At ss_cold, samples 2, 6 and 8 fell past the top code and kept their box coefficient under 60 ppm/C with negative chords, as the fit predicts. At ff_hot, five samples took code 0 with chords from -11.5 to +1.5 ppm/C. A sample whose chords sit about 44 ppm/C above the corner's own would leave code 0 above +20 ppm/C, the edge of the ff_hot window.
+Both corners draw the same mismatch, and each sample moves its chords by nearly the same amount at both. The code 1 chord spreads by 30 ppm/C (ss_cold) and 27 ppm/C (ff_hot) one sigma about the corner's own, well above the 18 ppm/C estimated above, so a four-code span of 130 ppm/C covers the corners' spread and only about 1.3 sigma each way. At ss_cold, samples 2, 6 and 8 fell past the top code and kept their box coefficient under 60 ppm/C with negative chords, as the window above predicts. At ff_hot, five samples took code 0 with chords from -11.5 to +1.5 ppm/C. A sample whose chords sit about 44 ppm/C above the corner's own would leave code 0 above +20 ppm/C, the edge of the ff_hot window.
 
-The remaining miss comes from aiming the bank choice at a chord of zero while the box optimum lies near -25 ppm/C. Any die then keeps a positive residual of up to half a step (about 16 ppm/C), and at ss_cold everything above +8 ppm/C can miss. Aiming at the box optimum (the trim bench's `--chord-target`, about -25 ppm/C) would keep every die within half a step of its optimum, where the fit gives at most 50 ppm/C at ss_cold, and would then need R1/R2 near 4.47 (R2's unit near 5.48 um) so that the corners keep the inner codes.
+The remaining miss comes from aiming the bank choice at a chord of zero while the box optimum lies near -15 to -19 ppm/C. Any die then keeps a positive residual of up to half a step (about 16 ppm/C), and at ss_cold everything above +8 ppm/C can miss. Aiming at the box optimum (the trim bench's `--chord-target`, about -16 ppm/C) would keep every die's chord within -32 to 0 ppm/C, inside the window of every corner, and would then need R1/R2 near 4.50 (R2's unit near 5.44 um) so that the corners keep the inner codes.
