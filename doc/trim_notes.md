@@ -141,6 +141,8 @@ Each row comes from `signoff sim signoff/alfbiasref.toml trim --corner CORNER --
 | 7 | -46.6, -10.9, +21.5, +50.6 | 1 | 51.0 | +1.5, +37.0, +70.3, +99.4 | 0 | 51.2 |
 | 8 | -107.9, -73.4, -42.2, -13.1 | 3 | 49.6 | -55.1, -19.9, +11.1, +40.3 | 2 | 54.5 |
 
-Both corners draw the same mismatch, and each sample moves its chords by nearly the same amount at both. The code 1 chord spreads by 30 ppm/C (ss_cold) and 27 ppm/C (ff_hot) one sigma about the corner's own, well above the 18 ppm/C estimated above, so a four-code span of 130 ppm/C covers the corners' spread and only about 1.3 sigma each way. At ss_cold, samples 2, 6 and 8 fell past the top code and kept their box coefficient under 60 ppm/C with negative chords, as the window above predicts. At ff_hot, five samples took code 0 with chords from -11.5 to +1.5 ppm/C. A sample whose chords sit about 44 ppm/C above the corner's own would leave code 0 above +20 ppm/C, the edge of the ff_hot window.
+Each sample moves its chords by nearly the same amount at both corners, so a sample number appears to draw the same mismatch at both. The code 1 chord spreads by 30 ppm/C (ss_cold) and 27 ppm/C (ff_hot) one sigma about the corner's own, well above the 18 ppm/C estimated above, so a four-code span of 130 ppm/C covers the corners' spread and only about 1.3 sigma each way. At ss_cold, samples 2, 6 and 8 fell past the top code and kept their box coefficient under 60 ppm/C with negative chords, as the window above predicts. At ff_hot, five samples took code 0 with chords from -11.5 to +1.5 ppm/C. A sample whose chords sit about 44 ppm/C above the corner's own would leave code 0 above +20 ppm/C, the edge of the ff_hot window.
 
 The remaining miss comes from aiming the bank choice at a chord of zero while the box optimum lies near -15 to -19 ppm/C. Any die then keeps a positive residual of up to half a step (about 16 ppm/C), and at ss_cold everything above +8 ppm/C can miss. Aiming at the box optimum (the trim bench's `--chord-target`, about -16 ppm/C) would keep every die's chord within -32 to 0 ppm/C, inside the window of every corner, and would then need R1/R2 near 4.50 (R2's unit near 5.44 um) so that the corners keep the inner codes.
+
+A trial of that cure ran on a copy of commit 536fe13 with two lines changed and not committed: R2's unit at 5.44 um and the trim command given `--chord-target -16`. At ss_cold its trim search picked code 2 (chords -90.6, -57.0, -24.9 and +4.6 ppm/C) and read 50.6 ppm/C, and at ff_hot code 1 (-39.7, -4.9, +27.9 and +57.0 ppm/C) and 45.0 ppm/C. Its mismatch run at ss_cold (8 samples, as above) read 47.5 to 61.0 ppm/C. Sample 3 came down to 59.7 ppm/C, but sample 2, whose chords sit 51 ppm/C below the corner's own, reached only -46.6 ppm/C at code 3 and missed by 1.0 ppm/C. The chord target removes the step's positive residual and leaves the span short, so under a slope spread of 30 ppm/C neither setting holds every sample. The amplifier offset of the review case W4 (1.0 mV) is the larger term of that spread.
