@@ -145,4 +145,4 @@ Each sample moves its chords by nearly the same amount at both corners, so a sam
 
 The remaining miss comes from aiming the bank choice at a chord of zero while the box optimum lies near -15 to -19 ppm/C. Any die then keeps a positive residual of up to half a step (about 16 ppm/C), and at ss_cold everything above +8 ppm/C can miss. Aiming at the box optimum (the trim bench's `--chord-target`, about -16 ppm/C) would keep every die's chord within -32 to 0 ppm/C, inside the window of every corner, and would then need R1/R2 near 4.50 (R2's unit near 5.44 um) so that the corners keep the inner codes.
 
-A trial of that cure ran on a copy of commit 536fe13 with two lines changed and not committed: R2's unit at 5.44 um and the trim command given `--chord-target -16`. At ss_cold its trim search picked code 2 (chords -90.6, -57.0, -24.9 and +4.6 ppm/C) and read 50.6 ppm/C, and at ff_hot code 1 (-39.7, -4.9, +27.9 and +57.0 ppm/C) and 45.0 ppm/C. Its mismatch run at ss_cold (8 samples, as above) read 47.5 to 61.0 ppm/C. Sample 3 came down to 59.7 ppm/C, but sample 2, whose chords sit 51 ppm/C below the corner's own, reached only -46.6 ppm/C at code 3 and missed by 1.0 ppm/C. The chord target removes the step's positive residual and leaves the span short, so under a slope spread of 30 ppm/C neither setting holds every sample. The amplifier offset is the largest term of the estimate above, and the 1.0 mV of review case W4 would narrow that spread.
+A trial of that cure ran on a copy of commit 536fe13 with two lines changed and not committed: R2's unit at 5.44 um and the trim command given `--chord-target -16`. At ss_cold its trim search picked code 2 (chords -90.6, -57.0, -24.9 and +4.6 ppm/C) and read 50.6 ppm/C, and at ff_hot code 1 (-39.7, -4.9, +27.9 and +57.0 ppm/C) and 45.0 ppm/C. Its mismatch runs (8 samples at each corner, as above) read 47.5 to 61.0 ppm/C at ss_cold and 32.3 to 51.7 ppm/C at ff_hot. Sample 3 came down to 59.7 ppm/C, but sample 2, whose chords sit 51 ppm/C below the corner's own, reached only -46.6 ppm/C at code 3 and missed by 1.0 ppm/C. The chord target removes the step's positive residual and leaves the span short, so under a slope spread of 30 ppm/C neither setting holds every sample. The amplifier offset is the largest term of the estimate above, and the 1.0 mV of review case W4 would narrow that spread.
