@@ -100,3 +100,64 @@ Each R1 chain now holds about 2700 um^2 of resistor body against 600, and about 
 Over those 30 trim samples the steps spread by 0.0112 % (62 to 63), 0.0182 % (61 to 62), 0.0225 % (59 to 60) and 0.0308 % (55 to 56), which is 0.63 to 0.82 % of a one-unit step against the 0.64 % above. The 30 trimres samples give 0.60 % for one R1 unit and 0.73 % for one R2 unit, as the kit's coefficients predict. The worst sample (21) reached 1.394 % on the carry from 61 to 62, 2.5 measured sigmas above the mean of that step.
 
 The first chain's figures come from the trim command on b833452, from the signoff run of 7332bbf (trimres step and on-resistance over the corners) and from the nominal tt run inside the 30-sample trimres run on b833452 (conductance reach).
+
+## Bank steps
+
+The bank holds eight fixed units and three keyed half units, so bank codes 0 to 3 give K = 8, 8.5, 9 and 9.5. A half unit is three of the six 5 um fingers of a full unit, which keeps it in the full unit's model bin, and sits in its own deep n-well. Its keying switch is half as wide (W 1 um, L 0.5 um), so it drops what a full unit's switch drops. DT0 has nine parallel switches, the nearest whole count to the mean K of 8.75.
+
+### Span that four codes must cover
+
+The chords of the sign-off run of commit 8498040 (extracted core, K = 7 to 10) put ff_hot 50.0 to 53.0 ppm/C above ss_cold at every code, so the corners' spread is taken as 52 ppm/C. The chord moves by about 570 ppm/C per unit of ln K at R1/R2 = 4.67. The slope's mismatch was estimated from the kit's coefficients as follows.
+
+| Source | One sigma | Slope, one sigma |
+|---|---|---|
+| Amplifier offset | 1.90 mV (make mismatch of 70b3b1d) | 15.2 ppm/C at 8 ppm/C per mV |
+| DT0 against the bank | 0.65 mV (3.36 mV um over the square root of 30 um2, times the square root of 1 + 1/8.75) | 5.2 ppm/C |
+| P1 against P2 | 0.73 % of the current (0.73 mV at a gm/I near 10 /V), twice that in ln K because the units carry about half of each branch | 8.3 ppm/C |
+| Sum in quadrature | | 18.1 ppm/C |
+
+Both sides covered to three sigma need 52 + 2 x 54 = 160 ppm/C, or 40 ppm/C a step. With the amplifier offset at 1.0 mV the sum is 12.6 ppm/C and the span 128 ppm/C, 32 ppm/C a step.
+
+The two sides are not alike, because the trimmed current is concave over temperature and falls faster above its peak than below it. Tilting each trimmed curve of the runs below by a constant slope gives the chords for which the box coefficient stays within 60 ppm/C.
+
+| Corner | Chord of the least box coefficient (ppm/C) | Least box coefficient (ppm/C) | Chords that keep the box coefficient within 60 ppm/C |
+|---|---|---|---|
+| tt | -17 | 41 | -55 to +16 |
+| ss_cold | -15 | 47 | -44 to +8 |
+| ff_hot | -19 | 37 | -62 to +20 |
+
+A die whose slope lies below the top code is left with a negative chord, which the box coefficient tolerates at ss_cold down to about -44 ppm/C, 28 ppm/C past half a step. Only the ff_hot side then needs the full three sigma, 52 + 54 + (54 - 28) = 132 ppm/C, about what four half steps (130 ppm/C) cover. Steps of two thirds of a unit (about 170 ppm/C) would cover both sides but raise the worst positive residual from about 17 to 21 ppm/C, against the +8 ppm/C window at ss_cold. Half steps are therefore used.
+
+### Centring
+
+The chords of the run of 8498040 were fitted as a quadratic in M = (R1/R2) ln K at each corner. With the half-unit bank that fit puts ss_cold on code 2 and ff_hot on code 1 for R1/R2 from 4.54 to 4.58, so R2's unit is 5.36 um long (756 ohm, R1/R2 = 4.56) instead of 5.21 um. The fit predicted chords of -13.2 (tt, code 1), -8.6 (ss_cold, code 2) and +10.9 ppm/C (ff_hot, code 1), and the runs below read -13.8, -8.8 and +10.3 ppm/C.
+
+| Run (commit ab54feb, extracted core) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Chords of codes 0 to 3 (ppm/C) | -47.9, -13.8, +18.6, +48.5 | -76.1, -40.9, -8.8, +20.7 | -24.5, +10.3, +43.1, +72.2 |
+| Bank, magnitude code | 1, 40 | 2, 49 | 1, 26 |
+| Output current after trim (uA) | 1.9951 | 2.0065 | 1.9919 |
+| Box coefficient after trim (ppm/C) | 42.8 | 50.2 | 53.8 |
+
+Each row comes from `signoff sim signoff/alfbiasref.toml trim --corner CORNER --samples 0`. The steps between codes are 29.1 to 35.2 ppm/C.
+
+### Under mismatch
+
+`signoff sim long/mismatch.toml trim --corner ss_cold --samples 8 -j 2` on ab54feb read a box coefficient of 49.6 to 68.6 ppm/C, and the same command at ff_hot read 39.7 to 54.5 ppm/C, so 15 of the 16 trimmed samples meet 60 ppm/C. Sample 3 misses 60 ppm/C by 8.6 ppm/C: its code 2 has a chord of +12.3 ppm/C, which the search prefers to code 1 at -20.4 ppm/C because it aims at a chord of zero. That is a residual of the step, not curvature, since code 1 lies near this sample's box optimum. Sample 4 picked +13.3 ppm/C and still read 58.9 ppm/C, so the curvature also differs from sample to sample.
+
+| Sample | ss_cold chords, codes 0 to 3 (ppm/C) | Bank | Box (ppm/C) | ff_hot chords, codes 0 to 3 (ppm/C) | Bank | Box (ppm/C) |
+|---|---|---|---|---|---|---|
+| 1 | -59.8, -25.1, +6.6, +36.5 | 2 | 58.6 | -7.9, +26.8, +59.5, +88.8 | 0 | 42.9 |
+| 2 | -127.1, -92.1, -59.9, -30.7 | 3 | 52.5 | -70.7, -34.2, -2.9, +27.3 | 2 | 39.7 |
+| 3 | -53.5, -20.4, +12.3, +41.7 | 2 | 68.6 | -5.3, +28.9, +62.1, +91.3 | 0 | 50.4 |
+| 4 | -56.1, -19.7, +13.3, +43.9 | 2 | 58.9 | -11.2, +24.8, +58.7, +88.8 | 0 | 43.9 |
+| 5 | -68.3, -33.8, -2.0, +27.2 | 2 | 54.6 | -11.5, +22.5, +54.9, +84.7 | 0 | 42.3 |
+| 6 | -99.5, -66.0, -34.1, -5.9 | 3 | 57.2 | -48.1, -13.9, +18.6, +48.5 | 1 | 44.0 |
+| 7 | -46.6, -10.9, +21.5, +50.6 | 1 | 51.0 | +1.5, +37.0, +70.3, +99.4 | 0 | 51.2 |
+| 8 | -107.9, -73.4, -42.2, -13.1 | 3 | 49.6 | -55.1, -19.9, +11.1, +40.3 | 2 | 54.5 |
+
+Each sample moves its chords by nearly the same amount at both corners, so a sample number appears to draw the same mismatch at both. The code 1 chord spreads by 30 ppm/C (ss_cold) and 27 ppm/C (ff_hot) one sigma about the corner's own, well above the 18 ppm/C estimated above, so a four-code span of 130 ppm/C covers the corners' spread and only about 1.3 sigma each way. At ss_cold, samples 2, 6 and 8 fell past the top code and kept their box coefficient under 60 ppm/C with negative chords, as the window above predicts. At ff_hot, five samples took code 0 with chords from -11.5 to +1.5 ppm/C. A sample whose chords sit about 44 ppm/C above the corner's own would leave code 0 above +20 ppm/C, the edge of the ff_hot window.
+
+The remaining miss comes from aiming the bank choice at a chord of zero while the box optimum lies near -15 to -19 ppm/C. Any die then keeps a positive residual of up to half a step (about 16 ppm/C), and at ss_cold everything above +8 ppm/C can miss. Aiming at the box optimum (the trim bench's `--chord-target`, about -16 ppm/C) would keep every die's chord within -32 to 0 ppm/C, inside the window of every corner, and would then need R1/R2 near 4.50 (R2's unit near 5.44 um) so that the corners keep the inner codes.
+
+A trial of that cure ran on a copy of commit 536fe13 with two lines changed and not committed: R2's unit at 5.44 um and the trim command given `--chord-target -16`. At ss_cold its trim search picked code 2 (chords -90.6, -57.0, -24.9 and +4.6 ppm/C) and read 50.6 ppm/C, and at ff_hot code 1 (-39.7, -4.9, +27.9 and +57.0 ppm/C) and 45.0 ppm/C. Its mismatch runs (8 samples at each corner, as above) read 47.5 to 61.0 ppm/C at ss_cold and 32.3 to 51.7 ppm/C at ff_hot. Sample 3 came down to 59.7 ppm/C, but sample 2, whose chords sit 51 ppm/C below the corner's own, reached only -46.6 ppm/C at code 3 and missed by 1.0 ppm/C. The chord target removes the step's positive residual and leaves the span short, so under a slope spread of 30 ppm/C neither setting holds every sample. The amplifier offset is the largest term of the estimate above, and the 1.0 mV of review case W4 would narrow that spread.
