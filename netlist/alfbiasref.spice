@@ -20,8 +20,8 @@ xrail vdd vss vddq activeb alfbiasref_quietrail
 * blocks
 xcore vdd vss vg vcas vp vn vd key0 key1 key2 alfbiasref_core
 xamp vdd vss vn vp vga vgc x nbias xd alfbiasref_erramp
-xstart vdd vss vg x vp nbias xd active activeb alfbiasref_startup
-xout vdd vss vg vcas iout1 iout2 active activeb alfbiasref_outmirror
+xstart vdd vss vg x vp nbias xd active activeb pdx pdxb acting alfbiasref_startup
+xout vdd vss vg vcas iout1 iout2 acting activeb alfbiasref_outmirror
 
 * trim chains, one shared code
 xr1a vp vss vss magb0 magb1 magb2 magb3 magb4 magb5 alfbiasref_trimres w={r1_w} l={r1_l} wsw={r1_wsw}

@@ -13,6 +13,9 @@ C {iopin.sym} -400 200 0 0 {name=p6 lab=nbias}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=xd}
 C {iopin.sym} -400 280 0 0 {name=p8 lab=active}
 C {iopin.sym} -400 320 0 0 {name=p9 lab=activeb}
+C {iopin.sym} -400 360 0 0 {name=p10 lab=pdx}
+C {iopin.sym} -400 400 0 0 {name=p11 lab=pdxb}
+C {iopin.sym} -400 440 0 0 {name=p12 lab=acting}
 T {release sense} -40 -200 0 0 0.3 0.3 {}
 T {a 0.16 uA pull-up, with 0.31 uA more while active (tt), against an lvt replica on vp.} -40 -170 0 0 0.2 0.2 {}
 T {The replica path also waits for nbias, so the amplifier is biased before it takes over.} -40 -150 0 0 0.2 0.2 {}
@@ -75,7 +78,7 @@ C {lab_pin.sym} 920 0 0 1 {name=l34 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 900 150 0 0 {name=MTS L=0.5 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 920 180 0 1 {name=l35 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 880 150 0 0 {name=l36 sig_type=std_logic lab=activeb}
-C {lab_pin.sym} 920 120 0 1 {name=l37 sig_type=std_logic lab=tsw}
+C {lab_pin.sym} 920 120 0 1 {name=l37 sig_type=std_logic lab=tsq}
 C {lab_pin.sym} 920 150 0 1 {name=l38 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=MD L=4 W=1 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 920 270 0 1 {name=l39 sig_type=std_logic lab=tap}
@@ -136,7 +139,7 @@ supply. A floor from vdd overshot before the release at 1.98 V and the loop rela
 C {sky130_fd_pr/pfet_01v8.sym} 2100 150 0 0 {name=MFS L=0.5 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 2120 180 0 1 {name=l79 sig_type=std_logic lab=tapf}
 C {lab_pin.sym} 2080 150 0 0 {name=l80 sig_type=std_logic lab=activeb}
-C {lab_pin.sym} 2120 120 0 1 {name=l81 sig_type=std_logic lab=fsw}
+C {lab_pin.sym} 2120 120 0 1 {name=l81 sig_type=std_logic lab=fsq}
 C {lab_pin.sym} 2120 150 0 1 {name=l82 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 300 0 0 {name=MFD L=4 W=1 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 2120 270 0 1 {name=l83 sig_type=std_logic lab=tapf}
@@ -194,3 +197,54 @@ C {lab_pin.sym} 2520 420 0 1 {name=l928 sig_type=std_logic lab=fl,fu[2:0]}
 C {lab_pin.sym} 2480 450 0 0 {name=l929 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2520 480 0 1 {name=l930 sig_type=std_logic lab=fu[2:0],fsw}
 C {lab_pin.sym} 2520 450 0 1 {name=l931 sig_type=std_logic lab=vdd}
+T {power-down} 600 1000 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1100 0 0 {name=MPA L=0.5 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 620 1070 0 1 {name=lpa1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 580 1100 0 0 {name=lpa2 sig_type=std_logic lab=pdxb}
+C {lab_pin.sym} 620 1130 0 1 {name=lpa3 sig_type=std_logic lab=active}
+C {lab_pin.sym} 620 1100 0 1 {name=lpa4 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1100 0 0 {name=MTQ L=0.5 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 920 1070 0 1 {name=lpt1 sig_type=std_logic lab=tsw}
+C {lab_pin.sym} 880 1100 0 0 {name=lpt2 sig_type=std_logic lab=pdx}
+C {lab_pin.sym} 920 1130 0 1 {name=lpt3 sig_type=std_logic lab=tsq}
+C {lab_pin.sym} 920 1100 0 1 {name=lpt4 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1100 0 0 {name=MFQ L=0.5 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 1220 1070 0 1 {name=lpf1 sig_type=std_logic lab=fsw}
+C {lab_pin.sym} 1180 1100 0 0 {name=lpf2 sig_type=std_logic lab=pdx}
+C {lab_pin.sym} 1220 1130 0 1 {name=lpf3 sig_type=std_logic lab=fsq}
+C {lab_pin.sym} 1220 1100 0 1 {name=lpf4 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1100 0 0 {name=MPN L=1 W=0.5 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 1520 1070 0 1 {name=lpn1 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1480 1100 0 0 {name=lpn2 sig_type=std_logic lab=pdx}
+C {lab_pin.sym} 1520 1130 0 1 {name=lpn3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 1100 0 1 {name=lpn4 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1100 0 0 {name=MPG L=0.5 W=2 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 1820 1070 0 1 {name=lpg1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1780 1100 0 0 {name=lpg2 sig_type=std_logic lab=pdxb}
+C {lab_pin.sym} 1820 1130 0 1 {name=lpg3 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 1820 1100 0 1 {name=lpg4 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1300 0 0 {name=MOP1 L=0.5 W=1 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 620 1270 0 1 {name=lo11 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 580 1300 0 0 {name=lo12 sig_type=std_logic lab=pdx}
+C {lab_pin.sym} 620 1330 0 1 {name=lo13 sig_type=std_logic lab=on1}
+C {lab_pin.sym} 620 1300 0 1 {name=lo14 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1450 0 0 {name=MOP2 L=0.5 W=1 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 620 1420 0 1 {name=lo21 sig_type=std_logic lab=on1}
+C {lab_pin.sym} 580 1450 0 0 {name=lo22 sig_type=std_logic lab=activeb}
+C {lab_pin.sym} 620 1480 0 1 {name=lo23 sig_type=std_logic lab=acting}
+C {lab_pin.sym} 620 1450 0 1 {name=lo24 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1300 0 0 {name=MON1 L=1 W=0.5 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 920 1270 0 1 {name=lo31 sig_type=std_logic lab=acting}
+C {lab_pin.sym} 880 1300 0 0 {name=lo32 sig_type=std_logic lab=activeb}
+C {lab_pin.sym} 920 1330 0 1 {name=lo33 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 1300 0 1 {name=lo34 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1300 0 0 {name=MON2 L=1 W=0.5 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 1220 1270 0 1 {name=lo41 sig_type=std_logic lab=acting}
+C {lab_pin.sym} 1180 1300 0 0 {name=lo42 sig_type=std_logic lab=pdx}
+C {lab_pin.sym} 1220 1330 0 1 {name=lo43 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 1300 0 1 {name=lo44 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1100 0 0 {name=MPX L=0.5 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 2120 1070 0 1 {name=lpx1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2080 1100 0 0 {name=lpx2 sig_type=std_logic lab=pdxb}
+C {lab_pin.sym} 2120 1130 0 1 {name=lpx3 sig_type=std_logic lab=xd}
+C {lab_pin.sym} 2120 1100 0 1 {name=lpx4 sig_type=std_logic lab=vdd}
