@@ -198,6 +198,7 @@ C {lab_pin.sym} 2480 450 0 0 {name=l929 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2520 480 0 1 {name=l930 sig_type=std_logic lab=fu[2:0],fsw}
 C {lab_pin.sym} 2520 450 0 1 {name=l931 sig_type=std_logic lab=vdd}
 T {power-down} 600 1000 0 0 0.3 0.3 {}
+T {Every device here is off in operation. Leaks at ff_hot from the operating point, and the output's shift per nA into each node from a 1 nA source at ff_hot (commit 60dd4b7).} 600 970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1100 0 0 {name=MPA L=0.5 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 620 1070 0 1 {name=lpa1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 1100 0 0 {name=lpa2 sig_type=std_logic lab=pdxb}
@@ -223,28 +224,38 @@ C {lab_pin.sym} 1820 1070 0 1 {name=lpg1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 1100 0 0 {name=lpg2 sig_type=std_logic lab=pdxb}
 C {lab_pin.sym} 1820 1130 0 1 {name=lpg3 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1820 1100 0 1 {name=lpg4 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1300 0 0 {name=MOP1 L=0.5 W=1 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-C {lab_pin.sym} 620 1270 0 1 {name=lo11 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 580 1300 0 0 {name=lo12 sig_type=std_logic lab=pdx}
-C {lab_pin.sym} 620 1330 0 1 {name=lo13 sig_type=std_logic lab=on1}
-C {lab_pin.sym} 620 1300 0 1 {name=lo14 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1450 0 0 {name=MOP2 L=0.5 W=1 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-C {lab_pin.sym} 620 1420 0 1 {name=lo21 sig_type=std_logic lab=on1}
-C {lab_pin.sym} 580 1450 0 0 {name=lo22 sig_type=std_logic lab=activeb}
-C {lab_pin.sym} 620 1480 0 1 {name=lo23 sig_type=std_logic lab=acting}
-C {lab_pin.sym} 620 1450 0 1 {name=lo24 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1300 0 0 {name=MON1 L=1 W=0.5 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-C {lab_pin.sym} 920 1270 0 1 {name=lo31 sig_type=std_logic lab=acting}
-C {lab_pin.sym} 880 1300 0 0 {name=lo32 sig_type=std_logic lab=activeb}
-C {lab_pin.sym} 920 1330 0 1 {name=lo33 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 920 1300 0 1 {name=lo34 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1300 0 0 {name=MON2 L=1 W=0.5 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-C {lab_pin.sym} 1220 1270 0 1 {name=lo41 sig_type=std_logic lab=acting}
-C {lab_pin.sym} 1180 1300 0 0 {name=lo42 sig_type=std_logic lab=pdx}
-C {lab_pin.sym} 1220 1330 0 1 {name=lo43 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 1300 0 1 {name=lo44 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 1100 0 0 {name=MPX L=0.5 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 2120 1070 0 1 {name=lpx1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2080 1100 0 0 {name=lpx2 sig_type=std_logic lab=pdxb}
 C {lab_pin.sym} 2120 1130 0 1 {name=lpx3 sig_type=std_logic lab=xd}
 C {lab_pin.sym} 2120 1100 0 1 {name=lpx4 sig_type=std_logic lab=vdd}
+T {active held high: the start-up stays armed, so pd's release starts it as a supply ramp does.
+leak 0.25 pA, and 1 nA into active moves the output 1e-8 %} 660 1160 0 0 0.2 0.2 {}
+T {pull-down cut. in series with MTS,
+which is off in operation} 960 1160 0 0 0.2 0.2 {}
+T {floor cut, in series with MFS} 1260 1160 0 0 0.2 0.2 {}
+T {leak 7.0 pA, 8.4e-4 % per nA
+of output: 6e-6 %} 1560 1160 0 0 0.2 0.2 {}
+T {vg to vdd. leak 0.08 pA, 3.7e-4 % per nA of
+output with the loop closed: 3e-8 %} 1860 1160 0 0 0.2 0.2 {}
+T {xd, and x through MHX, held at vdd. Without it vg's rise lifts x 0.47 V above vdd
+through the miller capacitor, and the release overshot to 1.7 times the final current.
+leak 0.19 pA, 0.12 % per nA of output: 2e-5 %} 2160 1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1400 0 0 {name=MTN L=1 W=0.5 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 620 1370 0 1 {name=ltn1 sig_type=std_logic lab=acting}
+C {lab_pin.sym} 580 1400 0 0 {name=ltn2 sig_type=std_logic lab=pdxb}
+C {lab_pin.sym} 620 1430 0 1 {name=ltn3 sig_type=std_logic lab=active}
+C {lab_pin.sym} 620 1400 0 1 {name=ltn4 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1400 0 0 {name=MTP L=0.5 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 920 1370 0 1 {name=ltp1 sig_type=std_logic lab=active}
+C {lab_pin.sym} 880 1400 0 0 {name=ltp2 sig_type=std_logic lab=pdx}
+C {lab_pin.sym} 920 1430 0 1 {name=ltp3 sig_type=std_logic lab=acting}
+C {lab_pin.sym} 920 1400 0 1 {name=ltp4 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1400 0 0 {name=MAD L=1 W=0.5 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 1220 1370 0 1 {name=lad1 sig_type=std_logic lab=acting}
+C {lab_pin.sym} 1180 1400 0 0 {name=lad2 sig_type=std_logic lab=pdx}
+C {lab_pin.sym} 1220 1430 0 1 {name=lad3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 1400 0 1 {name=lad4 sig_type=std_logic lab=vss}
+T {acting follows active through a transmission gate, and drives MBN and MCS. In power-down it is
+held low, so the cascode hold opens and MW draws nothing, and MBP alone closes the bypass near vdd.
+A NOR gate here regenerated active's slow rise during the ramp, held vcas down earlier and released twice at ff_hot} 600 1300 0 0 0.2 0.2 {}
