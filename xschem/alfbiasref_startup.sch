@@ -260,13 +260,13 @@ C {lab_pin.sym} 1220 1400 0 1 {name=lad4 sig_type=std_logic lab=vss}
 T {acting follows active through a transmission gate, and drives MBN and MCS. In power-down it is
 held low, so the cascode hold opens and MW draws nothing, and MBP alone closes the bypass near vdd.
 A NOR gate here regenerated active's slow rise during the ramp, held vcas down earlier and released twice at ff_hot} 600 1300 0 0 0.2 0.2 {}
-T {slow release of the pull-down: 2.5 Mohm and 1.8 pF, so after pd falls the pull-down current
+T {slow release of the pull-down: 1.24 Mohm and 1.8 pF, so after pd falls the pull-down current
 rises over about 1 us, as it does with the supply on a ramp. At the full supply it slewed vg past
 its working point before the amplifier was biased: 1.6 to 1.8 times the final current and two
 releases at ff_hot. MSU lifts the gate at once when pd rises. With pd low the gate sits at vss} 1500 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 1450 0 0 {name=RS[7:0] W=0.35 L=333 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1500 1420 0 1 {name=lrs1 lab=pdx,rs[6:0]}
-C {lab_pin.sym} 1500 1480 0 1 {name=lrs2 lab=rs[6:0],pdslow}
+C {sky130_fd_pr/res_high_po.sym} 1500 1450 0 0 {name=RS[3:0] W=0.35 L=333 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 1420 0 1 {name=lrs1 lab=pdx,rs[2:0]}
+C {lab_pin.sym} 1500 1480 0 1 {name=lrs2 lab=rs[2:0],pdslow}
 C {lab_pin.sym} 1480 1450 0 0 {name=lrs3 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1450 0 0 {name=CS model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1800 1420 0 1 {name=lcs1 sig_type=std_logic lab=pdslow}
