@@ -109,3 +109,28 @@ names a signoff run.
 | The aggressor shifted the average output by -0.24 % at tt, with vp and vn carrying 20 and 16 mV peak to peak at 20 MHz. | The start-up's active node carries the supply edges from its 10 x 10 um MIM capacitor to vdd, and the lvt replica, in triode with its drain on that node, couples them into vp through its channel. DT0's exponential characteristic rectifies the ripple on vp, which vd, behind R2, does not see. With the capacitor moved to vss (a diagnostic run, not a design) the shift was 0.006 %. | The replica's gate is fed from vp through 3 x 333 um of res_high_po (0.93 Mohm), which the gate's dc current cannot load. vp then carries 4.2 mV and the shift is 0.024 % at tt and 0.046 % at ss_cold. |
 | The brown-out bench at tt stopped advancing at 40.925 us (time step 2.5e-20 s, "trouble with node bank1"), while ss_cold and ff_hot ran. With the rail's charge switch held off the deck ran, but the restart then took 13 to 15 us because the rail came back with its 30 us. Larger or longer switches, another body tie, an NMOS discharge diode, an inverter on the rail, trtol, gmin, itl4, trapezoidal integration and rshunt each ran at some sizes and stalled at others. | During the dip the rail stayed near 1.4 V while vdd and the pins fell to 0.6 V, so R2's gate buffers on the rail flipped while the decoder's other cells, at 0.6 V, held their internal nodes by little more than leakage. | An lvt PMOS (W 2, L 0.5 um, its well on the rail) from the rail to vdd, gated by vdd, lets the rail follow vdd down to one lvt threshold above it. The buffers then keep their code through the dip and the rail is near vdd when the supply returns. The brown-out bench runs with gear at every corner and at widths of 2, 4 and 8 um (5.3 to 8.1 us); a 1 um by 1 um device stalled again at tt. The device is off in operation and on the 0.18 V step (supplystep figures unchanged to 0.02 %). |
 | ngspice's model check warned that Pdibl2 is negative for the bypass NMOS (W 0.5, L 0.5 um) at ff and 110 C. | That size falls in a bin whose parameters are invalid at that corner. | L 1 um, as the start-up's brake switches. `make modelcheck` then reads 0 own messages at all seven corners. |
+
+## Power-down
+
+Every power-down device sits in the start-up cell, which takes pdx and pdxb from the decoder. In
+power-down the gate line, the amplifier's load diode xd (and x through MHX) and the start-up's
+active node are held at vdd, nbias is held at vss, the pull-down and the floor are cut, and the
+net acting, which drives the bypass NMOS and the cascode hold in the output stage, is held low.
+The bypass is then closed by its PMOS alone, so the filter node follows the gate line to vdd with
+no device of its own, and vcas floats up, so its diode draws nothing. Because active stays high,
+the start-up is armed when pd falls and restarts the circuit through its own release. Every
+device is off in operation. The leak of each one at ff_hot and the output's shift per nA into its
+node are written beside it in the schematic, and all of them together leave the function bench at
+ff_hot unchanged to five digits (2.30531 uA against 2.30531 uA at 128fb5b, commit 60dd4b7).
+
+The rows below were met while this was built. Their figures come from the powerdown and startup
+benches run with `signoff sim` at the corner named, on the commit named, or on a scratch copy of it
+where a row says so.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| After pd fell the output rose to 1.67 times its final current at code 41 and 2.29 times at code 0 (tt, a draft of 60dd4b7 without MPX). | The gate line's rise into power-down pumped x, through the Miller capacitor and MHX, and xd to 2.27 V, 0.47 V above vdd, where the load diode's junction held them. On release the output device stayed off until x came down, so the pull-down drove the gate line past its working point unopposed. | MPX holds xd, and x with it, at vdd in power-down. The wake then peaked at 1.11, 1.37 and 1.00 times the final current at codes 41, 0 and 63 (tt, 60dd4b7). |
+| The outputs' power-down current read 2.65 nA at tt, against 1 nA, 15 to 20 us after pd rose. An operating point with pd high gave 1.9 pA. | Each output's 1 pF capacitor discharges into its load diode, whose current then falls as C n VT / t. | The bench holds pd for 200 us at code 41 and reads the currents over its last 20 us: 0.22 nA at tt (60dd4b7). |
+| The supply current in power-down read 1651 nA at code 0 against 2.3 nA at code 41 (tt, the same draft). | At code 0 three magnitude pins are driven low against their pull-ups, about 0.55 uA each. | Not a fault of the power-down. The row is judged with the pins at their open-pin levels (code 41 and bank 1). |
+| With acting made by a NOR gate of activeb and pdx, the 1 us ramp to 1.62 V at ff_hot released twice, with a delay of 0.50 us and a power-up of 13.5 us, against one release, 1.24 us and 11.8 us at 128fb5b (startup, 60dd4b7 and 128fb5b). | The NOR gate gave full logic levels while active itself rose slowly during the ramp, so the bypass NMOS and the cascode hold came on earlier and harder. The branch current rose early, the start-up released before the amplifier was biased, and it armed again. | acting follows active through a transmission gate (MTN, MTP) and is held low by MAD. The ramp then released once, with a delay of 1.25 to 1.29 us and a power-up of 12.2 us at ff_hot (startup, 6dbeca1). |
+| At ff_hot the wake after pd fell peaked at 1.60 times the final current at code 41, with two releases, and 1.78 times at code 0 (powerdown, 6dbeca1). The release during a ramp was clean. | At the full 1.98 V supply the pull-down slewed the gate line 1.2 V in 0.4 us, past its working point, before nbias was up. During a ramp the pull-down grows with the supply, so the amplifier's bias keeps up. | The pull-down's pd switch MTQ is released through a resistor and a MIM capacitor to vss, so its current rises over about a microsecond, and MSU sets the gate at once when pd rises. With 2.5 Mohm and 1.8 pF the wake at ss_cold took 22.4 to 25.0 us (1fcfd0d), and a 0.45 pF capacitor from pdx to the gate, to start the ramp lower, changed nothing (22.4 to 24.7 us, a scratch copy of 1fcfd0d). With 1.24 Mohm the wake takes 15.1 to 17.0 us at ss_cold and 8.1 to 11.1 us at ff_hot, peaks at 1.10 times the final current at most, and releases once (a scratch copy of 1fcfd0d, the design of 88d5076). |
