@@ -204,7 +204,7 @@ C {lab_pin.sym} 620 1070 0 1 {name=lpa1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 1100 0 0 {name=lpa2 sig_type=std_logic lab=pdxb}
 C {lab_pin.sym} 620 1130 0 1 {name=lpa3 sig_type=std_logic lab=active}
 C {lab_pin.sym} 620 1100 0 1 {name=lpa4 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1100 0 0 {name=MTQ L=0.5 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1100 0 0 {name=MTQ L=0.5 W=4 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 920 1070 0 1 {name=lpt1 sig_type=std_logic lab=tsw}
 C {lab_pin.sym} 880 1100 0 0 {name=lpt2 sig_type=std_logic lab=pdslow}
 C {lab_pin.sym} 920 1130 0 1 {name=lpt3 sig_type=std_logic lab=tsq}
@@ -233,7 +233,11 @@ T {active held high: the start-up stays armed, so pd's release starts it as a su
 leak 0.25 pA, and 1 nA into active moves the output 1e-8 %} 660 1160 0 0 0.2 0.2 {}
 T {pull-down cut. in series with MTS,
 which is off in operation. Its gate
-falls slowly on release (below)} 960 1160 0 0 0.2 0.2 {}
+falls slowly on release (below).
+W 4 um, because at W 0.5 um the switch
+slowed the ramp's first rise at ss_cold
+by 0.1 us. An lvt switch leaked 2.2 uA
+in power-down at ff_hot through MPD} 960 1160 0 0 0.2 0.2 {}
 T {floor cut, in series with MFS} 1260 1160 0 0 0.2 0.2 {}
 T {leak 7.0 pA, 8.4e-4 % per nA
 of output: 6e-6 %} 1560 1160 0 0 0.2 0.2 {}
@@ -261,7 +265,7 @@ T {acting follows active through a transmission gate, and drives MBN and MCS. In
 held low, so the cascode hold opens and MW draws nothing, and MBP alone closes the bypass near vdd.
 A NOR gate here regenerated active's slow rise during the ramp, held vcas down earlier and released twice at ff_hot} 600 1300 0 0 0.2 0.2 {}
 T {slow release of the pull-down: 1.24 Mohm and 1.8 pF, so after pd falls the pull-down current
-rises over about 1 us, as it does with the supply on a ramp. At the full supply it slewed vg past
+rises over about a microsecond, as it does with the supply on a ramp. At the full supply it slewed vg past
 its working point before the amplifier was biased: 1.6 to 1.8 times the final current and two
 releases at ff_hot. MSU lifts the gate at once when pd rises. With pd low the gate sits at vss} 1500 1300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1500 1450 0 0 {name=RS[3:0] W=0.35 L=333 model=res_high_po spiceprefix=X mult=1}
