@@ -133,4 +133,5 @@ where a row says so.
 | The outputs' power-down current read 2.65 nA at tt, against 1 nA, 15 to 20 us after pd rose. An operating point with pd high gave 1.9 pA. | Each output's 1 pF capacitor discharges into its load diode, whose current then falls as C n VT / t. | The bench holds pd for 200 us at code 41 and reads the currents over its last 20 us: 0.22 nA at tt (60dd4b7). |
 | The supply current in power-down read 1651 nA at code 0 against 2.3 nA at code 41 (tt, the same draft). | At code 0 three magnitude pins are driven low against their pull-ups, about 0.55 uA each. | Not a fault of the power-down. The row is judged with the pins at their open-pin levels (code 41 and bank 1). |
 | With acting made by a NOR gate of activeb and pdx, the 1 us ramp to 1.62 V at ff_hot released twice, with a delay of 0.50 us and a power-up of 13.5 us, against one release, 1.24 us and 11.8 us at 128fb5b (startup, 60dd4b7 and 128fb5b). | The NOR gate gave full logic levels while active itself rose slowly during the ramp, so the bypass NMOS and the cascode hold came on earlier and harder. The branch current rose early, the start-up released before the amplifier was biased, and it armed again. | acting follows active through a transmission gate (MTN, MTP) and is held low by MAD. The ramp then released once, with a delay of 1.25 to 1.29 us and a power-up of 12.2 us at ff_hot (startup, 6dbeca1). |
-| At ff_hot the wake after pd fell peaked at 1.60 times the final current at code 41, with two releases, and 1.78 times at code 0 (powerdown, 6dbeca1). The release during a ramp was clean. | At the full 1.98 V supply the pull-down slewed the gate line 1.2 V in 0.4 us, past its working point, before nbias was up. During a ramp the pull-down grows with the supply, so the amplifier's bias keeps up. | The pull-down's pd switch MTQ is released through a resistor and a MIM capacitor to vss, so its current rises over about a microsecond, and MSU sets the gate at once when pd rises. With 2.5 Mohm and 1.8 pF the wake at ss_cold took 22.4 to 25.0 us (1fcfd0d), and a 0.45 pF capacitor from pdx to the gate, to start the ramp lower, changed nothing (22.4 to 24.7 us, a scratch copy of 1fcfd0d). With 1.24 Mohm the wake takes 15.1 to 17.0 us at ss_cold and 8.1 to 11.1 us at ff_hot, peaks at 1.10 times the final current at most, and releases once (a scratch copy of 1fcfd0d, the design of 88d5076). |
+| At ff_hot the wake after pd fell peaked at 1.60 times the final current at code 41, with two releases, and 1.78 times at code 0 (powerdown, 6dbeca1). The release during a ramp was clean. | At the full 1.98 V supply the pull-down slewed the gate line 1.2 V in 0.4 us, past its working point, before nbias was up. During a ramp the pull-down grows with the supply, so the amplifier's bias keeps up. | The pull-down's pd switch MTQ is released through a resistor and a MIM capacitor to vss, so its current rises over about a microsecond, and MSU sets the gate at once when pd rises. With 2.5 Mohm and 1.8 pF the wake at ss_cold took 22.4 to 25.0 us (1fcfd0d), and a 0.45 pF capacitor from pdx to the gate, to start the ramp lower, changed nothing (22.4 to 24.7 us, a scratch copy of 1fcfd0d). With 1.24 Mohm the wake took 15.1 to 17.0 us at ss_cold and 8.1 to 11.1 us at ff_hot, peaked at 1.10 times the final current at most, and released once (88d5076). |
+| With the pd switch MTQ at W 0.5 um in series with MTS, the 1 us ramp's delay to 5 % at ss_cold read 2.10 to 2.14 us against 2 us, where 128fb5b read 1.86 to 1.88 us (startup, 88d5076). | At the low supply of the ramp's first microseconds two small switches in series halve the pull-down. Putting the slow gate on UT's gate instead, with no switch, still read 1.96 us, because the ramp couples into that gate (scratch runs of the startup deck, ss_cold, pair as drawn). | MTQ at W 4 um: 1.93 us in the same scratch run. An lvt switch of W 2 um read 1.90 us but leaked 2.2 uA in power-down at ff_hot, mirrored by MPD into the held gate line. With W 4 um the wake takes 13.8 to 16.7 us at ss_cold and 8.7 to 11.1 us at ff_hot, with one release and a peak of at most 1.09 times the final current (powerdown, d98116f). |
