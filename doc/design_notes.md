@@ -114,14 +114,16 @@ names a signoff run.
 
 Every power-down device sits in the start-up cell, which takes pdx and pdxb from the decoder. In
 power-down the gate line, the amplifier's load diode xd (and x through MHX) and the start-up's
-active node are held at vdd, nbias is held at vss, the pull-down and the floor are cut, and the
+active node are held at vdd, nbias is held at vss, the pull-down and the floor are cut (the
+pull-down's switch is released slowly, so its current rises as it does on a supply ramp), and the
 net acting, which drives the bypass NMOS and the cascode hold in the output stage, is held low.
 The bypass is then closed by its PMOS alone, so the filter node follows the gate line to vdd with
 no device of its own, and vcas floats up, so its diode draws nothing. Because active stays high,
 the start-up is armed when pd falls and restarts the circuit through its own release. Every
 device is off in operation. The leak of each one at ff_hot and the output's shift per nA into its
 node are written beside it in the schematic, and all of them together leave the function bench at
-ff_hot unchanged to five digits (2.30531 uA against 2.30531 uA at 128fb5b, commit 60dd4b7).
+ff_hot unchanged to five digits (2.30531 uA on each output against 2.30531 to 2.30532 uA at 128fb5b,
+commit d98116f).
 
 The rows below were met while this was built. Their figures come from the powerdown and startup
 benches run with `signoff sim` at the corner named, on the commit named, or on a scratch copy of it
