@@ -198,7 +198,7 @@ C {lab_pin.sym} 2480 450 0 0 {name=l929 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2520 480 0 1 {name=l930 sig_type=std_logic lab=fu[2:0],fsw}
 C {lab_pin.sym} 2520 450 0 1 {name=l931 sig_type=std_logic lab=vdd}
 T {power-down} 600 1000 0 0 0.3 0.3 {}
-T {Every device here is off in operation. Leaks at ff_hot from the operating point, and the output's shift per nA into each node from a 1 nA source at ff_hot (commit 60dd4b7).} 600 970 0 0 0.2 0.2 {}
+T {Every device here that holds a node is off in operation. Leaks at ff_hot from the operating point, and the output's shift per nA into each node from a 1 nA source at ff_hot (commit 60dd4b7).} 600 970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1100 0 0 {name=MPA L=0.5 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 620 1070 0 1 {name=lpa1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 1100 0 0 {name=lpa2 sig_type=std_logic lab=pdxb}

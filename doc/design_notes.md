@@ -119,8 +119,8 @@ pull-down's switch is released slowly, so its current rises as it does on a supp
 net acting, which drives the bypass NMOS and the cascode hold in the output stage, is held low.
 The bypass is then closed by its PMOS alone, so the filter node follows the gate line to vdd with
 no device of its own, and vcas floats up, so its diode draws nothing. Because active stays high,
-the start-up is armed when pd falls and restarts the circuit through its own release. Every
-device is off in operation. The leak of each one at ff_hot and the output's shift per nA into its
+the start-up is armed when pd falls and restarts the circuit through its own release. Every device
+that holds a node is off in operation. The leak of each one at ff_hot and the output's shift per nA into its
 node are written beside it in the schematic, and all of them together leave the function bench at
 ff_hot unchanged to five digits (2.30531 uA on each output against 2.30531 to 2.30532 uA at 128fb5b,
 commit d98116f).
