@@ -267,16 +267,16 @@ A NOR gate here regenerated active's slow rise during the ramp, held vcas down e
 T {slow release of the pull-down: 1.24 Mohm and 1.8 pF, so after pd falls the pull-down current
 rises over about a microsecond, as it does with the supply on a ramp. At the full supply it slewed vg past
 its working point before the amplifier was biased: 1.6 to 1.8 times the final current and two
-releases at ff_hot. MSU lifts the gate at once when pd rises. With pd low the gate sits at vss} 1500 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 1450 0 0 {name=RS[3:0] W=0.35 L=333 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1500 1420 0 1 {name=lrs1 lab=pdx,rs[2:0]}
-C {lab_pin.sym} 1500 1480 0 1 {name=lrs2 lab=rs[2:0],pdslow}
-C {lab_pin.sym} 1480 1450 0 0 {name=lrs3 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1450 0 0 {name=CS model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1800 1420 0 1 {name=lcs1 sig_type=std_logic lab=pdslow}
-C {lab_pin.sym} 1800 1480 0 1 {name=lcs2 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1450 0 0 {name=MSU L=0.5 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-C {lab_pin.sym} 2120 1420 0 1 {name=lsu1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2080 1450 0 0 {name=lsu2 sig_type=std_logic lab=pdxb}
-C {lab_pin.sym} 2120 1480 0 1 {name=lsu3 sig_type=std_logic lab=pdslow}
-C {lab_pin.sym} 2120 1450 0 1 {name=lsu4 sig_type=std_logic lab=vdd}
+releases at ff_hot. MSU lifts the gate at once when pd rises. With pd low the gate sits at vss} 1500 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1500 1700 0 0 {name=RS[3:0] W=0.35 L=333 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 1670 0 1 {name=lrs1 lab=pdx,rs[2:0]}
+C {lab_pin.sym} 1500 1730 0 1 {name=lrs2 lab=rs[2:0],pdslow}
+C {lab_pin.sym} 1480 1700 0 0 {name=lrs3 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1700 0 0 {name=CS model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 1670 0 1 {name=lcs1 sig_type=std_logic lab=pdslow}
+C {lab_pin.sym} 1800 1730 0 1 {name=lcs2 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1700 0 0 {name=MSU L=0.5 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 2120 1670 0 1 {name=lsu1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2080 1700 0 0 {name=lsu2 sig_type=std_logic lab=pdxb}
+C {lab_pin.sym} 2120 1730 0 1 {name=lsu3 sig_type=std_logic lab=pdslow}
+C {lab_pin.sym} 2120 1700 0 1 {name=lsu4 sig_type=std_logic lab=vdd}
