@@ -97,7 +97,7 @@ foreach code 41 0 63
   wrdata $datafile v(vdd) v(xdut.xopen.active) i(vmeas1) i(vmeas2)
 end
 
-* supply ramp with pd held high: nothing may start. the final current is that of code 41
+* supply ramp with pd held high, at code 41: nothing may start
 alterparam bit0=1
 alterparam bit1=0
 alterparam bit2=0
@@ -116,7 +116,7 @@ let top_na2 = top2*1e9
 echo "held_iout_na = $&top_na1"
 echo "held_iout_na = $&top_na2"
 
-* pd released half way up the ramp
+* pd released half way up the ramp, judged against code 41's operating point
 alterparam pd_rise=0.2u
 alterparam pd_fall=0.5u
 reset
