@@ -21,10 +21,10 @@ vc1 c1_cas vcas 0
 vc2 c2_cas vcas 0
 vbranch branch 0 0.4
 cwire out 0 40f
-xout vdd 0 out vcas iout1 iout2 active activeb alfbiasref_outmirror
+xout vdd 0 out vcas iout1 iout2 acting activeb alfbiasref_outmirror
 xload1 iout1 0 load_mirror
 xload2 iout2 0 load_mirror
-xstart vdd 0 out x replica nbias xd active activeb alfbiasref_startup
+xstart vdd 0 out x replica nbias xd active activeb 0 vdd acting alfbiasref_startup
 vreplica replica 0 0.45
 
 * input common mode

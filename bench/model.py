@@ -316,7 +316,7 @@ def offset_deck(points, levels):
         "vbranch inn 0 {branch}",
         "einp inp 0 vol='v(inn) - (v(out) - v(vgl))'",
         "xamp vdd 0 inp inn out vgl x nbias xd alfbiasref_erramp",
-        "xstart vdd 0 out x inn nbias xd active activeb alfbiasref_startup",
+        "xstart vdd 0 out x inn nbias xd active activeb 0 vdd acting alfbiasref_startup",
         "",
         ".options method=gear",
         ".control",

@@ -13,6 +13,9 @@ C {iopin.sym} -400 200 0 0 {name=p6 lab=nbias}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=xd}
 C {iopin.sym} -400 280 0 0 {name=p8 lab=active}
 C {iopin.sym} -400 320 0 0 {name=p9 lab=activeb}
+C {iopin.sym} -400 360 0 0 {name=p10 lab=pdx}
+C {iopin.sym} -400 400 0 0 {name=p11 lab=pdxb}
+C {iopin.sym} -400 440 0 0 {name=p12 lab=acting}
 T {release sense} -40 -200 0 0 0.3 0.3 {}
 T {a 0.16 uA pull-up, with 0.31 uA more while active (tt), against an lvt replica on vp.} -40 -170 0 0 0.2 0.2 {}
 T {The replica path also waits for nbias, so the amplifier is biased before it takes over.} -40 -150 0 0 0.2 0.2 {}
@@ -75,7 +78,7 @@ C {lab_pin.sym} 920 0 0 1 {name=l34 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 900 150 0 0 {name=MTS L=0.5 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 920 180 0 1 {name=l35 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 880 150 0 0 {name=l36 sig_type=std_logic lab=activeb}
-C {lab_pin.sym} 920 120 0 1 {name=l37 sig_type=std_logic lab=tsw}
+C {lab_pin.sym} 920 120 0 1 {name=l37 sig_type=std_logic lab=tsq}
 C {lab_pin.sym} 920 150 0 1 {name=l38 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=MD L=4 W=1 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 920 270 0 1 {name=l39 sig_type=std_logic lab=tap}
@@ -136,7 +139,7 @@ supply. A floor from vdd overshot before the release at 1.98 V and the loop rela
 C {sky130_fd_pr/pfet_01v8.sym} 2100 150 0 0 {name=MFS L=0.5 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 2120 180 0 1 {name=l79 sig_type=std_logic lab=tapf}
 C {lab_pin.sym} 2080 150 0 0 {name=l80 sig_type=std_logic lab=activeb}
-C {lab_pin.sym} 2120 120 0 1 {name=l81 sig_type=std_logic lab=fsw}
+C {lab_pin.sym} 2120 120 0 1 {name=l81 sig_type=std_logic lab=fsq}
 C {lab_pin.sym} 2120 150 0 1 {name=l82 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 300 0 0 {name=MFD L=4 W=1 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 2120 270 0 1 {name=l83 sig_type=std_logic lab=tapf}
@@ -194,3 +197,86 @@ C {lab_pin.sym} 2520 420 0 1 {name=l928 sig_type=std_logic lab=fl,fu[2:0]}
 C {lab_pin.sym} 2480 450 0 0 {name=l929 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2520 480 0 1 {name=l930 sig_type=std_logic lab=fu[2:0],fsw}
 C {lab_pin.sym} 2520 450 0 1 {name=l931 sig_type=std_logic lab=vdd}
+T {power-down} 600 1000 0 0 0.3 0.3 {}
+T {Every device here that holds a node is off in operation. Leaks at ff_hot from the operating point, and the output's shift per nA into each node from a 1 nA source at ff_hot (commit 60dd4b7).} 600 970 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1100 0 0 {name=MPA L=0.5 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 620 1070 0 1 {name=lpa1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 580 1100 0 0 {name=lpa2 sig_type=std_logic lab=pdxb}
+C {lab_pin.sym} 620 1130 0 1 {name=lpa3 sig_type=std_logic lab=active}
+C {lab_pin.sym} 620 1100 0 1 {name=lpa4 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1100 0 0 {name=MTQ L=0.5 W=4 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 920 1070 0 1 {name=lpt1 sig_type=std_logic lab=tsw}
+C {lab_pin.sym} 880 1100 0 0 {name=lpt2 sig_type=std_logic lab=pdslow}
+C {lab_pin.sym} 920 1130 0 1 {name=lpt3 sig_type=std_logic lab=tsq}
+C {lab_pin.sym} 920 1100 0 1 {name=lpt4 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1100 0 0 {name=MFQ L=0.5 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 1220 1070 0 1 {name=lpf1 sig_type=std_logic lab=fsw}
+C {lab_pin.sym} 1180 1100 0 0 {name=lpf2 sig_type=std_logic lab=pdx}
+C {lab_pin.sym} 1220 1130 0 1 {name=lpf3 sig_type=std_logic lab=fsq}
+C {lab_pin.sym} 1220 1100 0 1 {name=lpf4 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1100 0 0 {name=MPN L=1 W=0.5 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 1520 1070 0 1 {name=lpn1 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1480 1100 0 0 {name=lpn2 sig_type=std_logic lab=pdx}
+C {lab_pin.sym} 1520 1130 0 1 {name=lpn3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 1100 0 1 {name=lpn4 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1100 0 0 {name=MPG L=0.5 W=2 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 1820 1070 0 1 {name=lpg1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1780 1100 0 0 {name=lpg2 sig_type=std_logic lab=pdxb}
+C {lab_pin.sym} 1820 1130 0 1 {name=lpg3 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 1820 1100 0 1 {name=lpg4 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1100 0 0 {name=MPX L=0.5 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 2120 1070 0 1 {name=lpx1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2080 1100 0 0 {name=lpx2 sig_type=std_logic lab=pdxb}
+C {lab_pin.sym} 2120 1130 0 1 {name=lpx3 sig_type=std_logic lab=xd}
+C {lab_pin.sym} 2120 1100 0 1 {name=lpx4 sig_type=std_logic lab=vdd}
+T {active held high: the start-up stays armed, so pd's release starts it as a supply ramp does.
+leak 0.25 pA, and 1 nA into active moves the output 1e-8 %} 660 1160 0 0 0.2 0.2 {}
+T {pull-down cut. in series with MTS,
+which is off in operation. Its gate
+falls slowly on release (below).
+W 4 um, because at W 0.5 um the switch
+slowed the ramp's first rise at ss_cold
+by 0.1 us. An lvt switch leaked 2.2 uA
+in power-down at ff_hot through MPD} 960 1160 0 0 0.2 0.2 {}
+T {floor cut, in series with MFS} 1260 1160 0 0 0.2 0.2 {}
+T {leak 7.0 pA, 8.4e-4 % per nA
+of output: 6e-6 %} 1560 1160 0 0 0.2 0.2 {}
+T {vg to vdd. leak 0.08 pA, 3.7e-4 % per nA of
+output with the loop closed: 3e-8 %} 1860 1160 0 0 0.2 0.2 {}
+T {xd, and x through MHX, held at vdd. Without it vg's rise lifts x 0.47 V above vdd
+through the miller capacitor, and the release overshot to 1.7 times the final current.
+leak 0.19 pA, 0.12 % per nA of output: 2e-5 %} 2160 1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1400 0 0 {name=MTN L=1 W=0.5 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 620 1370 0 1 {name=ltn1 sig_type=std_logic lab=acting}
+C {lab_pin.sym} 580 1400 0 0 {name=ltn2 sig_type=std_logic lab=pdxb}
+C {lab_pin.sym} 620 1430 0 1 {name=ltn3 sig_type=std_logic lab=active}
+C {lab_pin.sym} 620 1400 0 1 {name=ltn4 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1400 0 0 {name=MTP L=0.5 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 920 1370 0 1 {name=ltp1 sig_type=std_logic lab=active}
+C {lab_pin.sym} 880 1400 0 0 {name=ltp2 sig_type=std_logic lab=pdx}
+C {lab_pin.sym} 920 1430 0 1 {name=ltp3 sig_type=std_logic lab=acting}
+C {lab_pin.sym} 920 1400 0 1 {name=ltp4 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1400 0 0 {name=MAD L=1 W=0.5 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 1220 1370 0 1 {name=lad1 sig_type=std_logic lab=acting}
+C {lab_pin.sym} 1180 1400 0 0 {name=lad2 sig_type=std_logic lab=pdx}
+C {lab_pin.sym} 1220 1430 0 1 {name=lad3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 1400 0 1 {name=lad4 sig_type=std_logic lab=vss}
+T {acting follows active through a transmission gate, and drives MBN and MCS. In power-down it is
+held low, so the cascode hold opens and MW draws nothing, and MBP alone closes the bypass near vdd.
+A NOR gate here regenerated active's slow rise during the ramp, held vcas down earlier and released twice at ff_hot} 600 1300 0 0 0.2 0.2 {}
+T {slow release of the pull-down: 1.24 Mohm and 1.8 pF, so after pd falls the pull-down current
+rises over about a microsecond, as it does with the supply on a ramp. At the full supply it slewed vg past
+its working point before the amplifier was biased: 1.6 to 1.8 times the final current and two
+releases at ff_hot. MSU lifts the gate at once when pd rises. With pd low the gate sits at vss} 1500 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1500 1700 0 0 {name=RS[3:0] W=0.35 L=333 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 1670 0 1 {name=lrs1 lab=pdx,rs[2:0]}
+C {lab_pin.sym} 1500 1730 0 1 {name=lrs2 lab=rs[2:0],pdslow}
+C {lab_pin.sym} 1480 1700 0 0 {name=lrs3 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1700 0 0 {name=CS model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 1670 0 1 {name=lcs1 sig_type=std_logic lab=pdslow}
+C {lab_pin.sym} 1800 1730 0 1 {name=lcs2 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1700 0 0 {name=MSU L=0.5 W=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 2120 1670 0 1 {name=lsu1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2080 1700 0 0 {name=lsu2 sig_type=std_logic lab=pdxb}
+C {lab_pin.sym} 2120 1730 0 1 {name=lsu3 sig_type=std_logic lab=pdslow}
+C {lab_pin.sym} 2120 1700 0 1 {name=lsu4 sig_type=std_logic lab=vdd}
