@@ -11,6 +11,8 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 # switch gate capacitance per um of width with the channel on, in pF, from flow/gate_cap.sp at tt
 set gate_pf_per_um(0.2) 0.001906
 set gate_pf_per_um(0.5) 0.004251
+set gate_pf_per_um(1.0) 0.008159
+set pmos_gate_pf_per_um(0.5) 0.003966
 
 # each key drives one keying switch of the core, W 2 L 0.5
 set_load [expr {2.0 * $gate_pf_per_um(0.5)}] [get_ports {key[*]}]
@@ -24,8 +26,10 @@ for {set bit 0} {$bit < 6} {incr bit} {
   set_load [expr {2.0 * $width * $gate_pf_per_um(0.2) + $quiet_buffer_pf}] [get_ports "magb\[$bit\]"]
 }
 
-# the power-down switches are not placed yet, so pdx and pdxb keep a nominal load
-set_load 0.02 [get_ports {pdx pdxb}]
+# power-down switches of the start-up: pdx on nmos MPN, MAD (W 0.5 L 1) and pmos MFQ, MTP
+# (W 0.5 L 0.5); pdxb on nmos MTN (W 0.5 L 1) and pmos MPA, MPX, MSU (W 0.5) and MPG (W 2)
+set_load [expr {1.0 * $gate_pf_per_um(1.0) + 1.0 * $pmos_gate_pf_per_um(0.5)}] [get_ports pdx]
+set_load [expr {0.5 * $gate_pf_per_um(1.0) + 3.5 * $pmos_gate_pf_per_um(0.5)}] [get_ports pdxb]
 
 # port budgets
 set io_delay [expr {$clk_period * $io_fraction}]

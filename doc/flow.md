@@ -45,14 +45,17 @@ still bound every path so that the timing figures mean something.
 Each output is loaded with the gate capacitance that it drives in the circuit. The gate capacitance per
 um of switch width comes from `flow/gate_cap.sp` (nfet_01v8 at tt, 1 MHz, channel on with the gate at
 1.8 V, run with plain ngspice at commit 7f4278f): 1.906 fF/um at L 0.2 um and 4.251 fF/um at L 0.5 um,
-against 0.969 and 1.594 fF/um with the channel off. The quiet rail's buffer input is the Liberty pin
+against 0.969 and 1.594 fF/um with the channel off. The power-down switches add 8.159 fF/um for an
+nfet_01v8 at L 1 um and 3.966 fF/um for a pfet_01v8 at L 0.5 um with its gate low (the same deck,
+run with plain ngspice at commit 4fdbabb). The quiet rail's buffer input is the Liberty pin
 capacitance of buf_4 (2.414 fF).
 
 | Output | Drives | Load |
 |---|---|---|
 | key[2:0] | one keying switch of the core (W 2, L 0.5 um) | 8.5 fF |
 | magb[bit] | the bit's switch in R1A and in R1B (W 104 / 2^bit, L 0.2 um) and one quiet-rail buffer | 399 fF (bit 0) to 14.8 fF (bit 5) |
-| pdx, pdxb | the power-down devices, not yet placed | 20 fF |
+| pdx | the start-up's MPN and MAD (nfet, W 0.5, L 1 um) and MFQ and MTP (pfet, W 0.5, L 0.5 um) | 12.1 fF |
+| pdxb | the start-up's MTN (nfet, W 0.5, L 1 um) and MPA, MPX, MSU (pfet, W 0.5, L 0.5 um) and MPG (W 2) | 18.0 fF |
 
 R2's switches (W 672 / 2^bit) are driven by the quiet rail's own buffers, so they are not the flow's load.
 
