@@ -69,10 +69,10 @@ $(ROUTED): rtl/alfbiasref_trim_dec.sv flow/config.mk flow/alfbiasref_trim_dec.sd
 equiv: $(ROUTED)
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) tb/trim_dec_equiv.py netlist/alfbiasref_trim_dec.spice rtl/alfbiasref_trim_dec.sv build/equiv $(ROUTED)
 
-# longer than CI: start-up, trim chain, trim search and amplifier offset on mismatch samples, results in doc/long_runs.md
+# longer than CI: start-up, trim chain, trim search, amplifier offset and power-down on mismatch samples, results in doc/long_runs.md
 .PHONY: mismatch
 mismatch: netlists layout
-	signoff sim long/mismatch.toml startup startup_slow trimres trim erramp -j 4 --out build/signoff/mismatch
+	signoff sim long/mismatch.toml startup startup_slow trimres trim erramp powerdown -j 4 --out build/signoff/mismatch
 
 # datasheet curves from the last signoff run
 .PHONY: plots
