@@ -29,7 +29,7 @@ ff_hot (1.98 V, 110 C, low).
 | Temperature | -20 | 27 | 110 | C |
 | Output load (NMOS mirror input) | | 0.9 | 1.0 | V |
 | Supply source | 10 ohm series with 100 pF on die | | | |
-| Trim pins | static CMOS levels, driven through 1 kohm or left open | | | |
+| Trim and pd pins | static CMOS levels, driven through 1 kohm or left open | | | |
 
 ## Ports
 
@@ -39,6 +39,7 @@ ff_hot (1.98 V, 110 C, low).
 | iout1, iout2 | output | 2.00 uA each, sourced into a load near 0.9 V |
 | bank0, bank1 | input | slope code, static CMOS; open reads 1 |
 | mag0 to mag5 | input | magnitude code, static CMOS; open reads 41; a higher code gives more current |
+| pd | input | power-down, asserted high, static CMOS; open reads 0, so the reference runs |
 
 ## Trim codes
 
@@ -110,6 +111,29 @@ stays under 0.14/V from 1 MHz to 1 GHz at every corner, measured at the source a
 and 100 pF supply network. A supply step moves the outputs for the first few nanoseconds by the
 charge that the cascodes' junctions couple in, which the 1 pF on each output absorbs, and then by
 the filter's settling, which ends within 1 % in under 1 us.
+
+## Power-down
+
+pd is a static CMOS input like the trim pins, asserted high, with a weak pull-down, so an open pin
+runs the reference. While pd is high the gate line and the output copies' gates are held at vdd,
+the amplifier's bias is held off and the start-up is disabled, so every current of the reference
+stops. When pd falls the circuit restarts through its own start-up with one release, as on a
+supply ramp. The supply current is given with the trim pins at their open-pin levels, since each
+pin driven against its pull adds about 0.55 uA at tt. The sleep time is set by each output's 1 pF
+capacitor discharging into its load.
+
+| Parameter | Condition | Source | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|---|---|
+| Supply current in power-down | last 20 us of a 200 us hold, code 41 | extracted | 0.48 | 0.36 | 27.2 | nA |
+| Output current in power-down | each output, same window | extracted | 0.22 | 0.21 | 0.25 | nA |
+| Output current with pd held through a 1 us supply ramp | greatest, each output | extracted | 0.19 | 0.16 | 0.27 | nA |
+| Wake time | pd falling until each output stays within 1 % of its final current, codes 41, 0 and 63, and pd released during a ramp | extracted | 13.5 to 15.2 | 13.8 to 16.7 | 8.7 to 11.1 | us |
+| Greatest current during wake | over the final current | extracted | 1.000 | 1.095 | 1.002 | x final |
+| Start-up releases during wake | | extracted | 1 | 1 | 1 | count |
+| Sleep time | pd rising until each output stays under 1 % of its final current, codes 41, 0 and 63 | extracted | 2.4 to 3.9 | 2.7 to 4.4 | 2.2 to 3.7 | us |
+
+The figures come from the powerdown bench (`signoff sim`, no mismatch) of commit d98116f at tt and
+e585269 at ss_cold and ff_hot.
 
 ## Error budget
 
