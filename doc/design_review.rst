@@ -375,6 +375,7 @@ run met, missed or did not judge the case. Unless it names another run, "sign-of
      - Row startup_fast: met in the sign-off run of 293ae14. ``make mismatch`` of 2119e9b at
        ss_cold and ff_hot: 11.6 to 18.8 us, met; the draw of 0b5993d had one run of 180 at
        20.003 us, missed (pending list).
+       Row powerdown_wake: 13.8 to 16.7 us at ss_cold (powerdown bench of e585269), met.
    * - W2
      - A power-down hold device on the filter node leaking 1 nA at ff_hot moves the copies' gate by
        0.70 mV through the filter resistor, 0.8 % of the output at 110 C alone.
@@ -383,6 +384,8 @@ run met, missed or did not judge the case. Unless it names another run, "sign-of
        bypass's leak moves the node by 3.8 nV at ff_hot (operating point of the psr deck of the
        sign-off run of 293ae14). The bypass switches
        are W 4 um since commit 2c21050 (eight times that width); the leak was not read again.
+       In power-down the bypass PMOS alone closes (acting is held low) and the filter node follows
+       the gate line to vdd. No hold device was added (commit d98116f).
      - Row tc_trimmed at ff_hot: met in the sign-off run of 293ae14.
    * - W3
      - Four-times copies drawn in 8 um fingers take another pfet_01v8 bin than P1/P2's 4 um
