@@ -8,6 +8,8 @@ import re
 import sys
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+KIT_LEF = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd", "lef",
+                       "sky130_fd_sc_hd.lef")
 
 # footprints in um, and the share added for wells, taps, guard rings and wiring
 MOS_GROWTH = (0.6, 0.9)
@@ -34,6 +36,15 @@ def params(text, names):
     return values
 
 
+def standard_cell_area(name):
+    """Footprint of one standard cell from the kit's LEF."""
+    with open(KIT_LEF) as handle:
+        match = re.search(rf"^MACRO {name}\n.*?^\s*SIZE {NUMBER} BY {NUMBER} ;", handle.read(), re.M | re.S)
+    if not match:
+        raise SystemExit(f"no size for {name} in {KIT_LEF}")
+    return float(match.group(1)) * float(match.group(2))
+
+
 def cell_area(path):
     """Estimated area of one schematic netlist's kit devices with plain numeric sizes."""
     with open(path) as handle:
@@ -43,7 +54,10 @@ def cell_area(path):
         if not line[:1] in "Xx":
             continue
         size = params(line, ("W", "L", "nf"))
-        if "sky130_fd_pr__res_high_po" in line:
+        cell = re.search(r"\b(sky130_fd_sc_hd__\w+)", line)
+        if cell:
+            totals["mos"] += standard_cell_area(cell.group(1))
+        elif "sky130_fd_pr__res_high_po" in line:
             width, length = size["w"], size["l"]
             totals["resistor"] += (width + RESISTOR_GROWTH[0]) * (length + RESISTOR_GROWTH[1]) * RESISTOR_WIRING
         elif "sky130_fd_pr__cap_mim" in line:
