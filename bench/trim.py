@@ -49,6 +49,14 @@ TROUBLE = re.compile(r"error|abort|timestep too small|not available|no such|cann
 # stepping and takes every point from the transient
 NO_TRANSIENT_OP = "optran 1 1 1 0 10u 0"
 
+# an operating point that ngspice cannot solve leaves these lines and no vectors; such a point
+# is taken from a power-up instead, and any other error still fails the session
+DC_FAILED = re.compile(r"^DC solution failed")
+OP_FAILED = "Error: The operating point could not be simulated successfully."
+OP_FAILURE_LINES = re.compile(r"^(?:Error: The operating point could not be simulated successfully\.|op simulation\(s\) aborted"
+                              r"|Warning from checkvalid: vector (\S+) is not available or has zero length\."
+                              r"|Error: RHS \"[a-z]+\(([^)]+)\)\" invalid)$")
+
 OP_NAMES = ("current1", "current2", "active")
 WINDOW_NAMES = ("current1", "current2", "low1", "high1", "low2", "high2")
 
@@ -175,9 +183,44 @@ def control(points, powerup):
     return lines
 
 
+def read_vectors():
+    """Vectors that a session's points read, by the names ngspice's errors give them."""
+    return {"vmeas1#branch", "vmeas2#branch", "vmeas1", "vmeas2", "src", "nthermometer", "xdut.xopen.active",
+            *(f"l{pin}" for pin in PINS), *OP_NAMES, "supply", "thermometer", *(f"level_{pin}" for pin in PINS)}
+
+
 def parse(output, points, names=OP_NAMES):
-    """Measured values of every point as dicts, checked against the temperature, supply and pin levels asked for."""
+    """Measured values of every point as dicts, checked against the temperature, supply and pin levels asked for.
+    In an operating-point session a point that ngspice could not solve reads None."""
+    failed = set()
+    solve_failed = False
+    blocks = []
+    for line in output.splitlines():
+        line = line.strip()
+        match = POINT_LINE.match(line)
+        if DC_FAILED.match(line):
+            solve_failed = True
+        elif match:
+            if int(match.group(1)) != len(blocks):
+                raise SimulationError(f"point {match.group(1)} out of order")
+            if solve_failed:
+                failed.add(len(blocks))
+            solve_failed = False
+            blocks.append({})
+        elif line == "@done":
+            break
+
     trouble = [line for line in output.splitlines() if TROUBLE.search(line)]
+    if failed and names == OP_NAMES:
+        unsolved = [line for line in trouble if line.strip() == OP_FAILED]
+        other = []
+        for line in trouble:
+            match = OP_FAILURE_LINES.match(line.strip())
+            if not match or (match.group(1) or match.group(2) or "vmeas1") not in read_vectors():
+                other.append(line)
+        if len(unsolved) != len(failed):
+            raise SimulationError(f"{len(failed)} unsolved points but {len(unsolved)} operating point errors")
+        trouble = other
     if trouble:
         raise SimulationError("ngspice reported: " + " | ".join(trouble[:5]))
 
@@ -186,8 +229,6 @@ def parse(output, points, names=OP_NAMES):
         line = line.strip()
         match = POINT_LINE.match(line)
         if match:
-            if int(match.group(1)) != len(blocks):
-                raise SimulationError(f"point {match.group(1)} out of order")
             blocks.append({})
         elif line == "@done":
             break
@@ -203,6 +244,11 @@ def parse(output, points, names=OP_NAMES):
 
     results = []
     for index, (block, point) in enumerate(zip(blocks, points)):
+        if index in failed:
+            if block:
+                raise SimulationError(f"point {index}: values printed after its operating point failed")
+            results.append(None)
+            continue
         expected = {"supply": point.supply}
         expected.update((f"level_{pin}", level) for pin, level in pin_levels(point).items())
         wanted = {*names, "thermometer", *expected}
@@ -256,12 +302,18 @@ class Bench:
         self.session = session
         self.reruns = 0
         self.unsettled = 0
+        self.unsolved = 0
 
     def __call__(self, name, title, points):
         values = self.session(name, title, points, powerup=False)
-        results = [(value["current1"], value["current2"]) for value in values]
+        results = [None if value is None else (value["current1"], value["current2"]) for value in values]
         low = [index for index, (currents, value, point) in enumerate(zip(results, values, points))
-               if min(currents) < FLOOR_CURRENT or undecided(value["active"], point.supply)]
+               if value is None or min(currents) < FLOOR_CURRENT or undecided(value["active"], point.supply)]
+        for index in low:
+            if values[index] is None:
+                self.unsolved += 1
+                print(f"trim: {name} point {index} {points[index]} has no operating point, "
+                      "taken from a power-up", file=sys.stderr)
         if low:
             reruns = self.session(f"{name}_powerup", f"{title}, power-up reruns",
                                   [points[index] for index in low], powerup=True)
@@ -360,7 +412,8 @@ def main():
         require_environment(("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"))
         bench = Bench()
         figures = search(bench, float(os.environ["SIGNOFF_VDD"]), arguments.chord_target)
-        figures += [("powerup_reruns", bench.reruns), ("powerup_unsettled", bench.unsettled)]
+        figures += [("powerup_reruns", bench.reruns), ("powerup_unsettled", bench.unsettled),
+                    ("op_unsolved", bench.unsolved)]
     except (SimulationError, ValueError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         sys.exit(1)

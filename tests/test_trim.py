@@ -79,6 +79,60 @@ def test_parse_window_rejects_missing():
         trim.parse(session_output(), POINTS, trim.WINDOW_NAMES)
 
 
+# an operating point that ngspice could not solve
+
+UNSOLVED_LINES = [
+    "Error: The operating point could not be simulated successfully.",
+    "op simulation(s) aborted",
+    "Warning from checkvalid: vector vmeas1#branch is not available or has zero length.",
+    'Error: RHS "i(vmeas1)" invalid',
+    'Error: RHS "v(xdut.xopen.active)" invalid',
+    "Warning from checkvalid: vector current1 is not available or has zero length.",
+]
+
+
+def unsolved_output(errors=UNSOLVED_LINES, window=False):
+    lines = ["Circuit: alfbiasref trim search"] + point_output(0, POINTS[0], window=window)
+    lines += ["Doing analysis at TEMP = 85.000000 and TNOM = 27.000000", "DC solution failed -", "@point 1", "@done"]
+    return "\n".join(lines + list(errors))
+
+
+def test_parse_unsolved_point():
+    values = trim.parse(unsolved_output(), POINTS)
+    assert values == [{"current1": 2.0e-6, "current2": 2.01e-6, "active": 0.003}, None]
+
+
+@pytest.mark.parametrize("output", [
+    unsolved_output(errors=UNSOLVED_LINES[1:]),
+    unsolved_output(errors=UNSOLVED_LINES + UNSOLVED_LINES[:1]),
+    unsolved_output(errors=UNSOLVED_LINES + ["Error: no such vector i(vmeas3)"]),
+    unsolved_output(errors=UNSOLVED_LINES + ['Error: RHS "v(other)" invalid']),
+    unsolved_output().replace("@point 1", "@point 1\ncurrent1 = 2.0e-06"),
+    unsolved_output(window=True),
+    session_output() + "\n" + UNSOLVED_LINES[0],
+])
+def test_parse_unsolved_rejects(output):
+    with pytest.raises(trim.SimulationError):
+        trim.parse(output, POINTS, trim.WINDOW_NAMES if "low1" in output else trim.OP_NAMES)
+
+
+def test_bench_takes_unsolved_point_from_powerup():
+    points = [trim.Point(1, NOMINAL, 27.0, 1.8), trim.Point(1, NOMINAL, 70.0, 1.62)]
+    calls = []
+
+    def session(name, title, asked, powerup):
+        calls.append((name, powerup, list(asked)))
+        if not powerup:
+            return [{"current1": TARGET, "current2": TARGET, "active": 0.003}, None]
+        return [rerun(1.99e-6, 1.995e-6)]
+
+    bench = trim.Bench(session)
+    results = bench("trim_held", "test", points)
+    assert results == [(TARGET, TARGET), (1.99e-6, 1.995e-6)]
+    assert (bench.reruns, bench.unsolved, bench.unsettled) == (1, 1, 0)
+    assert calls[1][2] == [points[1]]
+
+
 @pytest.mark.parametrize("powerup", [False, True])
 def test_deck_deselects_transient_op(powerup):
     lines = trim.control(POINTS, powerup)

@@ -15,7 +15,7 @@
 
 ## Trim search checks
 
-Every point of the search must be a true DC solution. The decks deselect ngspice's transient fallback, and a log that mentions a transient operating point fails the bench. A point whose operating point lands in the zero-current state (under 0.2 uA) is rerun from a 1 us supply ramp and read at 60 us. The rerun counts as settled when both outputs stay within 0.1 % of their final value over the last 10 us and the final value lies within 1.40 to 2.60 uA times the code's expected share of the nominal current, ((141 - 41) / (141 - code))^1.06. The loop settles in a few microseconds, so 10 us that are flat to 0.1 % leave no slow tail worth counting, and the window rejects the false operating point near 0.6 uA. The bench prints powerup_reruns and powerup_unsettled, and the row trim_powerup_unsettled holds the second at zero.
+Every point of the search must be a true DC solution. The decks deselect ngspice's transient fallback, and a log that mentions a transient operating point fails the bench. A point whose operating point lands in the zero-current state (under 0.2 uA) is rerun from a 1 us supply ramp and read at 60 us. The rerun counts as settled when both outputs stay within 0.1 % of their final value over the last 10 us and the final value lies within 1.40 to 2.60 uA times the code's expected share of the nominal current, ((141 - 41) / (141 - code))^1.06. The loop settles in a few microseconds, so 10 us that are flat to 0.1 % leave no slow tail worth counting, and the window rejects the false operating point near 0.6 uA. The bench prints powerup_reruns and powerup_unsettled, and the row trim_powerup_unsettled holds the second at zero. A point whose operating point ngspice cannot solve (gmin and source stepping both fail, as at 70 C for sample 2 at ss_cold in `make mismatch` of 70b3b1d) is taken from a power-up rerun in the same way and counted in op_unsolved. The parser accepts that failure only where the point's block is empty, one 'could not be simulated' line stands for each such point, and every other error names a vector that the point reads; any other error still fails the session.
 
 The magnitude candidates start at the estimate and two codes each way. While the lowest candidate's current is above 2.00 uA the window grows downwards by its own width, and while the highest is below it grows upwards, until the currents bracket the target or the code range ends. The point at the estimate is simulated in both the chord and the magnitude session, and the two values must agree within 0.01 %, which also shows that both sessions drew the same mismatch.
 
