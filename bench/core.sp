@@ -26,7 +26,7 @@ xpin2 level2 key2 pin_drive
 xcore vdd 0 vg vcas vp vn vn key0 key1 key2 alfbiasref_core
 
 * deep n-well junctions of the drawn units, kept out of the core: 11.91 um x 9.6 um for DT0
-* and the full units, 8.04 um x 9.6 um for the keyed half units
+* and the full units, 9.33 um x 9.6 um for the keyed two-thirds units
 xps0 0 vp sky130_fd_pr__model__parasitic__diode_ps2dn area=114.3 perim=43.0
 xps1 0 vn sky130_fd_pr__model__parasitic__diode_ps2dn area=114.3 perim=43.0
 xps2 0 vn sky130_fd_pr__model__parasitic__diode_ps2dn area=114.3 perim=43.0
@@ -36,9 +36,9 @@ xps5 0 vn sky130_fd_pr__model__parasitic__diode_ps2dn area=114.3 perim=43.0
 xps6 0 vn sky130_fd_pr__model__parasitic__diode_ps2dn area=114.3 perim=43.0
 xps7 0 vn sky130_fd_pr__model__parasitic__diode_ps2dn area=114.3 perim=43.0
 xps8 0 vn sky130_fd_pr__model__parasitic__diode_ps2dn area=114.3 perim=43.0
-xps9 0 vn sky130_fd_pr__model__parasitic__diode_ps2dn area=77.2 perim=35.3
-xps10 0 vn sky130_fd_pr__model__parasitic__diode_ps2dn area=77.2 perim=35.3
-xps11 0 vn sky130_fd_pr__model__parasitic__diode_ps2dn area=77.2 perim=35.3
+xps9 0 vn sky130_fd_pr__model__parasitic__diode_ps2dn area=89.57 perim=37.86
+xps10 0 vn sky130_fd_pr__model__parasitic__diode_ps2dn area=89.57 perim=37.86
+xps11 0 vn sky130_fd_pr__model__parasitic__diode_ps2dn area=89.57 perim=37.86
 
 * thermometer: 1 mA into 1 kohm at 1 %/C reads 1 V at 27 C
 .model thermometer_res r (tc1=0.01 tnom=27)
@@ -47,14 +47,14 @@ rthermometer nthermometer 0 1k thermometer_res
 
 .control
 set num_threads=1
-foreach count 8 8.5 9 9.5
-  if $count = 8.5
+foreach count 8 8.66667 9.33333 10
+  if $count = 8.66667
     alterparam key0 = 1
   end
-  if $count = 9
+  if $count = 9.33333
     alterparam key1 = 1
   end
-  if $count = 9.5
+  if $count = 10
     alterparam key2 = 1
   end
   reset

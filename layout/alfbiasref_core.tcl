@@ -65,9 +65,9 @@ proc place {def x y} {
 # strip and contact offsets used below are those of these generated cells; a cell
 # without its bottom gate contacts (botc 0) is shifted down by 0.16 um
 set dtmos [device sky130_fd_pr__nfet_01v8 w 5 l 1 nf 6 guard 1 viagt 100]
-set half [device sky130_fd_pr__nfet_01v8 w 5 l 1 nf 3 guard 1 viagt 100]
+set keyed [device sky130_fd_pr__nfet_01v8 w 5 l 1 nf 4 guard 1 viagt 100]
 set switch [device sky130_fd_pr__nfet_01v8 w 2 l 0.5 nf 1 guard 1 botc 0 viagb 100]
-set half_switch [device sky130_fd_pr__nfet_01v8 w 1 l 0.5 nf 1 guard 1 botc 0 viagb 100]
+set keyed_switch [device sky130_fd_pr__nfet_01v8 w 1.33 l 0.5 nf 1 guard 1 botc 0 viagb 100]
 set pair [device sky130_fd_pr__pfet_01v8 w 4 l 8 nf 10 guard 1 botc 0 viagb 100]
 set cascode2 [device sky130_fd_pr__pfet_01v8 w 4 l 1 nf 2 guard 0 botc 0]
 set cascode4 [device sky130_fd_pr__pfet_01v8 w 4 l 1 nf 4 guard 0 botc 0]
@@ -83,7 +83,7 @@ set tap_y [expr {$hole_y + $ring_width / 2.0}]
 
 # strips of the two unit cells: hole half width, sources, drains, gate bar ends
 set shape(full) {4.925 {-3.87 -1.29 1.29 3.87} {-2.58 0 2.58} -3.705 3.705}
-set shape(half) {2.99 {-1.935 0.645} {-0.645 1.935} -1.77 2.05}
+set shape(keyed) {3.635 {-2.58 0 2.58} {-1.29 1.29} -2.415 2.415}
 
 # unit name, column, row, cell: DT0 at the centre, the fixed units in pairs about it,
 # key0 and key1 on either side of DT0 and key2 in a corner
@@ -91,7 +91,7 @@ set units {
     dt0 2 1 full
     f0 1 0 full  f1 3 2 full  f2 3 0 full  f3 1 2 full
     f4 2 0 full  f5 2 2 full  f6 0 1 full  f7 4 1 full
-    k0 1 1 half  k1 3 1 half  k2 0 0 half
+    k0 1 1 keyed  k1 3 1 keyed  k2 0 0 keyed
     dummy 4 0 full  dummy 0 2 full  dummy 4 2 full
 }
 set track_offset {-8.3 -9.5 -10.7}
@@ -105,7 +105,7 @@ foreach {name column row cell} $units {
     set y [unit_y $row]
     lassign $shape($cell) hole_x sources drains bar_left bar_right
     set tap_x [expr {$hole_x + $ring_width / 2.0}]
-    if {$cell eq "full"} { place $dtmos $x $y } else { place $half $x $y }
+    if {$cell eq "full"} { place $dtmos $x $y } else { place $keyed $x $y }
 
     # isolated p-well: deep n-well with its n-well ring and tap
     set dnw_x [expr {$hole_x + 1.03}]
@@ -197,10 +197,10 @@ set drops {}
 foreach {name column slot} $slots {
     set x [expr {[unit_x $column] - 5.2 + 2.6 * $slot}]
 
-    # the half-width switch has its strips, gate contact and ring 0.5 um nearer its centre
+    # the keyed switch has its strips, gate contact and ring 0.335 um nearer its centre
     if {[string match k* $name]} {
-        place $half_switch $x $switch_y
-        set inset 0.5
+        place $keyed_switch $x $switch_y
+        set inset 0.335
     } else {
         place $switch $x $switch_y
         set inset 0.0

@@ -8,7 +8,7 @@
 * temperature coefficient, is then a smaller share of the unit, which moves the bank chords
 * and is taken up in R2's length
 .param r1_w=1.41 r1_l=13.73 r1_wsw=104
-.param r2_w=2.85 r2_l=5.36 r2_wsw=672
+.param r2_w=2.85 r2_l=5.49 r2_wsw=672
 
 .subckt alfbiasref_open vdd vss iout1 iout2 bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5 pd vga vg vgc
 
@@ -40,9 +40,9 @@ xps5 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=114.3 perim=43
 xps6 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=114.3 perim=43
 xps7 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=114.3 perim=43
 xps8 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=114.3 perim=43
-xps9 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=77.2 perim=35.3
-xps10 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=77.2 perim=35.3
-xps11 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=77.2 perim=35.3
+xps9 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=89.57 perim=37.86
+xps10 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=89.57 perim=37.86
+xps11 vss vd sky130_fd_pr__model__parasitic__diode_ps2dn area=89.57 perim=37.86
 
 .ends alfbiasref_open
 

@@ -53,14 +53,14 @@ C {lab_pin.sym} 320 -90 0 1 {name=l61 lab=vp}
 C {lab_pin.sym} 280 -60 0 0 {name=l62 lab=vp}
 C {lab_pin.sym} 320 -30 0 1 {name=l63 lab=s0}
 C {lab_pin.sym} 320 -60 0 1 {name=l64 lab=vp}
-T {bank, K = 8 + keyed count / 2} 500 -160 0 0 0.3 0.3 {}
+T {bank, K = 8 + 2/3 of the keyed count} 500 -160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -60 0 0 {name=MDT[7:0] L=1 W=30 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -90 0 1 {name=l71 lab=vd}
 C {lab_pin.sym} 480 -60 0 0 {name=l72 lab=vd}
 C {lab_pin.sym} 520 -30 0 1 {name=l73 lab=sb[7:0]}
 C {lab_pin.sym} 520 -60 0 1 {name=l74 lab=vd}
-T {keyed half units, three of the six fingers} 900 -160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -60 0 0 {name=MDK[2:0] L=1 W=15 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+T {keyed two-thirds units, four of the six fingers} 900 -160 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -60 0 0 {name=MDK[2:0] L=1 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -90 0 1 {name=l75 lab=vd}
 C {lab_pin.sym} 880 -60 0 0 {name=l76 lab=vd}
 C {lab_pin.sym} 920 -30 0 1 {name=l77 lab=sk[2:0]}
@@ -79,13 +79,13 @@ C {lab_pin.sym} 520 110 0 1 {name=l91 lab=sb[7:0]}
 C {lab_pin.sym} 480 140 0 0 {name=l92 lab=vdd}
 C {lab_pin.sym} 520 170 0 1 {name=l93 lab=vss}
 C {lab_pin.sym} 520 140 0 1 {name=l94 lab=vss}
-T {half width for a half unit} 900 40 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 140 0 0 {name=MSK[2:0] L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {two-thirds width for a two-thirds unit} 900 40 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 140 0 0 {name=MSK[2:0] L=0.5 W=1.33 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 110 0 1 {name=l95 lab=sk[2:0]}
 C {lab_pin.sym} 880 140 0 0 {name=l96 lab=key2,key1,key0}
 C {lab_pin.sym} 920 170 0 1 {name=l97 lab=vss}
 C {lab_pin.sym} 920 140 0 1 {name=l98 lab=vss}
-T {nine bank switches in parallel, near the mean K of 8.75, so DT0 drops what a bank unit drops} 200 200 0 0 0.3 0.3 {}
+T {nine bank switches in parallel for the mean K of 9, so DT0 drops what a bank unit drops} 200 200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 140 0 0 {name=MS0[8:0] L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 110 0 1 {name=l101 lab=s0}
 C {lab_pin.sym} 280 140 0 0 {name=l102 lab=vdd}
