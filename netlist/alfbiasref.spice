@@ -1,7 +1,7 @@
 * alfbiasref top level
 
-* trim chain units, shared with the trimres testbench. units of 3.44 kohm (R1) and 756 ohm (R2):
-* R1/R2 = 4.56 puts the zero-slope bank of ss_cold and ff_hot on the inner codes, and wsw holds every switch under 0.5 %
+* trim chain units, shared with the trimres testbench. units of 3.44 kohm (R1) and 771 ohm (R2):
+* R1/R2 = 4.47 puts the bank that the trim search picks at ss_cold and ff_hot on the inner codes, and wsw holds every switch under 0.5 %
 * of its segment at L 0.2 um (0.48 % at ff, 110 C and 1.62 V), the shortest switch length whose models pass the parameter check at
 * ff and 110 C. the R1 unit is 1.41 um wide, four times the area of a 0.69 um unit, because
 * R1's mismatch sets the spread of the top current steps. its contact head, which has no
