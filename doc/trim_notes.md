@@ -103,11 +103,13 @@ The first chain's figures come from the trim command on b833452, from the signof
 
 ## Bank steps
 
-The bank holds eight fixed units and three keyed half units, so bank codes 0 to 3 give K = 8, 8.5, 9 and 9.5. A half unit is three of the six 5 um fingers of a full unit, which keeps it in the full unit's model bin, and sits in its own deep n-well. Its keying switch is half as wide (W 1 um, L 0.5 um), so it drops what a full unit's switch drops. DT0 has nine parallel switches, the nearest whole count to the mean K of 8.75.
+The bank holds eight fixed units and three keyed units of two thirds, so bank codes 0 to 3 give K = 8, 8 2/3, 9 1/3 and 10. A keyed unit is four of the six 5 um fingers of a full unit (W 20 um, L 1 um), which keeps it in the full unit's model bin, and sits in its own deep n-well. Its keying switch is W 1.33 um, L 0.5 um, two thirds of a full unit's, so it drops what a full unit's switch drops. DT0 has nine parallel switches, the mean K of the four codes.
 
 ### Span that four codes must cover
 
-The chords of the sign-off run of commit 8498040 (extracted core, K = 7 to 10) put ff_hot 50.0 to 53.0 ppm/C above ss_cold at every code, so the corners' spread is taken as 52 ppm/C. The chord moves by about 570 ppm/C per unit of ln K at R1/R2 = 4.67. The slope's mismatch was estimated from the kit's coefficients as follows.
+The chord moves by about 570 ppm/C per unit of ln K at R1/R2 near 4.5, and ff_hot sits about 50 ppm/C above ss_cold at every code. A die whose slope is shifted by d from its corner's own is trimmed within 60 ppm/C when some code leaves it a chord inside that corner's window (the chords for which the box coefficient stays within 60 ppm/C, given below). The ss_cold window bounds d from below through code 3 and the ff_hot window bounds it from above through code 0, so with a step s between codes the covered range of d is about 3 s plus the difference of the two window edges less the corners' spread.
+
+The slope's mismatch was first estimated from the kit's coefficients.
 
 | Source | One sigma | Slope, one sigma |
 |---|---|---|
@@ -116,48 +118,69 @@ The chords of the sign-off run of commit 8498040 (extracted core, K = 7 to 10) p
 | P1 against P2 | 0.73 % of the current (0.73 mV at a gm/I near 10 /V), twice that in ln K because the units carry about half of each branch | 8.3 ppm/C |
 | Sum in quadrature | | 18.1 ppm/C |
 
-Both sides covered to three sigma need 52 + 2 x 54 = 160 ppm/C, or 40 ppm/C a step. With the amplifier offset at 1.0 mV the sum is 12.6 ppm/C and the span 128 ppm/C, 32 ppm/C a step.
+The half-unit bank of commit ab54feb (K = 8 to 9.5, steps of 29 to 35 ppm/C) measured a spread of 30 ppm/C one sigma on 8 samples of `signoff sim long/mismatch.toml trim --corner ss_cold --samples 8 -j 2`, and its four codes covered only about 1.3 sigma each way. Steps of two thirds of a unit raise the step to 40 to 51 ppm/C. With the windows of the runs below (ss_cold from -55 ppm/C, ff_hot up to +21 ppm/C) the covered range is d = -89 to +71 ppm/C, which is -3.9 to +3.1 sigma at the 23 ppm/C measured under mismatch below. The amplifier offset of review case W4 (1.0 mV) would narrow that spread further.
 
-The two sides are not alike, because the trimmed current is concave over temperature and falls faster above its peak than below it. Tilting each trimmed curve of the runs below by a constant slope gives the chords for which the box coefficient stays within 60 ppm/C.
+### Chord target
 
-| Corner | Chord of the least box coefficient (ppm/C) | Least box coefficient (ppm/C) | Chords that keep the box coefficient within 60 ppm/C |
-|---|---|---|---|
-| tt | -17 | 41 | -55 to +16 |
-| ss_cold | -15 | 47 | -44 to +8 |
-| ff_hot | -19 | 37 | -62 to +20 |
+The trim search keeps the bank whose chord from 27 to 85 C lies nearest a target, and the trimmed current is concave over temperature, so a chord of zero is not the box optimum. Each trimmed curve was tilted by a constant slope to find the chord of its least box coefficient and the chords that keep it within 60 ppm/C.
 
-A die whose slope lies below the top code is left with a negative chord, which the box coefficient tolerates at ss_cold down to about -44 ppm/C, 28 ppm/C past half a step. Only the ff_hot side then needs the full three sigma, 52 + 54 + (54 - 28) = 132 ppm/C, about what four half steps (130 ppm/C) cover. Steps of two thirds of a unit (about 170 ppm/C) would cover both sides but raise the worst positive residual from about 17 to 21 ppm/C, against the +8 ppm/C window at ss_cold. Half steps are therefore used.
+| Run | Corner | Chord of the least box coefficient (ppm/C) | Least box coefficient (ppm/C) | Chords within 60 ppm/C |
+|---|---|---|---|---|
+| ab54feb, half units | tt | -17 | 41 | -55 to +16 |
+| ab54feb, half units | ss_cold | -15 | 47 | -44 to +8 |
+| ab54feb, half units | ff_hot | -19 | 37 | -62 to +20 |
+| 504362f, two-thirds units | tt | -18.1 | 38.8 | -59.0 to +17.9 |
+| 504362f, two-thirds units | ss_cold | -18.0 | 41.3 | -55.0 to +14.0 |
+| 504362f, two-thirds units | ff_hot | -19.8 | 35.3 | -64.8 to +21.2 |
+
+The target is the mean of the three box optima of the half-unit curves, -17 ppm/C, and the trim bench is run with `--chord-target -17`. The curves of the two-thirds bank put the optima 1 to 3 ppm/C lower, well inside the residual that a step leaves. With the largest step (51 ppm/C, codes 0 to 1 at ss_cold) a die keeps a chord within -42.5 to +8.5 ppm/C, inside the ss_cold window with 12 and 5 ppm/C to spare.
 
 ### Centring
 
-The chords of the run of 8498040 were fitted as a quadratic in M = (R1/R2) ln K at each corner. With the half-unit bank that fit puts ss_cold on code 2 and ff_hot on code 1 for R1/R2 from 4.54 to 4.58, so R2's unit is 5.36 um long (756 ohm, R1/R2 = 4.56) instead of 5.21 um. The fit predicted chords of -13.2 (tt, code 1), -8.6 (ss_cold, code 2) and +10.9 ppm/C (ff_hot, code 1), and the runs below read -13.8, -8.8 and +10.3 ppm/C.
+R1/R2 was lowered so that the code nearest -17 ppm/C is an inner code at ss_cold and ff_hot and the covered range of d sits about zero. A linear fit of the half-unit chords in M = (R1/R2) ln K at ss_cold (123.5 ppm/C per unit of M) gave R1/R2 = 4.46 for a code 0 chord near -101 ppm/C. R2's unit is 5.49 um long (771 ohm, R1/R2 = 4.47) instead of 5.36 um.
 
-| Run (commit ab54feb, extracted core) | tt | ss_cold | ff_hot |
+| Run (commit 504362f, extracted core) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Chords of codes 0 to 3 (ppm/C) | -47.9, -13.8, +18.6, +48.5 | -76.1, -40.9, -8.8, +20.7 | -24.5, +10.3, +43.1, +72.2 |
-| Bank, magnitude code | 1, 40 | 2, 49 | 1, 26 |
-| Output current after trim (uA) | 1.9951 | 2.0065 | 1.9919 |
-| Box coefficient after trim (ppm/C) | 42.8 | 50.2 | 53.8 |
+| Chords of codes 0 to 3 (ppm/C) | -73.1, -24.1, +19.2, +59.1 | -100.8, -49.9, -6.3, +33.8 | -50.0, -1.1, +42.2, +81.9 |
+| Bank, magnitude code | 1, 40 | 2, 48 | 1, 26 |
+| Output current after trim (uA) | 1.9999 | 1.9970 | 1.9947 |
+| Box coefficient after trim (ppm/C) | 41.2 | 47.9 | 46.1 |
 
-Each row comes from `signoff sim signoff/alfbiasref.toml trim --corner CORNER --samples 0`. The steps between codes are 29.1 to 35.2 ppm/C.
+Each column comes from `signoff sim signoff/alfbiasref.toml trim --corner CORNER --samples 0`. The steps between codes are 39.7 to 50.9 ppm/C, larger than 570 ppm/C per unit of ln K predicts for the first step.
 
 ### Under mismatch
 
-`signoff sim long/mismatch.toml trim --corner ss_cold --samples 8 -j 2` on ab54feb read a box coefficient of 49.6 to 68.6 ppm/C, and the same command at ff_hot read 39.7 to 54.5 ppm/C, so 15 of the 16 trimmed samples meet 60 ppm/C. Sample 3 misses 60 ppm/C by 8.6 ppm/C: its code 2 has a chord of +12.3 ppm/C, which the search prefers to code 1 at -20.4 ppm/C because it aims at a chord of zero. That is a residual of the step, not curvature, since code 1 lies near this sample's box optimum. Sample 4 picked +13.3 ppm/C and still read 58.9 ppm/C, so the curvature also differs from sample to sample.
+`signoff sim long/mismatch.toml trim --corner ss_cold --samples 8 -j 2` on commit 504362f read a box coefficient of 46.4 to 54.2 ppm/C, and the same command at ff_hot read 36.1 to 52.6 ppm/C, so all 16 trimmed samples meet 60 ppm/C. The last two columns of each corner are the tilt analysis above applied to each sample's trimmed curve.
 
-| Sample | ss_cold chords, codes 0 to 3 (ppm/C) | Bank | Box (ppm/C) | ff_hot chords, codes 0 to 3 (ppm/C) | Bank | Box (ppm/C) |
-|---|---|---|---|---|---|---|
-| 1 | -59.8, -25.1, +6.6, +36.5 | 2 | 58.6 | -7.9, +26.8, +59.5, +88.8 | 0 | 42.9 |
-| 2 | -127.1, -92.1, -59.9, -30.7 | 3 | 52.5 | -70.7, -34.2, -2.9, +27.3 | 2 | 39.7 |
-| 3 | -53.5, -20.4, +12.3, +41.7 | 2 | 68.6 | -5.3, +28.9, +62.1, +91.3 | 0 | 50.4 |
-| 4 | -56.1, -19.7, +13.3, +43.9 | 2 | 58.9 | -11.2, +24.8, +58.7, +88.8 | 0 | 43.9 |
-| 5 | -68.3, -33.8, -2.0, +27.2 | 2 | 54.6 | -11.5, +22.5, +54.9, +84.7 | 0 | 42.3 |
-| 6 | -99.5, -66.0, -34.1, -5.9 | 3 | 57.2 | -48.1, -13.9, +18.6, +48.5 | 1 | 44.0 |
-| 7 | -46.6, -10.9, +21.5, +50.6 | 1 | 51.0 | +1.5, +37.0, +70.3, +99.4 | 0 | 51.2 |
-| 8 | -107.9, -73.4, -42.2, -13.1 | 3 | 49.6 | -55.1, -19.9, +11.1, +40.3 | 2 | 54.5 |
+| Sample | ss_cold chords, codes 0 to 3 (ppm/C) | Bank | Box (ppm/C) | Box optimum chord (ppm/C) | Window (ppm/C) |
+|---|---|---|---|---|---|
+| 1 | -88.9, -37.3, +6.3, +46.4 | 1 | 53.6 | -16.8 | -50.7 to +13.1 |
+| 2 | -83.3, -33.5, +9.7, +48.7 | 1 | 54.2 | -19.1 | -47.0 to +4.8 |
+| 3 | -125.9, -74.8, -31.8, +8.7 | 2 | 48.8 | -15.9 | -55.8 to +19.0 |
+| 4 | -61.7, -12.5, +29.9, +70.2 | 1 | 51.8 | -20.9 | -52.9 to +7.1 |
+| 5 | -98.1, -45.7, -1.6, +38.1 | 2 | 51.5 | -16.9 | -54.9 to +16.1 |
+| 6 | -53.5, -3.8, +40.9, +80.1 | 1 | 49.1 | -21.6 | -59.6 to +12.4 |
+| 7 | -64.3, -12.5, +31.9, +71.1 | 1 | 50.3 | -19.5 | -47.5 to +3.5 |
+| 8 | -75.5, -24.1, +20.3, +60.4 | 1 | 46.4 | -17.0 | -49.0 to +9.9 |
 
-Each sample moves its chords by nearly the same amount at both corners, so a sample number appears to draw the same mismatch at both. The code 1 chord spreads by 30 ppm/C (ss_cold) and 27 ppm/C (ff_hot) one sigma about the corner's own, well above the 18 ppm/C estimated above, so a four-code span of 130 ppm/C covers the corners' spread and only about 1.3 sigma each way. At ss_cold, samples 2, 6 and 8 fell past the top code and kept their box coefficient under 60 ppm/C with negative chords, as the window above predicts. At ff_hot, five samples took code 0 with chords from -11.5 to +1.5 ppm/C. A sample whose chords sit about 44 ppm/C above the corner's own would leave code 0 above +20 ppm/C, the edge of the ff_hot window.
+| Sample | ff_hot chords, codes 0 to 3 (ppm/C) | Bank | Box (ppm/C) | Box optimum chord (ppm/C) | Window (ppm/C) |
+|---|---|---|---|---|---|
+| 1 | -40.0, +9.5, +53.8, +92.6 | 0 | 52.6 | -15.6 | -54.5 to +18.3 |
+| 2 | -26.3, +21.7, +65.3, +103.2 | 0 | 36.1 | -26.9 | -68.8 to +15.1 |
+| 3 | -71.7, -23.0, +19.2, +59.1 | 1 | 36.8 | -18.7 | -66.6 to +25.3 |
+| 4 | -14.7, +33.1, +75.3, +113.8 | 0 | 45.7 | -22.0 | -62.0 to +15.0 |
+| 5 | -51.9, -2.1, +42.1, +80.6 | 1 | 45.9 | -12.8 | -53.7 to +21.2 |
+| 6 | -4.0, +45.7, +88.8, +127.6 | 0 | 45.5 | -27.3 | -74.3 to +19.7 |
+| 7 | -14.8, +34.8, +77.8, +116.7 | 0 | 42.4 | -23.4 | -64.3 to +15.6 |
+| 8 | -30.9, +18.8, +62.9, +101.6 | 0 | 51.0 | -12.7 | -46.6 to +15.3 |
 
-The remaining miss comes from aiming the bank choice at a chord of zero while the box optimum lies near -15 to -19 ppm/C. Any die then keeps a positive residual of up to half a step (about 16 ppm/C), and at ss_cold everything above +8 ppm/C can miss. Aiming at the box optimum (the trim bench's `--chord-target`, about -16 ppm/C) would keep every die's chord within -32 to 0 ppm/C, inside the window of every corner, and would then need R1/R2 near 4.50 (R2's unit near 5.44 um) so that the corners keep the inner codes.
+The chords spread by 23 ppm/C (ss_cold) and 22 ppm/C (ff_hot) one sigma, and their mean lies about 19 ppm/C above the corner's own at both corners. Six of the eight samples take code 0 at ff_hot, and sample 6 is left at -4.0 ppm/C, 24 ppm/C inside its window. The draws are not those of the half-unit runs of ab54feb, because the magnitude chain of main (lsb segments at four times the area) changed the list of mismatched devices, so sample numbers cannot be compared across the two. The half-unit bank was therefore run again on the same commit for the comparison below.
 
-A trial of that cure ran on a copy of commit 536fe13 with two lines changed and not committed: R2's unit at 5.44 um and the trim command given `--chord-target -16`. At ss_cold its trim search picked code 2 (chords -90.6, -57.0, -24.9 and +4.6 ppm/C) and read 50.6 ppm/C, and at ff_hot code 1 (-39.7, -4.9, +27.9 and +57.0 ppm/C) and 45.0 ppm/C. Its mismatch runs (8 samples at each corner, as above) read 47.5 to 61.0 ppm/C at ss_cold and 32.3 to 51.7 ppm/C at ff_hot. Sample 3 came down to 59.7 ppm/C, but sample 2, whose chords sit 51 ppm/C below the corner's own, reached only -46.6 ppm/C at code 3 and missed by 1.0 ppm/C. The chord target removes the step's positive residual and leaves the span short, so under a slope spread of 30 ppm/C neither setting holds every sample. The amplifier offset is the largest term of the estimate above, and the 1.0 mV of review case W4 would narrow that spread.
+HALF_TRIAL_PLACEHOLDER
+
+### Problems met
+
+| Problem | Cause | Fix |
+|---|---|---|
+| The planted `wrong_r2_unit` fault no longer applied | Its context line held R2's old unit length. | The patch was regenerated against the 5.49 um line, with the digits swapped to 4.59 um. |
+| The mismatch samples of the two-thirds bank could not be set beside those of ab54feb | The magnitude chain merged since then changed the device list, so each sample number draws another die. | The half-unit bank with its chord-target trial settings was rerun on a copy of the same commit. |
