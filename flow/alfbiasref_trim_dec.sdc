@@ -14,8 +14,8 @@ set gate_pf_per_um(0.5) 0.004251
 set gate_pf_per_um(1.0) 0.008159
 set pmos_gate_pf_per_um(0.5) 0.003966
 
-# each key drives one keying switch of the core, W 2 L 0.5
-set_load [expr {2.0 * $gate_pf_per_um(0.5)}] [get_ports {key[*]}]
+# each key drives one keying switch of the core, W 1.33 L 0.5
+set_load [expr {1.33 * $gate_pf_per_um(0.5)}] [get_ports {key[*]}]
 
 # each magb bit drives its switch in R1A and in R1B, W 104 / 2^bit L 0.2, and one quiet-rail
 # buffer (buf_4 pin A)

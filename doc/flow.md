@@ -52,7 +52,7 @@ capacitance of buf_4 (2.414 fF).
 
 | Output | Drives | Load |
 |---|---|---|
-| key[2:0] | one keying switch of the core (W 2, L 0.5 um) | 8.5 fF |
+| key[2:0] | one keying switch of the core (W 1.33, L 0.5 um) | 5.7 fF |
 | magb[bit] | the bit's switch in R1A and in R1B (W 104 / 2^bit, L 0.2 um) and one quiet-rail buffer | 399 fF (bit 0) to 14.8 fF (bit 5) |
 | pdx | the start-up's MPN and MAD (nfet, W 0.5, L 1 um) and MFQ and MTP (pfet, W 0.5, L 0.5 um) | 12.1 fF |
 | pdxb | the start-up's MTN (nfet, W 0.5, L 1 um) and MPA, MPX, MSU (pfet, W 0.5, L 0.5 um) and MPG (W 2) | 18.0 fF |
