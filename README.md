@@ -7,7 +7,7 @@ processor die on SKY130 (sky130A, 1.8 V devices). It runs from the core's 1.62 t
 The PTAT and CTAT currents come from dynamic-threshold MOS (DTMOS) units: nfet_01v8 devices of W/L 30,
 each in its own deep-n-well p-well with gate, drain and body tied, so that they stay in weak
 inversion. An error amplifier holds two branches at one voltage. Branch P is DT0 in parallel with
-R1A, branch N is R2 in series with a keyed bank of K units (K = 7 to 10), all in parallel with R1B. Each branch then carries V/R1 + dV/R2, where dV = n VT ln K is
+R1A, branch N is R2 in series with a keyed bank of K units (K = 8 to 10 in steps of two thirds of a unit), all in parallel with R1B. Each branch then carries V/R1 + dV/R2, where dV = n VT ln K is
 the PTAT voltage across R2, and the ratio R1/R2 sets the slope. A two-bit bank code trims the slope,
 a six-bit code scales all three resistors together to trim the magnitude, and a current-sensing
 start-up keeps the loop away from its false operating point.
@@ -21,7 +21,7 @@ start-up keeps the loop away from its false operating point.
      │ startup   │vg │ erramp     │vga│ core       │vg │ outmirror   │── iout1
      │ lvt       ├──>│ folded     ├──>│ P1 P2      ├──>│ 2 cascoded  │── iout2
      │ replica   │x  │ PMOS in,   │ vg│ DT0, bank  │   │ copies,     │
-     │ on vp     │<─>│ PMOS CS    │   │ of 10,     │<──┤ vcas bias   │
+     │ on vp     │<─>│ PMOS CS    │   │ 8 + 3 x 2/3│<──┤ vcas bias   │
      └─────▲─────┘   │ Miller     │   │ key switch │vcas└────────────┘
            │vp       └──▲─────▲───┘   └─┬───┬───┬──┘
            └────────────┘vp   │vn       │vp │vn │vd
@@ -32,10 +32,10 @@ start-up keeps the loop away from its false operating point.
 
 | Cell | Kind | Contents |
 |---|---|---|
-| `alfbiasref_core` | xschem, drawn | P1/P2 cascoded pair with dummies, DT0 with seven parallel switches, ten bank units with their keying switches, four dummies; drawn by `layout/alfbiasref_core.tcl` (see `doc/core_layout.md`) |
+| `alfbiasref_core` | xschem, drawn | P1/P2 cascoded pair with dummies, DT0 with nine parallel switches, eight bank units and three keyed units of two thirds with their keying switches, three dummies; drawn by `layout/alfbiasref_core.tcl` (see `doc/core_layout.md`) |
 | `alfbiasref_erramp` | xschem | lvt PMOS input pair folded into NMOS cascodes, lvt PMOS common-source second stage, 5 pF Miller capacitor with a 600-square nulling resistor, 5 pF from the gate line to vdd; the sinks from a degenerated lvt copy of vg, the tail and cascode bias from their own copies through an lvt PMOS mirror |
 | `alfbiasref_startup` | xschem | lvt replica on vp (gate through 0.93 Mohm) against a hysteretic pull-up; while it acts it holds x at the load-diode level, pulls vg down through a mirror that fades as the branch current comes up and stays off once faded, and keeps a floor that follows the amplifier's load diode |
-| `alfbiasref_trimres` | xschem (typed out by `xschem/alfbiasref_trimres.py`) | a fixed part of 78 res_high_po units and binary segments of 32 to 1 units, each bypassed by a switch sized with its segment |
+| `alfbiasref_trimres` | xschem (typed out by `xschem/alfbiasref_trimres.py`) | a fixed part of 77.25 res_high_po units (77 in series, four in parallel) and binary segments of 32 to 1 units, the two lsb segments from parallel strings at four times the area, each bypassed by a switch sized with its segment |
 | `alfbiasref_outmirror` | xschem | two cascoded copies at four times the P1/P2 area in the same model bin, fed from vg through a 100 kHz gate filter that a switch bypasses while the start-up acts, 1 pF on each output, and the vcas bias, held at ground while the start-up acts |
 | `alfbiasref_quietrail` | xschem | R2's six gate buffers (buf_4 from magb to magq) and their supply: 3 Mohm of res_high_po and 10 pF of MIM (30 us), charged through a switch while the start-up acts |
 | `alfbiasref_trim_dec` | SPICE, sky130_fd_sc_hd, and SystemVerilog | thermometer bank decode, magnitude buffers for R1 and the quiet rail, pd buffers, weak pulls to the nominal code and to pd low; `rtl/alfbiasref_trim_dec.sv` describes the logic, `make equiv` proves the cells and the flow's routed netlist equal to it, and `flow/` takes it through the OpenROAD flow (see `doc/logic.md` and `doc/flow.md`) |

@@ -45,8 +45,8 @@ ff_hot (1.98 V, 110 C, low).
 
 | Code | Pins | Range | Effect |
 |---|---|---|---|
-| bank | bank1, bank0 | 0 to 3, open reads 1 | K = 7 + code DTMOS units in the bank; each code raises the slope by 56 to 83 ppm/C |
-| magnitude | mag5 to mag0 | 0 to 63, open reads 41 | all three resistors are (141 - code) units; a higher code gives more current |
+| bank | bank1, bank0 | 0 to 3, open reads 1 | K = 8 + 2 code / 3 DTMOS units in the bank (eight full units and up to three keyed units of two thirds); each code raises the slope by 40 to 51 ppm/C |
+| magnitude | mag5 to mag0 | 0 to 63, open reads 41 | all three resistors are (140.25 - code) units; a higher code gives more current |
 
 The decoder turns the bank code into three thermometer keys (key0 = bank0 or bank1, key1 = bank1,
 key2 = bank0 and bank1) and buffers each magnitude bit twice, once for the R1 chains and once for R2 on a

@@ -15,13 +15,13 @@ The trim decoder (`alfbiasref_trim_dec`) turns the two bank pins into the thermo
 
 ## Truth table
 
-The bank code is the number of keys that are on, so the bank ratio is K = 7 + bank.
+The bank code is the number of keys that are on. Each key switches in one keyed unit of two thirds of a full unit, so the bank ratio is K = 8 + 2 bank / 3.
 
 | bank[1:0] | key[2:0] | K |
 |---|---|---|
-| 0 | 000 | 7 |
-| 1 | 001 | 8 |
-| 2 | 011 | 9 |
+| 0 | 000 | 8 |
+| 1 | 001 | 8.67 |
+| 2 | 011 | 9.33 |
 | 3 | 111 | 10 |
 
 magb follows mag bit for bit for every one of the 64 codes, and so does magq behind the quiet rail. pdx equals pd and pdxb is its complement.
