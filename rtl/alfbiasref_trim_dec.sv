@@ -8,7 +8,7 @@ module alfbiasref_trim_dec (
     output logic       pdxb
 );
 
-    // bank thermometer: K = 7 plus the number of keys on
+    // bank thermometer, one keyed two-thirds unit a key
     assign key[0] = bank[0] | bank[1];
     assign key[1] = bank[1];
     assign key[2] = bank[0] & bank[1];
