@@ -55,8 +55,10 @@ that a supply step does not drive R2's switch gates into the chain. Each pin has
 
 The trim search runs at 1.8 V on the mean of the two outputs. It measures each bank code at
 magnitude 41, estimates that bank's magnitude code for 2.00 uA, takes the chord of each bank between
-27 and 85 C at that code, keeps the bank with the smallest chord, and then picks the magnitude code
-nearest 2.00 uA at 27 C. The codes are then held.
+27 and 85 C at that code, keeps the bank whose chord lies nearest -17 ppm/C, and then picks the
+magnitude code nearest 2.00 uA at 27 C. The codes are then held. The trimmed current is concave over
+temperature, so its least box coefficient comes at a chord near -17 ppm/C rather than zero (trim
+notes, Bank steps).
 
 | Corner | Bank chords, codes 0 to 3 (ppm/C) | Bank | Magnitude |
 |---|---|---|---|
