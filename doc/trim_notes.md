@@ -174,13 +174,22 @@ Each column comes from `signoff sim signoff/alfbiasref.toml trim --corner CORNER
 | 7 | -14.8, +34.8, +77.8, +116.7 | 0 | 42.4 | -23.4 | -64.3 to +15.6 |
 | 8 | -30.9, +18.8, +62.9, +101.6 | 0 | 51.0 | -12.7 | -46.6 to +15.3 |
 
-The chords spread by 23 ppm/C (ss_cold) and 22 ppm/C (ff_hot) one sigma, and their mean lies about 19 ppm/C above the corner's own at both corners. Six of the eight samples take code 0 at ff_hot, and sample 6 is left at -4.0 ppm/C, 24 ppm/C inside its window. The draws are not those of the half-unit runs of ab54feb, because the magnitude chain of main (lsb segments at four times the area) changed the list of mismatched devices, so sample numbers cannot be compared across the two. The half-unit bank was therefore run again on the same commit for the comparison below.
+The chords spread by 23 ppm/C (ss_cold) and 22 ppm/C (ff_hot) one sigma, and their mean lies about 19 ppm/C above the corner's own at both corners. Six of the eight samples take code 0 at ff_hot, and sample 6 is left at -4.0 ppm/C, 24 ppm/C inside its window. The draws are not those of the half-unit runs, so sample numbers cannot be compared across the two banks. The half-unit bank was therefore run again on the present commit for the comparison below.
 
-HALF_TRIAL_PLACEHOLDER
+The half-unit bank was run on a copy of commit 0ffad82 with R2's unit at 5.44 um and `--chord-target -16`, the settings of the first pass's trial, and with the same two commands. Its nominal chords were -91.0, -55.8, -25.2 and +4.2 ppm/C at ss_cold (code 2, 50.5 ppm/C) and -39.9, -5.2, +27.7 and +56.8 ppm/C at ff_hot (code 1, 44.9 ppm/C).
+
+| Bank (8 samples each) | ss_cold box (ppm/C) | ff_hot box (ppm/C) | Samples within 60 ppm/C | Chord spread, one sigma (ppm/C) | Covered range of d (ppm/C) |
+|---|---|---|---|---|---|
+| Half units, R2 5.44 um, target -16 (copy of 0ffad82) | 47.3 to 61.4 | 33.2 to 50.4 | 14 of 16 | 30.6, 27.7 | -48 to +60 |
+| Two-thirds units, R2 5.49 um, target -17 (504362f) | 46.4 to 54.2 | 36.1 to 52.6 | 16 of 16 | 23.1, 22.2 | -89 to +71 |
+
+The half-unit bank missed at ss_cold sample 2 (61.4 ppm/C), whose chords sit 52 ppm/C below the corner's own and leave code 3 at -47.6 ppm/C, and at sample 3 (60.2 ppm/C) with a chord of -1.8 ppm/C, where the curvature of that die is at fault. The two-thirds bank is kept. The two designs do not draw the same dies for a sample number, so the comparison rests on the covered range and the worst margins, 5.8 ppm/C against -1.4 ppm/C.
+
+At ff_hot sample 7 of the two-thirds bank the largest magnitude step read 1.4037 %, over the 1.4 % of the step row, with bank 0 and magnitude 31. The half-unit run kept its steps within 1.3725 to 1.391 % at ff_hot. The step follows the die's exponent and the chain's own mismatch, whose margin the magnitude chain section above already puts near zero, and this draw has six of its eight ff_hot samples on bank 0.
 
 ### Problems met
 
 | Problem | Cause | Fix |
 |---|---|---|
 | The planted `wrong_r2_unit` fault no longer applied | Its context line held R2's old unit length. | The patch was regenerated against the 5.49 um line, with the digits swapped to 4.59 um. |
-| The mismatch samples of the two-thirds bank could not be set beside those of ab54feb | The magnitude chain merged since then changed the device list, so each sample number draws another die. | The half-unit bank with its chord-target trial settings was rerun on a copy of the same commit. |
+| The mismatch samples of the two-thirds bank could not be set beside those of ab54feb | The keyed units' new finger count changes which die each sample number draws, and the half-unit bank on the present commit still draws the dies of the first pass. | The half-unit bank with its chord-target trial settings was rerun on a copy of commit 0ffad82, and the two are compared by covered range and worst margin. |
