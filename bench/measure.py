@@ -5,6 +5,9 @@ TARGET_CURRENT = 2.00e-6
 NOMINAL_CODE = 41
 CODE_COUNT = 64
 CHAIN_OFFSET = 140.25
+# the trimmed current is concave over temperature, so its least box coefficient comes at a
+# 27 to 85 C chord near -17 ppm/C at every corner (trim notes, bank steps)
+CHORD_TARGET = -17.0
 CHAIN_EXPONENT = 1.06
 CHORD_SPAN = 58.0
 

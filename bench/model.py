@@ -410,7 +410,7 @@ def model_trim(blocks):
     estimates = {bank: measure.magnitude_estimate(mean_output(room, bank, measure.NOMINAL_CODE)) for bank in BANKS}
     chords = {bank: measure.chord_ppm(mean_output(room, bank, estimates[bank]), mean_output(hot, bank, estimates[bank]))
               for bank in BANKS}
-    bank = measure.pick_bank(chords)
+    bank = measure.pick_bank(chords, measure.CHORD_TARGET)
     candidates = {code: mean_output(room, bank, code) for code in range(FULL_CODE + 1)}
     return bank, measure.pick_nearest(candidates)
 

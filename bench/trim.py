@@ -336,7 +336,7 @@ def mean_output(currents):
     return (current1 + current2) / 2
 
 
-def search(simulate, corner_supply, chord_target=0.0):
+def search(simulate, corner_supply, chord_target=measure.CHORD_TARGET):
     """Trim figures, with simulate(name, title, points) giving both output currents of every point."""
     figures = []
 
@@ -404,8 +404,8 @@ def search(simulate, corner_supply, chord_target=0.0):
 
 def main():
     parser = argparse.ArgumentParser(description="alfbiasref trim search")
-    parser.add_argument("--chord-target", type=float, default=0.0,
-                        help="chord slope in ppm/C that the bank choice aims at (default 0)")
+    parser.add_argument("--chord-target", type=float, default=measure.CHORD_TARGET,
+                        help=f"chord slope in ppm/C that the bank choice aims at (default {measure.CHORD_TARGET})")
     arguments = parser.parse_args()
 
     try:

@@ -290,7 +290,7 @@ def test_window_rejects(currents):
 
 # search on a chain whose exponent is far from the estimate's
 
-SLOPES = {0: 120.0, 1: 30.0, 2: -40.0, 3: -110.0}
+SLOPES = {0: 120.0, 1: -20.0, 2: -50.0, 3: -110.0}
 
 
 def chain_bench(scale, exponent):
@@ -347,3 +347,19 @@ def test_search_trims_mean_of_outputs(ratio):
     nearest = min(range(64), key=lambda code: abs(mean(code) - TARGET))
     assert values["mag_code"] == nearest
     assert nearest != nearest_code(current, 1)
+
+
+@pytest.mark.parametrize("target, bank", [(measure.CHORD_TARGET, 2), (0.0, 1)])
+def test_search_aims_at_chord_target(target, bank):
+    slopes = dict(SLOPES)
+    slopes[2] = measure.CHORD_TARGET - 5.0
+    slopes[1] = measure.CHORD_TARGET + 14.0
+
+    def current(point):
+        law = TARGET * ((OFFSET - NOMINAL) / (OFFSET - point.mag)) ** measure.CHAIN_EXPONENT
+        return law * (1 + slopes[point.bank] * 1e-6 * (point.temp - 27))
+
+    def bench(name, title, points):
+        return [(current(point), current(point)) for point in points]
+
+    assert dict(trim.search(bench, 1.8, target))["bank_code"] == bank
