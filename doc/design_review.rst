@@ -400,6 +400,12 @@ run met, missed or did not judge the case. Unless it names another run, "sign-of
      - An amplifier offset of 1.7 to 2.0 mV one sigma leaves three-sigma dies past half a bank step
        once the steps are halved.
      - Minor
-     - Offset at most 1.0 mV one sigma.
+     - Offset at most 1.0 mV one sigma. With the offset still at 1.90 mV, bank steps of two thirds
+       of a unit (K = 8 to 10) and a bank choice aimed at the chord of the least box coefficient
+       (-17 ppm/C), so that the four codes cover a slope shift of -89 to +71 ppm/C between dies
+       (trim notes, Bank steps). Half-unit steps covered about 1.3 sigma each way.
      - Row erramp_offset_mismatch: 1.90 mV over 30 samples at commit 7b12b3a. Missed; three
        attempts are recorded in the amplifier notes and the row stands on the pending list.
+       Row tc_trimmed_stretch at every corner: 41.2, 47.9 and 46.1 ppm/C at tt, ss_cold and
+       ff_hot (trim bench of 504362f), met. ``make mismatch`` (Long runs) judges it on every trimmed
+       sample.
