@@ -127,7 +127,7 @@ by `doc/results_table.py` from the run's folder.
 | Area (`alfbiasref_core.area_um2`) | | 8258 um2 (104.4 um x 79.1 um) | |
 
 The planted faults are caught: the swapped amplifier inputs by function_typical (0.79 to 1.30 uA), R2's unit
-length typed as 2.51 um by the model's model_tc row (573 to 635 ppm/C over the corners), two bank keys
+length typed as 9.45 um by the model's model_tc row (522.6 ppm/C at tt), two bank keys
 swapped in the decoder RTL by logic_bench (128 failed checks), a wrong open magnitude in the pull model by logic_open_mag (43 instead of 41), and the layout slip (every keying
 switch's drain via on its source strip) by LVS.
 

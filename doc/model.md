@@ -47,13 +47,14 @@ is part of the offset that the model uses. The first solution (ideal pair, no of
 levels of the mirror and amplifier runs.
 
 The model picks its codes as the trim search does. It estimates each bank's magnitude code at code
-41, takes the chord from 27 to 85 C there, keeps the bank with the smallest chord, and then picks the
+41, takes the chord from 27 to 85 C there, keeps the bank whose chord lies nearest -17 ppm/C, and then picks the
 magnitude code nearest 2.00 uA at 27 C. `agree_pct` is the largest difference between the model's and
 the whole circuit's output currents, both outputs, over the ten temperatures at those codes. The
 project's `model_tc` row holds the model's own temperature coefficient at its codes to the
 specification's 150 ppm/C, and catches the planted `wrong_r2_unit` fault, where R2's unit length is
-typed as 2.51 um. With that fault the model predicts 605.3 ppm/C at tt (model bench on a copy of
-commit 2bc76a9 with the fault's patch applied) and 573.3 ppm/C at ss_cold (the same on 4b7782a).
+typed as 9.45 um for 5.49 um. With that fault the model predicts 522.6 ppm/C at tt (model bench on a
+copy of commit d3d3369 with the fault's patch applied). A swap of the two last digits (4.59 um) was
+tried first and read 129.9 ppm/C at tt, so it would not be caught there.
 
 ## Error budget
 
