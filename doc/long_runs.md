@@ -58,6 +58,124 @@ floor's switched gate (a059384) and its limit from the supply (70b3b1d) came aft
 
 ## make mismatch
 
+`make mismatch` of commit 4976bc9 (the command of the target with six runs at a time, 40 min). The
+start-up benches run at ss_cold and ff_hot on 30 mismatch samples, each sample from a power-up
+transient, three times: with the input pair as drawn and skewed 3 mV each way. The trim chain bench
+runs at tt on 30 samples, the whole trim search on 30 samples at tt and on 16 at each of ss_cold and
+ff_hot, the amplifier bench on 30 samples at tt, and the powerdown bench on 10 samples at each of
+ss_cold and ff_hot. The rows without a sample count run once at each corner as in CI, and all of
+them are met. The commits after 4976bc9 change the model's bank choice, a fault patch, tests and
+documents, not the circuit or the benches of this run.
+
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| startup_fast_mismatch, 1 us ramp to 1.62 V | at most 20 us | ss_cold 13.6 to 21.96 us (3 of 90 runs over 20 us, all on sample 7), ff_hot 11.3 to 13.1 us | missed |
+| startup_delay_mismatch, supply at 1.62 V to 5 % of the final current | at most 2 us | ss_cold 1.64 to 3.55 us (12 of 30 samples over 2 us in at least one run, median 1.92 us), ff_hot 1.13 to 1.42 us | missed |
+| startup_peak_mismatch | at most 1.5 | at most 1.071 | met |
+| startup_releases_mismatch | exactly 1 | 1 in every run | met |
+| startup_slow_mismatch, 1 ms ramp to 1.62 V | at most 20 us, no stall | 0 us in every run, no stall | met |
+| startup_slow_peak_mismatch | at most 1.5 | at most 1.339 | met |
+| startup_slow_releases_mismatch | exactly 1 | 1 in every run | met |
+| trimres_step_mismatch, largest conductance step of one chain | at most 1.4 % | 1.2795 to 1.3030 % | met |
+| trimres_monotonic_mismatch | every code step raises the conductance | monotonic in all 30 samples | met |
+| iout_trimmed_mismatch, both outputs, tt | 1.96 to 2.04 uA | 1.981 to 2.019 uA | met |
+| tc_trimmed_mismatch and tc_trimmed_stretch_mismatch, tt | at most 150 and 60 ppm/C | 38.3 to 55.1 ppm/C | met |
+| trim_step_mismatch, tt | at most 1.4 % | 1.362 to 1.397 % | met |
+| trim_range_up_mismatch, trim_range_down_mismatch, tt | at least 30 % | 30.41 to 30.82 %, 30.69 to 31.06 % | met |
+| trim_powerup_unsettled_mismatch, tt | 0 | no sample needed a rerun | met |
+| iout_trimmed_mismatch_corners, both outputs | 1.96 to 2.04 uA | 1.983 to 2.017 uA | met |
+| tc_trimmed_mismatch_corners and tc_trimmed_stretch_mismatch_corners | at most 150 and 60 ppm/C | ss_cold 38.1 to 54.5, ff_hot 35.8 to 56.0 ppm/C | met |
+| trim_step_mismatch_corners | at most 1.4 % | ss_cold 1.362 to 1.387 %, ff_hot 1.371 to 1.397 % | met |
+| trim_range_up_mismatch_corners, trim_range_down_mismatch_corners | at least 30 % | up 30.30 % at worst (ss_cold), down 30.62 % at worst (ss_cold) | met |
+| trim_powerup_unsettled_mismatch_corners | 0 | no sample needed a rerun, and no operating point was left unsolved | met |
+| powerdown_wake_mismatch | at most 20 us | ss_cold 11.4 to 21.22 us (4 runs over 20 us, all on sample 7), ff_hot 7.9 to 10.0 us | missed |
+| powerdown_wake_peak_mismatch | at most 1.5 | at most 1.187 | met |
+| powerdown_wake_releases_mismatch | exactly 1 | 1 in every run | met |
+| erramp_offset_mismatch, one sigma at 0.4 V | at most 1.0 mV | 1.903 mV | missed |
+
+Every trimmed sample now meets the reach, the step, the trimmed current and the stretch coefficient
+at the three corners, so the rows that stood on the pending list for them are gone. The smallest
+margins are the step (1.397 % at tt and ff_hot) and the up reach (30.30 % at ss_cold), as the ratio
+budget of the trim notes expects.
+
+Four rows are missed, and they stand on the pending list. The slowest dies at ss_cold (samples 7, 9
+and 25 on the ramp, 3, 7 and 9 on the wake) hold the output at 6 to 8 % of its final current for
+several microseconds with the start-up still acting, the shelf of the startup waveform, before the
+main rise. The deck of sample 7 rerun with the power-down's pull-down switch at W 16 and 200 um
+instead of 4 um read 21.65 and 21.66 us against 21.72 us, so that switch is not the cause. The draw
+of 70b3b1d had no sample this slow (at most 18.84 us), while those of 0b5993d and 4fddfed had one
+each at 20.0 and 21.3 us.
+
+Each sample runs the whole trim search on its own mismatch draw, on the mean of both outputs:
+
+| Corner, sample | Bank, magnitude | Output 1, output 2 (uA) | Box TC (ppm/C) | Largest step (%) | Reach up, down (%) |
+|---|---|---|---|---|---|
+| tt 1 | 1, 42 | 2.0124, 2.0065 | 45.7 | 1.3832 | 30.66, 30.93 |
+| tt 2 | 1, 40 | 1.9983, 1.9975 | 48.9 | 1.3836 | 30.81, 30.89 |
+| tt 3 | 2, 37 | 2.0015, 2.0119 | 49.2 | 1.3666 | 30.53, 30.71 |
+| tt 4 | 0, 43 | 1.9810, 2.0088 | 43.8 | 1.3824 | 30.81, 31.00 |
+| tt 5 | 1, 41 | 1.9925, 1.9882 | 40.4 | 1.3769 | 30.60, 30.82 |
+| tt 6 | 0, 45 | 2.0023, 1.9850 | 49.4 | 1.3861 | 30.77, 30.93 |
+| tt 7 | 0, 44 | 1.9905, 1.9959 | 51.6 | 1.3924 | 30.80, 30.93 |
+| tt 8 | 1, 43 | 2.0185, 1.9992 | 45.8 | 1.3918 | 30.73, 30.95 |
+| tt 9 | 1, 43 | 1.9951, 1.9859 | 43.2 | 1.3774 | 30.63, 30.87 |
+| tt 10 | 1, 41 | 1.9910, 1.9891 | 44.8 | 1.3829 | 30.61, 30.83 |
+| tt 11 | 0, 45 | 2.0069, 2.0123 | 50.2 | 1.3836 | 30.72, 30.98 |
+| tt 12 | 1, 41 | 2.0113, 2.0100 | 47.6 | 1.3906 | 30.67, 30.89 |
+| tt 13 | 1, 40 | 2.0048, 2.0049 | 46.8 | 1.3895 | 30.71, 30.96 |
+| tt 14 | 1, 39 | 2.0057, 2.0136 | 43.5 | 1.3867 | 30.69, 30.92 |
+| tt 15 | 2, 36 | 1.9975, 2.0042 | 41.6 | 1.3733 | 30.53, 30.73 |
+| tt 16 | 2, 37 | 1.9934, 1.9968 | 50.7 | 1.3783 | 30.42, 30.73 |
+| tt 17 | 1, 42 | 2.0098, 2.0055 | 55.1 | 1.3885 | 30.76, 30.85 |
+| tt 18 | 1, 39 | 1.9908, 1.9875 | 46.1 | 1.3748 | 30.52, 30.79 |
+| tt 19 | 2, 38 | 2.0034, 1.9994 | 47.2 | 1.3661 | 30.42, 30.70 |
+| tt 20 | 1, 41 | 1.9851, 1.9989 | 38.3 | 1.3822 | 30.63, 30.85 |
+| tt 21 | 1, 39 | 1.9972, 2.0106 | 43.2 | 1.3736 | 30.63, 30.85 |
+| tt 22 | 1, 42 | 1.9982, 1.9884 | 42.4 | 1.3765 | 30.43, 30.74 |
+| tt 23 | 0, 45 | 1.9997, 1.9997 | 47.3 | 1.3969 | 30.82, 31.06 |
+| tt 24 | 2, 36 | 2.0068, 2.0030 | 43.5 | 1.3621 | 30.41, 30.69 |
+| tt 25 | 1, 39 | 2.0016, 1.9889 | 48.9 | 1.3802 | 30.57, 30.81 |
+| tt 26 | 1, 40 | 1.9937, 1.9928 | 45.3 | 1.3781 | 30.57, 30.83 |
+| tt 27 | 1, 40 | 2.0004, 1.9949 | 43.9 | 1.3715 | 30.46, 30.72 |
+| tt 28 | 1, 41 | 2.0053, 2.0032 | 40.8 | 1.3856 | 30.67, 30.92 |
+| tt 29 | 1, 40 | 1.9963, 2.0128 | 44.9 | 1.3790 | 30.47, 30.78 |
+| tt 30 | 1, 41 | 2.0065, 2.0024 | 44.6 | 1.3864 | 30.76, 30.91 |
+| ss_cold 1 | 1, 51 | 2.0030, 1.9972 | 50.8 | 1.3787 | 30.54, 30.84 |
+| ss_cold 2 | 1, 49 | 1.9892, 1.9885 | 54.1 | 1.3786 | 30.68, 30.79 |
+| ss_cold 3 | 2, 47 | 2.0051, 2.0155 | 43.4 | 1.3619 | 30.41, 30.62 |
+| ss_cold 4 | 1, 51 | 1.9897, 2.0175 | 54.5 | 1.3771 | 30.67, 30.89 |
+| ss_cold 5 | 2, 49 | 1.9898, 1.9856 | 52.2 | 1.3721 | 30.47, 30.73 |
+| ss_cold 6 | 1, 53 | 2.0166, 1.9993 | 39.1 | 1.3804 | 30.62, 30.82 |
+| ss_cold 7 | 1, 52 | 1.9999, 2.0053 | 49.2 | 1.3868 | 30.65, 30.82 |
+| ss_cold 8 | 1, 52 | 2.0105, 1.9912 | 49.9 | 1.3874 | 30.62, 30.86 |
+| ss_cold 9 | 1, 53 | 2.0115, 2.0023 | 41.5 | 1.3729 | 30.51, 30.78 |
+| ss_cold 10 | 2, 49 | 1.9916, 1.9897 | 38.1 | 1.3776 | 30.48, 30.73 |
+| ss_cold 11 | 1, 52 | 1.9934, 1.9988 | 48.1 | 1.3782 | 30.58, 30.87 |
+| ss_cold 12 | 1, 50 | 1.9999, 1.9987 | 48.1 | 1.3859 | 30.55, 30.80 |
+| ss_cold 13 | 1, 49 | 1.9935, 1.9936 | 54.4 | 1.3845 | 30.59, 30.86 |
+| ss_cold 14 | 2, 47 | 2.0030, 2.0107 | 53.3 | 1.3815 | 30.55, 30.82 |
+| ss_cold 15 | 3, 45 | 2.0066, 2.0133 | 48.9 | 1.3684 | 30.40, 30.63 |
+| ss_cold 16 | 2, 47 | 1.9975, 2.0010 | 44.7 | 1.3736 | 30.30, 30.64 |
+| ff_hot 1 | 0, 30 | 2.0011, 1.9953 | 48.9 | 1.3878 | 30.78, 31.02 |
+| ff_hot 2 | 0, 28 | 1.9921, 1.9914 | 35.9 | 1.3886 | 30.95, 30.99 |
+| ff_hot 3 | 1, 24 | 1.9899, 2.0003 | 35.8 | 1.3709 | 30.65, 30.80 |
+| ff_hot 4 | 0, 30 | 1.9868, 2.0147 | 49.3 | 1.3866 | 30.92, 31.09 |
+| ff_hot 5 | 1, 28 | 2.0058, 2.0015 | 46.3 | 1.3809 | 30.70, 30.90 |
+| ff_hot 6 | 0, 32 | 2.0006, 1.9833 | 35.9 | 1.3904 | 30.88, 31.02 |
+| ff_hot 7 | 0, 31 | 1.9950, 2.0005 | 40.8 | 1.3968 | 30.91, 31.02 |
+| ff_hot 8 | 0, 31 | 2.0053, 1.9860 | 54.6 | 1.3967 | 30.85, 31.04 |
+| ff_hot 9 | 0, 32 | 2.0017, 1.9926 | 49.6 | 1.3822 | 30.76, 30.97 |
+| ff_hot 10 | 1, 28 | 2.0005, 1.9986 | 36.6 | 1.3872 | 30.72, 30.91 |
+| ff_hot 11 | 0, 32 | 2.0075, 2.0130 | 41.0 | 1.3878 | 30.83, 31.06 |
+| ff_hot 12 | 0, 29 | 2.0040, 2.0026 | 43.1 | 1.3955 | 30.80, 30.99 |
+| ff_hot 13 | 0, 28 | 1.9970, 1.9972 | 37.1 | 1.3944 | 30.84, 31.06 |
+| ff_hot 14 | 1, 25 | 2.0030, 2.0109 | 56.0 | 1.3908 | 30.79, 31.00 |
+| ff_hot 15 | 1, 24 | 2.0055, 2.0123 | 37.1 | 1.3779 | 30.65, 30.82 |
+| ff_hot 16 | 1, 25 | 1.9993, 2.0027 | 37.2 | 1.3831 | 30.54, 30.82 |
+
+
+### Earlier record of 70b3b1d
+
 `make mismatch` of commit 70b3b1d, about 50 min beside a `.ci/run`. The start-up benches run at
 ss_cold and ff_hot on 30 mismatch samples, each sample from a power-up transient, three times: with
 the input pair as drawn and skewed 3 mV each way. The trim chain bench runs at tt on 30 samples, the
