@@ -269,7 +269,8 @@ run met, missed or did not judge the case. Unless it names another run, "sign-of
        samples leave (77.25 units, a = 77.71), and the two lsb segments are built at four times the
        area, which halves the spread of the top steps.
      - Rows trim_range_up_mismatch, trim_range_down_mismatch and trim_step_mismatch at tt (30
-       samples) and at ss_cold and ff_hot (16 samples each) in ``make mismatch`` (Long runs).
+       samples) and at ss_cold and ff_hot (16 samples each) in ``make mismatch`` of 4976bc9: reach
+       30.30 % and step 1.397 % at worst. Met, with the margins that the budget leaves.
    * - V3
      - After a 1 us ramp the output stays at zero for 5 to 7.5 us before the start-up acts, and
        one mismatch sample at ss_cold takes 21.27 us against 20 us.

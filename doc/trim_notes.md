@@ -46,7 +46,9 @@ The nominal code stays at 41, the open-pin code, which leaves 22 codes above it.
 | `signoff sim signoff/alfbiasref.toml trim --corner ff_hot` | reach up, reach down, step | 30.40, 30.75, 1.3695 % | 30.69, 30.91, 1.3828 % |
 | `signoff sim long/mismatch.toml trim --corner ff_hot --samples 8` | step, reach up | 1.355 to 1.390 %, 30.12 % at worst (16 samples, 70b3b1d) | 1.3751 to 1.3899 %, 30.61 % at worst |
 
-The a = 78.46 column of the first three rows is from the sign-off run of 8498040 and the trimres run in `make mismatch` of 70b3b1d. A fixed part of 77.5 units (a = 77.96, not kept) read 30.35 % up at ss_cold and a step of 1.3783 % at ff_hot with the one-unit lsb segments.
+The a = 78.46 column of the first three rows is from the sign-off run of 8498040 and the trimres run in `make mismatch` of 70b3b1d.
+
+`make mismatch` of 4976bc9, with the two-thirds bank of the next section, met the reach and the step on every trimmed sample: up 30.41 to 30.82 % and down 30.69 to 31.06 % with a largest step of 1.362 to 1.397 % on the 30 samples at tt, and up 30.30 % and down 30.62 % at worst with a step of at most 1.397 % on the 16 samples at each of ss_cold and ff_hot (Long runs). The two smallest margins, 0.30 % of reach at ss_cold and 0.003 % of step at tt and ff_hot, are what the budget above leaves, so another draw can miss either by a few hundredths. A fixed part of 77.5 units (a = 77.96, not kept) read 30.35 % up at ss_cold and a step of 1.3783 % at ff_hot with the one-unit lsb segments.
 
 ### Step under mismatch
 
