@@ -60,11 +60,16 @@ magnitude code nearest 2.00 uA at 27 C. The codes are then held. The trimmed cur
 temperature, so its least box coefficient comes at a chord near -17 ppm/C rather than zero (trim
 notes, Bank steps).
 
-| Corner | Bank chords, codes 0 to 3 (ppm/C) | Bank | Magnitude |
-|---|---|---|---|
-| tt | -98.2, -18.4, +49.6, +105.8 | 1 | 40 |
-| ss_cold | -125.7, -45.5, +21.9, +78.6 | 2 | 48 |
-| ff_hot | -76.1, +6.4, +73.0, +131.1 | 1 | 27 |
+| Corner | Bank chords, codes 0 to 3 (ppm/C) | Bank | Magnitude | Box coefficient after trim (ppm/C) |
+|---|---|---|---|---|
+| tt | -73.1, -24.1, +19.2, +59.1 | 1 | 40 | 41.2 |
+| ss_cold | -100.9, -49.9, -6.3, +33.8 | 2 | 48 | 47.9 |
+| ff_hot | -50.0, -1.1, +42.2, +81.9 | 1 | 26 | 46.1 |
+
+The chords come from the trim bench at each corner without mismatch, in `make mismatch` of commit
+4976bc9 (extracted core). Under mismatch the chords of one code spread by about 23 ppm/C one sigma
+between dies, and the four codes then cover a shift of -89 to +71 ppm/C, so every trimmed sample of
+that run stayed within 60 ppm/C (38.1 to 56.0 ppm/C over 62 samples at the three corners).
 
 ## Characteristics
 
