@@ -6,7 +6,7 @@ PTAT part, the difference of two DTMOS voltages across R2. An error amplifier ho
 at one voltage, a current-sensing start-up keeps the loop off its zero-current state, and a cascoded
 PMOS mirror gives the two outputs. The mirror's gates are fed through a 100 kHz low-pass to vdd, so
 the supply's fast edges and the loop's noise above that corner reach the outputs much reduced. A two-bit bank code sets the slope and a six-bit magnitude code
-sets the current after manufacture. Both codes are static pins.
+sets the current after manufacture. Both codes are static pins, and a power-down pin (pd) stops every current.
 
 Every figure below comes from `.ci/run` in a fresh clone of commit 70b3b1d (`make test`, one `signoff
 run` of each configuration, SIGNOFF PASS on both), unless its line names another source. Each figure says where it comes from:
@@ -199,13 +199,16 @@ filtered by the loop and by the output filter.
 
 ## Decoder logic
 
-The decoder is `rtl/alfbiasref_trim_dec.sv`. Its self-checking testbench compares all 4 x 64 codes
-with a reference model (0 failures), and its Icarus reset test finds no unknown output from power-up
-with the pins driven or open (0). The sky130_fd_sc_hd netlist that the circuit benches simulate is
-proven equivalent to the RTL by Yosys (`make equiv`). Through the stock OpenROAD flow (sky130hd, a
-virtual 10 ns clock with 3 ns input and output delays, 5 % derate) the routed decoder has a worst slack
-of 0.693 ns at the slow Liberty corner and 0.262 ns at the fast one (both hold), and no routing or
-antenna violation. It holds 32 logic cells on a 39.6 x 38.1 um core.
+The decoder is `rtl/alfbiasref_trim_dec.sv`. Its self-checking testbench compares every bank,
+magnitude and pd code with a reference model (0 failures), and its Icarus reset test finds no unknown
+output from power-up with the pins driven or open, and reads the pull model's own open codes (bank 1,
+magnitude 41, pd 0). The sky130_fd_sc_hd netlist that the circuit benches simulate and the flow's
+routed netlist are both proven equivalent to the RTL by Yosys (`make equiv`). Through the stock
+OpenROAD flow (sky130hd, a virtual 10 ns clock with 3 ns input and output delays, 5 % derate, each
+output loaded with the switch gates it drives) the routed decoder has a worst slack of 0.618 ns at the
+slow Liberty corner and 0.233 ns at the fast one (both hold, flow bench of 4976bc9), and no routing or
+antenna violation. It holds 25 logic cells on a 39.6 x 38.1 um core. R2's six gate buffers sit in the
+quiet rail's leaf, so the routed decoder has only vdd.
 
 ## Area
 
