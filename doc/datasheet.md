@@ -216,16 +216,16 @@ quiet rail's leaf, so the routed decoder has only vdd.
 |---|---|---|
 | Core (DTMOS bank, keying switches, P1/P2 pair) | drawn, signoff's `alfbiasref_core.area_um2` | 8258 |
 | Error amplifier | estimate | 10650 |
-| Start-up | estimate | 3266 |
+| Start-up | estimate | 6944 |
 | Output mirror and filter | estimate | 4412 |
-| R1A and R1B chains | estimate | 17160 |
-| R2 chain | estimate | 9378 |
-| Quiet rail | estimate | 11530 |
-| Decoder pin pulls | estimate | 712 |
+| R1A and R1B chains | estimate | 18544 |
+| R2 chain | estimate | 10141 |
+| Quiet rail and R2's gate buffers | estimate | 11575 |
+| Decoder pin pulls | estimate | 918 |
 | Decoder logic | routed core of the flow | 1509 |
-| Total | | 66875 |
+| Total | | 72951 |
 
-The estimates come from `doc/area_estimate.py` on the schematics of 70b3b1d (after `make netlists`). Each MOS
+The estimates come from `doc/area_estimate.py` on the schematics of 0e9f4ca (after `make netlists`), and each standard cell in an analog leaf counts as its footprint in the kit's LEF. Each MOS
 finger counts as (W + 0.6 um) x (L + 0.9 um), doubled for wells, taps and wiring, each poly resistor
 as (W + 1.3 um) x (L + 4 um) plus 20 %, and each MIM capacitor as its plate plus 1 um each way. The
 MIM capacitors (two 50 x 50 um plates in the amplifier, one 70 x 70 um plate in the quiet rail, two
