@@ -35,9 +35,9 @@ reference restarts through the same start-up as on a supply ramp.
 |---|---|---|
 | `alfbiasref_core` | xschem, drawn | P1/P2 cascoded pair with dummies, DT0 with nine parallel switches, eight bank units and three keyed units of two thirds with their keying switches, three dummies; drawn by `layout/alfbiasref_core.tcl` (see `doc/core_layout.md`) |
 | `alfbiasref_erramp` | xschem | lvt PMOS input pair folded into NMOS cascodes, lvt PMOS common-source second stage, 5 pF Miller capacitor with a 600-square nulling resistor, 5 pF from the gate line to vdd; the sinks from a degenerated lvt copy of vg, the tail and cascode bias from their own copies through an lvt PMOS mirror |
-| `alfbiasref_startup` | xschem | lvt replica on vp (gate through 0.93 Mohm) against a hysteretic pull-up; while it acts it holds x at the load-diode level, pulls vg down through a mirror that fades as the branch current comes up and stays off once faded, and keeps a floor that follows the amplifier's load diode |
+| `alfbiasref_startup` | xschem | lvt replica on vp (gate through 0.93 Mohm) against a hysteretic pull-up; while it acts it holds x at the load-diode level, pulls vg down through a mirror that fades as the branch current comes up and stays off once faded, and keeps a floor that follows the amplifier's load diode. In power-down it holds vg, xd and its active node at vdd and nbias at vss, cuts the pull-down (released through 1.24 Mohm and 1.8 pF) and the floor, and holds acting, its copy of active for the output stage, low |
 | `alfbiasref_trimres` | xschem (typed out by `xschem/alfbiasref_trimres.py`) | a fixed part of 77.25 res_high_po units (77 in series, four in parallel) and binary segments of 32 to 1 units, the two lsb segments from parallel strings at four times the area, each bypassed by a switch sized with its segment |
-| `alfbiasref_outmirror` | xschem | two cascoded copies at four times the P1/P2 area in the same model bin, fed from vg through a 100 kHz gate filter that a switch bypasses while the start-up acts, 1 pF on each output, and the vcas bias, held at ground while the start-up acts |
+| `alfbiasref_outmirror` | xschem | two cascoded copies at four times the P1/P2 area in the same model bin, fed from vg through a 100 kHz gate filter that a switch bypasses while the start-up acts and in power-down, 1 pF on each output, and the vcas bias, held at ground while the start-up acts |
 | `alfbiasref_quietrail` | xschem | R2's six gate buffers (buf_4 from magb to magq) and their supply: 3 Mohm of res_high_po and 10 pF of MIM (30 us), charged through a switch while the start-up acts |
 | `alfbiasref_trim_dec` | SPICE, sky130_fd_sc_hd, and SystemVerilog | thermometer bank decode, magnitude buffers for R1 and the quiet rail, pd buffers, weak pulls to the nominal code and to pd low; `rtl/alfbiasref_trim_dec.sv` describes the logic, `make equiv` proves the cells and the flow's routed netlist equal to it, and `flow/` takes it through the OpenROAD flow (see `doc/logic.md` and `doc/flow.md`) |
 | `alfbiasref_open`, `alfbiasref` | SPICE | the top with the amplifier output (vga), the gate line (vg) and the amplifier's copy line (vgc) as ports, and the top that joins them; deep-n-well junctions |
