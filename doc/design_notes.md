@@ -76,6 +76,13 @@ ss_cold the output holds 6 % of its final current from 3 to 4 us and 54 % from 5
 it rises to 0.56 uA, falls back to 13 % and holds there to 4 us. The 6 % shelf is what meets the delay
 row at ss_cold. The row on the shape stands on the pending list.
 
+The shelf also sets the slowest dies under mismatch. In `make mismatch` of 4976bc9, sample 7 at
+ss_cold holds 6 to 8 % of its final current from 3 to 10 us with the start-up still acting and takes
+21.5 to 22.0 us to settle, and the wake after pd falls goes through the same start-up and reads
+20.4 to 21.2 us on the same die. The power-down's switch in the pull-down is not the cause, since the
+sample's deck with that switch at W 16 or 200 um instead of 4 um read 21.65 and 21.66 us. The shelf
+itself has no fix yet, and both rows stand on the pending list.
+
 ## Output stage and supply edges
 
 The output copies are 32 um by 16 um in eight 4 um fingers, four times the area of P1/P2 at the
