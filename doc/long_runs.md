@@ -9,52 +9,52 @@ that of 4fddfed.
 
 ## make crossings
 
-`make crossings` of commit 56aff6b, about 12 min with two runs at a time (beside a `make mismatch`
-run). It runs each block's shortest bench once at the four crossing corners of `long/crossings.toml`:
-ss at -20 C and 1.98 V with high resistors and capacitors (ss_cold_high_supply), ff at 110 C and
-1.62 V with low ones (ff_hot_low_supply), ss at -20 C and 1.62 V with low ones
-(ss_cold_low_passives), and ff at 110 C and 1.98 V with high ones (ff_hot_high_passives). The
-start-up rows run at 1.62 V, as the locked rows do, and function_cold_high_supply adds a function run
-at 1.98 V at each corner.
+`make crossings` of commit 4976bc9, about 9 min with five runs at a time. It runs each block's
+shortest bench once at the four crossing corners of `long/crossings.toml`: ss at -20 C and 1.98 V
+with high resistors and capacitors (ss_cold_high_supply), ff at 110 C and 1.62 V with low ones
+(ff_hot_low_supply), ss at -20 C and 1.62 V with low ones (ss_cold_low_passives), and ff at 110 C
+and 1.98 V with high ones (ff_hot_high_passives). The start-up rows run at 1.62 V, as the locked rows
+do, and function_cold_high_supply adds a function run at 1.98 V at each corner. The powerdown and
+brownout benches are not part of the target.
 
 | Row | Limit | Worst over the four crossings | Where | Status |
 |---|---|---|---|---|
-| function_corners | 1.4 to 2.6 uA | 2.440 uA (1.694 to 2.440) | ss_cold_low_passives | met |
-| function_cold_high_supply | 1.4 to 2.6 uA | 2.441 uA (1.694 to 2.441) | ss_cold_low_passives at 1.98 V | met |
-| supply_current | at most 24 uA | 20.85 uA | ff_hot_low_supply | met |
-| psr_dc | at most 0.01 /V | 0.0044 /V | ss_cold_low_passives | met |
-| psr_1mhz | at most 0.3 /V | 0.174 /V | ss_cold_low_passives | met |
-| phase_margin | at least 55 deg | 65.4 deg | ff_hot_low_supply | met |
-| gain_margin | at least 10 dB | 10.07 dB | ss_cold_high_supply | met |
+| function_corners | 1.4 to 2.6 uA | 2.452 uA (1.701 to 2.452) | ss_cold_low_passives | met |
+| function_cold_high_supply | 1.4 to 2.6 uA | 2.453 uA (1.701 to 2.453) | ss_cold_low_passives at 1.98 V | met |
+| supply_current | at most 24 uA | 20.91 uA | ff_hot_low_supply | met |
+| psr_dc | at most 0.01 /V | 0.0045 /V | ss_cold_low_passives | met |
+| psr_1mhz | at most 0.3 /V | 0.178 /V | ss_cold_low_passives | met |
+| phase_margin | at least 55 deg | 65.7 deg | ff_hot_low_supply | met |
+| gain_margin | at least 10 dB | 10.09 dB | ss_cold_high_supply | met |
 | loop_crossings | exactly 1 | 1 | every crossing | met |
-| copy_loop_gain | at most 0.3 | 0.109 | ff_hot_low_supply | met |
-| startup_fast | at most 20 us | 16.76 us | ff_hot_high_passives | met |
-| startup_fast_margin (a margin row of the three corners) | at most 15 us | 16.76 us | ff_hot_high_passives | over, not judged here |
-| startup_delay | at most 2 us | 1.64 us | ss_cold_high_supply | met |
+| copy_loop_gain | at most 0.3 | 0.112 | ff_hot_low_supply | met |
+| startup_fast | at most 20 us | 16.71 us | ff_hot_high_passives | met |
+| startup_fast_margin (a margin row of the three corners) | at most 15 us | 16.71 us | ff_hot_high_passives | over, not judged here |
+| startup_delay | at most 2 us | 1.95 us | ss_cold_high_supply | met |
 | startup_slow | at most 20 us, no stall | 0 us | every crossing | met |
-| startup_peak, startup_slow_peak | at most 1.5 | 1.029, 1.249 | ss_cold_low_passives | met |
+| startup_peak, startup_slow_peak | at most 1.5 | 1.002, 1.206 | ff_hot_low_supply, ss_cold_low_passives | met |
 | startup_releases, startup_slow_releases | exactly 1 | 1 | every crossing | met |
-| supplystep_peak | at most 5 % | 1.67 % | ss_cold_high_supply | met |
-| supplystep_settle | at most 2 us | 0.81 us | ss_cold_high_supply | met |
-| aggressor_shift | at most 0.1 % | 0.079 % | ss_cold_low_passives | met |
+| supplystep_peak | at most 5 % | 1.66 % | ss_cold_high_supply | met |
+| supplystep_settle | at most 2 us | 0.78 us | ss_cold_low_passives | met |
+| aggressor_shift | at most 0.1 % | 0.078 % | ss_cold_low_passives | met |
 | aggressor_ripple | at most 1 % | 0.72 % | ss_cold_low_passives | met |
 | erramp_gain | at least 66 dB | 88.1 dB | ff_hot_low_supply | met |
 | erramp_headroom | at least 50 mV | 123 mV | ss_cold_low_passives | met |
-| trimres_step | at most 1.36 % | 1.277 % | ss_cold_high_supply | met |
-| trimres_ron | at most 0.5 % | 0.482 % | ff_hot_low_supply | met |
+| trimres_step | at most 1.36 % | 1.290 % | ss_cold_high_supply | met |
+| trimres_ron | at most 0.5 % | 0.487 % | ff_hot_low_supply | met |
 | trimres_monotonic | every step rises | monotonic | every crossing | met |
 | dtmos_inversion | at most 0.1 | 0.094 | ss_cold_high_supply | met |
 
 The make target exits 1 because `signoff sim` also applies function_typical, a row of the typical
-corner alone (1.7 to 2.3 uA), to the crossing corners, where the untrimmed current reads 1.694 to
-2.440 uA, and startup_fast_margin, which the project sets for the three corners. The corners' own
+corner alone (1.7 to 2.3 uA), to the crossing corners, where the untrimmed current reads 1.701 to
+2.452 uA, and startup_fast_margin, which the project sets for the three corners. The corners' own
 window, function_corners, holds there.
 
-The slowest power-up is at ff with high passives (16.76 us, 18.25 us in the run of 2119e9b before the
-start-up's rework), where the output filter's resistor is high. The gain margin at ss_cold and 1.98 V
-is 10.07 dB, the thinnest margin of the run. The brown-out bench is not part of the target. The
-floor's switched gate (a059384) and its limit from the supply (70b3b1d) came after this run, and
-`make crossings` was not run again on them.
+The slowest power-up is at ff with high passives (16.71 us), where the output filter's resistor is
+high. The gain margin at ss_cold and 1.98 V (10.09 dB) and the start-up delay at ss_cold and 1.98 V
+(1.95 us) are the thinnest margins of the run. The record of commit 56aff6b, before the start-up's
+floor was switched and limited and before the power-down and the bank of two-thirds units, read
+16.76 us, 10.07 dB and 1.64 us for the same three figures.
 
 ## make mismatch
 
