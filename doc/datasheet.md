@@ -104,14 +104,13 @@ that run stayed within 60 ppm/C (38.1 to 56.0 ppm/C over 62 samples at the three
 
 At ss_cold and 1.98 V, a crossing of the ranges that the corners do not reach, the untrimmed current
 is 1.804 uA (extracted). The longer runs at the other crossings and under mismatch are in the long-run
-record. In `make mismatch` of commit 70b3b1d the 1 us power-up met its 20 us row on all 180 runs
-(at most 18.84 us) with one release in each, and the trim search held both outputs within 1.984 to
-2.015 uA on every sample that it finished. It missed three things, which stand on the pending list:
-the start-up delay passes 2 us on half the samples at ss_cold (at most 3.40 us), one sample at
-ss_cold stopped on an operating point that did not converge, and the amplifier's offset has a sigma
-of 1.90 mV against 1.0 mV. A fourth, one sample at tt reading 3222 ppm/C from an operating point in
-the start-up latch's unstable middle, is met since the trim bench reruns such points from a
-power-up (40.1 to 74.9 ppm/C over the 30 samples at tt).
+record. In `make mismatch` of commit 4976bc9 every trimmed sample (30 at tt, 16 at each of ss_cold
+and ff_hot) held both outputs within 1.981 to 2.019 uA, a box coefficient of 35.8 to 56.0 ppm/C, a
+magnitude reach of at least 30.30 % up and 30.62 % down and a largest step of at most 1.397 %. It
+missed four things, which stand on the pending list: the 1 us power-up took 21.5 to 22.0 us on one
+die at ss_cold (3 of 180 runs over 20 us), the wake after power-down took up to 21.2 us on the same
+die, the start-up delay passes 2 us on 12 of 30 samples at ss_cold (at most 3.55 us), and the
+amplifier's offset has a sigma of 1.90 mV against 1.0 mV.
 
 The supply sensitivity is held to 0.3/V at 1 MHz by the specification. With the output filter it
 stays under 0.14/V from 1 MHz to 1 GHz at every corner, measured at the source ahead of the 10 ohm
