@@ -54,7 +54,7 @@ reference restarts through the same start-up as on a supply ramp.
 
 ## Results
 
-The figures below come from `.ci/run` in a fresh clone of commit 70b3b1d, whose `signoff run` ended
+The figures below come from `.ci/run` in a fresh clone of commit 0e9f4ca, whose `signoff run` ended
 SIGNOFF PASS on both configurations (stretch rows are printed and gate nothing). Corners are tt (1.8 V, 27 C),
 ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 110 C, low). The core is
 simulated as extracted from its layout, and every other block as its schematic, so every
@@ -66,34 +66,34 @@ by `doc/results_table.py` from the run's folder.
 
 | Row | Limit | Worst | Where | Range over corners | Margin | Status |
 |---|---|---|---|---|---|---|
-| Output current after trim at 27 C, codes found at 1.8 V and held at the corner supply (transistors, extracted core) | at least 1.96, at most 2.04 uA | 1.9907 uA | tt | 1.9907 to 2.008 | 0.0307 uA | met |
-| Temperature coefficient after trim, box method over -20 to 110 C (transistors, extracted core) | at most 150 ppm/C | 69.101 ppm/C | ss_cold | 41.471 to 69.101 | 80.9 ppm/C | met |
-| Temperature coefficient after trim, stretch (transistors) | at most 60 ppm/C | 69.101 ppm/C | ss_cold | 41.471 to 69.101 | -9.101 ppm/C | missed (stretch) |
-| Magnitude trim reach above the nominal code's current (transistors) | at least 30 % | 30.152 % | ss_cold | 30.152 to 30.397 | 0.152 % | met |
-| Magnitude trim reach below the nominal code's current (transistors) | at least 30 % | 30.558 % | ss_cold | 30.558 to 30.747 | 0.558 % | met |
-| Largest current step between adjacent magnitude codes (transistors) | at most 1.4 % | 1.3695 % | ff_hot | 1.3601 to 1.3695 | 0.0305 % | met |
-| Whole circuit after power-up, nominal codes, each output (transistors) | at least 1.7, at most 2.3 uA | 2.0119 uA | tt | 2.0119 to 2.0119 | 0.2881 uA | met |
-| Whole circuit after power-up, nominal codes, each output, within the trim reach (transistors) | at least 1.4, at most 2.6 uA | 2.3053 uA | ff_hot | 1.8037 to 2.3053 | 0.2947 uA | met |
-| Untrimmed current of output 1, mean plus and minus 3 sigma under mismatch at typical (transistors, schematic) | at least 1.7, at most 2.3 uA | 1.8657 uA | tt, 3sigma of 30 samples | 1.8657 to 2.1334 | 0.1657 uA | met |
-| Total supply current at typical, outputs included, from a transient (transistors) | at most 24 uA | 18.649 uA | tt | 18.649 to 18.649 | 5.351 uA | met |
-| Supply sensitivity (dI/I)/dVDD at DC, magnitude (transistors, extracted core) | at most 0.01 1/V | 0.0032936 1/V | ss_cold | 0.00011988 to 0.0032936 | 0.006706 1/V | met |
-| Supply sensitivity (dI/I)/dVDD at 1 MHz, magnitude (transistors, extracted core) | at most 0.3 1/V | 0.11744 1/V | ss_cold | 0.037271 to 0.11744 | 0.1826 1/V | met |
-| Error-loop phase margin (transistors) | at least 55 deg | 66.109 deg | ff_hot | 66.109 to 84.771 | 11.11 deg | met |
-| Time from the start of a 1 us supply ramp to 1.62 V until the output stays within 1% of its final current (transistors) | at most 20 us | 14.317 us | tt vdd=1.62 | 11.808 to 14.317 | 5.683 us | met |
+| Output current after trim at 27 C, codes found at 1.8 V and held at the corner supply (transistors, extracted core) | at least 1.96, at most 2.04 uA | 1.9947 uA | ff_hot | 1.9947 to 1.9999 | 0.0347 uA | met |
+| Temperature coefficient after trim, box method over -20 to 110 C (transistors, extracted core) | at most 150 ppm/C | 47.94 ppm/C | ss_cold | 41.209 to 47.94 | 102.1 ppm/C | met |
+| Temperature coefficient after trim, stretch (transistors) | at most 60 ppm/C | 47.94 ppm/C | ss_cold | 41.209 to 47.94 | 12.06 ppm/C | met (stretch) |
+| Magnitude trim reach above the nominal code's current (transistors) | at least 30 % | 30.448 % | ss_cold | 30.448 to 30.689 | 0.448 % | met |
+| Magnitude trim reach below the nominal code's current (transistors) | at least 30 % | 30.722 % | ss_cold | 30.722 to 30.905 | 0.722 % | met |
+| Largest current step between adjacent magnitude codes (transistors) | at most 1.4 % | 1.3826 % | ff_hot | 1.3733 to 1.3826 | 0.0174 % | met |
+| Whole circuit after power-up, nominal codes, each output (transistors) | at least 1.7, at most 2.3 uA | 2.0214 uA | tt | 2.0214 to 2.0214 | 0.2786 uA | met |
+| Whole circuit after power-up, nominal codes, each output, within the trim reach (transistors) | at least 1.4, at most 2.6 uA | 2.3155 uA | ff_hot | 1.8129 to 2.3155 | 0.2845 uA | met |
+| Untrimmed current of output 1, mean plus and minus 3 sigma under mismatch at typical (transistors, schematic) | at least 1.7, at most 2.3 uA | 2.1149 uA | tt, 3sigma of 30 samples | 1.9004 to 2.1149 | 0.1851 uA | met |
+| Total supply current at typical, outputs included, from a transient (transistors) | at most 24 uA | 18.705 uA | tt | 18.705 to 18.705 | 5.295 uA | met |
+| Supply sensitivity (dI/I)/dVDD at DC, magnitude (transistors, extracted core) | at most 0.01 1/V | 0.0033378 1/V | ss_cold | 0.00019413 to 0.0033378 | 0.006662 1/V | met |
+| Supply sensitivity (dI/I)/dVDD at 1 MHz, magnitude (transistors, extracted core) | at most 0.3 1/V | 0.1174 1/V | ss_cold | 0.037256 to 0.1174 | 0.1826 1/V | met |
+| Error-loop phase margin (transistors) | at least 55 deg | 65.854 deg | ff_hot | 65.854 to 84.355 | 10.85 deg | met |
+| Time from the start of a 1 us supply ramp to 1.62 V until the output stays within 1% of its final current (transistors) | at most 20 us | 14.353 us | tt vdd=1.62 | 11.89 to 14.353 | 5.647 us | met |
 | Time after a 1 ms supply ramp reaches 1.62 V until the output stays within 1% of its final current, zero if already there; no stall (transistors) | at most 20 us | 0 us | tt vdd=1.62 | 0 to 0 | 20 us | met |
-| Largest difference between the model's and the schematic's output current over -20 to 110 C (model against transistors) | at most 0.5 % | 0.07878 % | tt | 0.07878 to 0.07878 | 0.4212 % | met |
-| Integrated output current noise from 1 kHz to 1 MHz, rms, an estimate from .noise (model) | at most 0.1 % | 0.080666 % | ff_hot | 0.062856 to 0.080666 | 0.01933 % | met (stretch) |
+| Largest difference between the model's and the schematic's output current over -20 to 110 C (model against transistors) | at most 0.5 % | 0.075803 % | tt | 0.075803 to 0.075803 | 0.4242 % | met |
+| Integrated output current noise from 1 kHz to 1 MHz, rms, an estimate from .noise (model) | at most 0.1 % | 0.079175 % | ff_hot | 0.062496 to 0.079175 | 0.02083 % | met (stretch) |
 | Self-checking bench of the trim decoder against its reference model, failed checks (logic) | at most 0 | 0 | tt | 0 to 0 | 0 | met |
 | Outputs that are unknown after inputs settle, Icarus (logic) | at most 0 | 0 | tt | 0 to 0 | 0 | met |
-| Worst slack of the routed decoder at the slow Liberty corner, 5% derate (logic) | at least 0 ns | 0.6928 ns | tt | 0.6928 to 0.6928 | 0.6928 ns | met |
-| Worst slack of the routed decoder at the fast Liberty corner, 5% derate (logic) | at least 0 ns | 0.2617 ns | tt | 0.2617 to 0.2617 | 0.2617 ns | met |
+| Worst slack of the routed decoder at the slow Liberty corner, 5% derate (logic) | at least 0 ns | 0.6178 ns | tt | 0.6178 to 0.6178 | 0.6178 ns | met |
+| Worst slack of the routed decoder at the fast Liberty corner, 5% derate (logic) | at least 0 ns | 0.2328 ns | tt | 0.2328 to 0.2328 | 0.2328 ns | met |
 | Routing and DRC violations of the routed decoder (logic) | at most 0 | 0 | tt | 0 to 0 | 0 | met |
-| Whole circuit after power-up with every trim pin left open, each output (transistors) | at least 1.7, at most 2.3 uA | 2.0119 uA | tt | 2.0119 to 2.0119 | 0.2881 uA | met |
+| Whole circuit after power-up with every trim pin left open, each output (transistors) | at least 1.7, at most 2.3 uA | 2.0214 uA | tt | 2.0214 to 2.0214 | 0.2786 uA | met |
 | Error amplifier open-loop dc gain over input common mode 0.27 to 0.6 V, output at the gate line's level (transistors) | at least 66 dB | 89.419 dB | ff_hot | 89.419 to 98.128 | 23.42 dB | met |
 | Smallest Vds - Vdsat of the error amplifier's current sources over input common mode 0.27, 0.4 and 0.6 V (transistors) | at least 50 mV | 121.36 mV | ss_cold | 121.36 to 178.9 | 71.36 mV | met |
 | Chain conductance rises with every code step, all 64 codes, R1 and R2 chains (transistors) | at least 1 flag | 1 flag | tt | 1 to 1 | 0 flag | met |
-| Largest conductance step between adjacent codes of one chain (transistors) | at most 1.36 % | 1.2765 % | ss_cold | 1.2724 to 1.2765 | 0.0835 % | met |
-| Worst switch on-resistance against its own segment, LSB and MSB (transistors) | at most 0.5 % | 0.39777 % | ff_hot | 0.30198 to 0.39777 | 0.1022 % | met |
+| Largest conductance step between adjacent codes of one chain (transistors) | at most 1.36 % | 1.2889 % | ss_cold | 1.285 to 1.2889 | 0.0711 % | met |
+| Worst switch on-resistance against its own segment, LSB and MSB (transistors) | at most 0.5 % | 0.40182 % | ff_hot | 0.29232 to 0.40182 | 0.09818 % | met |
 | Trim search points rerun from a supply ramp that are not flat within 0.1 % over their last 10 us, or sit outside 1.40 to 2.60 uA scaled to their code (transistors) | at most 0 count | 0 count | tt | 0 to 0 | 0 count | met |
 | Decoder outputs off their expected rail by more than 10% of vdd (transistors) | at most 0 count | 0 count | tt | 0 to 0 | 0 count | met |
 | Bank code read back with every pin open (transistors) | at least 1, at most 1 code | 1 code | tt | 1 to 1 | exact | met |
@@ -101,34 +101,44 @@ by `doc/results_table.py` from the run's folder.
 | Bank code read back from the RTL with every pin open on the pull model, -1 where unknown (logic) | at least 1, at most 1 code | 1 code | tt | 1 to 1 | exact | met |
 | Magnitude code read back from the RTL with every pin open on the pull model, -1 where unknown (logic) | at least 41, at most 41 code | 41 code | tt | 41 to 41 | exact | met |
 | Inversion coefficient of one DTMOS unit at 1.5 uA, against the specific current of its channel (transistors) | at most 0.1 I/Ispec | 0.093752 I/Ispec | ss_cold | 0.072218 to 0.093752 | 0.006248 I/Ispec | met |
-| Greatest output current during a 1 us ramp to 1.62 V over the final current, pair as drawn and skewed 3 mV each way (transistors) | at most 1.5 x final | 1.0021 x final | ff_hot vdd=1.62 | 1 to 1.0021 | 0.4979 x final | met |
-| Time from the supply reaching 1.62 V on a 1 us ramp until the output first passes 5% of its final current, pair as drawn and skewed 3 mV each way (transistors) | at most 2 us | 1.8777 us | ss_cold vdd=1.62 | 0.95706 to 1.8777 | 0.1223 us | met |
-| Time from the start of a 1 us supply ramp to 1.62 V until the output stays within 1% of its final current, margin under the specification's 20 us for mismatch (transistors) | at most 15 us | 14.317 us | tt vdd=1.62 | 11.808 to 14.317 | 0.683 us | met |
-| Greatest output current during a 1 ms ramp to 1.62 V over the final current, pair as drawn and skewed 3 mV each way (transistors) | at most 1.5 x final | 1.0612 x final | ss_cold vdd=1.62 | 1 to 1.0612 | 0.4388 x final | met |
+| Greatest output current during a 1 us ramp to 1.62 V over the final current, pair as drawn and skewed 3 mV each way (transistors) | at most 1.5 x final | 1.0016 x final | ff_hot vdd=1.62 | 1 to 1.0016 | 0.4984 x final | met |
+| Time from the supply reaching 1.62 V on a 1 us ramp until the output first passes 5% of its final current, pair as drawn and skewed 3 mV each way (transistors) | at most 2 us | 1.9483 us | ss_cold vdd=1.62 | 0.97341 to 1.9483 | 0.0517 us | met |
+| Time from the start of a 1 us supply ramp to 1.62 V until the output stays within 1% of its final current, margin under the specification's 20 us for mismatch (transistors) | at most 15 us | 14.353 us | tt vdd=1.62 | 11.89 to 14.353 | 0.647 us | met |
+| Greatest output current during a 1 ms ramp to 1.62 V over the final current, pair as drawn and skewed 3 mV each way (transistors) | at most 1.5 x final | 1.0828 x final | ss_cold vdd=1.62 | 1 to 1.0828 | 0.4172 x final | met |
 | Falls of the start-up's active node through half the supply during a 1 us ramp to 1.62 V, counted above 0.8 V (transistors) | at least 1, at most 1 count | 1 count | tt vdd=1.62 | 1 to 1 | exact | met |
 | Falls of the start-up's active node through half the supply during a 1 ms ramp to 1.62 V, counted above 0.8 V (transistors) | at least 1, at most 1 count | 1 count | tt vdd=1.62 | 1 to 1 | exact | met |
-| Time from the end of a 10 us dip of the supply to 0.5 V until the output stays within 1% of its final current (transistors) | at most 20 us | 10.448 us | ss_cold | 6.4496 to 10.448 | 9.552 us | met |
-| Output current 48 us after the supply returns from a dip to 0.5 V (transistors) | at least 1.4, at most 2.6 uA | 2.3053 uA | ff_hot | 1.8037 to 2.3053 | 0.2947 uA | met |
+| Time from the end of a 10 us dip of the supply to 0.5 V until the output stays within 1% of its final current (transistors) | at most 20 us | 10.425 us | ss_cold | 6.4594 to 10.425 | 9.575 us | met |
+| Output current 48 us after the supply returns from a dip to 0.5 V (transistors) | at least 1.4, at most 2.6 uA | 2.3154 uA | ff_hot | 1.8129 to 2.3154 | 0.2846 uA | met |
 | Start-up releases after a 10 us dip of the supply to 0.5 V (transistors) | at least 1, at most 1 count | 1 count | tt | 1 to 1 | exact | met |
-| Error-loop gain margin at the vga/vg break, codes 0, 41 and 63 (transistors) | at least 10 dB | 10.715 dB | ss_cold | 10.715 to 16.178 | 0.715 dB | met |
+| Error-loop gain margin at the vga/vg break, codes 0, 41 and 63 (transistors) | at least 10 dB | 10.501 dB | ss_cold | 10.501 to 15.974 | 0.501 dB | met |
 | Passes of the error-loop gain through 0 dB from 10 Hz to 1 GHz, codes 0, 41 and 63 (transistors) | at least 1, at most 1 count | 1 count | tt | 1 to 1 | exact | met |
-| Greatest loop-gain magnitude at the break between the gate line and the amplifier's bias copies, from 10 Hz to 1 GHz, codes 0, 41 and 63 (transistors) | at most 0.3 V/V | 0.11415 V/V | ff_hot | 0.066876 to 0.11415 | 0.1858 V/V | met |
-| Largest deviation of each output from its settled value after a 0.18 V supply step in 1 ns, up and back down, through the decoupling (transistors) | at most 5 % | 1.8467 % | ss_cold | 0.90811 to 1.8467 | 3.153 % | met |
-| Time from each edge of a 0.18 V supply step until each output stays within 1 % of its settled value (transistors) | at most 2 us | 0.96479 us | ss_cold | 0 to 0.96479 | 1.035 us | met |
-| Change of each output's average current under a 100 mV, 20 MHz square wave with 1 ns edges on the supply, against the quiet circuit (transistors) | at most 0.1 % | 0.067695 % | ss_cold | 0.01297 to 0.067695 | 0.03231 % | met |
-| Largest deviation of each output from its quiet current while the 100 mV, 20 MHz aggressor runs (transistors) | at most 1 % | 0.69735 % | ss_cold | 0.36051 to 0.69735 | 0.3026 % | met |
-| Whole circuit after power-up at ss_cold and 1.98 V, nominal codes, each output (transistors) | at least 1.4, at most 2.6 uA | 1.8044 uA | ss_cold vdd=1.98 | 1.8044 to 1.8044 | 0.4044 uA | met |
-| Box temperature coefficient over -20 to 110 C that the model predicts at the codes it picks as the trim search does (model) | at most 150 ppm/C | 68.925 ppm/C | ss_cold | 47.435 to 68.925 | 81.08 ppm/C | met |
-| Trimmed output current at 27 C, worst case of half a magnitude step, the supply from 1.8 V to 1.62 or 1.98 V, and three sigma of copy mismatch and noise (model) | at most 1.5 % | 1.3995 % | ss_cold | 1.2276 to 1.3995 | 0.1005 % | met |
+| Greatest loop-gain magnitude at the break between the gate line and the amplifier's bias copies, from 10 Hz to 1 GHz, codes 0, 41 and 63 (transistors) | at most 0.3 V/V | 0.11259 V/V | ff_hot | 0.065333 to 0.11259 | 0.1874 V/V | met |
+| Largest deviation of each output from its settled value after a 0.18 V supply step in 1 ns, up and back down, through the decoupling (transistors) | at most 5 % | 1.828 % | ss_cold | 0.93285 to 1.828 | 3.172 % | met |
+| Time from each edge of a 0.18 V supply step until each output stays within 1 % of its settled value (transistors) | at most 2 us | 0.93742 us | ss_cold | 0 to 0.93742 | 1.063 us | met |
+| Change of each output's average current under a 100 mV, 20 MHz square wave with 1 ns edges on the supply, against the quiet circuit (transistors) | at most 0.1 % | 0.065641 % | ss_cold | 0.012222 to 0.065641 | 0.03436 % | met |
+| Largest deviation of each output from its quiet current while the 100 mV, 20 MHz aggressor runs (transistors) | at most 1 % | 0.68907 % | ss_cold | 0.35734 to 0.68907 | 0.3109 % | met |
+| Whole circuit after power-up at ss_cold and 1.98 V, nominal codes, each output (transistors) | at least 1.4, at most 2.6 uA | 1.8136 uA | ss_cold vdd=1.98 | 1.8136 to 1.8136 | 0.4136 uA | met |
+| Box temperature coefficient over -20 to 110 C that the model predicts at the codes it picks as the trim search does (model) | at most 150 ppm/C | 48.105 ppm/C | ss_cold | 46.202 to 48.105 | 101.9 ppm/C | met |
+| Trimmed output current at 27 C, worst case of half a magnitude step, the supply from 1.8 V to 1.62 or 1.98 V, and three sigma of copy mismatch and noise (model) | at most 1.5 % | 1.1419 % | ss_cold | 0.98762 to 1.1419 | 0.3581 % | met |
+| pd level read back from the RTL's pdx and pdxb with every pin open on the pull model, -1 where unknown or not complementary (logic) | at least 0, at most 0 level | 0 level | tt | 0 to 0 | exact | met |
+| pd level read back from pdx and pdxb with every pin open, -1 where they are not complementary (transistors) | at least 0, at most 0 level | 0 level | tt | 0 to 0 | exact | met |
+| Supply current in power-down, pins at the open-pin codes, mean over the last 20 us of a 200 us hold, from a transient (transistors) | at most 100 nA | 0.48276 nA | tt | 0.48276 to 0.48276 | 99.52 nA | met |
+| Supply current in power-down at ff_hot, pins at the open-pin codes, printed and not judged (transistors) | at most 100 nA | 27.172 nA | ff_hot | 27.172 to 27.172 | 72.83 nA | met (stretch) |
+| Each output's current into its load in power-down, mean over the last 20 us of a 200 us hold (transistors) | at most 1 nA | 0.21848 nA | tt | 0.21848 to 0.21848 | 0.7815 nA | met |
+| Greatest current of each output during a 1 us supply ramp with pd held high (transistors) | at most 1 nA | 0.19045 nA | tt | 0.19045 to 0.19045 | 0.8095 nA | met |
+| Time from pd falling until each output stays within 1 % of its final current, magnitude codes 41, 0 and 63 and pd released half way up a 1 us ramp (transistors) | at most 20 us | 16.655 us | ss_cold | 8.7699 to 16.655 | 3.345 us | met |
+| Greatest output current after pd falls over the final current, codes 41, 0 and 63 and the release during a ramp (transistors) | at most 1.5 x final | 1.1 x final | ss_cold | 1 to 1.1 | 0.4 x final | met |
+| Falls of the start-up's active node through half the supply after pd falls, codes 41, 0 and 63 and the release during a ramp (transistors) | at least 1, at most 1 count | 1 count | tt | 1 to 1 | exact | met |
+| Time from pd rising until each output stays under 1 % of its final current, codes 41, 0 and 63 (transistors) | at most 5 us | 4.4073 us | ss_cold | 2.2109 to 4.4073 | 0.5927 us | met |
 
 | Drawn core | Limit | Figure | Status |
 |---|---|---|---|
-| PTAT voltage over VT ln K, each bank code, core alone (extracted) | 1.0 to 1.4 | 1.2166 to 1.2757 (worst 1.2757 at ss_cold) | met |
-| DRC in Magic and KLayout, LVS, extraction with capacitance only | clean, match | clean, match, 544.5 fF of wiring | met |
+| PTAT voltage over VT ln K, each bank code, core alone (extracted) | 1.0 to 1.4 | 1.2184 to 1.2717 (worst 1.2717 at ss_cold) | met |
+| DRC in Magic and KLayout, LVS, extraction with capacitance only | clean, match | clean, match, 571.8 fF of wiring | met |
 | Area (`alfbiasref_core.area_um2`) | | 8258 um2 (104.4 um x 79.1 um) | |
 
 The planted faults are caught: the swapped amplifier inputs by function_typical (0.79 to 1.30 uA), R2's unit
-length typed as 9.45 um by the model's model_tc row (522.6 ppm/C at tt), two bank keys
+length typed as 9.45 um by the model's model_tc row (503 to 547 ppm/C over the corners), two bank keys
 swapped in the decoder RTL by logic_bench (128 failed checks), a wrong open magnitude in the pull model by logic_open_mag (43 instead of 41), and the layout slip (every keying
 switch's drain via on its source strip) by LVS.
 
