@@ -8,7 +8,7 @@ PMOS mirror gives the two outputs. The mirror's gates are fed through a 100 kHz 
 the supply's fast edges and the loop's noise above that corner reach the outputs much reduced. A two-bit bank code sets the slope and a six-bit magnitude code
 sets the current after manufacture. Both codes are static pins, and a power-down pin (pd) stops every current.
 
-Every figure below comes from `.ci/run` in a fresh clone of commit 70b3b1d (`make test`, one `signoff
+Every figure below comes from `.ci/run` in a fresh clone of commit 0e9f4ca (`make test`, one `signoff
 run` of each configuration, SIGNOFF PASS on both), unless its line names another source. Each figure says where it comes from:
 
 - extracted: the whole circuit in ngspice with the core (DTMOS bank, keying switches, P1/P2 pair) as
@@ -75,35 +75,36 @@ that run stayed within 60 ppm/C (38.1 to 56.0 ppm/C over 62 samples at the three
 
 | Parameter | Condition | Source | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-| Output current, before trim | nominal codes, each output | extracted | 2.012 | 1.804 | 2.305 | uA |
-| Untrimmed spread about the mean | 30 mismatch samples, least to greatest | extracted | 1.866 to 2.133 | | | uA |
-| Output current after trim | 27 C | extracted | 1.991 | 2.008 | 2.006 | uA |
-| Temperature coefficient after trim | box, -20 to 110 C | extracted | 41.5 | 69.1 | 51.6 | ppm/C |
-| Temperature coefficient after trim | box, -20 to 110 C, the model's own codes | model | 47.4 | 68.9 | 51.4 | ppm/C |
-| Model against transistors | largest difference over -20 to 110 C, after trim | model, extracted | 0.079 | 0.074 | 0.076 | % |
-| Supply sensitivity at dc | codes 0 and 63, worst | extracted | 0.0017 | 0.0033 | 0.0014 | 1/V |
-| Supply sensitivity at 1 MHz | codes 0, 41 and 63, worst | extracted | 0.072 | 0.117 | 0.049 | 1/V |
-| Supply step, 0.18 V in 1 ns up and down | largest deviation of either output | extracted | 1.24 | 1.85 | 0.92 | % |
-| Supply step, 0.18 V in 1 ns up and down | from each edge to within 1 %, worst | extracted | 0.63 | 0.96 | 0 | us |
-| Aggressor, 100 mV, 20 MHz, 1 ns edges on the supply | change of the average output | extracted | 0.044 | 0.068 | 0.013 | % |
-| Aggressor, 100 mV, 20 MHz, 1 ns edges on the supply | largest deviation from the quiet output | extracted | 0.41 | 0.70 | 0.36 | % |
-| Output noise, 1 kHz to 1 MHz | after trim, estimate from .noise | extracted | 0.069 | 0.063 | 0.081 | % rms |
-| Supply current | nominal codes, outputs included | extracted | 18.6 | | | uA |
-| Error-loop phase margin | codes 0, 41 and 63, worst | extracted | 73.5 | 71.3 | 66.1 | deg |
-| Error-loop gain margin | codes 0, 41 and 63, worst | extracted | 11.9 | 10.7 | 14.7 | dB |
-| Start-up, 1 us ramp to 1.62 V | to 1 % of the final current, pair as drawn and skewed 3 mV each way | extracted | 14.3 | 14.3 | 11.8 | us |
-| Start-up delay, 1 us ramp to 1.62 V | from the supply reaching 1.62 V to 5 % of the final current | extracted | 0.96 | 1.88 | 1.26 | us |
+| Output current, before trim | nominal codes, each output | extracted | 2.021 | 1.813 | 2.316 | uA |
+| Untrimmed spread about the mean | 30 mismatch samples, least to greatest | extracted | 1.950 to 2.081 | | | uA |
+| Untrimmed spread, mean plus and minus 3 sigma | 30 mismatch samples | extracted | 1.900 to 2.115 | | | uA |
+| Output current after trim | 27 C | extracted | 2.000 | 1.997 | 1.995 | uA |
+| Temperature coefficient after trim | box, -20 to 110 C | extracted | 41.2 | 47.9 | 46.1 | ppm/C |
+| Temperature coefficient after trim | box, -20 to 110 C, the model's own codes | model | 47.0 | 48.1 | 46.2 | ppm/C |
+| Model against transistors | largest difference over -20 to 110 C, after trim | model, extracted | 0.076 | 0.074 | 0.074 | % |
+| Supply sensitivity at dc | codes 0 and 63, worst | extracted | 0.0018 | 0.0033 | 0.0015 | 1/V |
+| Supply sensitivity at 1 MHz | codes 0, 41 and 63, worst | extracted | 0.072 | 0.117 | 0.048 | 1/V |
+| Supply step, 0.18 V in 1 ns up and down | largest deviation of either output | extracted | 1.23 | 1.83 | 0.94 | % |
+| Supply step, 0.18 V in 1 ns up and down | from each edge to within 1 %, worst | extracted | 0.60 | 0.94 | 0 | us |
+| Aggressor, 100 mV, 20 MHz, 1 ns edges on the supply | change of the average output | extracted | 0.044 | 0.066 | 0.012 | % |
+| Aggressor, 100 mV, 20 MHz, 1 ns edges on the supply | largest deviation from the quiet output | extracted | 0.40 | 0.69 | 0.36 | % |
+| Output noise, 1 kHz to 1 MHz | after trim, estimate from .noise | extracted | 0.068 | 0.062 | 0.079 | % rms |
+| Supply current | nominal codes, outputs included | extracted | 18.7 | 16.1 | 21.2 | uA |
+| Error-loop phase margin | codes 0, 41 and 63, worst | extracted | 72.6 | 69.6 | 65.9 | deg |
+| Error-loop gain margin | codes 0, 41 and 63, worst | extracted | 11.7 | 10.5 | 14.5 | dB |
+| Start-up, 1 us ramp to 1.62 V | to 1 % of the final current, pair as drawn and skewed 3 mV each way | extracted | 14.4 | 14.3 | 11.9 | us |
+| Start-up delay, 1 us ramp to 1.62 V | from the supply reaching 1.62 V to 5 % of the final current | extracted | 0.97 | 1.95 | 1.28 | us |
 | Start-up, 1 ms ramp to 1.62 V | after the ramp ends | extracted | 0 | 0 | 0 | us |
-| Peak current during power-up | over the final current, worst of both ramps | extracted | 1.01 | 1.06 | 1.00 | |
-| Restart after a 10 us dip to 0.5 V | to 1 % of the final current | extracted | 7.6 | 10.4 | 6.4 | us |
-| Magnitude trim reach | above and below code 41's current | extracted | +30.29, -30.66 | +30.15, -30.56 | +30.40, -30.75 | % |
-| Largest magnitude step | adjacent codes | extracted | 1.365 | 1.360 | 1.370 | % |
+| Peak current during power-up | over the final current, worst of both ramps | extracted | 1.01 | 1.08 | 1.00 | |
+| Restart after a 10 us dip to 0.5 V | to 1 % of the final current | extracted | 7.7 | 10.4 | 6.5 | us |
+| Magnitude trim reach | above and below code 41's current | extracted | +30.58, -30.82 | +30.45, -30.72 | +30.69, -30.91 | % |
+| Largest magnitude step | adjacent codes | extracted | 1.379 | 1.373 | 1.383 | % |
 | Amplifier open-loop gain | input common mode 0.27 to 0.6 V, worst | schematic | 98.0 | 95.5 | 89.4 | dB |
 | Amplifier headroom | smallest Vds - Vdsat of its current sources, input 0.27 to 0.6 V | schematic | 145 | 121 | 179 | mV |
 | Amplifier offset, one sigma | 30 instances at the operating point (model's mismatch deck) | schematic | 1.61 | 1.69 | 1.55 | mV |
 
 At ss_cold and 1.98 V, a crossing of the ranges that the corners do not reach, the untrimmed current
-is 1.804 uA (extracted). The longer runs at the other crossings and under mismatch are in the long-run
+is 1.814 uA (extracted). The longer runs at the other crossings and under mismatch are in the long-run
 record. In `make mismatch` of commit 4976bc9 every trimmed sample (30 at tt, 16 at each of ss_cold
 and ff_hot) held both outputs within 1.981 to 2.019 uA, a box coefficient of 35.8 to 56.0 ppm/C, a
 magnitude reach of at least 30.30 % up and 30.62 % down and a largest step of at most 1.397 %. It
@@ -133,13 +134,15 @@ capacitor discharging into its load.
 | Supply current in power-down | last 20 us of a 200 us hold, code 41 | extracted | 0.48 | 0.36 | 27.2 | nA |
 | Output current in power-down | each output, same window | extracted | 0.22 | 0.21 | 0.25 | nA |
 | Output current with pd held through a 1 us supply ramp | greatest, each output | extracted | 0.19 | 0.16 | 0.27 | nA |
-| Wake time | pd falling until each output stays within 1 % of its final current, codes 41, 0 and 63, and pd released during a ramp | extracted | 13.5 to 15.2 | 13.8 to 16.7 | 8.7 to 11.1 | us |
-| Greatest current during wake | over the final current | extracted | 1.000 | 1.095 | 1.002 | x final |
+| Wake time | pd falling until each output stays within 1 % of its final current, codes 41, 0 and 63, and pd released during a ramp | extracted | 13.5 to 15.1 | 13.7 to 16.7 | 8.8 to 11.2 | us |
+| Greatest current during wake | over the final current | extracted | 1.000 | 1.100 | 1.001 | x final |
 | Start-up releases during wake | | extracted | 1 | 1 | 1 | count |
 | Sleep time | pd rising until each output stays under 1 % of its final current, codes 41, 0 and 63 | extracted | 2.4 to 3.9 | 2.7 to 4.4 | 2.2 to 3.7 | us |
 
-The figures come from the powerdown bench (`signoff sim`, no mismatch) of commit d98116f at tt and
-e585269 at ss_cold and ff_hot.
+The figures come from the powerdown bench of the `.ci/run` above. Under mismatch (`make mismatch` of
+4976bc9, 10 samples at each of ss_cold and ff_hot) the wake takes 7.9 to 21.2 us with one release and
+a peak of at most 1.19 times the final current. The slowest die at ss_cold misses 20 us (pending
+list).
 
 ## Error budget
 
