@@ -154,25 +154,27 @@ carries its 95 % chi-square bounds (0.80 to 1.34 times the estimate).
 
 | Term | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| DTMOS units (DT0 and the bank) | model | 0.62 | 0.61 | 0.63 |
-| Amplifier offset | model | 1.65 | 1.70 | 1.60 |
-| Mirror (P2 and output 1 against P1, summed per instance) | model | 1.06 | 1.09 | 1.01 |
-| Mirror, the same two terms added as if independent | model | 1.48 | 1.53 | 1.41 |
+| DTMOS units (DT0 and the bank) | model | 0.51 | 0.50 | 0.52 |
+| Amplifier offset | model | 1.60 | 1.65 | 1.55 |
+| Mirror (P2 and output 1 against P1, summed per instance) | model | 1.09 | 1.13 | 1.05 |
+| Mirror, the same two terms added as if independent | model | 1.35 | 1.40 | 1.29 |
 | Resistors (R1A, R1B, R2) | model | 0.07 | 0.07 | 0.07 |
-| Noise, 1 kHz to 1 MHz, 27 C | model | 0.069 | 0.067 | 0.071 |
-| Untrimmed spread, 3 sigma (95 % bounds) | model | 6.17 (4.91 to 8.29) | 6.35 (5.06 to 8.54) | 6.00 (4.78 to 8.07) |
-| Untrimmed spread, 3 sigma, 30 samples of the whole circuit | extracted | 6.7 | | |
-| Half the larger magnitude step at the trimmed code | model | 0.53 | 0.58 | 0.47 |
-| Supply, 1.8 V to 1.62 or 1.98 V | model | 0.024 | 0.029 | 0.014 |
-| Copy mismatch left after trim (95 % bounds) | model | 0.25 (0.20 to 0.33) | 0.26 (0.20 to 0.34) | 0.24 (0.19 to 0.32) |
-| Trimmed, worst case (half step, supply, 3 sigma of copy mismatch and noise) | model | 1.33 | 1.40 | 1.23 |
-| Trimmed, worst case with the copy sigma at its upper bound | model | 1.58 | 1.66 | 1.46 |
+| Noise, 1 kHz to 1 MHz, 27 C | model | 0.068 | 0.066 | 0.070 |
+| Untrimmed spread, 3 sigma (95 % bounds) | model | 6.01 (4.79 to 8.08) | 6.20 (4.94 to 8.33) | 5.84 (4.65 to 7.84) |
+| Untrimmed spread, 3 sigma, 30 samples of the whole circuit | extracted | 5.4 | | |
+| Half the larger magnitude step at the trimmed code | model | 0.54 | 0.58 | 0.47 |
+| Supply, 1.8 V to 1.62 or 1.98 V | model | 0.026 | 0.031 | 0.016 |
+| Copy mismatch left after trim (95 % bounds) | model | 0.16 (0.13 to 0.21) | 0.16 (0.13 to 0.22) | 0.15 (0.12 to 0.20) |
+| Trimmed, worst case (half step, supply, 3 sigma of copy mismatch and noise) | model | 1.08 | 1.14 | 0.99 |
+| Trimmed, worst case with the copy sigma at its upper bound | model | 1.23 | 1.30 | 1.13 |
 
 The trim cannot remove the mismatch between the two copies, because the search trims their mean.
-The trimmed_budget row holds the model's trimmed worst case to 1.5 % at every corner. With the copy
-sigma at its upper bound that margin is not shown at tt and ss_cold. The whole-circuit spread comes
-from `spread_untrimmed` (1.866 to 2.133 uA about a 2.000 uA mean, 3 sigma 6.7 %); the trimmed whole-circuit
-samples are in the long-run record.
+The trimmed_budget row holds the model's trimmed worst case to 1.5 % at every corner, and it holds
+with the copy sigma at its upper bound as well. The copy sigma of this draw (0.16 %) is lower than
+that of the draw of 70b3b1d (0.25 %), because the list of mismatched devices changed with the new
+blocks and each sample draws other dies. The whole-circuit spread comes from `spread_untrimmed`
+(1.900 to 2.115 uA about its mean, 3 sigma 5.4 %); the trimmed whole-circuit samples are in the
+long-run record.
 
 ## Noise
 
