@@ -179,23 +179,23 @@ long-run record.
 ## Noise
 
 The output noise is an estimate from .noise of the whole circuit at its trimmed operating point
-(ngspice has no noise in transient). Over 1 kHz to 1 MHz at tt it is 1.37 nA rms, 0.069 % of the
-output, against the 0.1 % stretch limit (0.062 % at ss_cold, 0.080 % at ff_hot). The output filter,
+(ngspice has no noise in transient). Over 1 kHz to 1 MHz at tt it is 1.36 nA rms, 0.068 % of the
+output, against the 0.1 % stretch limit (0.062 % at ss_cold, 0.079 % at ff_hot). The output filter,
 whose corner sits near 100 kHz, cuts the amplifier's and the core's noise above it. The output
 mirror's share includes the filter resistor's thermal noise.
 
 | Block | tt (nA rms) | ss_cold | ff_hot |
 |---|---|---|---|
-| Error amplifier | 0.96 | 0.81 | 1.23 |
+| Error amplifier | 0.95 | 0.81 | 1.21 |
 | Output mirror and filter | 0.77 | 0.78 | 0.78 |
-| Core (DTMOS units and P1/P2) | 0.49 | 0.44 | 0.54 |
-| Bench load mirrors | 0.22 | 0.21 | 0.23 |
+| Core (DTMOS units and P1/P2) | 0.49 | 0.44 | 0.53 |
+| Bench load mirrors | 0.22 | 0.22 | 0.23 |
 | R2 chain | 0.20 | 0.18 | 0.24 |
 | R1B chain | 0.14 | 0.12 | 0.16 |
-| R1A chain | 0.06 | 0.05 | 0.07 |
+| R1A chain | 0.06 | 0.05 | 0.06 |
 | Start-up | 0.009 | 0.008 | 0.010 |
 | All poly resistors' body, thermal | 0.61 | 0.59 | 0.64 |
-| Total | 1.37 | 1.24 | 1.60 |
+| Total | 1.36 | 1.24 | 1.58 |
 
 The poly resistors make thermal noise only, because the kit gives them no flicker noise. The
 amplifier's share is the thermal noise of its input pair, load, folding sinks and nulling resistor,
