@@ -3,6 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from postrun import print_figures  # noqa: E402
 from powerup import read_table  # noqa: E402
 
 # Expected in $SIGNOFF_DIR, for every code named on the command line:
@@ -92,9 +93,7 @@ def main():
     except (OSError, ValueError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)
-    for result in results:
-        for name, value in result.items():
-            print(f"{name} = {value:.6g}")
+    print_figures(results)
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import chain_ratio, settle_time  # noqa: E402
+from postrun import print_figures, run_folder  # noqa: E402
 from powerup import peak_ratio, read_table, release_count  # noqa: E402
 from settle import STALL_PENALTY_US, WINDOW, read_log_value  # noqa: E402
 
@@ -80,10 +81,7 @@ def case_figures(log_text, data_text, case):
 
 
 def main():
-    directory = os.environ.get("SIGNOFF_DIR")
-    if not directory:
-        print("powerdown: SIGNOFF_DIR is not set", file=sys.stderr)
-        sys.exit(1)
+    directory = run_folder("powerdown")
     results = []
     try:
         with open(os.path.join(directory, "run.log")) as handle:
@@ -94,9 +92,7 @@ def main():
     except (OSError, ValueError) as error:
         print(f"powerdown: {error}", file=sys.stderr)
         sys.exit(1)
-    for result in results:
-        for name, value in result.items():
-            print(f"{name} = {value:.6g}")
+    print_figures(results)
 
 
 if __name__ == "__main__":

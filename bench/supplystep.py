@@ -3,6 +3,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import settle_time  # noqa: E402
+from postrun import run_folder  # noqa: E402
 from powerup import read_table  # noqa: E402
 
 # supplystep.dat is wrdata output with wr_singlescale: time, v(vdd), and the two output currents
@@ -87,10 +88,7 @@ def figures(text):
 
 
 def main():
-    directory = os.environ.get("SIGNOFF_DIR")
-    if not directory:
-        print("supplystep: SIGNOFF_DIR is not set", file=sys.stderr)
-        sys.exit(1)
+    directory = run_folder("supplystep")
     try:
         with open(os.path.join(directory, "supplystep.dat")) as handle:
             result = figures(handle.read())
