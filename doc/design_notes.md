@@ -63,6 +63,8 @@ last row, that of 7b12b3a.
 | With the floor's gate tied to xd, the trim bench's operating points at tt failed to converge at magnitude codes 9 and 35 (`.ci/run` of commit 7e81ee7), while the old start-up with the same amplifier converged. | The floor device closed a loop through the amplifier's load diode in the operating-point search, and it loaded xd in operation as well. | The floor's gate is switched: to xd through MFG while active, to vdd through MFU once released. The same operating points then converge, and the loop's gain margin returns from 10.48 to 10.72 dB at ss_cold. |
 | On the 1 ms ramp at ff_hot the start-up released near 0.98 V and again near 1.08 V on 14 of 30 mismatch samples (`make mismatch` of a059384), in runs that the old start-up released once near 1.15 V. | With vg near ground the amplifier's bias, and with it the floor on xd, is at its largest while the supply is too low for the branches. The floor held vg at ground, the release sense tipped at vp of 0.08 V, and the loop lost the branch as the supply rose. | Four L 4 um units from the supply in series with the floor device, so the floor is small at low supply and the copy of xd limits it at 1.98 V. Sample 1 then released once, at 1.06 V. |
 | In `make mismatch` of 70b3b1d the trim search of sample 15 at tt read 3222 ppm/C: its held-code operating point at -20 C solved to 1.197 uA. | That operating point has the start-up's active node at 0.69 V, the unstable middle of its latch. A transient started from it reaches 1.981 uA within 50 us, as does a power-up (ngspice runs of the bench's deck). The bench reran from a power-up only the points near zero current. | The trim bench also reruns from a power-up every operating point whose active node lies between 10 and 90 % of the supply. |
+| With the x hold MHX at W 2 or 4 um instead of 0.5 um, sample 7 of `make mismatch` of 4976bc9 settled in 18.4 and 17.9 us at ss_cold, but the same deck without mismatch took 18.2 and 17.7 us against 14.2 us, over the 15 us margin row (ngspice runs of that sample's startup deck and of the nominal one, pair as drawn, MHX changed in their cells). | With x held close to xd the amplifier no longer pulls vg down once vp passes vn, so the floor alone carries the gate line over its last 0.1 V at about 17 mV/us. | Dropped. MHX stays at W 0.5 um. |
+| With the floor mirror MFM at W 2 um (twice its diode) instead of 1 um, sample 7's deck settled in 14.8 us and the nominal deck in 13.9 us, with peaks of 1.31 (hand runs as in the row above). `signoff sim` on a scratch copy of f9e12c5 with that change met every startup row (ss_cold 13.6 to 14.4 us with a delay of 1.93 us and a peak of 1.34, tt 10.7 us and 0.94 us, ff_hot 10.1 us and 0.98 us, one release), startup_slow and brownout at ss_cold and ff_hot, stb at ss_cold (69.6 degrees, 10.50 dB) and function at tt. The powerdown bench at ff_hot released twice on the wake at codes 41 and 0, and at ss_cold the wake peaked at 1.48. Under mismatch at ss_cold (`long/mismatch.toml`, same change) samples 3, 9 and 25 settled within 15.4 us, but sample 7 skewed by -3 mV released six times (52.1 us) and sample 6 skewed by -3 mV released eight times and never settled. The wake on 10 samples read 12.3 to 17.9 us, except that samples 6 and 7 released six and five times and never settled, with peaks up to 1.59. At W 1.5 um the nominal deck took 15.55 us, over the margin row. | The shelf ends sooner, but a floor strong enough to carry vg through it also takes the branch past its final current before the replica releases, as the L 3 and L 2 um floors did. On the skewed dies and on the wake at ff_hot the amplifier then pulls vg up from the overshoot past the false point and the start-up arms again. | Dropped. MFM stays at W 1 um and the shelf stands. |
 
 With the pull-up at L 8 um, five brake units, the held fade, the switched and limited floor on xd,
 the W 4 um bypass and the cascodes held on, the startup bench at commit 70b3b1d reads a delay of
@@ -80,8 +82,18 @@ The shelf also sets the slowest dies under mismatch. In `make mismatch` of 4976b
 ss_cold holds 6 to 8 % of its final current from 3 to 10 us with the start-up still acting and takes
 21.5 to 22.0 us to settle, and the wake after pd falls goes through the same start-up and reads
 20.4 to 21.2 us on the same die. The power-down's switch in the pull-down is not the cause, since the
-sample's deck with that switch at W 16 or 200 um instead of 4 um read 21.65 and 21.66 us. The shelf
-itself has no fix yet, and both rows stand on the pending list.
+sample's deck with that switch at W 16 or 200 um instead of 4 um read 21.65 and 21.66 us.
+
+On that die the pull-down fades and its hold latches at 2.5 us, on a brief dip of vg to 0.44 V that
+brings the brake copy to 39 % of its final current while the output is still at 1 %. The gate line
+then rises back to 0.54 V, because vp sits 0.03 to 0.19 V below vn from 4 to 7 us and the folded
+branches' imbalance, about 0.2 uA through the x hold MHX, leaves x up to 19 mV below xd, so the held
+output device sources more than its sink and the floor. Only the floor's net 0.3 uA is then left to
+carry the gate line down, and the output creeps from 6 % at 6 us to 42 % at 14 us before the release
+at 16.2 us. Without mismatch vp passes vn near 4.5 us, the same offset of x then drives vg down, and
+the shelf ends there (ngspice runs of the startup deck of sample 7 and of the nominal die from
+`make mismatch` of 4976bc9, ss_cold, pair as drawn). The two attempts on the x hold and the floor
+are in the table above, and neither was kept, so both rows stand on the pending list.
 
 ## Output stage and supply edges
 
