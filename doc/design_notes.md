@@ -65,6 +65,9 @@ last row, that of 7b12b3a.
 | In `make mismatch` of 70b3b1d the trim search of sample 15 at tt read 3222 ppm/C: its held-code operating point at -20 C solved to 1.197 uA. | That operating point has the start-up's active node at 0.69 V, the unstable middle of its latch. A transient started from it reaches 1.981 uA within 50 us, as does a power-up (ngspice runs of the bench's deck). The bench reran from a power-up only the points near zero current. | The trim bench also reruns from a power-up every operating point whose active node lies between 10 and 90 % of the supply. |
 | With the x hold MHX at W 2 or 4 um instead of 0.5 um, sample 7 of `make mismatch` of 4976bc9 settled in 18.4 and 17.9 us at ss_cold, but the same deck without mismatch took 18.2 and 17.7 us against 14.2 us, over the 15 us margin row (ngspice runs of that sample's startup deck and of the nominal one, pair as drawn, MHX changed in their cells). | With x held close to xd the amplifier no longer pulls vg down once vp passes vn, so the floor alone carries the gate line over its last 0.1 V at about 17 mV/us. | Dropped. MHX stays at W 0.5 um. |
 | With the floor mirror MFM at W 2 um (twice its diode) instead of 1 um, sample 7's deck settled in 14.8 us and the nominal deck in 13.9 us, with peaks of 1.31 (hand runs as in the row above). `signoff sim` on a scratch copy of f9e12c5 with that change met every startup row (ss_cold 13.6 to 14.4 us with a delay of 1.93 us and a peak of 1.34, tt 10.7 us and 0.94 us, ff_hot 10.1 us and 0.98 us, one release), startup_slow and brownout at ss_cold and ff_hot, stb at ss_cold (69.6 degrees, 10.50 dB) and function at tt. The powerdown bench at ff_hot released twice on the wake at codes 41 and 0, and at ss_cold the wake peaked at 1.48. Under mismatch at ss_cold (`long/mismatch.toml`, same change) samples 3, 9 and 25 settled within 15.4 us, but sample 7 skewed by -3 mV released six times (52.1 us) and sample 6 skewed by -3 mV released eight times and never settled. The wake on 10 samples read 12.3 to 17.9 us, except that samples 6 and 7 released six and five times and never settled, with peaks up to 1.59. At W 1.5 um the nominal deck took 15.55 us, over the margin row. | The shelf ends sooner, but a floor strong enough to carry vg through it also takes the branch past its final current before the replica releases, as the L 3 and L 2 um floors did. On the skewed dies and on the wake at ff_hot the amplifier then pulls vg up from the overshoot past the false point and the start-up arms again. | Dropped. MFM stays at W 1 um and the shelf stands. |
+| A low-pass between vg and the brake copy's gate (MBK), a resistor into that device's own gate capacitance, was meant to let the brake answer only to a sustained branch current. At 0.5, 1 and 2 Mohm sample 7's deck settled in 20.45, 19.61 and 14.67 us with peaks of 1.006, 1.000 and 2.16, and the nominal deck took 20.28 us at 0.5 Mohm and 19.45 us at 1 Mohm against 14.23 us without the filter (ngspice runs of the startup deck of sample 7 and of the nominal die from `make mismatch` of 4976bc9, ss_cold, pair as drawn, the resistor ideal so that the sample's draw is kept). | The brake does not trip on a spurious dip. When it trips at 2.2 us the branch has passed its working point (vp 0.437 V against a final 0.416 V on sample 7). A slower brake lets the first pull-down run on, so vg falls further below its final value (0.320 V against 0.370 V on the nominal die at 0.5 Mohm, 0.301 V on sample 7 at 2 Mohm), the amplifier pulls the gate line back harder, and the branch collapses on the nominal die too. At 2 Mohm the undershoot carries the output to 2.16 times its final current. | Dropped. MBK's gate stays on vg. |
+| A low-pass of 2 Mohm and 0.5 pF (1 us) between the fade node and the hold switches MBW, so that only a lasting fade latches the hold, left sample 7's deck at 21.70 us (runs as in the row above). | Through the shelf the brake alone keeps the pull-down off. With vg at 0.535 V the brake copy (bk 0.59 V) still outweighs the pull-up, so the hold only latches what the brake already does. | Dropped. |
+| With the hold sources MBH at W 0.85 um instead of 1 um, so that the hold lets go at a higher brake current, sample 7's deck settled in 15.05 us with a delay of 1.92 us, but the nominal deck read a delay of 2.09 us (14.34 us to settle). At W 0.9 um sample 7 took 21.15 us again and the nominal delay was 2.04 us, and at W 0.7 um sample 7 took 15.36 us while the nominal deck read 15.12 us and a delay of 2.85 us (runs as in the rows above). | The weaker hold lets go on sample 7 near 5.2 us (W 0.85 um), and the pull-down fires a second time, as it does on the nominal die with the hold as drawn. It also lets the tail of the first pull-down fade more slowly, and the first shelf on the nominal die, which peaks at 6.4 % of the final current and crosses 5 % at 2.95 us as drawn, then crosses it at 3.1 us. No width serves both dies. | Dropped. MBH stays at W 1 um. None of these changes met both decks, so no `signoff sim` run was made on them. |
 
 With the pull-up at L 8 um, five brake units, the held fade, the switched and limited floor on xd,
 the W 4 um bypass and the cascodes held on, the startup bench at commit 70b3b1d reads a delay of
@@ -84,16 +87,24 @@ ss_cold holds 6 to 8 % of its final current from 3 to 10 us with the start-up st
 20.4 to 21.2 us on the same die. The power-down's switch in the pull-down is not the cause, since the
 sample's deck with that switch at W 16 or 200 um instead of 4 um read 21.65 and 21.66 us.
 
-On that die the pull-down fades and its hold latches at 2.5 us, on a brief dip of vg to 0.44 V that
-brings the brake copy to 39 % of its final current while the output is still at 1 %. The gate line
-then rises back to 0.54 V, because vp sits 0.03 to 0.19 V below vn from 4 to 7 us and the folded
-branches' imbalance, about 0.2 uA through the x hold MHX, leaves x up to 19 mV below xd, so the held
-output device sources more than its sink and the floor. Only the floor's net 0.3 uA is then left to
-carry the gate line down, and the output creeps from 6 % at 6 us to 42 % at 14 us before the release
-at 16.2 us. Without mismatch vp passes vn near 4.5 us, the same offset of x then drives vg down, and
-the shelf ends there (ngspice runs of the startup deck of sample 7 and of the nominal die from
-`make mismatch` of 4976bc9, ss_cold, pair as drawn). The two attempts on the x hold and the floor
-are in the table above, and neither was kept, so both rows stand on the pending list.
+On that die the pull-down fades and its hold latches at 2.2 us, when vg has fallen to 0.352 V, just
+below its final 0.370 V, and vp has reached 0.437 V against its final 0.416 V, while the output is
+still at 1.5 % behind the output stage. The gate line then rises back to 0.54 V, because vp sits
+0.03 to 0.19 V below vn from 4 to 7 us and the folded branches' imbalance, about 0.2 uA through the
+x hold MHX, leaves x up to 19 mV below xd, so the held output device sources more than its sink and
+the floor. Only the floor's net 0.3 uA is then left to carry the gate line down, and the output
+creeps from 6 % at 6 us to 42 % at 14 us before the release at 16.2 us. Without mismatch the shelf
+ends near 4.2 us, as described below (ngspice runs of the startup deck of sample 7 and of the
+nominal die from `make mismatch` of 4976bc9, ss_cold, pair as drawn). None of the attempts in the table
+above on the x hold, the floor, the brake or the hold was kept, so both rows stand on the pending list.
+
+The nominal die goes through the same first pull-down and the same rise of the gate line, to 0.556 V
+at 3.8 us. There the brake copy falls further (bk 0.578 V), the hold lets go near 4.1 us, the
+pull-down fires a second time and the output is at 53 % by 4.8 us. On sample 7 the gate line stops
+at 0.535 V, bk stays at 0.588 V and tap rises only to 0.47 V, so the hold never lets go. The slow
+die is therefore set by a missed second pull-down, not by a trip on a brief dip (runs as in the
+paragraph above). A low-pass on the brake deepens the first undershoot and a weaker hold moves the
+delay at ss_cold past its row, as the last three rows of the table show, so the shelf stands.
 
 ## Output stage and supply edges
 
