@@ -68,6 +68,7 @@ last row, that of 7b12b3a.
 | A low-pass between vg and the brake copy's gate (MBK), a resistor into that device's own gate capacitance, was meant to let the brake answer only to a sustained branch current. At 0.5, 1 and 2 Mohm sample 7's deck settled in 20.45, 19.61 and 14.67 us with peaks of 1.006, 1.000 and 2.16, and the nominal deck took 20.28 us at 0.5 Mohm and 19.45 us at 1 Mohm against 14.23 us without the filter (ngspice runs of the startup deck of sample 7 and of the nominal die from `make mismatch` of 4976bc9, ss_cold, pair as drawn, the resistor ideal so that the sample's draw is kept). | The brake does not trip on a spurious dip. When it trips at 2.2 us the branch has passed its working point (vp 0.437 V against a final 0.416 V on sample 7). A slower brake lets the first pull-down run on, so vg falls further below its final value (0.320 V against 0.370 V on the nominal die at 0.5 Mohm, 0.301 V on sample 7 at 2 Mohm), the amplifier pulls the gate line back harder, and the branch collapses on the nominal die too. At 2 Mohm the undershoot carries the output to 2.16 times its final current. | Dropped. MBK's gate stays on vg. |
 | A low-pass of 2 Mohm and 0.5 pF (1 us) between the fade node and the hold switches MBW, so that only a lasting fade latches the hold, left sample 7's deck at 21.70 us (runs as in the row above). | Through the shelf the brake alone keeps the pull-down off. With vg at 0.535 V the brake copy (bk 0.59 V) still outweighs the pull-up, so the hold only latches what the brake already does. | Dropped. |
 | With the hold sources MBH at W 0.85 um instead of 1 um, so that the hold lets go at a higher brake current, sample 7's deck settled in 15.05 us with a delay of 1.92 us, but the nominal deck read a delay of 2.09 us (14.34 us to settle). At W 0.9 um sample 7 took 21.15 us again and the nominal delay was 2.04 us, and at W 0.7 um sample 7 took 15.36 us while the nominal deck read 15.12 us and a delay of 2.85 us (runs as in the rows above). | The weaker hold lets go on sample 7 near 5.2 us (W 0.85 um), and the pull-down fires a second time, as it does on the nominal die with the hold as drawn. It also lets the tail of the first pull-down fade more slowly, and the first shelf on the nominal die, which peaks at 6.4 % of the final current and crosses 5 % at 2.95 us as drawn, then crosses it at 3.1 us. No width serves both dies. | Dropped. MBH stays at W 1 um. None of these changes met both decks, so no `signoff sim` run was made on them. |
+| With the fade inverter's nfet MFN as an lvt device (W 2, L 1 um), so that the hold lets go at a lower tap, sample 7's deck settled in 15.18 us and the nominal deck in 14.24 us with a delay of 1.93 us, and `signoff sim` of the startup bench on 65dd9a2 with that change read 14.30 us, a delay of 1.95 us and a peak of 1.000 at ss_cold and 8.93 us, 1.28 us and 1.0003 at ff_hot, one release each. The same die with MFN as drawn and its threshold shifted by -0.2 or -0.3 V took 21.72 and 21.71 us (runs as in the rows above, the shift made with `alter` so that the draw is kept). | The lvt model changes the mismatch draw of every device after MFN, and sample 7's final current moved from 1.756 to 1.762 uA, so the 15.18 us comes from another die. On sample 7 itself tap peaks at 0.38 to 0.43 V with the lower threshold, and the fade node only sags to 1.29 V, because as the floor drags vg down the brake copy rises again before the hold lets go. | Dropped. MFN stays a standard nfet. |
 
 With the pull-up at L 8 um, five brake units, the held fade, the switched and limited floor on xd,
 the W 4 um bypass and the cascodes held on, the startup bench at commit 70b3b1d reads a delay of
@@ -103,8 +104,9 @@ at 3.8 us. There the brake copy falls further (bk 0.578 V), the hold lets go nea
 pull-down fires a second time and the output is at 53 % by 4.8 us. On sample 7 the gate line stops
 at 0.535 V, bk stays at 0.588 V and tap rises only to 0.47 V, so the hold never lets go. The slow
 die is therefore set by a missed second pull-down, not by a trip on a brief dip (runs as in the
-paragraph above). A low-pass on the brake deepens the first undershoot and a weaker hold moves the
-delay at ss_cold past its row, as the last three rows of the table show, so the shelf stands.
+paragraph above). A low-pass on the brake deepens the first undershoot, a weaker hold moves the delay
+at ss_cold past its row, and a lower trip of the fade inverter does not free the hold on sample 7, as
+the last four rows of the table show, so the shelf stands.
 
 ## Output stage and supply edges
 
