@@ -53,9 +53,9 @@ NO_TRANSIENT_OP = "optran 1 1 1 0 10u 0"
 # is taken from a power-up instead, and any other error still fails the session
 DC_FAILED = re.compile(r"^DC solution failed")
 OP_FAILED = "Error: The operating point could not be simulated successfully."
-OP_FAILURE_LINES = re.compile(r"^(?:Error: The operating point could not be simulated successfully\.|op simulation\(s\) aborted"
-                              r"|Warning from checkvalid: vector (\S+) is not available or has zero length\."
-                              r"|Error: RHS \"[a-z]+\(([^)]+)\)\" invalid)$")
+OP_ABORTED = "op simulation(s) aborted"
+MISSING_VECTOR = re.compile(r"^(?:Warning from checkvalid: vector (\S+) is not available or has zero length\."
+                            r"|Error: RHS \"[a-z]+\(([^)]+)\)\" invalid)$")
 
 OP_NAMES = ("current1", "current2", "active")
 WINDOW_NAMES = ("current1", "current2", "low1", "high1", "low2", "high2")
@@ -189,38 +189,41 @@ def read_vectors():
             *(f"l{pin}" for pin in PINS), *OP_NAMES, "supply", "thermometer", *(f"level_{pin}" for pin in PINS)}
 
 
+def explained_by_failed_op(line):
+    """True for the lines that a failed operating point leaves, naming only vectors the deck reads."""
+    if line in (OP_FAILED, OP_ABORTED):
+        return True
+    match = MISSING_VECTOR.match(line)
+    return bool(match) and (match.group(1) or match.group(2)) in read_vectors()
+
+
 def parse(output, points, names=OP_NAMES):
     """Measured values of every point as dicts, checked against the temperature, supply and pin levels asked for.
     In an operating-point session a point that ngspice could not solve reads None."""
     failed = set()
     solve_failed = False
-    blocks = []
+    count = 0
     for line in output.splitlines():
         line = line.strip()
         match = POINT_LINE.match(line)
         if DC_FAILED.match(line):
             solve_failed = True
         elif match:
-            if int(match.group(1)) != len(blocks):
+            if int(match.group(1)) != count:
                 raise SimulationError(f"point {match.group(1)} out of order")
             if solve_failed:
-                failed.add(len(blocks))
+                failed.add(count)
             solve_failed = False
-            blocks.append({})
+            count += 1
         elif line == "@done":
             break
 
-    trouble = [line for line in output.splitlines() if TROUBLE.search(line)]
+    trouble = [line.strip() for line in output.splitlines() if TROUBLE.search(line)]
     if failed and names == OP_NAMES:
-        unsolved = [line for line in trouble if line.strip() == OP_FAILED]
-        other = []
-        for line in trouble:
-            match = OP_FAILURE_LINES.match(line.strip())
-            if not match or (match.group(1) or match.group(2) or "vmeas1") not in read_vectors():
-                other.append(line)
-        if len(unsolved) != len(failed):
-            raise SimulationError(f"{len(failed)} unsolved points but {len(unsolved)} operating point errors")
-        trouble = other
+        unsolved = trouble.count(OP_FAILED)
+        if unsolved != len(failed):
+            raise SimulationError(f"{len(failed)} unsolved points but {unsolved} operating point errors")
+        trouble = [line for line in trouble if not explained_by_failed_op(line)]
     if trouble:
         raise SimulationError("ngspice reported: " + " | ".join(trouble[:5]))
 
