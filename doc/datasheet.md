@@ -127,7 +127,9 @@ the amplifier's bias is held off and the start-up is disabled, so every current 
 stops. When pd falls the circuit restarts through its own start-up with one release, as on a
 supply ramp. The supply current is given with the trim pins at their open-pin levels, since each
 pin driven against its pull adds about 0.55 uA at tt. The sleep time is set by each output's 1 pF
-capacitor discharging into its load.
+capacitor discharging into its load. When pd rises, each output first jumps to up to 1.86 times its final
+current for 40 to 220 ns before it falls (powerdown bench of the `.ci/run` above, extracted); this
+stands on the pending list.
 
 | Parameter | Condition | Source | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|
