@@ -64,8 +64,9 @@ transient, three times: with the input pair as drawn and skewed 3 mV each way. T
 runs at tt on 30 samples, the whole trim search on 30 samples at tt and on 16 at each of ss_cold and
 ff_hot, the amplifier bench on 30 samples at tt, and the powerdown bench on 10 samples at each of
 ss_cold and ff_hot. The rows without a sample count run once at each corner as in CI, and all of
-them are met. The commits after 4976bc9 change the model's bank choice, a fault patch, tests and
-documents, not the circuit or the benches of this run.
+them are met. The commits after 4976bc9 change the model's bank choice, a fault patch, the
+post scripts' shared code and the trim bench's parser (their output checked unchanged), tests and
+documents, not the circuit.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
