@@ -4,12 +4,12 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import settle_time  # noqa: E402
+from measure import chain_ratio, settle_time  # noqa: E402
 from powerup import peak_ratio, read_table, release_count  # noqa: E402
 
 # Expected in $SIGNOFF_DIR:
-# run.log holds exactly one line each of "i_final_op = <A>", "t_start = <s>" and "t_watch = <s>"
-# (echo or print output), and "i_final_op_TAG = <A>" for every further run.
+# run.log holds exactly one line each of "i_final_op = <A>", "mag_code = <code>", "t_start = <s>" and
+# "t_watch = <s>" (echo or print output), and "i_final_op_TAG = <A>" for every further run.
 # startup.dat is wrdata output with one vector: rows of two numbers (time in s, output-1 current in A,
 # positive when sourced), optionally preceded by one header line of names (wr_vecnames).
 # active.dat is wrdata output with wr_singlescale: time, v(vdd) and the start-up's active node.
@@ -19,8 +19,8 @@ DELAY_FRACTION = 0.05
 SUPPLY_REACHED = 0.999
 STALL_PENALTY_US = 1000.0
 
-# a final current outside the function_corners window is the zero state or the false point,
-# so the bench is failed as a stall
+# a final current outside the function_corners window, scaled to the magnitude code, is the zero
+# state or the false point, so the bench is failed as a stall
 WINDOW = (1.40e-6, 2.60e-6)
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -44,6 +44,14 @@ def read_log_value(text, name):
     return value
 
 
+def code_window(log_text):
+    code = read_log_value(log_text, "mag_code")
+    if code != int(code):
+        raise ValueError(f"run.log: mag_code is not a whole number: {code}")
+    ratio = chain_ratio(int(code))
+    return WINDOW[0] * ratio, WINDOW[1] * ratio
+
+
 def read_waveform(text):
     times, currents = read_table(text, 2, "startup.dat")
     return times, currents
@@ -57,8 +65,9 @@ def evaluate(log_text, data_text, tag=""):
         raise ValueError(f"t_start {start} lies outside the waveform")
     span_us = (times[-1] - start) * 1e6
 
+    low, high = code_window(log_text)
     settled = None
-    if WINDOW[0] <= final <= WINDOW[1]:
+    if low <= final <= high:
         settled = settle_time(times, currents, final, start, BAND)
     if settled is None:
         return span_us + STALL_PENALTY_US, 1

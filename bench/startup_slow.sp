@@ -7,16 +7,31 @@ alfbiasref startup_slow: 1 ms supply ramp
 vsupply src 0 dc {vdd} pwl(0 0 1m {vdd})
 xsupply src vdd supply_rc
 
+* trim pins at a code, the open-pin code (bank 1, magnitude 41) unless a run sets another
+.param bank=1 mag=41
+.param b0={bank-2*floor(bank/2)} b1={floor(bank/2)-2*floor(bank/4)}
+.param m0={mag-2*floor(mag/2)} m1={floor(mag/2)-2*floor(mag/4)} m2={floor(mag/4)-2*floor(mag/8)}
+.param m3={floor(mag/8)-2*floor(mag/16)} m4={floor(mag/16)-2*floor(mag/32)} m5={floor(mag/32)-2*floor(mag/64)}
+.csparam mag_code={mag}
+
 vhigh high 0 dc {vdd} pwl(0 0 1m {vdd})
 vlow low 0 dc 0
-xpb0 high bank0 pin_drive
-xpb1 low bank1 pin_drive
-xpm0 high mag0 pin_drive
-xpm1 low mag1 pin_drive
-xpm2 low mag2 pin_drive
-xpm3 high mag3 pin_drive
-xpm4 low mag4 pin_drive
-xpm5 high mag5 pin_drive
+eb0 lb0 0 high 0 {b0}
+eb1 lb1 0 high 0 {b1}
+em0 lm0 0 high 0 {m0}
+em1 lm1 0 high 0 {m1}
+em2 lm2 0 high 0 {m2}
+em3 lm3 0 high 0 {m3}
+em4 lm4 0 high 0 {m4}
+em5 lm5 0 high 0 {m5}
+xpb0 lb0 bank0 pin_drive
+xpb1 lb1 bank1 pin_drive
+xpm0 lm0 mag0 pin_drive
+xpm1 lm1 mag1 pin_drive
+xpm2 lm2 mag2 pin_drive
+xpm3 lm3 mag3 pin_drive
+xpm4 lm4 mag4 pin_drive
+xpm5 lm5 mag5 pin_drive
 xpd low pd pin_drive
 
 vmeas1 iout1 load1 dc 0
@@ -36,6 +51,7 @@ set wr_singlescale
 op
 let ifinal = i(vmeas1)
 echo "i_final_op = $&ifinal"
+echo "mag_code = $&mag_code"
 echo "t_start = 1e-3"
 echo "t_watch = 0"
 tran 200n 1.06m

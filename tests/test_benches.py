@@ -32,7 +32,7 @@ RAMP = np.minimum(TIMES / 1e-6, 1.0) * 1.62
 
 @pytest.mark.parametrize("level", [0.6e-6, 1.0e-6, 1.38e-6, 2.7e-6])
 def test_settle_plateau_outside_window_stalls(level):
-    log = f"i_final_op = {level:e}\nt_start = 0\n"
+    log = f"i_final_op = {level:e}\nmag_code = 41\nt_start = 0\n"
     data = table(TIMES, np.full_like(TIMES, level))
     settle_us, stalled = settle.evaluate(log, data)
     assert stalled == 1
@@ -41,11 +41,31 @@ def test_settle_plateau_outside_window_stalls(level):
 
 @pytest.mark.parametrize("level", [1.45e-6, 2.55e-6])
 def test_settle_inside_window(level):
-    log = f"i_final_op = {level:e}\nt_start = 0\n"
+    log = f"i_final_op = {level:e}\nmag_code = 41\nt_start = 0\n"
     data = table(TIMES, level * (1 - np.exp(-TIMES / 2e-6)))
     settle_us, stalled = settle.evaluate(log, data)
     assert stalled == 0
     assert settle_us == pytest.approx(2 * math.log(100), rel=0.01)
+
+
+# code 0 runs near 0.69 and code 63 near 1.31 times code 41's current, so the window moves with them
+@pytest.mark.parametrize("level, inside, outside", [(1.25e-6, 0, 41), (3.0e-6, 63, 41), (1.9e-6, 41, 0)])
+def test_settle_window_follows_code(level, inside, outside):
+    data = table(TIMES, level * (1 - np.exp(-TIMES / 2e-6)))
+    settle_us, stalled = settle.evaluate(f"i_final_op = {level:e}\nmag_code = {inside}\nt_start = 0\n", data)
+    assert stalled == 0
+    assert settle_us == pytest.approx(2 * math.log(100), rel=0.01)
+    settle_us, stalled = settle.evaluate(f"i_final_op = {level:e}\nmag_code = {outside}\nt_start = 0\n", data)
+    assert stalled == 1
+    assert settle_us > 1000
+
+
+@pytest.mark.parametrize("code", ["", "mag_code = 41.5\n", "mag_code = 64\n", "mag_code = -1\n",
+                                  "mag_code = x41\n", "mag_code = 41\nmag_code = 41\n"])
+def test_settle_rejects_code(code):
+    data = table(TIMES, 2e-6 * (1 - np.exp(-TIMES / 2e-6)))
+    with pytest.raises(ValueError):
+        settle.evaluate(f"i_final_op = 2e-06\n{code}t_start = 0\n", data)
 
 
 # peak ratio
@@ -140,7 +160,7 @@ def test_read_table_rejects(text):
 
 # start-up figures together
 
-LOG = "i_final_op = 2e-06\nt_start = 0\nt_watch = 0\n"
+LOG = "i_final_op = 2e-06\nmag_code = 41\nt_start = 0\nt_watch = 0\n"
 
 
 def two_bursts():
@@ -167,7 +187,7 @@ def test_figures_peak_counted_from_watch():
 
 
 def test_figures_false_point_plateau():
-    log = "i_final_op = 6e-07\nt_start = 0\nt_watch = 0\n"
+    log = "i_final_op = 6e-07\nmag_code = 41\nt_start = 0\nt_watch = 0\n"
     data = table(TIMES, np.where(TIMES < 1e-6, 0.0, 0.6e-6))
     _, active = two_bursts()
     result = settle.figures(log, data, active)
@@ -176,9 +196,9 @@ def test_figures_false_point_plateau():
 
 
 @pytest.mark.parametrize("log", [
-    "i_final_op = 2e-06\nt_start = 0\n",
-    "i_final_op = -2e-06\nt_start = 0\nt_watch = 0\n",
-    "i_final_op = 2e-06\nt_start = 0\nt_watch = 0\nt_watch = 1e-6\n",
+    "i_final_op = 2e-06\nmag_code = 41\nt_start = 0\n",
+    "i_final_op = -2e-06\nmag_code = 41\nt_start = 0\nt_watch = 0\n",
+    "i_final_op = 2e-06\nmag_code = 41\nt_start = 0\nt_watch = 0\nt_watch = 1e-6\n",
 ])
 def test_figures_reject_log(log):
     data, active = two_bursts()

@@ -253,31 +253,31 @@ def read_case(name):
 
 def test_settle_case_from_ngspice():
     # 2 us rc behind a 1 us ramp enters the 1 % band at 1 us + 2 us ln(200 (1 - exp(-0.5)))
-    settle_us, stalled = settle.evaluate(read_case("run.log"), read_case("startup.dat"))
+    settle_us, stalled = settle.evaluate(read_case("run.log") + "mag_code = 41\n", read_case("startup.dat"))
     assert stalled == 0
     assert settle_us == pytest.approx(1 + 2 * math.log(200 * (1 - math.exp(-0.5))), rel=0.005)
 
 
 def test_settle_stall():
-    log = "i_final_op = 2e-06\nt_start = 1e-06\n"
+    log = "i_final_op = 2e-06\nmag_code = 41\nt_start = 1e-06\n"
     data = "\n".join(f"{time * 1e-6:.6e} {1.5e-6:.6e}" for time in range(0, 31))
     assert settle.evaluate(log, data) == (pytest.approx(1029.0), 1)
 
 
 def test_settle_dead_final_current():
-    log = "i_final_op = 1e-12\nt_start = 0\n"
+    log = "i_final_op = 1e-12\nmag_code = 41\nt_start = 0\n"
     data = "\n".join(f"{time * 1e-6:.6e} 1e-12" for time in range(0, 11))
     assert settle.evaluate(log, data) == (pytest.approx(1010.0), 1)
 
 
 @pytest.mark.parametrize("log, data", [
-    ("t_start = 0\n", "0 1e-6\n1e-6 1e-6\n"),
-    ("i_final_op = 1e-6\ni_final_op = 1e-6\nt_start = 0\n", "0 1e-6\n1e-6 1e-6\n"),
-    ("i_final_op = abc\nt_start = 0\n", "0 1e-6\n1e-6 1e-6\n"),
-    ("i_final_op = 1e-6\nt_start = 0\n", "0 1e-6\n1e-6 1e-6 3\n"),
-    ("i_final_op = 1e-6\nt_start = 0\n", "time iout\n0 1e-6\n1e-6 x\n2e-6 1e-6\n"),
-    ("i_final_op = 1e-6\nt_start = 0\n", "time iout\n"),
-    ("i_final_op = 1e-6\nt_start = 5e-6\n", "0 1e-6\n1e-6 1e-6\n"),
+    ("mag_code = 41\nt_start = 0\n", "0 1e-6\n1e-6 1e-6\n"),
+    ("i_final_op = 1e-6\ni_final_op = 1e-6\nmag_code = 41\nt_start = 0\n", "0 1e-6\n1e-6 1e-6\n"),
+    ("i_final_op = abc\nmag_code = 41\nt_start = 0\n", "0 1e-6\n1e-6 1e-6\n"),
+    ("i_final_op = 1e-6\nmag_code = 41\nt_start = 0\n", "0 1e-6\n1e-6 1e-6 3\n"),
+    ("i_final_op = 1e-6\nmag_code = 41\nt_start = 0\n", "time iout\n0 1e-6\n1e-6 x\n2e-6 1e-6\n"),
+    ("i_final_op = 1e-6\nmag_code = 41\nt_start = 0\n", "time iout\n"),
+    ("i_final_op = 1e-6\nmag_code = 41\nt_start = 5e-6\n", "0 1e-6\n1e-6 1e-6\n"),
 ])
 def test_settle_parse_rejects(log, data):
     with pytest.raises(ValueError):
@@ -295,7 +295,7 @@ ACTIVE = "\n".join(f"{time * 1e-7:.6e} 1.8 {1.8 if 5 <= time < 50 else 0.0}" for
 
 
 def test_settle_script_exit(tmp_path):
-    (tmp_path / "run.log").write_text(read_case("run.log") + "t_watch = 0\n")
+    (tmp_path / "run.log").write_text(read_case("run.log") + "mag_code = 41\nt_watch = 0\n")
     (tmp_path / "active.dat").write_text(ACTIVE)
     assert run_settle(tmp_path).returncode != 0
 
@@ -310,7 +310,7 @@ def test_settle_script_exit(tmp_path):
 
 def test_settle_script_tags(tmp_path):
     # the skewed runs: a stalled one must be reported even when the plain run settles
-    log = read_case("run.log") + "i_final_op_pos = 2e-06\nt_watch = 0\n"
+    log = read_case("run.log") + "mag_code = 41\ni_final_op_pos = 2e-06\nt_watch = 0\n"
     (tmp_path / "run.log").write_text(log)
     (tmp_path / "startup.dat").write_text(read_case("startup.dat"))
     (tmp_path / "active.dat").write_text(ACTIVE)
