@@ -117,6 +117,11 @@ run met, missed or did not judge the case. Unless it names another run, "sign-of
      - Breaks function at a crossing
      - Fixed with C1 (the amplifier's bias chain and the start-up hand-over).
      - Row function_cold_high_supply: met in the sign-off run.
+   * - X2
+     - Outside the review: slow transistors at 110 C start in 20.4 to 23.0 us.
+     - Breaks startup_fast at 110 C
+     - None kept; four attempts dropped (design notes).
+     - Rows startup_fast_temperature_ends and startup_fast_warm_codes: missed, on the pending list.
    * - C1
      - The power-up relaxes between the start-up and a half-biased amplifier: 0 to 18 uA for the
        whole run at ss_cold and 1.98 V, 5 or 6 bursts of up to 10 uA at every corner.

@@ -108,6 +108,46 @@ paragraph above). A low-pass on the brake deepens the first undershoot, a weaker
 at ss_cold past its row, and a lower trip of the fade inverter does not free the hold on sample 7, as
 the last four rows of the table show, so the shelf stands.
 
+## Start-up with slow transistors when warm
+
+The startup bench also runs the 1 us power-up at -20 and 110 C on every corner, and with slow
+transistors at 110 C over the magnitude codes (`signoff sim` of the startup bench at d7713f2). With
+ss_cold's transistors and passives at 110 C it takes 21.7 to 21.9 us, 20.4 to 23.0 us over magnitude
+codes 0, 41 and 63, and 21.9 to 22.2 us at the trim search's code for ss_cold (bank 2, magnitude
+48), against 20 us. tt and ff_hot stay at or under 14.7 us at both ends, and ss at -20 C reads 14.2
+to 14.3 us. Hand runs of the startup deck with the pair as drawn read 18.5 to 21.5 us at 85 C and 17.7
+to 20.2 us at 27 C over the same codes (code 63 the slowest). Under mismatch at 110 C every one of
+30 samples misses, 20.3 to 23.6 us (long-run record).
+
+At 110 C the first pull-down takes the gate line to 0.49 V, past its final 0.54 V, in about 0.3 us.
+Through the amplifier's 5 pF Miller capacitor that slew drags x, and xd with it through the x hold,
+to 1.06 V, 90 mV below their final level. While the start-up acts the output device copies the load
+diodes at twice the current of one, so the diodes' recovery of the capacitor's charge comes back
+onto the gate line as 1.4 to 2.4 uA of pull-up, against 0.3 to 0.7 uA of floor and an output sink
+whose bias is still rising. The fade's hold latches at 1.6 us, the gate line is pushed up to 0.79 V
+and the output holds 6 to 10 % of its final current. The hold lets go near 7 % of the final current,
+so the second pull-down does not come, and the floor, the sink and the recovering output device
+leave about 20 mV/us to carry the gate line down until the release at 12.4 us. At -20 C the same
+drag takes the output down to 5 %, the hold lets go near 4 us and a second pull-down ends the shelf.
+With the capacitor's voltage held by an ideal source while the start-up acts (a diagnostic run, not
+a design), ss at 110 C settled in 9.2 us, but at -20 C the first pull-down then ran on to 2.2 times
+the final current. The drag is also what stops the first pull-down when cold, where the brake copy's
+node (34 um2 of gates) lags the gate line.
+
+The rows below record the attempts on the shelf. Their figures come from ngspice runs of the startup
+bench's deck from a run folder of 98bd64e with the start-up cell changed (core extracted, pair as
+drawn and skewed 3 mV each way at 1.62 V, as drawn at 1.98 V and in the code runs). None was kept,
+so the three rows stand on the pending list.
+
+
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The ten hold units MBH at W 0.7 um instead of 1 um, so that the hold lets go near 10 % of the final current, took 11.6 us at ss and 110 C (pair as drawn), but at ss_cold the delay to 5 % read 2.85 us against 2 and the power-up 15.1 us against the 15 us margin. At W 0.8 um: 11.8 us warm, 14.4 to 14.6 us and a delay of 2.15 to 2.25 us at ss_cold. | At -20 C the delay row rests on the first shelf, which peaks at 6.2 % of the final current. A weaker hold lets go before the output reaches 5 % and the main rise comes with the second pull-down. | Dropped. |
+| A floor that copies the held output device in full less one brake copy (UF at W 24 um, a brake-copy sink on the floor's diode, the limiter units at W 1 um) with the hold at W 0.8 um met every corner at both ends at 1.62 V: 14.6 to 14.7 us and a delay of 1.71 to 1.73 us at ss_cold, 13.1 to 13.3 us at ss and 110 C, one release and a peak of at most 1.006. At 1.98 V and -20 C typical and fast transistors released 28 and 33 times and never settled, and ss at -20 C and tt and ff at 110 C released twice. With the limiter units at W 0.7 um ss_cold took 15.5 us and ff at 110 C and 1.98 V still released twice. | The floor cancels the output device's return of the Miller charge, but with the wider limiter it grows with the supply. At 1.98 V it drives the branch past its working point before the release, which comes near the final vp when cold, and the amplifier pulls the gate line back past the false point. | Dropped. |
+| A timed hold: the hold units' sources through one switch that an RC (2.8 Mohm of res_high_po and a MIM capacitor) opens about 2 or 6 us after each fade, so a shelf ends in a second pull-down. With the 2 us timer it met every corner at both ends at 1.62 V, ss_cold unchanged (14.2 us, delay 1.92 us) and ss at 110 C in 12.2 us. With the 6 us timer ss at 110 C took 16.6 us and ss at 27 C and code 63 18.8 us (pair as drawn). At 1.98 V and -20 C typical and fast transistors released 29 and 36 times and never settled with the 2 us timer, and with the 6 us timer fast transistors at code 0 did the same, where the circuit as drawn releases three times and settles in 14.6 us. ff at 110 C, 1.98 V and code 0 released twice. | The pull-down's reference UT (L 8 um, gate on vss) carries 2.4 times its 1.62 V current at 1.98 V, so there the brake fades near the final current, and a pull-down that the timer fires again runs to 1.6 to 1.8 times it before the release. | Dropped. |
+| One lvt hold device (W 1, L 1 um) in place of the ten units, with a gate of W 1, L 9 um keeping the brake node's load, lets go near 7.7 % of the final current at -20 C and 12 % at 110 C (slow transistors). ss at 110 C took 14.1 to 14.3 us and ss_cold 14.3 to 14.4 us with a delay of 1.89 to 1.91 us, and 1.98 V released once at code 41. At 110 C and code 0 fast transistors released twice, at 1.62 and at 1.98 V, where the circuit as drawn releases once, and ss at 27 C and code 63 still took 20.1 us. Without the extra gate ss_cold's delay read 2.88 us. | The hold's share against the brake diode falls with temperature as the lvt device's threshold gap to the diode shrinks against n VT. A hold weak enough to free the warm slow shelf also lets go in the first collapse of fast transistors at 110 C and code 0, and the pull-down fires again. At 1.98 V the circuit as drawn clears that second count by 15 mV (its active node falls to 1.005 V against the count's 0.99 V about 2 us into the ramp), and every lvt hold tried, W 0.8 to 1.5 um, fell below it, while those of W 1.15 um and more left ss at 110 C at 19.8 to 21.1 us. | Dropped. |
+
 ## Output stage and supply edges
 
 The output copies are 32 um by 16 um in eight 4 um fingers, four times the area of P1/P2 at the

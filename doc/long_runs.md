@@ -175,6 +175,28 @@ Each sample runs the whole trim search on its own mismatch draw, on the mean of 
 | ff_hot 16 | 1, 25 | 1.9993, 2.0027 | 37.2 | 1.3831 | 30.54, 30.82 |
 
 
+### Start-up part of d7713f2
+
+`signoff sim long/mismatch.toml startup -j 8` of commit d7713f2 (16 min), on the circuit of 4976bc9.
+It runs the 1 us ramp on 30 mismatch samples at ss_cold and ff_hot as above, and on 30 more with
+ss_cold's transistors and passives at 110 C (row startup_fast_mismatch_warm), each three times with
+the input pair as drawn and skewed 3 mV each way. The runs at ss_cold and ff_hot repeat those of
+4976bc9 figure for figure, since the draw and the circuit are the same.
+
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| startup_fast_mismatch, 1 us ramp to 1.62 V | at most 20 us | ss_cold 13.6 to 21.96 us (3 of 90 runs over 20 us, all on sample 7), ff_hot 11.35 to 13.07 us | missed |
+| startup_fast_mismatch_warm, ss_cold at 110 C | at most 20 us | 20.29 to 23.59 us, all 90 runs over 20 us (samples 7 and 23 the slowest) | missed |
+| startup_delay_mismatch | at most 2 us | ss_cold 1.64 to 3.55 us (12 of 30 samples over 2 us), ff_hot 1.14 to 1.42 us | missed |
+| startup_peak_mismatch | at most 1.5 | at most 1.071 | met |
+| startup_releases_mismatch | exactly 1 | 1 in every run | met |
+
+At 110 C every sample also released once, peaked at 1.020 times its final current at most and
+passed 5 % of it 1.55 to 2.12 us after the supply reached 1.62 V; no row judges those three there.
+The waveforms of the warm runs as drawn show the nominal die's shelf on every sample (design notes,
+Start-up with slow transistors when warm): 5.6 to 8.1 % of the final current at 4 us, under 20 % at
+8 us, and the release 11.5 to 14.1 us after the ramp starts.
+
 ### Earlier record of 70b3b1d
 
 `make mismatch` of commit 70b3b1d, about 50 min beside a `.ci/run`. The start-up benches run at
