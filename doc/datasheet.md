@@ -93,6 +93,8 @@ that run stayed within 60 ppm/C (38.1 to 56.0 ppm/C over 62 samples at the three
 | Error-loop phase margin | codes 0, 41 and 63, worst | extracted | 72.6 | 69.6 | 65.9 | deg |
 | Error-loop gain margin | codes 0, 41 and 63, worst | extracted | 11.7 | 10.5 | 14.5 | dB |
 | Start-up, 1 us ramp to 1.62 V | to 1 % of the final current, pair as drawn and skewed 3 mV each way | extracted | 14.4 | 14.3 | 11.9 | us |
+| Start-up, 1 us ramp to 1.62 V, at -20 and 110 C | each corner's transistors and passives, pair as drawn and skewed 3 mV each way | extracted | 14.0, 14.7 | 14.3, 21.9 (missed) | 10.7, 11.9 | us |
+| Start-up, 1 us ramp to 1.62 V, slow transistors at 110 C | magnitude codes 0, 41 and 63, and the trim code (bank 2, magnitude 48) | extracted | | 20.6, 21.9, 23.0, 22.2 (missed) | | us |
 | Start-up delay, 1 us ramp to 1.62 V | from the supply reaching 1.62 V to 5 % of the final current | extracted | 0.97 | 1.95 | 1.28 | us |
 | Start-up, 1 ms ramp to 1.62 V | after the ramp ends | extracted | 0 | 0 | 0 | us |
 | Peak current during power-up | over the final current, worst of both ramps | extracted | 1.01 | 1.08 | 1.00 | |
@@ -112,6 +114,15 @@ missed four things, which stand on the pending list: the 1 us power-up took 21.5
 die at ss_cold (3 of 180 runs over 20 us), the wake after power-down took up to 21.2 us on the same
 die, the start-up delay passes 2 us on 12 of 30 samples at ss_cold (at most 3.55 us), and the
 amplifier's offset has a sigma of 1.90 mV against 1.0 mV.
+
+With slow transistors the 1 us power-up misses the specification's 20 us when warm. At 110 C it takes
+21.9 us at the nominal code, 20.6 to 23.0 us over magnitude codes 0 to 63 and 22.2 us at ss_cold's
+trim code (startup bench of `signoff sim` at commit d7713f2, worst of the pair as drawn and skewed),
+and hand runs of the same bench read 18.5 to 21.5 us at 85 C and up to 20.2 us at 27 C. Every
+sample of `make mismatch` at 110 C misses, at 20.3 to 23.6 us. The output holds 6 to 10 % of its
+final current for most of that time before the start-up releases (design notes, Start-up with slow
+transistors when warm). Typical and fast transistors start within 14.7 us at -20 and 110 C. The
+miss stands on the pending list.
 
 The supply sensitivity is held to 0.3/V at 1 MHz by the specification. With the output filter it
 stays under 0.14/V from 1 MHz to 1 GHz at every corner, measured at the source ahead of the 10 ohm
