@@ -10,7 +10,7 @@ inversion. An error amplifier holds two branches at one voltage. Branch P is DT0
 R1A, branch N is R2 in series with a keyed bank of K units (K = 8 to 10 in steps of two thirds of a unit), all in parallel with R1B. Each branch then carries V/R1 + dV/R2, where dV = n VT ln K is
 the PTAT voltage across R2, and the ratio R1/R2 sets the slope. A two-bit bank code trims the slope,
 a six-bit code scales all three resistors together to trim the magnitude, and a current-sensing
-start-up keeps the loop away from its false operating point. A power-down pin stops every current, and on its release the
+start-up keeps the loop away from its false operating point. A power-down pin stops the reference's own currents, and on its release the
 reference restarts through the same start-up as on a supply ramp.
 
 ## Block diagram

@@ -6,7 +6,7 @@ PTAT part, the difference of two DTMOS voltages across R2. An error amplifier ho
 at one voltage, a current-sensing start-up keeps the loop off its zero-current state, and a cascoded
 PMOS mirror gives the two outputs. The mirror's gates are fed through a 100 kHz low-pass to vdd, so
 the supply's fast edges and the loop's noise above that corner reach the outputs much reduced. A two-bit bank code sets the slope and a six-bit magnitude code
-sets the current after manufacture. Both codes are static pins, and a power-down pin (pd) stops every current.
+sets the current after manufacture. Both codes are static pins, and a power-down pin (pd) stops the reference's own currents.
 
 Every figure below comes from `.ci/run` in a fresh clone of commit 0e9f4ca (`make test`, one `signoff
 run` of each configuration, SIGNOFF PASS on both), unless its line names another source. Each figure says where it comes from:
@@ -134,17 +134,26 @@ the filter's settling, which ends within 1 % in under 1 us.
 
 pd is a static CMOS input like the trim pins, asserted high, with a weak pull-down, so an open pin
 runs the reference. While pd is high the gate line and the output copies' gates are held at vdd,
-the amplifier's bias is held off and the start-up is disabled, so every current of the reference
-stops. When pd falls the circuit restarts through its own start-up with one release, as on a
-supply ramp. The supply current is given with the trim pins at their open-pin levels, since each
-pin driven against its pull adds about 0.55 uA at tt. The sleep time is set by each output's 1 pF
-capacitor discharging into its load. When pd rises, each output first jumps to up to 1.86 times its final
-current for 40 to 220 ns before it falls (powerdown bench of the `.ci/run` above, extracted); this
-stands on the pending list.
+the amplifier's bias is held off and the start-up is disabled, so every current in the reference's
+own branches stops. Holding pd high still draws its pull-down's current from the pd driver: 0.95 uA
+at tt, 0.72 uA at ss_cold and 1.05 uA at ff_hot, about 2000 times the supply current in power-down
+at tt (one pull-down driven against its pull, pull_max_ua of the decoder bench, `signoff sim` of
+commit 77dbfff). When pd falls the circuit restarts through its own start-up with one release, as
+on a supply ramp.
+
+The supply current in the table is the vdd current alone, with the trim pins at their open-pin
+levels. A pull-up pin (bank0, mag0, mag3 and mag5) driven low adds its pull-up's current to it: 0.55
+uA at tt, 0.31 uA at ss_cold and 0.84 uA at ff_hot. A pull-down pin (bank1, mag1, mag2, mag4 and pd)
+driven high draws 0.95, 0.72 and 1.05 uA from its driver. These come from the decoder bench's deck
+of that run, rerun by hand with each pin's current printed: bank0, mag3 and mag5 for the pull-ups
+and every pull-down. The bench leaves mag0 at its open level, and its pull-up is drawn as the other
+three. The sleep time is set by each output's 1 pF capacitor discharging into its load. When pd
+rises, each output first jumps to up to 1.86 times its final current for 40 to 220 ns before it
+falls (powerdown bench of the `.ci/run` above, extracted); this stands on the pending list.
 
 | Parameter | Condition | Source | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-| Supply current in power-down | last 20 us of a 200 us hold, code 41 | extracted | 0.48 | 0.36 | 27.2 | nA |
+| Supply current in power-down | vdd current alone, last 20 us of a 200 us hold, code 41 | extracted | 0.48 | 0.36 | 27.2 | nA |
 | Output current in power-down | each output, same window | extracted | 0.22 | 0.21 | 0.25 | nA |
 | Output current with pd held through a 1 us supply ramp | greatest, each output | extracted | 0.19 | 0.16 | 0.27 | nA |
 | Wake time | pd falling until each output stays within 1 % of its final current, codes 41, 0 and 63, and pd released during a ramp | extracted | 13.5 to 15.1 | 13.7 to 16.7 | 8.8 to 11.2 | us |
