@@ -54,15 +54,17 @@ reference restarts through the same start-up as on a supply ramp.
 
 ## Results
 
-The figures below come from `.ci/run` in a fresh clone of commit 0e9f4ca, whose `signoff run` ended
-SIGNOFF PASS on both configurations (stretch rows are printed and gate nothing). Corners are tt (1.8 V, 27 C),
-ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 110 C, low). The core is
-simulated as extracted from its layout, and every other block as its schematic, so every
-whole-circuit figure below mixes the two, including rows marked (transistors). Rows marked (model)
-come from the Python model on block characteristics of the same run, and rows marked (logic) from
-Icarus and the OpenROAD flow. Trimmed figures use the codes that the trim search picks at each
-corner at 1.8 V. The margin is the distance of the worst figure from its limit. The table is printed
-by `doc/results_table.py` from the run's folder.
+The figures below come from `.ci/run` in a fresh clone of commit 295e6a6, whose `signoff run` ended
+SIGNOFF OPEN on the whole circuit's configuration and SIGNOFF PASS on the core's. The three rows
+missed are the 1 us power-up with slow transistors at 110 C, at every code run there (20.4 to 23.0 us
+against 20 us), and they stand on the pending list. Stretch rows are printed and gate nothing.
+Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot
+(1.98 V, 110 C, low). The core is simulated as extracted from its layout, and every other block as
+its schematic, so every whole-circuit figure below mixes the two, including rows marked
+(transistors). Rows marked (model) come from the Python model on block characteristics of the same
+run, and rows marked (logic) from Icarus and the OpenROAD flow. Trimmed figures use the codes that
+the trim search picks at each corner at 1.8 V. The margin is the distance of the worst figure from
+its limit. The table is printed by `doc/results_table.py` from the run's folder.
 
 | Row | Limit | Worst | Where | Range over corners | Margin | Status |
 |---|---|---|---|---|---|---|
@@ -79,7 +81,7 @@ by `doc/results_table.py` from the run's folder.
 | Supply sensitivity (dI/I)/dVDD at DC, magnitude (transistors, extracted core) | at most 0.01 1/V | 0.0033378 1/V | ss_cold | 0.00019413 to 0.0033378 | 0.006662 1/V | met |
 | Supply sensitivity (dI/I)/dVDD at 1 MHz, magnitude (transistors, extracted core) | at most 0.3 1/V | 0.1174 1/V | ss_cold | 0.037256 to 0.1174 | 0.1826 1/V | met |
 | Error-loop phase margin (transistors) | at least 55 deg | 65.854 deg | ff_hot | 65.854 to 84.355 | 10.85 deg | met |
-| Time from the start of a 1 us supply ramp to 1.62 V until the output stays within 1% of its final current (transistors) | at most 20 us | 14.353 us | tt vdd=1.62 | 11.89 to 14.353 | 5.647 us | met |
+| Time from the start of a 1 us supply ramp to 1.62 V until the output stays within 1% of its final current (transistors) | at most 20 us | 14.353 us | tt vdd=1.62 | 11.891 to 14.353 | 5.647 us | met |
 | Time after a 1 ms supply ramp reaches 1.62 V until the output stays within 1% of its final current, zero if already there; no stall (transistors) | at most 20 us | 0 us | tt vdd=1.62 | 0 to 0 | 20 us | met |
 | Largest difference between the model's and the schematic's output current over -20 to 110 C (model against transistors) | at most 0.5 % | 0.075803 % | tt | 0.075803 to 0.075803 | 0.4242 % | met |
 | Integrated output current noise from 1 kHz to 1 MHz, rms, an estimate from .noise (model) | at most 0.1 % | 0.079175 % | ff_hot | 0.062496 to 0.079175 | 0.02083 % | met (stretch) |
@@ -103,11 +105,14 @@ by `doc/results_table.py` from the run's folder.
 | Inversion coefficient of one DTMOS unit at 1.5 uA, against the specific current of its channel (transistors) | at most 0.1 I/Ispec | 0.093752 I/Ispec | ss_cold | 0.072218 to 0.093752 | 0.006248 I/Ispec | met |
 | Greatest output current during a 1 us ramp to 1.62 V over the final current, pair as drawn and skewed 3 mV each way (transistors) | at most 1.5 x final | 1.0016 x final | ff_hot vdd=1.62 | 1 to 1.0016 | 0.4984 x final | met |
 | Time from the supply reaching 1.62 V on a 1 us ramp until the output first passes 5% of its final current, pair as drawn and skewed 3 mV each way (transistors) | at most 2 us | 1.9483 us | ss_cold vdd=1.62 | 0.97341 to 1.9483 | 0.0517 us | met |
-| Time from the start of a 1 us supply ramp to 1.62 V until the output stays within 1% of its final current, margin under the specification's 20 us for mismatch (transistors) | at most 15 us | 14.353 us | tt vdd=1.62 | 11.89 to 14.353 | 0.647 us | met |
-| Greatest output current during a 1 ms ramp to 1.62 V over the final current, pair as drawn and skewed 3 mV each way (transistors) | at most 1.5 x final | 1.0828 x final | ss_cold vdd=1.62 | 1 to 1.0828 | 0.4172 x final | met |
+| Time from the start of a 1 us supply ramp to 1.62 V until the output stays within 1% of its final current, margin under the specification's 20 us for mismatch (transistors) | at most 15 us | 14.353 us | tt vdd=1.62 | 11.891 to 14.353 | 0.647 us | met |
+| Time from the start of a 1 us supply ramp to 1.62 V until the output stays within 1% of its final current, at -20 and 110 C with each corner's transistors and passives, pair as drawn and skewed 3 mV each way (transistors) | at most 20 us | 21.894 us | ss_cold temp=110 vdd=1.62 | 10.635 to 21.894 | -1.894 us | missed |
+| Time from the start of a 1 us supply ramp to 1.62 V until the output stays within 1% of its final current, slow transistors and high passives at 110 C, bank 1 and magnitude codes 0, 41 and 63 (transistors) | at most 20 us | 22.979 us | ss_cold mag=63 temp=110 vdd=1.62 | 20.395 to 22.979 | -2.979 us | missed |
+| Time from the start of a 1 us supply ramp to 1.62 V until the output stays within 1% of its final current, slow transistors and high passives at 110 C, at the trim search's code for ss_cold (bank 2, magnitude 48) (transistors) | at most 20 us | 22.221 us | ss_cold bank=2 mag=48 temp=110 vdd=1.62 | 21.923 to 22.221 | -2.221 us | missed |
+| Greatest output current during a 1 ms ramp to 1.62 V over the final current, pair as drawn and skewed 3 mV each way (transistors) | at most 1.5 x final | 1.0763 x final | ss_cold vdd=1.62 | 1 to 1.0763 | 0.4237 x final | met |
 | Falls of the start-up's active node through half the supply during a 1 us ramp to 1.62 V, counted above 0.8 V (transistors) | at least 1, at most 1 count | 1 count | tt vdd=1.62 | 1 to 1 | exact | met |
 | Falls of the start-up's active node through half the supply during a 1 ms ramp to 1.62 V, counted above 0.8 V (transistors) | at least 1, at most 1 count | 1 count | tt vdd=1.62 | 1 to 1 | exact | met |
-| Time from the end of a 10 us dip of the supply to 0.5 V until the output stays within 1% of its final current (transistors) | at most 20 us | 10.425 us | ss_cold | 6.4594 to 10.425 | 9.575 us | met |
+| Time from the end of a 10 us dip of the supply to 0.5 V until the output stays within 1% of its final current (transistors) | at most 20 us | 10.425 us | ss_cold | 6.4588 to 10.425 | 9.575 us | met |
 | Output current 48 us after the supply returns from a dip to 0.5 V (transistors) | at least 1.4, at most 2.6 uA | 2.3154 uA | ff_hot | 1.8129 to 2.3154 | 0.2846 uA | met |
 | Start-up releases after a 10 us dip of the supply to 0.5 V (transistors) | at least 1, at most 1 count | 1 count | tt | 1 to 1 | exact | met |
 | Error-loop gain margin at the vga/vg break, codes 0, 41 and 63 (transistors) | at least 10 dB | 10.501 dB | ss_cold | 10.501 to 15.974 | 0.501 dB | met |

@@ -93,8 +93,8 @@ that run stayed within 60 ppm/C (38.1 to 56.0 ppm/C over 62 samples at the three
 | Error-loop phase margin | codes 0, 41 and 63, worst | extracted | 72.6 | 69.6 | 65.9 | deg |
 | Error-loop gain margin | codes 0, 41 and 63, worst | extracted | 11.7 | 10.5 | 14.5 | dB |
 | Start-up, 1 us ramp to 1.62 V | to 1 % of the final current, pair as drawn and skewed 3 mV each way | extracted | 14.4 | 14.3 | 11.9 | us |
-| Start-up, 1 us ramp to 1.62 V, at -20 and 110 C | each corner's transistors and passives, pair as drawn and skewed 3 mV each way | extracted | 14.0, 14.7 | 14.3, 21.9 (missed) | 10.7, 11.9 | us |
-| Start-up, 1 us ramp to 1.62 V, slow transistors at 110 C | magnitude codes 0, 41 and 63, and the trim code (bank 2, magnitude 48) | extracted | | 20.6, 21.9, 23.0, 22.2 (missed) | | us |
+| Start-up, 1 us ramp to 1.62 V, at -20 and 110 C | each corner's transistors and passives, pair as drawn and skewed 3 mV each way (`.ci/run` of 295e6a6) | extracted | 14.0, 14.7 | 14.3, 21.9 (missed) | 10.7, 11.9 | us |
+| Start-up, 1 us ramp to 1.62 V, slow transistors at 110 C | magnitude codes 0, 41 and 63, and the trim code (bank 2, magnitude 48) (`.ci/run` of 295e6a6) | extracted | | 20.6, 21.9, 23.0, 22.2 (missed) | | us |
 | Start-up delay, 1 us ramp to 1.62 V | from the supply reaching 1.62 V to 5 % of the final current | extracted | 0.97 | 1.95 | 1.28 | us |
 | Start-up, 1 ms ramp to 1.62 V | after the ramp ends | extracted | 0 | 0 | 0 | us |
 | Peak current during power-up | over the final current, worst of both ramps | extracted | 1.01 | 1.08 | 1.00 | |
@@ -115,13 +115,13 @@ die at ss_cold (3 of 180 runs over 20 us), the wake after power-down took up to 
 die, the start-up delay passes 2 us on 12 of 30 samples at ss_cold (at most 3.55 us), and the
 amplifier's offset has a sigma of 1.90 mV against 1.0 mV.
 
-With slow transistors the 1 us power-up misses the specification's 20 us when warm. At 110 C it takes
-21.9 us at the nominal code, 20.6 to 23.0 us over magnitude codes 0 to 63 and 22.2 us at ss_cold's
-trim code (startup bench of `signoff sim` at commit d7713f2, worst of the pair as drawn and skewed),
-and hand runs of the same bench read 18.5 to 21.5 us at 85 C and up to 20.2 us at 27 C. Every
-sample of `make mismatch` at 110 C misses, at 20.3 to 23.6 us. The output holds 6 to 10 % of its
-final current for most of that time before the start-up releases (design notes, Start-up with slow
-transistors when warm). Typical and fast transistors start within 14.7 us at -20 and 110 C. The
+With slow transistors the 1 us power-up misses the specification's 20 us when warm. At 110 C it
+takes 21.9 us at the nominal code, 20.6 to 23.0 us over magnitude codes 0 to 63 and 22.2 us at
+ss_cold's trim code (startup bench of the `.ci/run` of commit 295e6a6, worst of the pair as drawn
+and skewed), and hand runs of the same bench read 18.5 to 21.5 us at 85 C and up to 20.2 us at 27 C.
+Every sample of `make mismatch` at 110 C misses, at 20.3 to 23.6 us. The output holds 6 to 10 % of
+its final current for most of that time before the start-up releases (design notes, Start-up with
+slow transistors when warm). Typical and fast transistors start within 14.7 us at -20 and 110 C. The
 miss stands on the pending list.
 
 The supply sensitivity is held to 0.3/V at 1 MHz by the specification. With the output filter it
@@ -133,23 +133,24 @@ the filter's settling, which ends within 1 % in under 1 us.
 ## Power-down
 
 pd is a static CMOS input like the trim pins, asserted high, with a weak pull-down, so an open pin
-runs the reference. While pd is high the gate line and the output copies' gates are held at vdd,
-the amplifier's bias is held off and the start-up is disabled, so every current in the reference's
-own branches stops. Holding pd high still draws its pull-down's current from the pd driver: 0.95 uA
-at tt, 0.72 uA at ss_cold and 1.05 uA at ff_hot, about 2000 times the supply current in power-down
-at tt (one pull-down driven against its pull, pull_max_ua of the decoder bench, `signoff sim` of
-commit 77dbfff). When pd falls the circuit restarts through its own start-up with one release, as
-on a supply ramp.
+runs the reference. While pd is high the gate line and the output copies' gates are held at vdd, the
+amplifier's bias is held off and the start-up is disabled, so every current in the reference's own
+branches stops. Holding pd high still draws its pull-down's current from the pd driver: 0.95 uA at
+tt, 0.72 uA at ss_cold and 1.05 uA at ff_hot, about 2000 times the supply current in power-down at
+tt (one pull-down driven against its pull, pull_max_ua of the decoder bench in the `.ci/run` of
+commit 295e6a6). When pd falls the circuit restarts through its own start-up with one release, as on
+a supply ramp.
 
 The supply current in the table is the vdd current alone, with the trim pins at their open-pin
-levels. A pull-up pin (bank0, mag0, mag3 and mag5) driven low adds its pull-up's current to it: 0.55
-uA at tt, 0.31 uA at ss_cold and 0.84 uA at ff_hot. A pull-down pin (bank1, mag1, mag2, mag4 and pd)
-driven high draws 0.95, 0.72 and 1.05 uA from its driver. These come from the decoder bench's deck
-of that run, rerun by hand with each pin's current printed: bank0, mag3 and mag5 for the pull-ups
-and every pull-down. The bench leaves mag0 at its open level, and its pull-up is drawn as the other
-three. The sleep time is set by each output's 1 pF capacitor discharging into its load. When pd
-rises, each output first jumps to up to 1.86 times its final current for 40 to 220 ns before it
-falls (powerdown bench of the `.ci/run` above, extracted); this stands on the pending list.
+levels. A pull-up pin (bank0, mag0, mag3 and mag5) driven low adds its pull-up's current to it:
+0.55 uA at tt, 0.31 uA at ss_cold and 0.84 uA at ff_hot. A pull-down pin (bank1, mag1, mag2, mag4
+and pd) driven high draws 0.95, 0.72 and 1.05 uA from its driver. These come from the decoder
+bench's deck of `signoff sim` at 77dbfff, which gave the same pull_max_ua, rerun by hand with each
+pin's current printed: bank0, mag3 and mag5 for the pull-ups and every pull-down. The bench leaves
+mag0 at its open level, and its pull-up is drawn as the other three. The sleep time is set by each
+output's 1 pF capacitor discharging into its load. When pd rises, each output first jumps to up to
+1.86 times its final current for 40 to 220 ns before it falls (powerdown bench of the `.ci/run`
+above, extracted); this stands on the pending list.
 
 | Parameter | Condition | Source | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|
