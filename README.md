@@ -185,7 +185,7 @@ measurement code and the model, runs ngspice's model parameter check at every co
 
 | Target | Runs | Record |
 |---|---|---|
-| `make mismatch` | start-up benches at ss_cold and ff_hot, the trim chain at tt, the trim search at tt (30 samples) and at ss_cold and ff_hot (16 each), the amplifier's offset at tt, the power-down wake at ss_cold and ff_hot (10 each) | `doc/long_runs.md` |
+| `make mismatch` | start-up benches at ss_cold and ff_hot and the 1 us ramp with slow transistors at 110 C (30 samples each), the trim chain at tt, the trim search at tt (30 samples) and at ss_cold and ff_hot (16 each), the amplifier's offset at tt, the power-down wake at ss_cold and ff_hot (10 each) | `doc/long_runs.md` |
 | `make crossings` | each block's shortest bench at the four crossing corners of `long/crossings.toml` | `doc/long_runs.md` |
 | `make layout_png` | the core layout picture, `doc/alfbiasref_core_layout.png` | |
 | `make plots` | the datasheet curves from the last `signoff run` | `doc/datasheet.md` |
