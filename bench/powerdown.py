@@ -2,10 +2,10 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import chain_ratio, settle_time  # noqa: E402
+from measure import settle_time  # noqa: E402
 from postrun import print_figures, run_folder  # noqa: E402
 from powerup import peak_ratio, read_table, release_count  # noqa: E402
-from settle import STALL_PENALTY_US, WINDOW, read_log_value  # noqa: E402
+from settle import STALL_PENALTY_US, WINDOW, code_window, read_log_value  # noqa: E402
 
 # Expected in $SIGNOFF_DIR:
 # run.log holds one line each of "final1_CASE = <A>", "final2_CASE = <A>" (each output's operating
@@ -66,8 +66,7 @@ def case_figures(log_text, data_text, case):
     if supply[-1] <= 0:
         raise ValueError(f"pd_{case}.dat: supply does not end above zero")
 
-    ratio = chain_ratio(int(code))
-    window = (WINDOW[0] * ratio, WINDOW[1] * ratio)
+    window = code_window(int(code))
     results = []
     for currents, final in zip((first, second), finals):
         if final <= 0:

@@ -44,12 +44,16 @@ def read_log_value(text, name):
     return value
 
 
-def code_window(log_text):
+def code_window(code):
+    ratio = chain_ratio(code)
+    return WINDOW[0] * ratio, WINDOW[1] * ratio
+
+
+def logged_code_window(log_text):
     code = read_log_value(log_text, "mag_code")
     if code != int(code):
         raise ValueError(f"run.log: mag_code is not a whole number: {code}")
-    ratio = chain_ratio(int(code))
-    return WINDOW[0] * ratio, WINDOW[1] * ratio
+    return code_window(int(code))
 
 
 def read_waveform(text):
@@ -65,7 +69,7 @@ def evaluate(log_text, data_text, tag=""):
         raise ValueError(f"t_start {start} lies outside the waveform")
     span_us = (times[-1] - start) * 1e6
 
-    low, high = code_window(log_text)
+    low, high = logged_code_window(log_text)
     settled = None
     if low <= final <= high:
         settled = settle_time(times, currents, final, start, BAND)

@@ -9,29 +9,11 @@ xsupply src vdd supply_rc
 
 * trim pins at a code, the open-pin code (bank 1, magnitude 41) unless a run sets another
 .param bank=1 mag=41
-.param b0={bank-2*floor(bank/2)} b1={floor(bank/2)-2*floor(bank/4)}
-.param m0={mag-2*floor(mag/2)} m1={floor(mag/2)-2*floor(mag/4)} m2={floor(mag/4)-2*floor(mag/8)}
-.param m3={floor(mag/8)-2*floor(mag/16)} m4={floor(mag/16)-2*floor(mag/32)} m5={floor(mag/32)-2*floor(mag/64)}
 .csparam mag_code={mag}
 
 vhigh high 0 dc {vdd} pwl(0 0 1u {vdd})
 vlow low 0 dc 0
-eb0 lb0 0 high 0 {b0}
-eb1 lb1 0 high 0 {b1}
-em0 lm0 0 high 0 {m0}
-em1 lm1 0 high 0 {m1}
-em2 lm2 0 high 0 {m2}
-em3 lm3 0 high 0 {m3}
-em4 lm4 0 high 0 {m4}
-em5 lm5 0 high 0 {m5}
-xpb0 lb0 bank0 pin_drive
-xpb1 lb1 bank1 pin_drive
-xpm0 lm0 mag0 pin_drive
-xpm1 lm1 mag1 pin_drive
-xpm2 lm2 mag2 pin_drive
-xpm3 lm3 mag3 pin_drive
-xpm4 lm4 mag4 pin_drive
-xpm5 lm5 mag5 pin_drive
+xtrim high bank0 bank1 mag0 mag1 mag2 mag3 mag4 mag5 trim_pins bank={bank} mag={mag}
 xpd low pd pin_drive
 
 vmeas1 iout1 load1 dc 0

@@ -10,6 +10,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 
 import powerdown  # noqa: E402
+from measure import chain_ratio  # noqa: E402
 
 TIMES = np.arange(0, 100e-6, 10e-9)
 RISE, FALL = 40e-6, 60e-6
@@ -81,7 +82,7 @@ def test_wake_to_a_false_point_is_a_stall():
 def write_run(directory, missing=None):
     log = []
     for case in powerdown.CODES:
-        final = FINAL * powerdown.chain_ratio(int(case))
+        final = FINAL * chain_ratio(int(case))
         log += [f"final1_{case} = {final}", f"final2_{case} = {final}",
                 f"rise_{case} = {RISE}", f"fall_{case} = {FALL}"]
         currents = output(final=final)
